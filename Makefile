@@ -1,0 +1,38 @@
+# otadi: set-up, build, tests and sign-off
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
+SET ?= core
+
+.PHONY: setup build views test sizing review signoff clean
+
+$(VENV)/installed: pyproject.toml
+	$(BOOTSTRAP) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q ".[test]"
+	touch $@
+
+setup: $(VENV)/installed
+
+build: setup
+	mkdir -p build
+	$(PYTHON) -m otadi.cli build --set $(SET) --out build/
+
+views: build
+	cp build/lef/otadi.lef lef/otadi.lef
+	cp build/verilog/otadi.v verilog/otadi.v
+	cp build/spice/*.spice cells/
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+sizing: setup
+	$(PYTHON) -m otadi.sizing --out build/sizing
+
+review: setup
+	$(PYTHON) -m otadi.review --out build/review
+
+signoff: build
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/otadi.toml
+
+clean:
+	rm -rf build

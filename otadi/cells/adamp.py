@@ -1,0 +1,41 @@
+"""Adiabatic amplifier adamp_xN (Athas et al., section II)."""
+from ..circuit import Cell, Device
+
+NFET_FINGER = 0.5
+PFET_FINGER = 1.0
+
+# Clamp fingers and finger width per drive, from the sizing benches (doc/sizing.rst).
+CLAMPS = {
+    1: (1, 0.30),
+    4: (2, 0.50),
+}
+
+RATED_LOAD_PF = {1: 0.5, 2: 1.0, 4: 2.0, 8: 4.0}
+COMPARISON = {1: "sg13g2_buf_2", 2: "sg13g2_buf_4", 4: "sg13g2_buf_8", 8: "sg13g2_buf_16"}
+
+
+def adamp(drive: int) -> Cell:
+    fingers = 2 * drive
+    clamp_fingers, clamp_width = CLAMPS[drive]
+    devices = (
+        Device("MN_Y", "nmos", "Y", "A", "VA", "VSS", NFET_FINGER, fingers),
+        Device("MP_Y", "pmos", "Y", "A_N", "VA", "VDD", PFET_FINGER, fingers),
+        Device("MN_YN", "nmos", "Y_N", "A_N", "VA", "VSS", NFET_FINGER, fingers),
+        Device("MP_YN", "pmos", "Y_N", "A", "VA", "VDD", PFET_FINGER, fingers),
+        Device("MC_Y", "nmos", "Y", "A_N", "VSS", "VSS", clamp_width, clamp_fingers),
+        Device("MC_YN", "nmos", "Y_N", "A", "VSS", "VSS", clamp_width, clamp_fingers),
+    )
+    return Cell(
+        name=f"adamp_x{drive}",
+        ports=("A", "A_N", "Y", "Y_N", "VA", "VDD", "VSS"),
+        inputs=("A", "A_N"),
+        outputs=("Y", "Y_N"),
+        power_clocks=("VA",),
+        devices=devices,
+        functions={"Y": "VA & A", "Y_N": "VA & A_N"},
+        legal="A ^ A_N",
+        drive=drive,
+        rated_load_pf=RATED_LOAD_PF[drive],
+        comparison=COMPARISON[drive],
+        about=f"adiabatic amplifier, T-gates {NFET_FINGER * fingers:g} um / {PFET_FINGER * fingers:g} um",
+    )

@@ -1,0 +1,68 @@
+"""Command line of otadi."""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from .cells import SETS, UnknownCell, resolve
+
+
+class Refused(Exception):
+    pass
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise Refused(message)
+
+
+def parser() -> Parser:
+    top = Parser(prog="otadi", description="otadi charge-recovery line drivers for IHP SG13G2")
+    commands = top.add_subparsers(dest="command", parser_class=Parser)
+    build = commands.add_parser("build", help="schematic, layout, LEF and Verilog of a cell set")
+    build.add_argument("--set", dest="sets", action="append", default=[], help=f"cell set ({', '.join(SETS)})")
+    build.add_argument("--cell", dest="cells", action="append", default=[], help="one cell")
+    build.add_argument("--out", required=True, help="output folder, which must exist")
+    return top
+
+
+def _output_folder(text: str) -> Path:
+    out = Path(text)
+    if not out.is_dir():
+        raise Refused(f"--out: no folder {text}")
+    if not os.access(out, os.W_OK | os.X_OK):
+        raise Refused(f"--out: folder {text} is not writable")
+    return out
+
+
+def main(argv=None) -> int:
+    try:
+        arguments = parser().parse_args(argv)
+        if arguments.command != "build":
+            raise Refused("a command is needed: build")
+        names = arguments.sets + arguments.cells
+        if not names:
+            raise Refused("--set or --cell: nothing to build")
+        try:
+            chosen = resolve(names)
+        except UnknownCell as error:
+            raise Refused(f"--set/--cell: {error}") from None
+        out = _output_folder(arguments.out)
+    except Refused as refusal:
+        print(f"otadi: {refusal}", file=sys.stderr)
+        return 2
+
+    from .build import build
+    from .layout import LayoutError
+    from .lef import LefError
+
+    try:
+        build(chosen, out)
+    except (LayoutError, LefError, OSError) as error:
+        print(f"otadi: build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,581 @@
+"""Schematic-level sizing benches for the T-gates and clamps of adamp_x1 and adamp_x4."""
+
+from __future__ import annotations
+
+import argparse
+import concurrent.futures
+import dataclasses
+import getpass
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from . import cells
+from .circuit import Cell
+from .schematic import spice
+
+BENCH_DIR = Path(__file__).resolve().parent.parent / "benches" / "sizing"
+NETLIST = "cell.spice"
+KIT = "ihp-sg13g2"
+JOBS_MAX = 3
+
+SIZED_CELLS = ("adamp_x1", "adamp_x4")
+TGATE_DEVICES = ("MN_Y", "MP_Y")
+TGATE_PORTS = ("A", "A_N", "Y", "VA", "VDD", "VSS")
+CLAMP_DEVICES = ("MC_Y", "MC_YN")
+
+# A finger below 0.30 um cannot hold a source/drain contact in a straight diffusion
+# (Cont 0.16 um plus 0.07 um of Activ on each side), and the layout generator refuses it.
+FINGER_WIDTH_MIN = 0.30
+FINGER_WIDTH_MAX = 0.74
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+
+@dataclasses.dataclass(frozen=True)
+class Clamp:
+    fingers: int
+    finger_width: float
+
+    def __post_init__(self):
+        if self.fingers < 1 or not FINGER_WIDTH_MIN <= self.finger_width <= FINGER_WIDTH_MAX:
+            raise ValueError(f"clamp {self} is not drawable")
+
+    @property
+    def width(self) -> float:
+        return self.fingers * self.finger_width
+
+    def __str__(self) -> str:
+        return f"{self.fingers} x {self.finger_width:g} um"
+
+
+CORNERS = {
+    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
+    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
+    "fast": Corner("fast", "mos_ff", 1.32, -40.0),
+}
+
+# The design's own clamp is swept as well, whether listed here or not.
+CLAMP_CANDIDATES = {
+    "adamp_x1": [Clamp(1, w) for w in (0.3, 0.35, 0.4, 0.5, 0.6, 0.74)],
+    "adamp_x4": [Clamp(1, w) for w in (0.3, 0.5, 0.74)]
+    + [Clamp(2, w) for w in (0.3, 0.4, 0.45, 0.5, 0.6, 0.74)],
+}
+
+RESISTANCE_CORNERS = ("typ", "slow", "fast")
+BOUNCE_CORNERS = ("slow", "fast")
+ENERGY_CORNER = "typ"
+ENERGY_CELL = "adamp_x4"
+TGATE_BENCHES = ("tgate_dc", "tgate_step")
+
+BOUNCE_LIMIT = 0.10
+COUPLED_SHARE = 0.30
+BOUNCE_RAMP = 10e-9
+ENERGY_RAMP = 100e-9
+FLAT_TOP = 20e-9
+DC_DIFFERENCE = 1e-3
+DC_STEP = 5e-3
+SMALL_STEP = 20e-3
+
+# Agreement limits of the second simulations and hand figures, as a factor either way.
+# A full step drives the T-gate at large signal, which charges faster than the
+# small-signal R avg C.
+FULL_STEP_FACTOR = 2.0
+SMALL_STEP_FACTOR = 1.1
+ENERGY_FACTOR = 1.1
+BOUNCE_FACTOR = 1.25
+
+# Hand-figure misses that stay listed rather than failing the run (signoff/pending).
+# Y lags VA by its R C in mid-swing and catches up near the top at up to twice
+# VDD / T, which the hand bounce figure leaves out.
+BOUNCE_LISTED_MISSES = {("adamp_x1", "slow")}
+
+OUTPUTS = {
+    "tgate_dc": ("r_avg", "r_peak", "vc_peak", "r_mid"),
+    "tgate_step": ("tau_full", "tau_small"),
+    "bounce": ("bounce", "driven"),
+    "clamp_dc": ("r_clamp",),
+    "energy": ("energy", "driven"),
+}
+
+
+# Circuit description
+
+def description(name: str) -> Cell:
+    try:
+        return cells.cell(name)
+    except cells.UnknownCell as error:
+        raise SizingError(str(error)) from None
+
+
+def devices(cell: Cell, names: tuple[str, ...]):
+    try:
+        return tuple(cell.device(name) for name in names)
+    except KeyError as error:
+        raise SizingError(error.args[0]) from None
+
+
+def design_clamp(cell: Cell) -> Clamp:
+    sizes = {(device.fingers, device.width) for device in devices(cell, CLAMP_DEVICES)}
+    if len(sizes) != 1:
+        raise SizingError(f"{cell.name}: clamps {' and '.join(CLAMP_DEVICES)} differ")
+    fingers, width = sizes.pop()
+    try:
+        return Clamp(fingers, width)
+    except ValueError as error:
+        raise SizingError(f"{cell.name}: {error}") from None
+
+
+def rated_load(cell: Cell) -> float:
+    if not cell.rated_load_pf > 0:
+        raise SizingError(f"{cell.name} has no rated load")
+    return cell.rated_load_pf * 1e-12
+
+
+def with_clamp(cell: Cell, clamp: Clamp) -> Cell:
+    replaced = tuple(
+        dataclasses.replace(device, width=clamp.finger_width, fingers=clamp.fingers)
+        if device.name in CLAMP_DEVICES else device
+        for device in cell.devices
+    )
+    return dataclasses.replace(cell, devices=replaced)
+
+
+def tgate(cell: Cell) -> Cell:
+    """The T-gate from VA to Y alone, as a subcircuit of its own."""
+    chosen = devices(cell, TGATE_DEVICES)
+    for device in chosen:
+        nets = {device.drain, device.gate, device.source, device.bulk}
+        if not nets <= set(TGATE_PORTS):
+            raise SizingError(f"{cell.name}: {device.name} reaches {', '.join(sorted(nets - set(TGATE_PORTS)))}")
+    return dataclasses.replace(
+        cell, name=f"{cell.name}_tgate", ports=TGATE_PORTS, inputs=("A", "A_N"), outputs=("Y",),
+        devices=chosen, functions={"Y": "VA & A"}, legal="", about=f"T-gate of {cell.name} from VA to Y",
+    )
+
+
+def candidates(name: str) -> list[Clamp]:
+    swept = set(CLAMP_CANDIDATES[name]) | {design_clamp(description(name))}
+    return sorted(swept, key=lambda clamp: (clamp.width, clamp.fingers))
+
+
+@dataclasses.dataclass(frozen=True)
+class Run:
+    bench: str
+    cell: str
+    corner: Corner
+    clamp: Clamp | None = None
+
+    @property
+    def name(self) -> str:
+        parts = [self.bench, self.cell, self.corner.name]
+        if self.clamp is not None:
+            parts.append(f"clamp{self.clamp.fingers}x{self.clamp.finger_width:g}")
+        return "-".join(parts)
+
+    def circuit(self) -> Cell:
+        cell = description(self.cell)
+        if self.bench in TGATE_BENCHES:
+            return tgate(cell)
+        if self.clamp is None:
+            raise SizingError(f"{self.name}: bench {self.bench} needs a clamp")
+        return with_clamp(cell, self.clamp)
+
+    def netlist(self) -> str:
+        return spice(self.circuit())
+
+    def values(self) -> dict[str, str]:
+        load, corner = rated_load(description(self.cell)), self.corner
+        values = {
+            "section": corner.section,
+            "temp": corner.temp,
+            "vdd": corner.vdd,
+            "vmid": corner.vdd / 2,
+            "subckt": self.circuit().name,
+        }
+        if self.bench == "tgate_dc":
+            values |= {"half_dv": DC_DIFFERENCE / 2, "vc_step": DC_STEP}
+        elif self.bench == "tgate_step":
+            t_step = 0.1e-9
+            values |= {
+                "load": load,
+                "t_step": t_step,
+                "t_edge": t_step + 1e-12,
+                "v_small": corner.vdd / 2 + SMALL_STEP,
+                "v_full_63": (1 - math.exp(-1)) * corner.vdd,
+                "v_small_63": corner.vdd / 2 + (1 - math.exp(-1)) * SMALL_STEP,
+                "t_print": 2e-12,
+                "t_stop": 20e-9,
+            }
+        elif self.bench == "clamp_dc":
+            values["v_limit"] = BOUNCE_LIMIT * corner.vdd
+        elif self.bench == "bounce":
+            values |= trapezoid(BOUNCE_RAMP)
+            values |= {"load_ground": (1 - COUPLED_SHARE) * load, "load_coupled": COUPLED_SHARE * load}
+        elif self.bench == "energy":
+            values |= trapezoid(ENERGY_RAMP)
+            values["load"] = load
+        return {key: value if isinstance(value, str) else f"{value:.6g}" for key, value in values.items()}
+
+
+def trapezoid(ramp: float) -> dict[str, float]:
+    start = 1e-9
+    return {
+        "t_rise_start": start,
+        "t_rise_end": start + ramp,
+        "t_fall_start": start + ramp + FLAT_TOP,
+        "t_fall_end": start + 2 * ramp + FLAT_TOP,
+        "t_stop": 2 * start + 2 * ramp + FLAT_TOP + 20e-9,
+        "t_print": ramp / 1000,
+    }
+
+
+# Deck templating
+
+PLACEHOLDER = re.compile(r"\{\{\s*(\w+)\s*\}\}")
+
+
+def render(template: str, values: dict[str, str]) -> str:
+    missing = sorted({name for name in PLACEHOLDER.findall(template) if name not in values})
+    if missing:
+        raise SizingError(f"deck placeholders without a value: {', '.join(missing)}")
+    text = PLACEHOLDER.sub(lambda match: values[match.group(1)], template)
+    if "{{" in text or "}}" in text:
+        raise SizingError("deck has a malformed placeholder")
+    return text
+
+
+# Output parsing
+
+VALUE_LINE = re.compile(r"^(\w+) = (\S*)\s*$")
+FAILURE_LINE = re.compile(r"^\s*(error\b|.*\bfailed!)", re.IGNORECASE)
+
+
+def parse_output(text: str, names: tuple[str, ...]) -> dict[str, float]:
+    found: dict[str, list[str]] = {name: [] for name in names}
+    for line in text.splitlines():
+        if FAILURE_LINE.match(line):
+            raise SizingError(f"ngspice reported: {line.strip()}")
+        match = VALUE_LINE.match(line)
+        if match and match.group(1) in found:
+            found[match.group(1)].append(match.group(2))
+        elif any(line.startswith(name + " ") or line.startswith(name + "=") for name in names):
+            raise SizingError(f"garbled output line: {line.strip()}")
+
+    values = {}
+    for name, texts in found.items():
+        if not texts:
+            raise SizingError(f"missing output {name}")
+        if len(texts) > 1:
+            raise SizingError(f"output {name} given {len(texts)} times")
+        try:
+            value = float(texts[0])
+        except ValueError:
+            raise SizingError(f"garbled value for {name}: {texts[0]!r}") from None
+        if not math.isfinite(value):
+            raise SizingError(f"garbled value for {name}: {texts[0]!r}")
+        values[name] = value
+    return values
+
+
+# Running
+
+def kit_dir() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SizingError("PDK_ROOT is not set")
+    kit = Path(root) / KIT
+    if not (kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file():
+        raise SizingError(f"no ngspice models under {kit}")
+    return kit
+
+
+def run_deck(run: Run, out: Path, ngspice: str = "ngspice") -> dict[str, float]:
+    folder = out / run.name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    kit = kit_dir()
+    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    try:
+        (folder / NETLIST).write_text(run.netlist())
+        template = (BENCH_DIR / f"{run.bench}.cir").read_text()
+        (folder / "deck.cir").write_text(render(template, run.values()))
+    except (OSError, SizingError) as error:
+        raise SizingError(f"{run.name}: {error}") from None
+
+    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
+    with open(folder / "stdout.txt", "w") as stdout, open(folder / "stderr.txt", "w") as stderr:
+        try:
+            status = subprocess.run(
+                [ngspice, "-b", "deck.cir"], cwd=folder, env=env, stdout=stdout, stderr=stderr
+            ).returncode
+        except OSError as error:
+            raise SizingError(f"{run.name}: cannot start ngspice: {error}") from None
+    if status != 0:
+        raise SizingError(f"{run.name}: ngspice exited with status {status}")
+
+    try:
+        output = (folder / "stdout.txt").read_text() + (folder / "stderr.txt").read_text()
+        return parse_output(output, OUTPUTS[run.bench])
+    except (OSError, SizingError) as error:
+        raise SizingError(f"{run.name}: {error}") from None
+
+
+def plan(corners: list[str]) -> list[Run]:
+    runs = []
+    for corner_name in corners:
+        corner = CORNERS[corner_name]
+        for name in SIZED_CELLS:
+            if corner_name in RESISTANCE_CORNERS:
+                runs.append(Run("tgate_dc", name, corner))
+                runs.append(Run("tgate_step", name, corner))
+            if corner_name in BOUNCE_CORNERS:
+                runs += [Run("bounce", name, corner, clamp) for clamp in candidates(name)]
+                runs.append(Run("clamp_dc", name, corner, design_clamp(description(name))))
+        if corner_name == ENERGY_CORNER:
+            runs.append(Run("energy", ENERGY_CELL, corner, design_clamp(description(ENERGY_CELL))))
+    return runs
+
+
+def run_all(runs: list[Run], out: Path, jobs: int) -> tuple[dict[Run, dict[str, float]], list[str]]:
+    results, failures = {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_deck, run, out): run for run in runs}
+        for future in concurrent.futures.as_completed(futures):
+            run = futures[future]
+            try:
+                results[run] = future.result()
+                print(f"done {run.name}", file=sys.stderr, flush=True)
+            except SizingError as error:
+                failures.append(str(error))
+                print(f"FAILED {error}", file=sys.stderr, flush=True)
+    return results, failures
+
+
+# Checks
+
+def bounce_passes(bounce: float, vdd: float) -> bool:
+    return bounce <= BOUNCE_LIMIT * vdd
+
+
+def within_factor(measured: float, expected: float, factor: float) -> bool:
+    if measured <= 0 or expected <= 0:
+        return False
+    return 1 / factor <= measured / expected <= factor
+
+
+def choose_clamp(sweep: dict[Clamp, dict[str, tuple[float, float]]], corners=BOUNCE_CORNERS) -> Clamp | None:
+    """Smallest clamp from which every wider candidate passes at every corner.
+
+    sweep maps each clamp to {corner: (bounce, vdd)}. A candidate that lacks a corner
+    counts as failing.
+    """
+    # The bounce need not fall monotonically with width, so a narrow clamp that
+    # passes below a wider one that fails is not taken.
+    chosen = None
+    for clamp in sorted(sweep, key=lambda clamp: (clamp.width, clamp.fingers), reverse=True):
+        by_corner = sweep[clamp]
+        if all(corner in by_corner and bounce_passes(*by_corner[corner]) for corner in corners):
+            chosen = clamp
+        else:
+            break
+    return chosen
+
+
+def energy_by_hand(r_avg: float, load: float, vdd: float, ramp: float) -> float:
+    # Constant current C V / T through R(v) on both ramps, valid while R C << T.
+    return 2 * load**2 * vdd**2 * r_avg / ramp
+
+
+def bounce_by_hand(r_clamp: float, load: float, vdd: float, ramp: float) -> float:
+    # The coupled share of the load drives C_c VDD / T into the clamp, and the rail
+    # settles towards that current times R with the time constant R C of the whole load.
+    current = COUPLED_SHARE * load * vdd / ramp
+    return current * r_clamp * (1 - math.exp(-ramp / (r_clamp * load)))
+
+
+# Report
+
+def table(title: str, header: list[str], rows: list[list[str]]) -> str:
+    widths = [max(len(str(row[i])) for row in [header] + rows) for i in range(len(header))]
+    lines = [title, "  ".join(h.ljust(w) for h, w in zip(header, widths))]
+    lines.append("  ".join("-" * w for w in widths))
+    lines += ["  ".join(str(c).ljust(w) for c, w in zip(row, widths)) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def report(results: dict[Run, dict[str, float]], corners: list[str]) -> tuple[str, list[str]]:
+    text, failures = [], []
+    described = {name: description(name) for name in SIZED_CELLS}
+    loads = {name: rated_load(cell) for name, cell in described.items()}
+    designs = {name: design_clamp(cell) for name, cell in described.items()}
+
+    def get(bench, cell, corner, clamp=None):
+        return results.get(Run(bench, cell, CORNERS[corner], clamp))
+
+    rows = []
+    for name, cell in described.items():
+        nfet, pfet = devices(cell, TGATE_DEVICES)
+        rows.append([name, f"{nfet.fingers} x {nfet.width:g} um", f"{pfet.fingers} x {pfet.width:g} um",
+                     f"{loads[name] * 1e12:g}", str(designs[name])])
+    text.append(table("Cells from the circuit description in otadi/cells",
+                      ["cell", "T-gate nFET", "T-gate pFET", "rated load pF", "design clamp"], rows))
+
+    rows = []
+    for name in SIZED_CELLS:
+        for corner in corners:
+            dc = get("tgate_dc", name, corner)
+            if dc:
+                rows.append([name, corner, f"{dc['r_avg']:.0f}", f"{dc['r_peak']:.0f}",
+                             f"{dc['vc_peak']:.3f}", f"{dc['r_mid']:.0f}"])
+    if rows:
+        text.append(table("T-gate resistance (bench tgate_dc)",
+                          ["cell", "corner", "R avg ohm", "R peak ohm", "at Vc V", "R at VDD/2 ohm"], rows))
+
+    rows = []
+    for name in SIZED_CELLS:
+        for corner in corners:
+            dc, step = get("tgate_dc", name, corner), get("tgate_step", name, corner)
+            if not (dc and step):
+                continue
+            full_expected, small_expected = dc["r_avg"] * loads[name], dc["r_mid"] * loads[name]
+            full_ok = within_factor(step["tau_full"], full_expected, FULL_STEP_FACTOR)
+            small_ok = within_factor(step["tau_small"], small_expected, SMALL_STEP_FACTOR)
+            rows.append([name, corner, f"{step['tau_full'] * 1e9:.3f}", f"{full_expected * 1e9:.3f}",
+                         f"{step['tau_full'] / full_expected:.2f}", f"{step['tau_small'] * 1e9:.3f}",
+                         f"{small_expected * 1e9:.3f}", f"{step['tau_small'] / small_expected:.2f}",
+                         "pass" if full_ok and small_ok else "FAIL"])
+            if not full_ok:
+                failures.append(f"{name} {corner}: full-step tau is not within {FULL_STEP_FACTOR} of R avg C")
+            if not small_ok:
+                failures.append(f"{name} {corner}: small-step tau is not within {SMALL_STEP_FACTOR} of R mid C")
+    if rows:
+        text.append(table("Step response against the DC resistance (bench tgate_step)",
+                          ["cell", "corner", "tau full ns", "R avg C ns", "ratio",
+                           "tau small ns", "R mid C ns", "ratio", "check"], rows))
+
+    for name in SIZED_CELLS:
+        sweep = {}
+        for clamp in candidates(name):
+            for corner in BOUNCE_CORNERS:
+                result = get("bounce", name, corner, clamp)
+                if result:
+                    sweep.setdefault(clamp, {})[corner] = (result["bounce"], CORNERS[corner].vdd)
+        if not sweep:
+            continue
+        rows = []
+        for clamp in sorted(sweep, key=lambda clamp: (clamp.width, clamp.fingers)):
+            row = [str(clamp), f"{clamp.width:.2f}"]
+            for corner in BOUNCE_CORNERS:
+                if corner in sweep[clamp]:
+                    bounce, vdd = sweep[clamp][corner]
+                    row.append(f"{bounce * 1e3:.1f} {'pass' if bounce_passes(bounce, vdd) else 'FAIL'}")
+                else:
+                    row.append("not run")
+            rows.append(row)
+        text.append(table(f"Undriven-rail bounce of {name}, {loads[name] * 1e12:g} pF, "
+                          f"{BOUNCE_RAMP * 1e9:g} ns ramps (bench bounce)",
+                          ["clamp", "width um"] + [f"{c} peak mV" for c in BOUNCE_CORNERS], rows))
+        if not all(corner in corners for corner in BOUNCE_CORNERS):
+            text.append(f"{name} clamp not chosen, the choice needs both slow and fast\n")
+            continue
+        chosen = choose_clamp(sweep)
+        if chosen is None:
+            failures.append(f"{name}: no clamp candidate keeps the bounce within {BOUNCE_LIMIT:.0%} of VDD")
+            text.append(f"{name} clamp: none passes\n")
+        elif chosen != designs[name]:
+            failures.append(f"{name}: sweep chose {chosen}, the design has {designs[name]}")
+            text.append(f"{name} clamp: {chosen} chosen, differs from the design's {designs[name]}\n")
+        else:
+            text.append(f"{name} clamp: {chosen} ({chosen.width:.2f} um), as in the design\n")
+
+    rows = []
+    for name in SIZED_CELLS:
+        for corner in BOUNCE_CORNERS:
+            clamp_dc = get("clamp_dc", name, corner, designs[name])
+            bounce = get("bounce", name, corner, designs[name])
+            if not (clamp_dc and bounce):
+                continue
+            vdd = CORNERS[corner].vdd
+            expected = bounce_by_hand(clamp_dc["r_clamp"], loads[name], vdd, BOUNCE_RAMP)
+            ok = within_factor(bounce["bounce"], expected, BOUNCE_FACTOR)
+            listed = not ok and (name, corner) in BOUNCE_LISTED_MISSES
+            rows.append([name, corner, str(designs[name]), f"{clamp_dc['r_clamp']:.0f}",
+                         f"{bounce['bounce'] * 1e3:.1f}", f"{expected * 1e3:.1f}",
+                         f"{bounce['bounce'] / expected:.2f}",
+                         "pass" if ok else "listed miss" if listed else "FAIL"])
+            if not ok and not listed:
+                failures.append(f"{name} {corner}: bounce {bounce['bounce']:.3g} V is not within "
+                                f"{BOUNCE_FACTOR} of the hand figure {expected:.3g} V")
+    if rows:
+        text.append(table("Bounce of the design clamp against its resistance (bench clamp_dc)",
+                          ["cell", "corner", "clamp", "R clamp ohm", "bounce mV", "hand mV", "ratio", "check"],
+                          rows))
+
+    energy = get("energy", ENERGY_CELL, ENERGY_CORNER, designs[ENERGY_CELL])
+    if energy:
+        load, corner = loads[ENERGY_CELL], CORNERS[ENERGY_CORNER]
+        dc = get("tgate_dc", ENERGY_CELL, ENERGY_CORNER)
+        row = [ENERGY_CELL, corner.name, f"{load * 1e12:g}", f"{ENERGY_RAMP * 1e9:g}",
+               f"{energy['energy'] * 1e15:.1f}"]
+        if dc:
+            expected = energy_by_hand(dc["r_avg"], load, corner.vdd, ENERGY_RAMP)
+            ok = within_factor(energy["energy"], expected, ENERGY_FACTOR)
+            row += [f"{expected * 1e15:.1f}", f"{energy['energy'] / expected:.3f}", "pass" if ok else "FAIL"]
+            if not ok:
+                failures.append(f"energy {energy['energy']:.3g} J is not within {ENERGY_FACTOR} of {expected:.3g} J")
+        else:
+            row += ["no tgate_dc run", "", ""]
+        text.append(table("Energy per cycle from the VA source (bench energy)",
+                          ["cell", "corner", "load pF", "ramp ns", "energy fJ", "2 C^2 V^2 R avg / T fJ",
+                           "ratio", "check"], [row]))
+    return "\n".join(text), failures
+
+
+def main(argv: list[str] | None = None) -> int:
+    default_out = Path(tempfile.gettempdir()) / f"otadi-sizing-{getpass.getuser()}"
+    parser = argparse.ArgumentParser(prog="python -m otadi.sizing", description=__doc__)
+    parser.add_argument("--corner", action="append", choices=list(CORNERS),
+                        help="corner to run, repeatable (default: all)")
+    parser.add_argument("--out", type=Path, default=default_out, help=f"run folder (default {default_out})")
+    parser.add_argument("--jobs", type=int, default=JOBS_MAX, choices=range(1, JOBS_MAX + 1),
+                        help=f"ngspice processes at once (default {JOBS_MAX})")
+    args = parser.parse_args(argv)
+    corners = [name for name in CORNERS if name in (args.corner or CORNERS)]
+
+    start = time.monotonic()
+    try:
+        kit_dir()
+        runs = plan(corners)
+    except SizingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    results, failures = run_all(runs, args.out, args.jobs)
+    text, check_failures = report(results, corners)
+    print(text)
+    print(f"{len(results)} of {len(runs)} runs parsed in {time.monotonic() - start:.1f} s, folders under {args.out}")
+    for failure in failures + check_failures:
+        print(f"FAIL {failure}")
+    return 1 if failures or check_failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
