@@ -9,14 +9,14 @@ each. The four cases S1 to S4 come from a second review of the plan
 finding forward with the test or run that covers it and says plainly whether
 that test exists.
 
-In this first issue three things exist or are being built. The sizing benches
-for T-gate resistance and clamp bounce run at schematic level
-(``python -m otadi.sizing``, reported in ``doc/sizing.rst``). The layouts of
-adamp_x1 and adamp_x4 go through ``signoff run signoff/otadi.toml`` with its
-drc, abutment, lvs, pex, lef and original checks. A planted fault, one clamp
-of adamp_x1 without its contact, must make lvs fail. For this review we added
-``python -m otadi.review`` (decks in ``benches/review/``), a schematic-level
-runner for cases S3 and S4. Everything else named below is not built yet.
+Three things exist so far. The sizing benches for T-gate resistance and clamp
+bounce run at schematic level (``python -m otadi.sizing``, reported in
+``doc/sizing.rst``). The layouts of adamp_x1 and adamp_x4 go through
+``signoff run signoff/otadi.toml`` with its drc, abutment, lvs, pex, lef,
+original, logic and spec checks. A planted fault, one clamp of adamp_x1
+without its contact, makes lvs and logic fail. For the second review
+``python -m otadi.review`` (decks in ``benches/review/``) runs cases S3 and S4
+at schematic level. Everything else named below is not built yet.
 
 Findings of the first review
 ----------------------------
@@ -50,8 +50,12 @@ Findings of the first review
      - A specification bench with the coupled-pair load at slow and fast,
        undriven rail at most 10% of VDD, and a sweep that takes a coupled load.
      - Partly. The schematic bounce bench of ``python -m otadi.sizing`` picks
-       the clamp widths, and lvs compares the drawn clamps with the schematic.
-       The bench on extracted cells and the sweep are not built.
+       the clamp widths at slow and fast, and lvs compares the drawn clamps
+       with the schematic. The specification rows ``bounce_x1_undriven`` and
+       ``bounce_x4_undriven`` of ``signoff run`` hold the bench on the
+       extracted cells at typ and slow, the corners of the locked
+       specification. The fast corner on extracted cells and the sweep with a
+       coupled load are not built.
    * - R3
      - Setup and hold against VA are energy limits, so signoff's "disturbed 30%
        short" cannot be shown and the VA arc energy, which enters through an
@@ -137,8 +141,8 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-The runs below are schematic-level ngspice runs of adamp_x4 (adamp_x8 for the
-strip pair) on the kit's PSP models, made by ``python -m otadi.review`` with
+The runs below are schematic-level ngspice runs of adamp_x4 on the kit's PSP
+models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made by ``python -m otadi.review`` with
 ``PDK_ROOT`` pointing at the kit. The rules that follow from these cases are in
 ``doc/power_clock.rst``.
 
@@ -193,7 +197,7 @@ strip pair) on the kit's PSP models, made by ``python -m otadi.review`` with
      - The strip's RMS limit has no stated period, so idle time in the bench
        can hide an overload when ramps run back to back.
      - ``python -m otadi.review --case strip`` at fast 1.65 V with 10 ns sine
-       ramps. Two adamp_x8 at 4 pF draw 0.894 mA RMS with VA ramping 36% of the
+       ramps. Two adamp_x8 (each two adamp_x4 in parallel) at 4 pF draw 0.894 mA RMS with VA ramping 36% of the
        period and 1.489 mA back to back, so the pair passes the 1 mA limit only
        with idle time. The case's arithmetic holds, and one sine ramp at typ
        has 0.274 mA RMS, so the architecture's 0.16 mA means VA ramped for 34%
