@@ -42,10 +42,12 @@ among the candidates. A run stops with an error if a device is missing, if the
 two clamps differ, if a T-gate device reaches a net outside its T-gate, if a
 cell has no rated load or if the design's clamp is not drawable.
 
-Each deck is run in batch with one thread. ``otadi/sizing.py`` reads the
-``name = value`` lines that each deck prints and refuses a run that exits with
-an error, prints an ngspice error or a failed measurement, or misses, repeats
-or garbles a value.
+Each deck is run in batch with one thread in its own folder by
+``otadi/ngspice.py``, which the review benches share. It fills the deck's
+placeholders and refuses a deck with a placeholder left open or a value it
+does not use. It reads the ``name = value`` lines that each deck prints and
+refuses a run that exits with an error, prints an ngspice error or a failed
+measurement, or misses, repeats or garbles a value.
 
 ========= ================= ======= ========= ====================================
 Corner    Process section   VDD     Temp      Benches

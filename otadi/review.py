@@ -2,10 +2,6 @@
 
 import argparse
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -13,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells
+from . import cells, ngspice
 from .schematic import spice
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches" / "review"
@@ -40,13 +36,10 @@ CELLS_PER_SEGMENT = 2
 FLOAT_FRACTION = 0.1
 OVERDRIVE = 0.1
 HAND_TOLERANCE = 0.15
-TIMEOUT = 900
 
 POWERUP_NAMES = ("well_peak", "well_held", "vdd_peak", "vdd_held", "va_held")
 OVERDRIVE_NAMES = ("va_rail", "va_over", "va_under", "well_over", "well_far")
 STRIP_NAMES = ("peak_out", "peak_back", "rms_period", "rms_ramp", "charge_ramp")
-
-LINE = re.compile(r"^\s*([a-z_]+) = (\S+)\s*$")
 
 
 class ReviewError(Exception):
@@ -63,78 +56,9 @@ class Run:
     info: dict = field(default_factory=dict)
 
 
-def fill(template, values):
-    def substitute(match):
-        key = match.group(1)
-        if key not in values:
-            raise ReviewError(f"deck placeholder {key} has no value")
-        return str(values[key])
-
-    text = re.sub(r"\{\{([A-Z_]+)\}\}", substitute, template)
-    if "{{" in text or "}}" in text:
-        raise ReviewError("deck has a malformed placeholder")
-    return text
-
-
-def parse(output, names):
-    found = {}
-    for line in output.splitlines():
-        match = LINE.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name, text = match.groups()
-        if name in found:
-            raise ReviewError(f"{name} printed twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise ReviewError(f"{name} = {text} is not a number") from None
-        if not math.isfinite(value):
-            raise ReviewError(f"{name} = {text} is not finite")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ReviewError("no value for " + ", ".join(missing))
-    return found
-
-
-def kit_files():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ReviewError("PDK_ROOT is not set")
-    ngspice = Path(root) / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    spiceinit = ngspice / ".spiceinit"
-    models = ngspice / "models" / "cornerMOSlv.lib"
-    for path in (spiceinit, models):
-        if not path.is_file():
-            raise ReviewError(f"kit file {path} is missing")
-    return spiceinit
-
-
-def simulate(run, out, spiceinit, ngspice="ngspice"):
-    folder = Path(out) / run.name
-    folder.mkdir(parents=True, exist_ok=True)
-    template = (BENCHES / run.deck).read_text()
-    (folder / "deck.cir").write_text(fill(template, run.values))
-    (folder / NETLIST).write_text(run.netlist)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        result = subprocess.run(
-            [ngspice, "-b", "deck.cir"], cwd=folder, env=environment,
-            capture_output=True, text=True, timeout=TIMEOUT)
-    except FileNotFoundError:
-        raise ReviewError(f"{run.name}: {ngspice} not found") from None
-    except subprocess.TimeoutExpired:
-        raise ReviewError(f"{run.name}: ngspice did not finish in {TIMEOUT} s") from None
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ReviewError(f"{run.name}: ngspice exit status {result.returncode}")
-    try:
-        return parse(result.stdout, run.names)
-    except ReviewError as error:
-        raise ReviewError(f"{run.name}: {error}") from None
+def simulate(run, out, command="ngspice"):
+    return ngspice.run(Path(out) / run.name, BENCHES / run.deck, run.values, run.names,
+                       {NETLIST: run.netlist}, command)
 
 
 # circuit description
@@ -180,11 +104,14 @@ def under_test(drive, cell):
 
 
 def cell_values(drive, corner, cell):
-    library, vdd, temperature = CORNERS[corner]
+    """Deck values common to the three benches."""
+    library, _, temperature = CORNERS[corner]
     name, definition = under_test(drive, cell)
-    load = copies(drive, cell) * cell.rated_load_pf * 1e-12
-    return {"LIB": library, "TEMP": temperature, "VDD": vdd, "NETLIST": NETLIST,
-            "SUBCKT": name, "DUT": definition, "LOAD": f"{load:.6g}"}
+    return {"LIB": library, "TEMP": temperature, "NETLIST": NETLIST, "SUBCKT": name, "DUT": definition}
+
+
+def rated_load(drive, cell):
+    return f"{copies(drive, cell) * cell.rated_load_pf * 1e-12:.6g}"
 
 
 # power-clock before VDD
@@ -200,14 +127,14 @@ def powerup_runs(drive=4):
     for rail, text in rails.items():
         values = cell_values(drive, "typ", cell)
         values.update(TITLE=f"{label(drive, cell)} with VDD {rail} and VA ramped", RAIL=text,
-                      SWING=CORNERS["typ"][1])
+                      LOAD=rated_load(drive, cell), SWING=CORNERS["typ"][1])
         runs.append(Run(f"powerup_x{drive}_{rail}", "powerup.cir", values, POWERUP_NAMES,
                         netlist, {"rail": rail, "drive": drive}))
     for corner in ("typ", "slow"):
         vdd = CORNERS[corner][1]
         values = cell_values(drive, corner, cell)
         values.update(TITLE=f"{label(drive, cell)} with VA past the rails, {corner}",
-                      VLOW=-0.5, VHIGH=round(vdd + 0.5, 2),
+                      VDD=vdd, VLOW=-0.5, VHIGH=round(vdd + 0.5, 2),
                       VOVER=round(vdd + OVERDRIVE, 2), VUNDER=-OVERDRIVE,
                       VFAR=round(vdd + 3 * OVERDRIVE, 2))
         runs.append(Run(f"overdrive_x{drive}_{corner}", "overdrive.cir", values,
@@ -265,7 +192,7 @@ def strip_runs():
         swing = CORNERS[corner][1]
         pwl, windows, period = ramp_pwl(swing, RAMP, duty, shape)
         timing = "back to back" if duty == 1 else "with idle time"
-        values.update(windows, PWL=pwl,
+        values.update(windows, PWL=pwl, VDD=swing, LOAD=rated_load(drive, cell),
                       TITLE=f"{label(drive, cell)}, VA current, {corner}, "
                             f"10 ns {shape} ramps {timing}")
         name = (f"strip_x{drive}_{corner}_{shape}_"
@@ -403,14 +330,14 @@ def main(argv=None):
     cases = arguments.case or ["powerup", "strip"]
 
     try:
-        spiceinit = kit_files()
+        ngspice.kit()
         runs = {"powerup": powerup_runs() if "powerup" in cases else [],
                 "strip": strip_runs() if "strip" in cases else []}
         everything = runs["powerup"] + runs["strip"]
         with ThreadPoolExecutor(arguments.jobs) as pool:
             outputs = list(pool.map(
-                lambda run: simulate(run, arguments.out, spiceinit), everything))
-    except ReviewError as error:
+                lambda run: simulate(run, arguments.out), everything))
+    except (ReviewError, ngspice.NgspiceError) as error:
         print(f"review: {error}", file=sys.stderr)
         return 1
 

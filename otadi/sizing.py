@@ -7,22 +7,17 @@ import concurrent.futures
 import dataclasses
 import getpass
 import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 import tempfile
 import time
 from pathlib import Path
 
-from . import cells
+from . import cells, ngspice
 from .circuit import Cell
 from .schematic import spice
 
 BENCH_DIR = Path(__file__).resolve().parent.parent / "benches" / "sizing"
 NETLIST = "cell.spice"
-KIT = "ihp-sg13g2"
 JOBS_MAX = 3
 
 SIZED_CELLS = ("adamp_x1", "adamp_x4")
@@ -194,7 +189,7 @@ class Run:
         if self.bench in TGATE_BENCHES:
             return tgate(cell)
         if self.clamp is None:
-            raise SizingError(f"{self.name}: bench {self.bench} needs a clamp")
+            raise SizingError(f"bench {self.bench} needs a clamp")
         return with_clamp(cell, self.clamp)
 
     def netlist(self) -> str:
@@ -206,9 +201,10 @@ class Run:
             "section": corner.section,
             "temp": corner.temp,
             "vdd": corner.vdd,
-            "vmid": corner.vdd / 2,
             "subckt": self.circuit().name,
         }
+        if self.bench in TGATE_BENCHES:
+            values["vmid"] = corner.vdd / 2
         if self.bench == "tgate_dc":
             values |= {"half_dv": DC_DIFFERENCE / 2, "vc_step": DC_STEP}
         elif self.bench == "tgate_step":
@@ -246,97 +242,15 @@ def trapezoid(ramp: float) -> dict[str, float]:
     }
 
 
-# Deck templating
-
-PLACEHOLDER = re.compile(r"\{\{\s*(\w+)\s*\}\}")
-
-
-def render(template: str, values: dict[str, str]) -> str:
-    missing = sorted({name for name in PLACEHOLDER.findall(template) if name not in values})
-    if missing:
-        raise SizingError(f"deck placeholders without a value: {', '.join(missing)}")
-    text = PLACEHOLDER.sub(lambda match: values[match.group(1)], template)
-    if "{{" in text or "}}" in text:
-        raise SizingError("deck has a malformed placeholder")
-    return text
-
-
-# Output parsing
-
-VALUE_LINE = re.compile(r"^(\w+) = (\S*)\s*$")
-FAILURE_LINE = re.compile(r"^\s*(error\b|.*\bfailed!)", re.IGNORECASE)
-
-
-def parse_output(text: str, names: tuple[str, ...]) -> dict[str, float]:
-    found: dict[str, list[str]] = {name: [] for name in names}
-    for line in text.splitlines():
-        if FAILURE_LINE.match(line):
-            raise SizingError(f"ngspice reported: {line.strip()}")
-        match = VALUE_LINE.match(line)
-        if match and match.group(1) in found:
-            found[match.group(1)].append(match.group(2))
-        elif any(line.startswith(name + " ") or line.startswith(name + "=") for name in names):
-            raise SizingError(f"garbled output line: {line.strip()}")
-
-    values = {}
-    for name, texts in found.items():
-        if not texts:
-            raise SizingError(f"missing output {name}")
-        if len(texts) > 1:
-            raise SizingError(f"output {name} given {len(texts)} times")
-        try:
-            value = float(texts[0])
-        except ValueError:
-            raise SizingError(f"garbled value for {name}: {texts[0]!r}") from None
-        if not math.isfinite(value):
-            raise SizingError(f"garbled value for {name}: {texts[0]!r}")
-        values[name] = value
-    return values
-
-
 # Running
 
-def kit_dir() -> Path:
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise SizingError("PDK_ROOT is not set")
-    kit = Path(root) / KIT
-    if not (kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file():
-        raise SizingError(f"no ngspice models under {kit}")
-    return kit
-
-
-def run_deck(run: Run, out: Path, ngspice: str = "ngspice") -> dict[str, float]:
-    folder = out / run.name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-
-    kit = kit_dir()
-    shutil.copy(kit / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+def run_deck(run: Run, out: Path, command: str = "ngspice") -> dict[str, float]:
     try:
-        (folder / NETLIST).write_text(run.netlist())
-        template = (BENCH_DIR / f"{run.bench}.cir").read_text()
-        (folder / "deck.cir").write_text(render(template, run.values()))
-    except (OSError, SizingError) as error:
+        netlist, values = run.netlist(), run.values()
+    except SizingError as error:
         raise SizingError(f"{run.name}: {error}") from None
-
-    env = dict(os.environ, PDK=KIT, PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
-    with open(folder / "stdout.txt", "w") as stdout, open(folder / "stderr.txt", "w") as stderr:
-        try:
-            status = subprocess.run(
-                [ngspice, "-b", "deck.cir"], cwd=folder, env=env, stdout=stdout, stderr=stderr
-            ).returncode
-        except OSError as error:
-            raise SizingError(f"{run.name}: cannot start ngspice: {error}") from None
-    if status != 0:
-        raise SizingError(f"{run.name}: ngspice exited with status {status}")
-
-    try:
-        output = (folder / "stdout.txt").read_text() + (folder / "stderr.txt").read_text()
-        return parse_output(output, OUTPUTS[run.bench])
-    except (OSError, SizingError) as error:
-        raise SizingError(f"{run.name}: {error}") from None
+    return ngspice.run(out / run.name, BENCH_DIR / f"{run.bench}.cir", values, OUTPUTS[run.bench],
+                       {NETLIST: netlist}, command)
 
 
 def plan(corners: list[str]) -> list[Run]:
@@ -364,7 +278,7 @@ def run_all(runs: list[Run], out: Path, jobs: int) -> tuple[dict[Run, dict[str, 
             try:
                 results[run] = future.result()
                 print(f"done {run.name}", file=sys.stderr, flush=True)
-            except SizingError as error:
+            except (SizingError, ngspice.NgspiceError) as error:
                 failures.append(str(error))
                 print(f"FAILED {error}", file=sys.stderr, flush=True)
     return results, failures
@@ -563,9 +477,9 @@ def main(argv: list[str] | None = None) -> int:
 
     start = time.monotonic()
     try:
-        kit_dir()
+        ngspice.kit()
         runs = plan(corners)
-    except SizingError as error:
+    except (SizingError, ngspice.NgspiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     results, failures = run_all(runs, args.out, args.jobs)

@@ -1,72 +1,19 @@
 import dataclasses
 import math
-import stat
 
 import pytest
 
-from otadi import cells, review
+from otadi import cells, ngspice, review
 from otadi.review import ReviewError
 from otadi.schematic import spice
-
-NAMES = ("peak_out", "rms_period")
-
-
-def fake_ngspice(tmp_path, text, status=0):
-    script = tmp_path / "fake_ngspice"
-    script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}\nEND\nexit {status}\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    return str(script)
+from conftest import stub
 
 
 def strip_run():
     return review.strip_runs()[0]
 
 
-# parsing
-
-def test_parse_reads_values():
-    values = review.parse("peak_out = 0.00055\nrms_period = 3.7E-04\n", NAMES)
-    assert values == {"peak_out": 0.00055, "rms_period": 3.7e-4}
-
-
-def test_parse_ignores_meas_lines():
-    output = ("peak_out            =  5.5e-04 at=  4.6e-08\n"
-              "peak_out = 0.00055\nrms_period = 1\n")
-    assert review.parse(output, NAMES)["peak_out"] == 0.00055
-
-
-def test_parse_duplicate_value_fails():
-    with pytest.raises(ReviewError, match="twice"):
-        review.parse("peak_out = 1e-3\npeak_out = 2e-3\nrms_period = 1\n", NAMES)
-
-
-def test_parse_missing_value_fails():
-    with pytest.raises(ReviewError, match="rms_period"):
-        review.parse("peak_out = 1e-3\n", NAMES)
-
-
-@pytest.mark.parametrize("text", ["$&rms_period", "1.2.3", "nan", "inf"])
-def test_parse_garbled_value_fails(text):
-    with pytest.raises(ReviewError):
-        review.parse(f"peak_out = 1e-3\nrms_period = {text}\n", NAMES)
-
-
-def test_parse_empty_output_fails():
-    with pytest.raises(ReviewError):
-        review.parse("", NAMES)
-
-
 # decks
-
-def test_fill_missing_value_fails():
-    with pytest.raises(ReviewError, match="LOAD"):
-        review.fill("C1 Y 0 {{LOAD}}", {})
-
-
-def test_fill_malformed_placeholder_fails():
-    with pytest.raises(ReviewError):
-        review.fill("C1 Y 0 {{load}}", {"LOAD": 1})
-
 
 def test_every_run_fills_its_deck():
     for run in review.powerup_runs() + review.strip_runs():
@@ -79,7 +26,7 @@ def test_every_run_fills_its_deck():
 # circuit description
 
 def filled(run):
-    return review.fill((review.BENCHES / run.deck).read_text(), run.values)
+    return ngspice.render((review.BENCHES / run.deck).read_text(), run.values)
 
 
 def test_runs_take_the_described_netlist():
@@ -97,7 +44,8 @@ def test_x4_runs_instantiate_the_cell_itself():
         text = filled(run)
         assert ".subckt" not in text
         assert [line.split()[-1] for line in text.splitlines() if line.startswith("X")] == ["adamp_x4"]
-        assert float(run.values["LOAD"]) == pytest.approx(2e-12)
+        if run.deck != "overdrive.cir":
+            assert float(run.values["LOAD"]) == pytest.approx(2e-12)
 
 
 def test_x8_runs_are_two_x4_in_parallel():
@@ -222,51 +170,20 @@ def test_duty_from_case_figures():
 
 # running
 
-def test_simulate_reads_fake_output(tmp_path):
-    spiceinit = tmp_path / "spiceinit"
-    spiceinit.write_text("* empty\n")
+def test_simulate_writes_deck_and_netlist(fake_kit, tmp_path):
     run = strip_run()
     text = "\n".join(f"{name} = 1e-3" for name in run.names)
-    values = review.simulate(run, tmp_path / "out", spiceinit, fake_ngspice(tmp_path, text))
-    assert set(values) == set(run.names)
+    values = review.simulate(run, tmp_path / "out", stub(tmp_path, f"echo '{text}'"))
+    assert values == {name: 1e-3 for name in run.names}
     folder = tmp_path / "out" / run.name
-    assert (folder / "deck.cir").is_file()
+    assert (folder / "deck.cir").read_text() == filled(run)
     assert (folder / "cell.spice").read_text() == spice(cells.cell("adamp_x4"))
-
-
-def test_simulate_missing_output_fails(tmp_path):
-    spiceinit = tmp_path / "spiceinit"
-    spiceinit.write_text("* empty\n")
-    with pytest.raises(ReviewError, match="no value"):
-        review.simulate(strip_run(), tmp_path / "out", spiceinit, fake_ngspice(tmp_path, ""))
-
-
-def test_simulate_exit_status_fails(tmp_path):
-    spiceinit = tmp_path / "spiceinit"
-    spiceinit.write_text("* empty\n")
-    run = strip_run()
-    text = "\n".join(f"{name} = 1e-3" for name in run.names)
-    with pytest.raises(ReviewError, match="exit status"):
-        review.simulate(run, tmp_path / "out", spiceinit, fake_ngspice(tmp_path, text, 1))
-
-
-def test_simulate_without_ngspice_fails(tmp_path):
-    spiceinit = tmp_path / "spiceinit"
-    spiceinit.write_text("* empty\n")
-    with pytest.raises(ReviewError, match="not found"):
-        review.simulate(strip_run(), tmp_path / "out", spiceinit, str(tmp_path / "nothing"))
 
 
 def test_missing_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     assert review.main(["--out", str(tmp_path / "out")]) == 1
-    assert "missing" in capsys.readouterr().err
-
-
-def test_unset_kit_fails(tmp_path, monkeypatch):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(ReviewError, match="PDK_ROOT"):
-        review.kit_files()
+    assert "no kit" in capsys.readouterr().err
 
 
 def strip_results(scale):

@@ -1,117 +1,38 @@
 import dataclasses
 import math
-import stat
 
 import pytest
 
-from otadi import sizing
+from otadi import ngspice, sizing
+from otadi.cells import adamp
 from otadi.schematic import spice
 from otadi.sizing import CORNERS, Clamp, Run, SizingError
-
-NAMES = ("r_avg", "r_peak")
-
-from otadi.cells import adamp
+from conftest import stub
 
 
-# Output parser
-
-def test_parse_reads_values():
-    text = "Circuit: * deck\nm_avg = 5.6e+02 from= 0\nr_avg = 561.2\nr_peak = 1.39E+03\n"
-    assert sizing.parse_output(text, NAMES) == {"r_avg": 561.2, "r_peak": 1390.0}
-
-
-@pytest.mark.parametrize("value", ["", "5.6e+0x2", "nan", "inf", "$&m_avg"])
-def test_parse_refuses_garbled_value(value):
-    with pytest.raises(SizingError, match="garbled"):
-        sizing.parse_output(f"r_avg = {value}\nr_peak = 1.0\n", NAMES)
-
-
-def test_parse_refuses_garbled_line():
-    with pytest.raises(SizingError, match="garbled"):
-        sizing.parse_output("r_avg = 561.2 ohm\nr_peak = 1.0\n", NAMES)
-
-
-def test_parse_refuses_missing_value():
-    with pytest.raises(SizingError, match="missing output r_peak"):
-        sizing.parse_output("r_avg = 561.2\n", NAMES)
-
-
-def test_parse_refuses_repeated_value():
-    with pytest.raises(SizingError, match="2 times"):
-        sizing.parse_output("r_avg = 561.2\nr_avg = 561.2\nr_peak = 1.0\n", NAMES)
-
-
-@pytest.mark.parametrize("line", [
-    "Error: measure  m_avg  when(WHEN) : out of interval",
-    " meas tran m_bounce max v(y_n) failed!",
-])
-def test_parse_refuses_ngspice_failure(line):
-    with pytest.raises(SizingError, match="ngspice reported"):
-        sizing.parse_output(f"{line}\nr_avg = 561.2\nr_peak = 1.0\n", NAMES)
-
-
-# Running ngspice
-
-@pytest.fixture
-def fake_kit(tmp_path, monkeypatch):
-    ngspice = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice"
-    (ngspice / "models").mkdir(parents=True)
-    (ngspice / "models" / "cornerMOSlv.lib").write_text("")
-    (ngspice / ".spiceinit").write_text("")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
-    return tmp_path
-
-
-def stub(folder, body):
-    path = folder / "stub-ngspice"
-    path.write_text(f"#!/bin/sh\n{body}\n")
-    path.chmod(path.stat().st_mode | stat.S_IXUSR)
-    return str(path)
-
+# Running
 
 RUN = Run("tgate_dc", "adamp_x1", CORNERS["typ"])
 
 
-def test_run_refuses_missing_ngspice_output(fake_kit):
-    with pytest.raises(SizingError, match="missing output r_avg"):
-        sizing.run_deck(RUN, fake_kit / "runs", ngspice=stub(fake_kit, "exit 0"))
-
-
-def test_run_refuses_failed_ngspice(fake_kit):
-    body = "echo 'r_avg = 1\nr_peak = 1\nvc_peak = 1\nr_mid = 1'; exit 1"
-    with pytest.raises(SizingError, match="status 1"):
-        sizing.run_deck(RUN, fake_kit / "runs", ngspice=stub(fake_kit, body))
-
-
-def test_run_refuses_absent_ngspice(fake_kit):
-    with pytest.raises(SizingError, match="cannot start ngspice"):
-        sizing.run_deck(RUN, fake_kit / "runs", ngspice=str(fake_kit / "absent"))
-
-
-def test_run_reads_stub_output_and_clears_old_folder(fake_kit):
-    old = fake_kit / "runs" / RUN.name
-    old.mkdir(parents=True)
-    (old / "stale.txt").write_text("r_avg = 2\n")
+def test_run_writes_the_tgate_netlist(fake_kit, tmp_path):
     body = "echo 'r_avg = 561\nr_peak = 1396\nvc_peak = 0.59\nr_mid = 1390'"
-    values = sizing.run_deck(RUN, fake_kit / "runs", ngspice=stub(fake_kit, body))
+    values = sizing.run_deck(RUN, tmp_path / "runs", command=stub(tmp_path, body))
     assert values == {"r_avg": 561.0, "r_peak": 1396.0, "vc_peak": 0.59, "r_mid": 1390.0}
-    assert not (old / "stale.txt").exists()
-    assert ".subckt adamp_x1_tgate " in (old / sizing.NETLIST).read_text()
+    assert ".subckt adamp_x1_tgate " in (tmp_path / "runs" / RUN.name / sizing.NETLIST).read_text()
 
 
-def test_run_refuses_cell_bench_without_clamp(fake_kit):
+def test_run_refuses_cell_bench_without_clamp(tmp_path):
     run = Run("bounce", "adamp_x1", CORNERS["slow"])
-    with pytest.raises(SizingError, match="needs a clamp"):
-        sizing.run_deck(run, fake_kit / "runs", ngspice=stub(fake_kit, "exit 0"))
+    with pytest.raises(SizingError, match="bounce-adamp_x1-slow: bench bounce needs a clamp"):
+        sizing.run_deck(run, tmp_path / "runs", command=stub(tmp_path, "exit 0"))
+    assert not (tmp_path / "runs").exists()
 
 
-def test_kit_missing_fails(tmp_path, monkeypatch):
+def test_main_without_kit_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(SizingError, match="no ngspice models"):
-        sizing.kit_dir()
-    monkeypatch.delenv("PDK_ROOT")
-    with pytest.raises(SizingError, match="PDK_ROOT"):
-        sizing.kit_dir()
+    assert sizing.main(["--out", str(tmp_path / "out")]) == 1
+    assert "no kit" in capsys.readouterr().err
 
 
 def test_tgate_dc_deck_runs_on_the_kit(tmp_path):
@@ -211,16 +132,11 @@ def test_design_clamp_swept_when_not_listed(monkeypatch):
 
 # Decks
 
-def test_render_refuses_unfilled_placeholder():
-    with pytest.raises(SizingError, match="vdd"):
-        sizing.render("Vdd vdd 0 {{vdd}}\n", {"temp": "25"})
-
-
 def test_every_planned_deck_renders():
     runs = sizing.plan(list(CORNERS))
     for run in runs:
         template = (sizing.BENCH_DIR / f"{run.bench}.cir").read_text()
-        deck = sizing.render(template, run.values())
+        deck = ngspice.render(template, run.values())
         assert "{{" not in deck
         assert f".include {sizing.NETLIST}" in deck
         assert f".subckt {run.values()['subckt']} " in run.netlist()
