@@ -5,18 +5,21 @@ The plan in the otadi architecture was reviewed before any design work. The
 ten findings R1 to R10 come from "Design review of the architecture", where
 each was worked through as a concrete case, and the plan was fixed for
 each. The four cases S1 to S4 come from a second review of the plan
-(issue 4), which was done by reading only. This document carries each
-finding forward with the test or run that covers it and says plainly whether
-that test exists.
+(issue 4), which was done by reading only. The five findings C1 to C5 come
+from the review of the change "Power-clock requirements". This document carries
+each finding forward with the test or run that covers it and says plainly
+whether that test exists.
 
-Three things exist so far. The sizing benches for T-gate resistance and clamp
+Four things exist so far. The sizing benches for T-gate resistance and clamp
 bounce run at schematic level (``python -m otadi.sizing``, reported in
 ``doc/sizing.rst``). The layouts of adamp_x1 and adamp_x4 go through
 ``signoff run signoff/otadi.toml`` with its drc, abutment, lvs, pex, lef,
 original, logic and spec checks. A planted fault, one clamp of adamp_x1
 without its contact, makes lvs and logic fail. For the second review
 ``python -m otadi.review`` (decks in ``benches/review/``) runs cases S3 and S4
-at schematic level. Everything else named below is not built yet.
+at schematic level. ``.ci/run`` installs, builds, runs the tests and signs off,
+and prints each stage's wall time. Everything else named below is not built
+yet.
 
 Findings of the first review
 ----------------------------
@@ -36,8 +39,8 @@ Findings of the first review
        rail at 0.45 to 0.6 V and costs 13 times the energy at T = 100 ns.
      - serious
      - Two phases, VP leading and enclosing VA. Inputs come from static logic
-       or the leading phase, stated per stage since S2, and ``otadi block``
-       refuses a netlist that breaks the rule.
+       or the leading phase, stated per stage since S2 and per net since C1,
+       and ``otadi block`` refuses a netlist that breaks the rule.
      - A bench on extracted ao21_x1 driving adamp_x4 with the block's clocks
        at typ and slow, and unit tests of the phase-rule check.
      - No. ao21_x1, the block and the phase-rule check are not built.
@@ -62,7 +65,8 @@ Findings of the first review
        input pin, fails the energy comparison.
      - serious
      - Setup and hold defined by a 10% rise in cycle energy, referred to VA's
-       50% crossings with data transition as a second index since S1. The
+       50% crossings with data transition as a second index since S1, and
+       against the power-clock pin of the stage each input feeds since C2. The
        differences go under ``[models] differs`` and an own bench holds each
        figure.
      - ``signoff run --only arcs`` on adamp_x1, then the own bench with one
@@ -91,9 +95,10 @@ Findings of the first review
      - The VA strip was sized from C V / T against a DC limit, while the peak
        VA current is well above C V / T and fast ramps overload the strip.
      - serious
-     - Rated ramp 10 ns to 200 ns. RMS current held to 1 mA per strip segment
-       and 0.4 mA per Via3 at the fast 1.65 V corner, taken at the minimum
-       period with ramps back to back since S4.
+     - Rated ramp 10 ns to 200 ns, stated as the 20 to 80% transition since
+       C4. RMS current held to 1 mA per strip segment and 0.4 mA per Via3 at
+       the fast 1.65 V corner, taken with ramps back to back since S4, at the
+       shortest full ramp since C4.
      - A bench printing peak and RMS VA current of every cell at every corner,
        compared once with a hand calculation, and a check on the routed
        database that sums the drivers on each segment.
@@ -105,11 +110,17 @@ Findings of the first review
        290 CPU-minutes against a CI limit of 60 minutes.
      - serious
      - A time budget per stage, 5 by 5 delay grids, analytic brackets for the
-       constraint searches. The data-transition index of S1 has to fit the
-       same budget.
+       constraint searches. Since C3 the data-transition index of S1 is filled
+       from a one-slope model, and the budget states the constraint counts
+       and the solver tolerances.
      - ``.ci/run`` prints each stage's wall time, and one run pinned to 2 cores
        is recorded.
-     - No. CI and characterisation are not built.
+     - Partly. ``.ci/run`` prints each stage's wall time. On 8 cores install
+       took 65 s, build 5 s, tests 15 s and signoff 45 s, 130 s in all. Pinned
+       to 2 cores with ``taskset -c 0,1 .ci/run``, on a machine where other
+       work was running, the same stages took 70 s, 6 s, 15 s and 107 s,
+       198 s in all. The characterisation stage that the budget is for does
+       not exist yet.
    * - R8
      - A slope fitted over 0.5 to 200 ns straddles R*C and measures where the
        window sits rather than the mechanism.
@@ -213,3 +224,199 @@ one, because the T-gate's resistance peaks mid-rail and the lag it builds is
 released late in the ramp. The 0.38 mA equals the ideal sine peak of pi/2 times
 C V / T. The conclusion does not depend on the shape, since the RMS current
 during any ramp is at least its mean C V / T, 0.24 mA at typ.
+
+Review of the power-clock change
+--------------------------------
+
+The change "Power-clock requirements" (``doc/power_clock.rst``) was given to
+one design reviewer, who saw only the requirements and the plan. These were the
+architecture, the first review, the locked limits and the cases S1 to S4, and
+no other file of the repository. The reviewer worked concrete cases through the
+changed rules and stopped at five faults. The plan in ``doc/power_clock.rst``
+now has a fix for each, and no test covers any of them yet.
+
+The runs are short schematic-level ngspice 45 runs on the kit's PSP models, on
+netlists that the reviewer wrote from the architecture's section Circuits, not
+on the project's cells. The clamp widths are the reviewer's assumption, 0.3 um
+for x1, 1 um for x4 and 2 um for x8, of which the first two equal the clamps
+chosen in ``doc/sizing.rst``. adamp2_x8 is an adamp_x1 pre-stage on VP driving
+an x8 stage on VA. As a check of these netlists, adamp_x4 at 2 pF per rail and
+T = 100 ns with linear ramps took 59.3 fJ per cycle from VA
+(``python v1_validate.py typ``), inside the architecture's 56 to 64 fJ. Corners
+are typ unless stated, T is the full ramp, and transitions are 20 to 80%. Each
+row names the reviewer's script, run with the project's Python in the
+reviewer's own run folder. These scripts and their decks are not in the
+repository. No extracted netlist, no static timing and no OpenROAD run was
+made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 25 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+     - Exists
+   * - C1
+     - The change's phase rule looks only at the type of the driving cell.
+       adamp_x1 on VA driving adamp_x4 on the same VA through two
+       sg13g2_buf_1 passes it, yet at T = 100 ns and 2 pF per rail the cycle
+       takes 762 fJ from VA, 12.8 times the stage fed from VP, and Y_N stays
+       at 0.44 V through VA's low time. adamp2_x8 with its VA and VP pins
+       swapped also passes and costs 8.58 pJ per cycle against 0.119 pJ at
+       4 pF per rail. A legal VP to VA path through two buf_1 draws 444 fJ per
+       cycle from VDD, because the buffers see the ramp
+       (``python f1_static.py typ``, ``python h2_pins.py``).
+     - serious
+     - Every net has a phase. A power-clocked output takes the phase of the
+       net on its power-clock pin, and a static output the latest phase of
+       its inputs. Inputs of VP stages take static nets only, inputs of VA
+       stages static or VP nets. adamp2_x8 has its VP pin on VP and its VA
+       pin on VA, each dual-rail pair comes from one splitter, tie or
+       power-clocked cell, and a static cell on a power-clocked net is
+       refused.
+     - Unit tests of the check in which a buffer between two VA stages, an
+       inverter between two VP gates, adamp2_x8 with VA and VP swapped, and
+       A and A_N from two splitters are each refused, and a legal bus8-like
+       netlist is accepted.
+     - No. The check in ``otadi block`` is not built.
+   * - C2
+     - Setup and hold of adamp2_x8 are taken against VA, but A and A_N feed
+       its pre-stage on VP. At 4 pF per rail and T = 100 ns, data changing
+       at the end of VP's rise cost 171 fJ per cycle against 122 fJ for data
+       settled before VP. The difference came through VP (45 fJ) while VA's
+       energy did not change, so a search on VA's energy misses it. A setup
+       referred to VA also moves with the gap between the clocks. With 100 ns
+       between VP's end and VA's start, data arriving 50 ns after VP's end
+       meet a setup searched without that gap and still cost the higher
+       figure (``python f2_adamp2.py typ``).
+     - serious
+     - Setup and hold of each input are taken against the power-clock pin of
+       the stage it feeds, which for adamp2_x8 is VP, and its Liberty arcs
+       name VP as related pin. The energy of every search is summed over VP,
+       VA, VDD and the data inputs.
+     - A unit test of the Liberty writer in which the setup and hold arcs of
+       adamp2_x8 name VP. A specification bench of adamp2_x8 at typ and slow
+       with data at VP's 50% crossing and at VP's end, with no gap and with
+       one ramp between VP and VA, reporting each pin's energy.
+     - No. adamp2_x8, characterisation and the Liberty writer are not built.
+   * - C3
+     - A full data-transition index multiplies the constraint searches by
+       five. Ten dual-rail input pairs, setup and hold for both data values,
+       five VA transitions and about eight runs per search make 1600 runs per
+       corner. At 0.48 s per two-cycle run of the adamp_x4 schematic the
+       one-dimensional constraints take about 26 CPU-minutes at typ and slow,
+       five data transitions about 128, and the stage about 182 against its
+       budget of 12 minutes on 8 cores, which is 96 CPU-minutes
+       (``python f3_time.py``). The run time is a lower bound, since
+       extracted netlists are larger and at a 100 ns VA transition the
+       default step put a 2.4 fJ error on the reference energy against a
+       3.5 fJ threshold. With reltol = 1e-4 and a 0.5 ns step a run took
+       1.3 s (``python f3_setup_fine.py 100 0.5``).
+     - serious
+     - Five searches per pair in VA transition at a 10 ns data transition,
+       and one at a 200 ns data transition for the slope k, fill the index
+       from ``setup(d, v) = s(v) + k (d - 10 ns)`` for about 5 CPU-minutes
+       more at typ and slow. On adamp_x4, k = 0.767 gives 147.5 ns against
+       105.8 ns searched at a 100 ns data and VA transition, and the model
+       lies on or above every searched setup (``python f3_setup.py 10`` and
+       the run above). The budget states the constraint counts and the solver
+       tolerances.
+     - A specification bench at typ that compares the model with full
+       searches at a 100 ns data transition for VA transitions of 10 and
+       100 ns, and fails if the model lies below a search. The stage time in
+       the 2-core record of R7.
+     - No. Characterisation is not built.
+   * - C4
+     - The change's strip run uses 10 ns full sine ramps, whose transition of
+       4.1 ns lies below the Liberty index. A generator built to the rated
+       10 ns transition has 24.4 ns sine ramps, and adamp_x4 then draws
+       0.152 mA RMS back to back at fast 1.65 V against the change's
+       0.372 mA, so strips and vias come out 2.4 times too large. At the
+       change's minimum periods of 20 ns, and 40 ns with VP, the power-clock
+       is at VSS only for an instant, which leaves no time for data to change
+       (``python f4_strip.py``).
+     - minor
+     - Every ramp is stated by its 20 to 80% transition, with the full ramp
+       1.67 times that for a linear and 2.44 times for a sine shape. The
+       minimum period is two full ramps plus a stated VA-low window for the
+       splitter's delay, setup and hold, and with VP four full ramps plus a
+       VP-low window. Strip RMS is taken back to back at the shortest full
+       ramp the generator may produce.
+     - The strip bench reports the transition of its own VA waveform and
+       fails outside the Liberty index. A unit test of the period rule in
+       which a 10 ns full sine ramp is refused.
+     - No. ``python -m otadi.review --case strip`` still runs 10 ns full
+       ramps.
+   * - C5
+     - The change bounds VA's high level against VDD only, but in a VA stage
+       fed from a VP stage the gate of the off pFET sits at VP's high level.
+       With VA at VDD + 0.1 V and VP at VDD - 0.1 V, adamp_x4 draws 96 nA
+       from VA at typ and 259 nA at slow, against 7.3 nA and 33 nA with the
+       gate at VDD. At typ and 100 ns of VA high time that adds about 12 fJ
+       per cycle. With VP at VDD - 0.2 V it draws 1.3 uA at typ and 2.1 uA
+       at slow (``python f5_vpgate.py``).
+     - minor
+     - The margin is taken at the cell. VA's high level stays within 0.1 V
+       above VDD and above the high level of every rail that gates its
+       T-gates, which gives VP's high level a lower bound. The block's IR
+       drop on VDD counts against the same margin.
+     - A case of the power-up bench with the off pFET's gate at the lowest
+       allowed VP level, at typ and slow, with a limit on VA's current.
+     - No. ``python -m otadi.review --case powerup`` holds that gate at VDD.
+
+The rules of the change that the reviewer worked through and found to hold are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Rule
+     - Case worked
+     - Result
+   * - VP encloses VA, and VA inputs come from a VP stage
+     - adamp_x1 on VP driving adamp_x4 on VA, 2 pF per rail
+       (``python f1_static.py typ``)
+     - The same energy as with ideal inputs at T = 100 ns, and both rails at
+       0.000 V through VA's low time.
+   * - No VP gate into adamp2_x8 (S2)
+     - adamp_x1 on VP driving adamp2_x8, 4 pF per rail
+       (``python h2_case2.py``)
+     - The pre-stage's undriven rail rose to 0.37 V (0.42 V at T = 20 ns) and
+       the cycle cost 5% more at T = 100 ns. The change had quoted R1's
+       figures for this case, and ``doc/power_clock.rst`` now gives these.
+   * - Setup and hold at the 50% crossings with a data-transition index (S1)
+     - A VP stage with a 100 ns linear ramp feeding adamp_x4 with a 100 ns VA
+       transition (``python h1_case1.py``)
+     - VA starting 5 ns after VP's start costs 226.6 fJ and fails the new
+       tables by about 55 ns, where a table taken from VA's start passes it.
+       VA starting 3 ns after VP's end costs 35.4 fJ and passes with about
+       43 ns of slack.
+   * - Power-clocks held at 0 until VDD is valid (S3)
+     - adamp_x4 with VA ramped to 1.20 V in 100 ns (``python h3_case3.py``)
+     - A floating VDD rail of 100 pF and 1 Mohm to ground was pumped to
+       0.41 V and both outputs rose to full swing. With the order kept, VA
+       drew 1 nA and only Y rose.
+   * - VA held at 0 until VP runs (R5)
+     - adamp2_x8 with its pins swapped, the case of C1
+       (``python h2_pins.py``)
+     - Both rails followed VA in every cycle, the state that the order rules
+       out.
+   * - 0.1 V margin past both rails (S3)
+     - DC sweep of VA on adamp_x4 with A high (``python f5_margin.py``)
+     - The change's VA currents were reproduced within 25% at typ and slow.
+       The off pFET into its clamp grows first, to 166 nA at typ and 423 nA
+       at slow at VDD + 0.2 V.
+   * - RMS strip current taken back to back (S4)
+     - adamp_x4, 2 pF, fast 1.65 V, 10 ns full sine ramps
+       (``python f4_strip.py``)
+     - 0.371 mA RMS back to back against 0.367 mA by hand, and 0.262 mA with
+       20 ns of VA-low time, so the back-to-back figure bounds every period
+       at that ramp.
+   * - RMS currents summed per strip segment and Via3 (S4)
+     - Sums of the change's figures
+     - The sum is exact for currents of one shape in phase and an upper bound
+       otherwise.

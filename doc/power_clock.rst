@@ -5,12 +5,18 @@ otadi cells take the energy for their outputs from two power-clocks, VP and VA,
 which ramp between VSS and VDD. This document states what a block that uses the
 library must do with them. The rules follow the otadi architecture (sections
 Power-clock phases, Row template and Characterisation) and the cases of issue 4.
-Each rule says whether a test holds it now.
+They were revised for the five findings C1 to C5 of the review of this change
+(``doc/design_review.rst``, section Review of the power-clock change). The
+architecture's sections Power-clock phases, Row template, Characterisation and
+Time budget still state the earlier rules, and this document holds where they
+differ. Each rule says whether a test holds it now.
 
 The figures below come from schematic-level ngspice runs of adamp_x4 and
 adamp_x8 on the kit's PSP models, made by ``python -m otadi.review`` with
-``PDK_ROOT`` pointing at the kit. The decks are in ``benches/review/``. No
-extracted netlist has been simulated for this document.
+``PDK_ROOT`` pointing at the kit. The decks are in ``benches/review/``. The one
+exception is the figure for a VP gate driving adamp2_x8, which comes from the
+reviewer's run named there. No extracted netlist has been simulated for this
+document.
 
 Phases
 ------
@@ -21,9 +27,15 @@ VP starts to fall only once VA is back at 0. Both run with the same period. The
 data inputs of a stage are static for the whole time its own power-clock is
 above VSS. This is the retractile cascade of Athas et al., "Low-Power Digital
 Systems Based on Adiabatic-Switching Principles", section IV, two stages deep.
+Its condition, that the inputs of a gate are held stable while the gate is
+energized, applies also where the inputs pass through static logic.
 
-A cell's stage is on the phase of the net its power-clock pin is connected to,
-not on the band it sits in. The rule is stated per input pin and per stage.
+Every net of the block therefore has a phase, ordered static, VP, VA. A
+block input port, a tie and a flip-flop output start a static net. A
+power-clocked output takes the phase of the net on the power-clock pin of its
+stage, not of the band the cell sits in. A static cell's output takes the
+latest phase among its inputs. The rule is then stated per input pin and per
+stage.
 
 .. list-table::
    :header-rows: 1
@@ -31,27 +43,44 @@ not on the band it sits in. The rule is stated per input pin and per stage.
 
    * - Input
      - Its stage runs on
-     - May be driven by
+     - May be driven by a net of phase
    * - A, A_N of a logic gate (and2_x1, ao21_x1) or an adamp whose
        power-clock pin is on VP
      - VP
-     - static logic only (split_x1, tie, sg13g2 cells)
+     - static
    * - A, A_N of adamp2_x8, which feed its pre-stage
      - VP
-     - static logic only
+     - static
    * - A, A_N of a logic gate or an adamp whose power-clock pin is on VA
      - VA
-     - static logic, or an output of a stage on VP
+     - static or VP
 
-The outputs of a VA stage go to the bus and to static receivers, never to a
-power-clocked input, because no later phase exists. Two VP gates in series,
-such as and2_x1 feeding ao21_x1, are therefore not allowed, and neither is a VP
-gate driving A or A_N of adamp2_x8. Such a cascade leaves the driven rail at
-0.45 to 0.6 V and costs 13 times the energy (finding R1 of the design review).
+Three more rules complete the check. The VP pin of adamp2_x8 must be on the VP
+net and its VA pin on the VA net, because with the two swapped its output stage
+leads its pre-stage and the cell sits in the state of finding R5 in every
+cycle. The two rails of each dual-rail input, such as A and A_N, must come
+from the two outputs of one splitter, tie or power-clocked cell. Inside the
+block a static cell must not take a power-clocked net, because its input then
+ramps with the power-clock and the cell draws current from VDD through the
+whole ramp (finding C1).
 
-**Test now:** none. ``otadi block`` is to check this rule on each input pin
-before placement and refuse a netlist that breaks it. The check, its unit tests
-and the per-pin phase it needs in the cell descriptions are not built.
+A power-clocked output therefore drives only a later phase or a block port.
+The outputs of a VA stage go to the ports, because no later phase exists. Two
+VP gates in series, such as and2_x1 feeding ao21_x1, are not allowed, and
+neither is a VP gate driving A or A_N of adamp2_x8. For two logic gates on one
+power-clock this is finding R1, where the driven rail was left at 0.45 to 0.6 V
+and the cycle cost 13 times the energy with 2 pF on the second stage. For a VP
+gate driving adamp2_x8 the reviewer's run (``python h2_case2.py``) found the
+pre-stage's undriven rail at 0.37 V and 5% more energy per cycle than with
+static inputs, at typ, 4 pF per rail and 100 ns full ramps. That run used the
+reviewer's own netlists, written from the architecture, with clamp widths that
+the reviewer assumed. The rule is kept for both cascades, since the mechanism
+is the same.
+
+**Test now:** none. ``otadi block`` is to check these rules on each net and
+input pin before placement and refuse a netlist that breaks them. The check,
+its unit tests and the per-pin phase it needs in the cell descriptions are not
+built.
 
 Power-up and power-down
 -----------------------
@@ -64,17 +93,22 @@ The power-clocks run only while VDD is valid.
 3. VP starts. VA stays at 0 until VP is running (finding R5).
 4. To stop, VA is held at 0 first and then VP, both before VDD starts to fall.
 
-At all times the high level of VP and VA stays within 0.1 V above VDD and the
-low level within 0.1 V below VSS.
+The low level of VP and VA stays within 0.1 V below VSS, and their high level
+within 0.1 V above VDD. VA's high level also stays within 0.1 V above the high
+level of every rail that gates its T-gates. For a VA stage fed from a VP stage
+that rail is VP, so VP's high level must not fall more than 0.1 V below VA's
+(finding C5). The levels are taken at the cell, so the block's IR drop on VDD
+counts against the same margin.
 
 The pFET sources of every T-gate are on the power-clock and their NWell is on
 VDD. A power-clock that rises while VDD is at 0 forward-biases these junctions
 and powers the VDD rail, and with it the NWell shared with the kit's cells in
-the row, through them (case S3 in the design review). The margin above VDD
-comes from a DC sweep of VA past both rails with Y driven. The first current to
-grow beyond VDD is the off T-gate's pFET, whose gate sits at VDD, conducting
-into its clamp. The current from the pFET junctions into the well stays small
-up to 0.3 V above VDD.
+the row, through them (case S3 in the design review). The margin above the
+rails comes from a DC sweep of VA past both rails with Y driven. The first
+current to grow is that of the off T-gate's pFET conducting into its clamp. Its
+gate sits at the high level of the data input, which is VDD in this bench and
+VP's high level in a stage fed from VP. The current from the pFET junctions
+into the well stays small up to 0.3 V above VDD.
 
 .. list-table:: adamp_x4, VA current past the rails (``python -m otadi.review --case powerup``)
    :header-rows: 1
@@ -95,20 +129,33 @@ up to 0.3 V above VDD.
      - 5.9 nA
      - 17 nA
 
-**Test now:** the schematic-level power-up bench above. Nothing checks a
-block's generator against the order or the margin, and the bench has not been
-run on extracted cells.
+**Test now:** the schematic-level power-up bench above, with the off pFET's
+gate at VDD only. The case with that gate at VP's lowest allowed level is not
+built, nothing checks a block's generator against the order or the margins,
+and the bench has not been run on extracted cells.
 
-Minimum period and strip current
---------------------------------
+Ramps, minimum period and strip current
+---------------------------------------
 
-The rated VA ramp is 10 ns to 200 ns. The minimum power-clock period is two
-rated minimum ramps back to back, 20 ns, and the RMS currents that size the
-power-clock strips and vias are taken at that period, at the fast 1.65 V corner
-(ff, -40 C). A block with VP runs at 40 ns or more, but a VA driven only from
-splitters may run back to back, so the rating does not assume idle time.
+A ramp is stated by its 20 to 80% transition, the measure that the kit's
+thresholds and the Liberty tables use. The full ramp from VSS to VDD is 1.67
+times the transition for a linear ramp and 2.44 times for a sine-shaped one.
+With the shape known, the start and the end of a ramp lie half a full ramp
+before and after its 50% crossing, which lets the phase order be checked from
+timing. The rated VA transition is 10 ns to 200 ns.
 
-.. list-table:: VA current per cell at the minimum period, 10 ns sine-shaped ramps, fast 1.65 V (``python -m otadi.review --case strip``)
+The minimum power-clock period of a block with VA only is two full VA ramps
+plus a VA-low window. With VP it is four full ramps plus a VP-low window. The
+block states its window, which must cover the splitter's delay and the setup
+and hold of the inputs that the splitters drive, so that data change only while
+their power-clock is at VSS (finding C4).
+
+The RMS currents that size the power-clock strips and vias are taken with ramps
+back to back at the shortest full ramp the block's generator may produce, at the
+fast 1.65 V corner (ff, -40 C). The rating thus assumes no idle time, which
+bounds every longer period at the same ramp.
+
+.. list-table:: VA current per cell, 10 ns full sine-shaped ramps back to back, fast 1.65 V (``python -m otadi.review --case strip``)
    :header-rows: 1
 
    * - Cell
@@ -124,35 +171,66 @@ splitters may run back to back, so the rating does not assume idle time.
      - 1.132 mA
      - 0.745 mA
 
+The ramps of this table have a 4.1 ns transition, below the rated range, so
+they size the strips and vias about 2.4 times too large (finding C4). The
+project's runs have not been repeated at the rated 10 ns transition, and until
+they are, the table serves as an upper bound.
+
 The RMS currents of the drivers fed through one segment of the 0.50 um Metal3
 strip add up to at most 1 mA (2 mA per um), for example two adamp_x4 or one
-adamp_x8. A Via3 array carries at most 0.4 mA RMS per via, so its via count is
-the summed RMS over 0.4 mA, rounded up. adamp_x8 is neither described nor
-drawn yet. Its row was simulated as two adamp_x4 subcircuits in parallel, both
-written from the circuit description of adamp_x4, which gives 8 um and 16 um
-T-gates and four 0.5 um clamp fingers per output.
+adamp_x8 at the table's figures. A Via3 array carries at most 0.4 mA RMS per
+via, so its via count is the summed RMS over 0.4 mA, rounded up. adamp_x8 is
+neither described nor drawn yet. Its row was simulated as two adamp_x4
+subcircuits in parallel, both written from the circuit description of adamp_x4,
+which gives 8 um and 16 um T-gates and four 0.5 um clamp fingers per output.
 
 **Test now:** the schematic-level runs above, with their mean and RMS currents
-compared with C V / T for a sine-shaped ramp. The bench over every cell and
-corner on extracted netlists, the vatap spacing and via counts derived from it,
-and the check on the routed database that sums the drivers on each segment are
-not built.
+compared with C V / T for a sine-shaped ramp. The strip bench does not yet
+report the transition of its own VA waveform or fail outside the Liberty index,
+and no unit test holds the period rule. The bench over every cell and corner on
+extracted netlists, the vatap spacing and via counts derived from it, and the
+check on the routed database that sums the drivers on each segment are not
+built.
 
 Setup and hold
 --------------
 
-Setup and hold of A and A_N against VA remain energy limits. The setup is the
-data arrival at which the cycle energy has risen by 10%, and the hold likewise
-on the falling ramp. They will be stored relative to VA's 50% crossings, the
-rising one for setup and the falling one for hold, because that is where static
-timing analysis applies them. The tables will have the data transition as a
-second index beside the VA transition, so that data from a VP stage ramping for
-10 ns to 200 ns is judged by its own ramp. A setup measured back from the start
-of VA's ramp would let VA start a few nanoseconds after a 100 ns VP ramp and
-still pass (case S1 in the design review).
+Setup and hold of each data input are energy limits taken against the
+power-clock pin of the stage that the input feeds, stated per pin like the
+phase table. For adamp2_x8 that is its VP pin, so its Liberty view names VP as
+the related pin of its constraint arcs (finding C2). The order of VP and VA is
+held by the phase rule and the generator, not by a timing arc. The setup is the
+data arrival at which the cycle energy, summed over VP, VA, VDD and the data
+inputs, has risen by 10%, and the hold likewise on the falling ramp. They are
+stored relative to the related pin's 50% crossings, the rising one for setup
+and the falling one for hold, because that is where static timing analysis
+applies them. A setup measured back from the start of VA's ramp would let VA
+start a few nanoseconds after a 100 ns full VP ramp and still pass (case S1 in
+the design review).
 
-**Test now:** none. Characterisation, the Liberty views and the specification
-bench for setup and hold are not built.
+The tables have the data transition as a second index beside the related pin's
+transition, so that data from a VP stage are judged by their own ramp. Each
+pair is searched with a 10 ns data transition at the five related-pin
+transitions v of the delay grid, which gives the setup s(v), and once more with
+a 200 ns data transition at the shortest v, which gives the pair's slope k.
+The table at data transition d is then filled from
+``setup(d, v) = s(v) + k (d - 10 ns)``, and hold the same way with its own
+slope. On the reviewer's adamp_x4 netlist the model lay on or above every
+searched setup, so there it errs on the pessimistic side (finding C3). The
+searches drive the data as a complementary swap, which gave the larger setup of
+the two data patterns wherever the reviewer searched.
+
+For the ten dual-rail input pairs of the library, with setup and hold for both
+data values, characterisation makes 240 constraint searches per corner of about
+eight runs each, 200 in related-pin transition and 40 for the slopes. The
+budget of the characterisation stage must state these counts and the time step
+and tolerance of the searches, because at long transitions the energy searches
+need a tighter step than the delay arcs. The architecture's section Time budget
+does not state them yet.
+
+**Test now:** none. Characterisation, the Liberty views, the specification
+bench for setup and hold and the bench that compares the model with full
+searches are not built.
 
 Summary
 -------
@@ -162,11 +240,18 @@ Summary
 
    * - Rule
      - Test now
-   * - Inputs per stage and phase
+   * - A phase per net, inputs per stage and phase, power-clock pins of
+       adamp2_x8, dual-rail pairs from one cell, no static cell on a
+       power-clocked net
      - none
-   * - Power-up and power-down order, 0.1 V margin
-     - schematic-level bench of adamp_x4
-   * - Minimum period 20 ns, RMS taken back to back
-     - schematic-level runs of adamp_x4 and adamp_x8
-   * - Setup and hold at VA's 50% crossings, data transition indexed
+   * - Power-up and power-down order, 0.1 V margin at the cell against VDD and
+       against every rail that gates the T-gates
+     - schematic-level bench of adamp_x4, gate at VDD only
+   * - Ramps stated by transition, minimum period with a stated low window,
+       RMS taken back to back at the shortest full ramp
+     - none for the transition and the period. Schematic-level runs of
+       adamp_x4 and adamp_x8 at 10 ns full ramps for the RMS currents.
+   * - Setup and hold against the fed stage's power-clock pin at its 50%
+       crossings, energy over every pin, data-transition index from a
+       one-slope model, constraint counts in the budget
      - none
