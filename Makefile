@@ -15,7 +15,7 @@ setup: $(VENV)/installed
 
 build: setup
 	mkdir -p build
-	$(PYTHON) -m otadi.cli build --set $(SET) --out build/
+	$(PYTHON) -m otadi.cli build $(foreach name,$(SET),--set $(name)) --out build/
 
 views: build
 	cp build/lef/otadi.lef lef/otadi.lef

@@ -1,34 +1,39 @@
 """Builds the views of a cell set."""
 import csv
+import io
 from pathlib import Path
 
 from . import lef, schematic, verilog
 from .cells import cell as describe
-from .layout import build_amplifier
+from .layout import build as draw
 from .template import template
 
 
 def build(names: tuple[str, ...], out: Path, progress=print) -> dict:
+    """Every view is made in memory first, so a cell that cannot be drawn leaves out untouched."""
     row = template()
-    for folder in ("gds", "lef", "spice", "verilog"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
-
-    cells, macros, fallbacks = [], [], []
+    cells, layouts, macros, fallbacks = [], [], [], []
     for name in names:
         progress(f"build {name}")
         cell = describe(name)
+        layout, top, cell_fallbacks = draw(cell, row)
         cells.append(cell)
-        (out / "spice" / f"{name}.spice").write_text(schematic.spice(cell))
-        layout, top, cell_fallbacks = build_amplifier(cell, row)
-        layout.write(str(out / "gds" / f"{name}.gds"))
+        layouts.append((name, layout))
         macros.append(lef.macro(cell, layout, top, row))
         fallbacks += cell_fallbacks
 
+    table = io.StringIO()
+    writer = csv.writer(table, lineterminator="\n")
+    writer.writerow(["cell", "step", "reason"])
+    for fallback in fallbacks:
+        writer.writerow([fallback.cell, fallback.step, fallback.reason])
+
+    for folder in ("gds", "lef", "spice", "verilog"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for cell, (name, layout) in zip(cells, layouts):
+        (out / "spice" / f"{name}.spice").write_text(schematic.spice(cell))
+        layout.write(str(out / "gds" / f"{name}.gds"))
     (out / "lef" / "otadi.lef").write_text(lef.library(macros))
     (out / "verilog" / "otadi.v").write_text(verilog.library(cells))
-    with open(out / "fallback.csv", "w", newline="") as handle:
-        writer = csv.writer(handle)
-        writer.writerow(["cell", "step", "reason"])
-        for fallback in fallbacks:
-            writer.writerow([fallback.cell, fallback.step, fallback.reason])
+    (out / "fallback.csv").write_text(table.getvalue())
     return {"cells": [cell.name for cell in cells], "fallbacks": len(fallbacks)}

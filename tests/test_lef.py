@@ -6,7 +6,7 @@ import pytest
 
 from otadi import lef
 from otadi.cells import cell as describe
-from otadi.layout import build_amplifier
+from otadi.layout import build as draw
 from otadi.lef import LefError
 from otadi.template import template
 
@@ -17,7 +17,7 @@ NAME = "adamp_x1"
 def built():
     row = template()
     cell = describe(NAME)
-    layout, top, _ = build_amplifier(cell, row)
+    layout, top, _ = draw(cell, row)
     return cell, layout, top, row
 
 

@@ -1,14 +1,22 @@
 """Cell registry and cell sets."""
+from ..circuit import DescriptionError
 from . import adamp as amplifier
+from .ao21 import ao21
+from .split import split
+from .vatap import vatap
 
 CELLS = {
     "adamp_x1": lambda: amplifier.adamp(1),
     "adamp_x4": lambda: amplifier.adamp(4),
+    "split_x1": split,
+    "vatap": vatap,
+    "ao21_x1": ao21,
 }
 
+CORE = ("adamp_x1", "adamp_x4", "split_x1", "vatap", "ao21_x1")
 SETS = {
-    "core": ("adamp_x1", "adamp_x4"),
-    "all": ("adamp_x1", "adamp_x4"),
+    "core": CORE,
+    "all": CORE,
 }
 
 
@@ -18,9 +26,10 @@ class UnknownCell(ValueError):
 
 def cell(name: str):
     try:
-        return CELLS[name]()
+        make = CELLS[name]
     except KeyError:
         raise UnknownCell(f"unknown cell '{name}'") from None
+    return make()
 
 
 def resolve(names: list[str]) -> tuple[str, ...]:
@@ -33,3 +42,6 @@ def resolve(names: list[str]) -> tuple[str, ...]:
             if member not in chosen:
                 chosen.append(member)
     return tuple(chosen)
+
+
+__all__ = ["CELLS", "SETS", "CORE", "DescriptionError", "UnknownCell", "cell", "resolve"]

@@ -1,5 +1,6 @@
 """Adiabatic amplifier adamp_xN (Athas et al., section II)."""
-from ..circuit import Cell, Device
+from ..circuit import Cell, Device, validate
+from ..layout.plan import TGatePlan, Unit
 
 NFET_FINGER = 0.5
 PFET_FINGER = 1.0
@@ -13,6 +14,9 @@ CLAMPS = {
 RATED_LOAD_PF = {1: 0.5, 2: 1.0, 4: 2.0, 8: 4.0}
 COMPARISON = {1: "sg13g2_buf_2", 2: "sg13g2_buf_4", 4: "sg13g2_buf_8", 8: "sg13g2_buf_16"}
 
+# Each clamp sits at the outer end of its half and runs its gate up to the pFET bar.
+PLAN = TGatePlan(units=(Unit("A", "A_N", left=("MC_Y", ("MN_Y", "MP_Y")), right=(("MN_YN", "MP_YN"), "MC_YN")),))
+
 
 def adamp(drive: int) -> Cell:
     fingers = 2 * drive
@@ -25,7 +29,7 @@ def adamp(drive: int) -> Cell:
         Device("MC_Y", "nmos", "Y", "A_N", "VSS", "VSS", clamp_width, clamp_fingers),
         Device("MC_YN", "nmos", "Y_N", "A", "VSS", "VSS", clamp_width, clamp_fingers),
     )
-    return Cell(
+    return validate(Cell(
         name=f"adamp_x{drive}",
         ports=("A", "A_N", "Y", "Y_N", "VA", "VDD", "VSS"),
         inputs=("A", "A_N"),
@@ -33,9 +37,12 @@ def adamp(drive: int) -> Cell:
         power_clocks=("VA",),
         devices=devices,
         functions={"Y": "VA & A", "Y_N": "VA & A_N"},
+        stages={"A": "VA", "A_N": "VA", "Y": "VA", "Y_N": "VA"},
+        pairs=(("A", "A_N"),),
+        plan=PLAN,
         legal="A ^ A_N",
         drive=drive,
         rated_load_pf=RATED_LOAD_PF[drive],
         comparison=COMPARISON[drive],
         about=f"adiabatic amplifier, T-gates {NFET_FINGER * fingers:g} um / {PFET_FINGER * fingers:g} um",
-    )
+    ))

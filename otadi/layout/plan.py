@@ -1,0 +1,41 @@
+"""Per-cell layout plans, kept apart from the circuit they draw."""
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Unit:
+    """One dual-rail input with its two halves on either side of a gate channel.
+
+    The left half lists its device groups from the cell's left edge to the
+    channel, the right half from the channel outwards. A group is the name of
+    an nFET alone, or an (nFET, pFET) pair that shares its columns, a T-gate.
+    Every nFET of the left half has its gate on true and every pFET on
+    complement; the right half is the other way round.
+    """
+
+    true: str
+    complement: str
+    left: tuple
+    right: tuple
+
+
+@dataclass(frozen=True)
+class TGatePlan:
+    units: tuple[Unit, ...]
+
+
+@dataclass(frozen=True)
+class TapPlan:
+    """A row cell with no devices: rails, ties, the centre track and a Via3 array to a Metal4 pad."""
+
+    sites: int
+    via3: int
+    pad_width: float
+
+
+@dataclass(frozen=True)
+class StaticPlan:
+    """A static cell drawn on c4m-flexcell; the fields are the layout's own."""
+
+    sites: int
+    options: tuple = ()
