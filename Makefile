@@ -8,7 +8,7 @@ SET ?= core
 
 $(VENV)/installed: pyproject.toml
 	$(BOOTSTRAP) -m venv $(VENV)
-	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q ".[test]"
+	$(VENV)/bin/pip install --no-cache-dir --disable-pip-version-check -q -e ".[test]"
 	touch $@
 
 setup: $(VENV)/installed

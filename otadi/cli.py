@@ -53,12 +53,13 @@ def main(argv=None) -> int:
         return 2
 
     from .build import build
+    from .circuit import DescriptionError
     from .layout import LayoutError
     from .lef import LefError
 
     try:
         build(chosen, out)
-    except (LayoutError, LefError, OSError) as error:
+    except (DescriptionError, LayoutError, LefError, OSError) as error:
         print(f"otadi: build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -139,3 +139,43 @@ def test_build_one_cell(place):
         rows = list(csv.reader(handle))
     assert rows[0] == ["cell", "step", "reason"]
     assert all(row[0] == "adamp_x1" for row in rows[1:])
+
+
+def test_planned_cell_refused(place):
+    cwd, out = place
+    result = run(["build", "--cell", "adamp_x8", "--out", str(out)], cwd)
+    assert_refused(result, cwd, out, "adamp_x8", "not drawn yet")
+
+
+def test_cell_that_cannot_be_drawn_writes_nothing(tmp_path, monkeypatch, capsys):
+    from dataclasses import replace
+
+    from otadi import cli
+    from otadi.cells import CELLS
+    from otadi.cells import cell as describe
+
+    broken = replace(describe("adamp_x1"), plan=None)
+    monkeypatch.setitem(CELLS, "adamp_x4", lambda: broken)
+    status = cli.main(["build", "--cell", "adamp_x1", "--cell", "adamp_x4", "--out", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.err.splitlines() == ["otadi: build: adamp_x1: no layout plan"]
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_description_that_cannot_be_read_writes_nothing(tmp_path, monkeypatch, capsys):
+    from dataclasses import replace
+
+    from otadi import cli
+    from otadi.cells import CELLS
+    from otadi.cells import cell as describe
+    from otadi.circuit import validate
+
+    adamp = describe("adamp_x1")
+    stages = {pin: stage for pin, stage in adamp.stages.items() if pin != "A_N"}
+    monkeypatch.setitem(CELLS, "adamp_x1", lambda: validate(replace(adamp, stages=stages)))
+    status = cli.main(["build", "--cell", "adamp_x1", "--out", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.err.splitlines() == ["otadi: build: adamp_x1: data pin A_N has no phase"]
+    assert list(tmp_path.iterdir()) == []

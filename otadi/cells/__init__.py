@@ -14,6 +14,7 @@ CELLS = {
 }
 
 CORE = ("adamp_x1", "adamp_x4", "split_x1", "vatap", "ao21_x1")
+PLANNED = ("adamp_x2", "adamp_x8", "adamp2_x8", "and2_x1", "fill", "tie")
 SETS = {
     "core": CORE,
     "all": CORE,
@@ -25,6 +26,8 @@ class UnknownCell(ValueError):
 
 
 def cell(name: str):
+    if name in PLANNED:
+        raise UnknownCell(f"cell '{name}' is in the plan but not drawn yet")
     try:
         make = CELLS[name]
     except KeyError:
@@ -37,6 +40,8 @@ def resolve(names: list[str]) -> tuple[str, ...]:
     for name in names:
         members = SETS.get(name, (name,))
         for member in members:
+            if member in PLANNED:
+                raise UnknownCell(f"cell '{member}' is in the plan but not drawn yet")
             if member not in CELLS:
                 raise UnknownCell(f"unknown cell or set '{name}'")
             if member not in chosen:
@@ -44,4 +49,4 @@ def resolve(names: list[str]) -> tuple[str, ...]:
     return tuple(chosen)
 
 
-__all__ = ["CELLS", "SETS", "CORE", "DescriptionError", "UnknownCell", "cell", "resolve"]
+__all__ = ["CELLS", "SETS", "CORE", "PLANNED", "DescriptionError", "UnknownCell", "cell", "resolve"]
