@@ -4,7 +4,7 @@ import klayout.db as kdb
 from .circuit import Cell
 from .template import RowTemplate
 
-LAYERS = {"Metal1": (8, 0, 2, 25), "Metal2": (10, 0, 2, 25), "Metal3": (30, 0, 2, 25)}
+LAYERS = {"Metal1": (8, 0, 2, 25), "Metal2": (10, 0, 2, 25), "Metal3": (30, 0, 2, 25), "Metal4": (50, 0, 2, 25)}
 SUPPLIES = ("VDD", "VSS")
 
 
