@@ -3,8 +3,9 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
 SET ?= core
+STRIP_CELLS ?= adamp_x1 adamp_x4 ao21_x1
 
-.PHONY: setup build views test sizing review signoff clean
+.PHONY: setup build views test strip sizing review signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(BOOTSTRAP) -m venv $(VENV)
@@ -24,6 +25,10 @@ views: build
 
 test: setup
 	$(PYTHON) -m pytest -q
+
+strip: setup
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/otadi.toml $(STRIP_CELLS)
+	$(PYTHON) -m otadi.strip --out build/strip $(addprefix --cell ,$(STRIP_CELLS))
 
 sizing: setup
 	$(PYTHON) -m otadi.sizing --out build/sizing
