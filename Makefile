@@ -5,7 +5,7 @@ BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
 SET ?= core
 STRIP_CELLS ?= adamp_x1 adamp_x4 ao21_x1
 
-.PHONY: setup build views test strip sizing review signoff clean
+.PHONY: setup build views test strip sizing quiet review signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(BOOTSTRAP) -m venv $(VENV)
@@ -32,6 +32,9 @@ strip: setup
 
 sizing: setup
 	$(PYTHON) -m otadi.sizing --out build/sizing
+
+quiet: setup
+	$(PYTHON) -m otadi.quiet --out build/quiet
 
 review: setup
 	$(PYTHON) -m otadi.review --out build/review

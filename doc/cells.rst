@@ -36,27 +36,61 @@ dfrbp_1 at the cell sides, where a neighbour meets them.
 
 The tie contacts sit every 0.48 um from x = 0.16 um, as in the kit's cells.
 
+T-gate layout generator
+-----------------------
+
+Every power-clocked cell is drawn by one generator, ``otadi/layout/tgate.py``,
+from its circuit description in ``otadi/cells/`` and a small plan beside it.
+The rails, ties, NWell, implants, the VA centre track and the boundary are
+drawn by shared code in ``otadi/layout/row.py``, which vatap and split_x1 use
+too. The transistors, contacts and wires go through PDKMaster's circuit
+layouter. Only the boundary shape is added with klayout.db, because
+pdkmaster-io-klayout writes none.
+
+A plan is a list of units, one for each dual-rail input pair X and X_N. A
+unit has two halves on either side of a gate channel. Each half lists its
+device groups from the cell's edge to the channel. A group is a T-gate, whose
+nFET and pFET share their contact columns, or an nFET alone, such as a clamp.
+All nFET gates of the left half are on X and all pFET gates on X_N, and the
+right half is the other way round. In the transform of Athas et al., Fig. 5,
+every input drives one T-gate in each of the two networks, so each pair of
+T-gates fills one unit. A clamp whose gate is the nFET bar of its half sits on
+that bar. A clamp whose gate is the pFET bar runs its gate up beside the pFET
+diffusion and must be the outermost group of its half.
+
+The generator orients each group so that neighbouring groups share a contact
+column where they have a net in common, and breaks the diffusion where they
+do not. Columns sit at a pitch of 0.51 um either way. Each column is one
+Metal1 strap over its diffusions. A VSS column runs down into the VSS rail. A
+VA column carries a Via1 and Via2 stack at y = 1.89 um onto the Metal3 track,
+with a Metal2 pad of the minimum area under it. Every other net that has more
+than one column is joined by a Metal2 track, and so is each channel's jumper.
+The tracks are at y = 0.56, 0.97, 1.38, 2.40, 2.81 and 3.22 um, clear of the
+via stacks and of the rails, and are given out from left to right, so that
+nets whose spans do not overlap share a track. A plan that needs a seventh
+track at some x is refused.
+
+The channel holds the contacts of the four gate bars and the input pins. X is
+the nFET bar of the left half and the pFET bar of the right half, so a Metal2
+jumper joins the two. X_N is the other two bars, which meet in one vertical
+Metal1 pin. The first channel's pins sit on the site grid where that costs no
+extra site.
+
+A plan that cannot be drawn is refused with one line that names the cell and
+the fault, and nothing is written. Such a plan names an input that the cell
+does not have, a device that the circuit does not have, places a device twice
+or not at all, puts a T-gate on the wrong bars, a finger wider than the row
+holds, or a run-up clamp inside its half. ``tests/test_tgate_layout.py`` holds
+each case.
+
 Amplifier layout
 ----------------
 
-adamp_xN is drawn in two halves with a gate channel between them. The left
-half holds the T-gate to Y and the clamp on Y, the right half the T-gate to
-Y_N and the clamp on Y_N. In each half the nFET and pFET strings have their
-contacts in the same columns. Even columns carry the output and odd columns
-carry VA, so each output column is a single Metal1 strap from the nFET to the
-pFET diffusion, and a Metal1 bar between the diffusions joins the straps of
-one output. The VA contacts of both diffusions meet on a short Metal2 strap,
-which drops a Via2 onto the Metal3 track.
-
-The gates of the nFET string are joined by a poly bar below the nFET
-diffusion, and those of the pFET string by a poly bar above the pFET
-diffusion. The clamp sits at the outer end of the nFET string and shares its
-output contact with the T-gate. Its gate runs up beside the pFET diffusion to
-the pFET bar of its half, which carries the same input. The inputs A and A_N
-are vertical Metal1 pins in the channel. A is the nFET bar of the left half
-and the pFET bar of the right half, so one short Metal2 jumper near the top of
-the channel joins the two. The input pins sit on the Metal2 routing grid where
-that costs no extra site.
+adamp_xN is one unit. The left half holds the clamp on Y and the T-gate to Y,
+the right half the T-gate to Y_N and the clamp on Y_N. The T-gate columns
+alternate between the output and VA, and the clamp shares the outer output
+column. The clamp's gate is the complement of the nFET bar of its half, so it
+runs up to the pFET bar. Y and Y_N each take a Metal2 track along their half.
 
 .. list-table::
    :header-rows: 1
@@ -84,10 +118,99 @@ The clamp widths come from the sizing runs in ``doc/sizing.rst``. A clamp
 finger is at least 0.30 um wide so that a straight diffusion can carry its
 contact.
 
+ao21_x1 layout
+--------------
+
+ao21_x1 has three units, for A1, A2 and B. Its T-gates are those of one
+adamp_x1 path, two fingers of 0.5 um and 1.0 um, and a T-gate in a series pair
+has four. Its clamps are single fingers of 0.30 um, and a clamp in a series
+pair is 0.60 um wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Unit
+     - Left half (nFET bar X)
+     - Right half (nFET bar X_N)
+   * - A1
+     - clamp A1 from Y_N to CYN, T-gate A1 from VA to NY
+     - T-gate A1_N from VA to NYN, clamp A1_N from Y to CY
+   * - A2
+     - clamp A2 from CYN to VSS, T-gate A2 from NY to Y
+     - T-gate A2_N from VA to NYN, clamp A2_N from Y to CY
+   * - B
+     - clamp B from Y_N to VSS, T-gate B from VA to Y
+     - T-gate B_N from NYN to Y_N, clamp B_N from CY to VSS
+
+NY and NYN are the series nodes of the two networks and CY and CYN those of
+the two clamp networks. Every clamp sits on the nFET bar of its own gate, so
+no gate runs up. The halves are ordered so that the nets and jumpers that
+cross any x fit the six tracks. The cell is 51 sites, 24.48 um wide.
+
+split_x1 layout
+---------------
+
+split_x1 is nine sites, 4.32 um wide. Its three inverters are c4m-flexcell's
+own inverter cells at their minimum width, each drawn on a StdCellCanvas set
+to the row height, the site and the NWell edge of the template, with the
+channel length of its stage. From left to right they are the Y_N inverter,
+mirrored so that its input faces the input of the inverter that makes the
+inner node AN, then that inverter, then the Y inverter, whose input faces AN.
+flexcell draws the transistors, the gate poly with the input contact, the
+source contacts and the Metal1 pin columns. The shared code draws the
+template's rails, ties, NWell and pSD, a Metal1 strap from each source contact
+to its rail, the drain contacts inside the 0.40 um fingers, and the Metal1
+bridges for A and AN. No metal above Metal1 is drawn, so the band's VA strip
+passes over the cell. Each inverter takes three sites, as sg13g2_inv_1 does.
+The two inverters that make Y take six sites where sg13g2_buf_1 takes four,
+because each flexcell inverter is a cell of its own with its own supply column
+and edge margins.
+
+The sizes come from ``make quiet``, which drives the schematic from a kit
+sg13g2_buf_1 and loads it with adamp_x4's inputs and 20 um of Metal2 per rail.
+It takes the candidate with the lowest peak VDD current and dI/dt against
+sg13g2_buf_8 at 2 pF that settles within 8 ns at slow. Every stage is 0.40 um
+wide, 0.30 um long in the Y_N inverter and 0.20 um in the other two. Settling
+never binds, at 1.2 ns at slow. Fingers of 0.15 um would halve the peak current
+and dI/dt again, but c4m-flexcell draws no finger narrower than 0.40 um and the
+project's generator none narrower than 0.30 um, so the cell keeps 0.40 um.
+
+vatap layout
+------------
+
+vatap is the row cell under a power-clock strap, and it has no devices. The
+shared row code draws its rails, ties, NWell, implants and the VA centre track.
+``otadi/layout/tap.py`` adds one row of Via3 cuts on the track and a Metal4 pad
+over them. The pad is as wide as the strap and keeps 0.12 um from every edge
+of the cell, so that vataps in neighbouring rows at other x positions leave no
+Metal4 sliver where they meet. The strap of the block joins the pads of a
+vatap column. VA is one port with two pin shapes, the Metal3 track and the
+Metal4 pad.
+
+A vatap feeds the strip pieces on both of its sides, each held to 1 mA RMS,
+and a Via3 carries 0.4 mA RMS, so the plan in ``otadi/cells/vatap.py`` takes
+five cuts. They are 0.19 um squares at the minimum spacing of 0.22 um (V3.a,
+V3.b) in a single row, because two rows would need 0.60 um of the 0.50 um
+track. The pad encloses the row by 0.05 um at its ends (M4.c1), and its
+0.12 um from the cell's edges is half the wide-metal spacing (M4.e). The
+five cuts span 1.83 um of the 2.0 um pad, and the cell is the five sites that
+hold the pad, 2.40 um by 3.78 um. The layout builder refuses a plan with no
+Via3, a pad narrower than 0.20 um (M4.a), a pad too narrow for its cuts, or a
+pad that does not fit the cell with its margins.
+
+Magic extracts no resistance in a cell without transistors, so the bench takes
+the cut count and the resistance from the pad to the farther track end from
+the layout, with the kit's LEF values of 20 ohm a Via3 and 0.103 ohm a square
+of Metal3. The leakage and the VA capacitance come from the extracted netlist.
+A 2.0 um Metal4 strap carries about 4 mA, two vataps' worth, so a strap that
+feeds more band rows must be wider.
+
 Area against the kit
 --------------------
 
-The sizes below are read from the built LEF and from the kit's LEF.
+The areas below are the lvs figure CELL.area_um2 of ``signoff run
+signoff/otadi.toml``, and the kit's are read from its LEF. vatap has no kit
+equivalent and is 9.1 um2.
 
 .. list-table::
    :header-rows: 1
@@ -107,8 +230,21 @@ The sizes below are read from the built LEF and from the kit's LEF.
      - sg13g2_buf_8
      - 23.6 um2
      - 2.1
+   * - ao21_x1
+     - 92.5 um2
+     - two sg13g2_a21o_1
+     - 25.4 um2
+     - 3.6
+   * - split_x1
+     - 16.3 um2
+     - sg13g2_buf_1 and sg13g2_inv_1
+     - 12.7 um2
+     - 1.3
 
 Most of the difference is the dual-rail output and the T-gate of each rail.
-The nFET fingers are 0.5 um in a diffusion row that could hold 0.74 um, and
-the gate channel takes about 1.7 um of each cell. Both are places to look for
-area in a later version.
+The nFET fingers are 0.5 um in a diffusion row that could hold 0.65 um (rule
+NW.d keeps N+ Activ 0.31 um from the NWell), and each gate channel takes about
+1.7 um. ao21_x1 pays for the series pairs, whose T-gates are doubled, and for
+three channels. Its T-gates are sized for the resistance of one adamp_x1 path,
+which is far more than one adamp_x4 input needs, so a smaller logic unit is
+the first place to look for area.

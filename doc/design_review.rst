@@ -10,16 +10,19 @@ from the review of the change "Power-clock requirements". This document carries
 each finding forward with the test or run that covers it and says plainly
 whether that test exists.
 
-Four things exist so far. The sizing benches for T-gate resistance and clamp
-bounce run at schematic level (``python -m otadi.sizing``, reported in
-``doc/sizing.rst``). The layouts of adamp_x1 and adamp_x4 go through
-``signoff run signoff/otadi.toml`` with its drc, abutment, lvs, pex, lef,
-original, logic and spec checks. A planted fault, one clamp of adamp_x1
-without its contact, makes lvs and logic fail. For the second review
-``python -m otadi.review`` (decks in ``benches/review/``) runs cases S3 and S4
-at schematic level. ``.ci/run`` installs, builds, runs the tests and signs off,
-and prints each stage's wall time. Everything else named below is not built
-yet.
+These exist so far. The sizing benches for T-gate resistance and clamp bounce
+run at schematic level (``python -m otadi.sizing``, reported in
+``doc/sizing.rst``). The five central cells, adamp_x1, adamp_x4, split_x1,
+vatap and ao21_x1, go through ``signoff run signoff/otadi.toml`` with its drc,
+abutment, lvs, pex, lef, original, logic and spec checks. Planted faults make
+lvs, logic and the vatap rows fail. The specification rows hold the clamp
+bounce of each driver and the cascade of ao21_x1 into adamp_x4 on extracted
+cells at typ and slow. ``make strip`` runs the strip current and the bounce at
+the fast corners on extracted cells. For the second review ``python -m
+otadi.review`` (decks in ``benches/review/``) runs cases S3 and S4 at
+schematic level. ``.ci/run`` installs, builds, runs the own benches and the
+tests, signs off, and prints each stage's wall time. Everything else named
+below is not built yet.
 
 Findings of the first review
 ----------------------------
@@ -43,7 +46,13 @@ Findings of the first review
        and ``otadi block`` refuses a netlist that breaks the rule.
      - A bench on extracted ao21_x1 driving adamp_x4 with the block's clocks
        at typ and slow, and unit tests of the phase-rule check.
-     - No. ao21_x1, the block and the phase-rule check are not built.
+     - Partly. The specification rows ``cascade_driven``,
+       ``cascade_undriven`` and ``cascade_energy_ratio`` hold ao21_x1 on VP
+       driving adamp_x4 on VA, extracted, at typ and slow. The undriven rail
+       reached 6.4% of VDD at slow and the energy 1.003 times the
+       ideal-input case. With ao21_x1 moved onto VA the same deck at schematic
+       level gave 47.0% and 3.1 times, so the rows can fail. The phase-rule
+       check and its unit tests are not built.
    * - R2
      - With 30% of a 2 pF load coupled between Y and Y_N, a minimum clamp lets
        the undriven rail of adamp_x4 rise 0.2 V at T = 10 ns.
@@ -54,11 +63,13 @@ Findings of the first review
        undriven rail at most 10% of VDD, and a sweep that takes a coupled load.
      - Partly. The schematic bounce bench of ``python -m otadi.sizing`` picks
        the clamp widths at slow and fast, and lvs compares the drawn clamps
-       with the schematic. The specification rows ``bounce_x1_undriven`` and
-       ``bounce_x4_undriven`` of ``signoff run`` hold the bench on the
-       extracted cells at typ and slow, the corners of the locked
-       specification. The fast corner on extracted cells and the sweep with a
-       coupled load are not built.
+       with the schematic. The specification rows ``bounce_x1_undriven``,
+       ``bounce_x4_undriven`` and ``bounce_ao21_undriven`` of ``signoff run``
+       hold the benches on the extracted cells at typ and slow, the corners of
+       the locked specification. ``make strip`` runs the same decks on the
+       same netlists at fast 1.32 V and fast 1.65 V with the project's own
+       runner, where adamp_x4 reached 4.5% and 3.3%. The sweep with a coupled
+       load is not built.
    * - R3
      - Setup and hold against VA are energy limits, so signoff's "disturbed 30%
        short" cannot be shown and the VA arc energy, which enters through an
@@ -102,9 +113,11 @@ Findings of the first review
      - A bench printing peak and RMS VA current of every cell at every corner,
        compared once with a hand calculation, and a check on the routed
        database that sums the drivers on each segment.
-     - No. ``python -m otadi.review --case strip`` gives schematic figures for
-       adamp_x4 and adamp_x8 at one corner (S4). The full bench and the
-       routed check are not built.
+     - Partly. ``make strip`` prints the peak and RMS VA current of the
+       extracted adamp_x1, adamp_x4 and ao21_x1 at fast 1.65 V, compares the
+       adamp_x4 RMS with C V / T within 5%, and derives five adamp_x4 per
+       strip piece and five Via3 per vatap. The other corners, the cells not
+       drawn and the routed check are not built.
    * - R7
      - Characterisation with 7 by 7 grids and two-dimensional constraints takes
        290 CPU-minutes against a CI limit of 60 minutes.
@@ -216,7 +229,8 @@ models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made
        against 0.330 mA from C V / T.
      - A minimum power-clock period of two rated minimum ramps, with RMS
        currents taken at that period.
-     - Schematic runs only.
+     - Yes. ``make strip`` takes the RMS with ramps back to back at the rated
+       minimum transition on the extracted cells, in CI.
 
 The case in S4 assumes the architecture's 0.38 mA is the peak of a sine ramp.
 At typ the same runs give 0.542 mA for a sine ramp and 0.413 mA for a linear
@@ -348,8 +362,11 @@ made.
      - The strip bench reports the transition of its own VA waveform and
        fails outside the Liberty index. A unit test of the period rule in
        which a 10 ns full sine ramp is refused.
-     - No. ``python -m otadi.review --case strip`` still runs 10 ns full
-       ramps.
+     - Yes. ``make strip`` measures the transition of its own VA source and
+       fails outside 10 to 200 ns, and ``tests/test_strip.py`` holds the
+       period rule, with a 10 ns full sine ramp refused. ``python -m
+       otadi.review --case strip`` still runs 10 ns full ramps, and its
+       figures stand only as an upper bound.
    * - C5
      - The change bounds VA's high level against VDD only, but in a VA stage
        fed from a VP stage the gate of the off pFET sits at VP's high level.
@@ -420,3 +437,63 @@ listed below.
      - Sums of the change's figures
      - The sum is exact for currents of one shape in phase and an upper bound
        otherwise.
+
+Review of the work plan for the central cells
+---------------------------------------------
+
+Before the three issues that finish, characterise and route the central cells
+were filed, one reviewer read them with the requirements, the plan, the
+power-clock rules and signoff's help, and found five faults, D1 to D5, given
+in "Design review of the architecture", section Review of the work plan for
+the central cells. The plan and the issues were fixed before filing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 30 15
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - D1
+     - split_x1 carried a pass-through VA pin, which in bus8.v is either a
+       static cell on a power-clocked net or an open power-clock pin.
+     - Static cells have no power-clock pin and keep the centre Metal3 free.
+       Pin classes in the cell descriptions.
+     - ``tests/test_cells.py`` holds that split_x1 has no power-clock pin and
+       only static pins, and ``tests/test_static_layout.py`` that its layout
+       has no Metal3. The block's phase check, which reads the pin classes,
+       comes with the routed block.
+     - Partly. The block's check is not built.
+   * - D2
+     - Nothing placed a vatap where a strap is drawn.
+     - A floorplan hook places the vataps FIXED in every band row at the
+       strip pitch, and the special wiring follows the power grid.
+     - The floorplan hook and the routed check of the block.
+     - No. The block is not built. The strip pitch it needs, five adamp_x4
+       per piece, comes from ``make strip``.
+   * - D3
+     - The hand check of VA-arc energy took the transition index as the full
+       ramp and compared single arcs, so it could not catch a factor of 2.
+     - T from the index and the waveform, the rise plus fall sum within 25%,
+       and a halved table that must fail.
+     - The hand comparison of the characterisation.
+     - No. Characterisation is not built. In one run the cascade bench's
+       ideal-input energy on extracted cells came to 1.17 and 1.07 times
+       2 (R C / T) C V^2 at the full ramp, at typ and slow.
+   * - D4
+     - The strip check summed drivers between two vataps only, so the drivers
+       beyond a row's last vatap went uncounted.
+     - Each piece carries every driver beyond it from its nearest vatap, end
+       pieces in full, and a vatap in every band row.
+     - The strip bench's rule and counts, and a routed check with a failing
+       case of one vatap at a row's end.
+     - Partly. ``make strip`` states the rule, and ``tests/test_strip.py``
+       holds five and seven adamp_x4 at a row's end. The routed check is not
+       built.
+   * - D5
+     - ``otadi check lvs out/`` could judge an older build/.
+     - The build folder is a ``[vars]`` entry that ``otadi check`` sets.
+     - A test that plants a DRC error in a second folder, which must fail.
+     - No. ``otadi check`` is not built.

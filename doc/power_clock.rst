@@ -8,15 +8,16 @@ Power-clock phases, Row template and Characterisation) and the cases of issue 4.
 They were revised for the five findings C1 to C5 of the review of this change
 (``doc/design_review.rst``, section Review of the power-clock change). The
 architecture's sections Power-clock phases, Row template, Characterisation and
-Time budget still state the earlier rules, and this document holds where they
-differ. Each rule says whether a test holds it now.
+Time budget now carry the same rules. Each rule says whether a test holds it
+now.
 
-The figures below come from schematic-level ngspice runs of adamp_x4 and
+Most figures below come from schematic-level ngspice runs of adamp_x4 and
 adamp_x8 on the kit's PSP models, made by ``python -m otadi.review`` with
-``PDK_ROOT`` pointing at the kit. The decks are in ``benches/review/``. The one
-exception is the figure for a VP gate driving adamp2_x8, which comes from the
-reviewer's run named there. No extracted netlist has been simulated for this
-document.
+``PDK_ROOT`` pointing at the kit. The decks are in ``benches/review/``. The
+figure for a VP gate driving adamp2_x8 comes from the reviewer's run named
+there. The strip currents at the rated transition and the cascade of ao21_x1
+into adamp_x4 were run on the netlists of ``signoff extract``, and each names
+its run.
 
 Phases
 ------
@@ -77,10 +78,24 @@ reviewer's own netlists, written from the architecture, with clamp widths that
 the reviewer assumed. The rule is kept for both cascades, since the mechanism
 is the same.
 
-**Test now:** none. ``otadi block`` is to check these rules on each net and
-input pin before placement and refuse a netlist that breaks them. The check,
-its unit tests and the per-pin phase it needs in the cell descriptions are not
-built.
+The cascade that the block uses, ao21_x1 on VP driving adamp_x4 on VA, is held
+on extracted cells by the specification rows ``cascade_driven``,
+``cascade_undriven`` and ``cascade_energy_ratio`` of ``signoff run
+signoff/otadi.toml``, at typ and slow, with 2 pF per output rail and 30%
+coupling. In that run the undriven rail stayed at 3.8% of VDD at typ and 6.4%
+at slow, and the VA energy per cycle was 1.0004 and 1.0028 times that with
+ideal static inputs. With the ao21_x1 moved onto VA, the case of finding R1,
+the same bench at schematic level gave 42.7% and 47.0% on the undriven rail
+and 4.2 and 3.1 times the energy.
+
+Every data pin of a cell description names the power-clock pin of the stage
+it feeds or is driven by, or is static, and vatap's VA pin is a power-clock pin
+with no stage (``otadi/circuit.py``, held by ``tests/test_cells.py``).
+
+**Test now:** the cascade rows above and the per-pin phases of the cell
+descriptions. ``otadi block`` is to check these rules on each net and input
+pin before placement and refuse a netlist that breaks them. The check and its
+unit tests are not built.
 
 Power-up and power-down
 -----------------------
@@ -155,7 +170,41 @@ back to back at the shortest full ramp the block's generator may produce, at the
 fast 1.65 V corner (ff, -40 C). The rating thus assumes no idle time, which
 bounds every longer period at the same ramp.
 
-.. list-table:: VA current per cell, 10 ns full sine-shaped ramps back to back, fast 1.65 V (``python -m otadi.review --case strip``)
+At the rated minimum transition of 10 ns, ``make strip`` runs the extracted
+cells with ramps back to back at fast 1.65 V and fails if its own VA source's
+transition lies outside 10 to 200 ns. Linear ramps, 16.67 ns full, draw the
+larger RMS current of the two shapes. The document "Strip current and
+fast-corner bounce" gives both shapes and the hand check.
+
+.. list-table:: VA current per cell, extracted, 16.67 ns full linear ramps back to back, fast 1.65 V (``make strip``)
+   :header-rows: 1
+
+   * - Cell
+     - Load per rail
+     - Peak
+     - RMS
+   * - adamp_x1
+     - 0.5 pF
+     - 0.054 mA
+     - 0.050 mA
+   * - adamp_x4
+     - 2 pF
+     - 0.215 mA
+     - 0.198 mA
+   * - ao21_x1
+     - 26 fF
+     - 0.007 mA
+     - 0.007 mA
+
+Each piece of strip carries every driver beyond it from its nearest vatap, so
+the piece next to a vatap at a row's end carries the whole end of the row
+(finding D4). With 1 mA per piece, one piece feeds at most five adamp_x4 at
+that ramp, and a vatap, which feeds the pieces on both its sides, takes five
+Via3 at 0.4 mA each. Between two vataps each driver's current divides between
+them by the strip's resistance, and the same count of five holds wherever the
+drivers sit.
+
+.. list-table:: VA current per cell, schematic, 10 ns full sine-shaped ramps back to back, fast 1.65 V (``python -m otadi.review --case strip``)
    :header-rows: 1
 
    * - Cell
@@ -171,26 +220,16 @@ bounds every longer period at the same ramp.
      - 1.132 mA
      - 0.745 mA
 
-The ramps of this table have a 4.1 ns transition, below the rated range, so
-they size the strips and vias about 2.4 times too large (finding C4). The
-project's runs have not been repeated at the rated 10 ns transition, and until
-they are, the table serves as an upper bound.
+The ramps of this second table have a 4.1 ns transition, below the rated
+range, so they size the strips and vias about 2.4 times too large (finding C4).
+It stands only as an upper bound. adamp_x8 is neither described nor drawn yet.
+Its row was simulated as two adamp_x4 subcircuits in parallel.
 
-The RMS currents of the drivers fed through one segment of the 0.50 um Metal3
-strip add up to at most 1 mA (2 mA per um), for example two adamp_x4 or one
-adamp_x8 at the table's figures. A Via3 array carries at most 0.4 mA RMS per
-via, so its via count is the summed RMS over 0.4 mA, rounded up. adamp_x8 is
-neither described nor drawn yet. Its row was simulated as two adamp_x4
-subcircuits in parallel, both written from the circuit description of adamp_x4,
-which gives 8 um and 16 um T-gates and four 0.5 um clamp fingers per output.
-
-**Test now:** the schematic-level runs above, with their mean and RMS currents
-compared with C V / T for a sine-shaped ramp. The strip bench does not yet
-report the transition of its own VA waveform or fail outside the Liberty index,
-and no unit test holds the period rule. The bench over every cell and corner on
-extracted netlists, the vatap spacing and via counts derived from it, and the
-check on the routed database that sums the drivers on each segment are not
-built.
+**Test now:** ``make strip`` in CI, with its transition check, its comparison
+of the adamp_x4 RMS with C V / T, and the unit test of the period rule in
+``tests/test_strip.py``. It covers adamp_x1, adamp_x4 and ao21_x1 at fast
+1.65 V only. The other corners, the cells not drawn yet and the check on the
+routed database that sums the drivers on each piece are not built.
 
 Setup and hold
 --------------
@@ -243,14 +282,15 @@ Summary
    * - A phase per net, inputs per stage and phase, power-clock pins of
        adamp2_x8, dual-rail pairs from one cell, no static cell on a
        power-clocked net
-     - none
+     - the cascade rows on extracted ao21_x1 and adamp_x4, and the per-pin
+       phases of the cell descriptions. The block's check is not built.
    * - Power-up and power-down order, 0.1 V margin at the cell against VDD and
        against every rail that gates the T-gates
      - schematic-level bench of adamp_x4, gate at VDD only
    * - Ramps stated by transition, minimum period with a stated low window,
        RMS taken back to back at the shortest full ramp
-     - none for the transition and the period. Schematic-level runs of
-       adamp_x4 and adamp_x8 at 10 ns full ramps for the RMS currents.
+     - ``make strip`` on the extracted adamp_x1, adamp_x4 and ao21_x1 at
+       fast 1.65 V, and the unit test of the period rule
    * - Setup and hold against the fed stage's power-clock pin at its 50%
        crossings, energy over every pin, data-transition index from a
        one-slope model, constraint counts in the budget

@@ -88,7 +88,7 @@ def test_pad_of_the_plan_width(built):
     box = pad.bbox()
     width = nm(row.width(cell.plan.sites))
     assert box.width() == nm(cell.plan.pad_width)
-    assert (box.bottom, box.top) == (0, nm(row.height))
+    assert (box.bottom, box.top) == (nm(tap.PAD_MARGIN), nm(row.height - tap.PAD_MARGIN))
     assert box.left + box.right == width
 
 
@@ -111,7 +111,7 @@ def test_lef_pin_on_both_metals(built):
     pin = re.search(r"^  PIN VA\n(.*?)^  END VA$", text, re.M | re.S).group(1)
     assert re.findall(r"LAYER (\S+) ;", pin) == ["Metal3", "Metal4"]
     assert "USE CLOCK ;" in pin and "SHAPE ABUTMENT ;" in pin
-    assert "RECT 0.2 0 2.2 3.78 ;" in pin
+    assert "RECT 0.2 0.12 2.2 3.66 ;" in pin
     assert "OBS" not in text
 
 

@@ -2,15 +2,27 @@
 from ..circuit import STATIC, Cell, Device, validate
 from ..layout.plan import StaticPlan
 
-# Placeholder sizes until the quiet-sizing runs set them.
-DEVICES = (
-    Device("MN1", "nmos", "Y_N", "A", "VSS", "VSS", 0.15, 1),
-    Device("MP1", "pmos", "Y_N", "A", "VDD", "VDD", 0.15, 1),
-    Device("MN2", "nmos", "AN", "A", "VSS", "VSS", 0.15, 1),
-    Device("MP2", "pmos", "AN", "A", "VDD", "VDD", 0.15, 1),
-    Device("MN3", "nmos", "Y", "AN", "VSS", "VSS", 0.15, 1),
-    Device("MP3", "pmos", "Y", "AN", "VDD", "VDD", 0.15, 1),
-)
+# Width and length of each stage from the quiet sizing (python -m otadi.quiet).
+STAGES = {
+    "1": (0.40, 0.30),
+    "2": (0.40, 0.20),
+    "3": (0.40, 0.20),
+}
+
+
+def _inverter(stage: str, gate: str, output: str) -> tuple[Device, Device]:
+    width, length = STAGES[stage]
+    return (
+        Device(f"MN{stage}", "nmos", output, gate, "VSS", "VSS", width, 1, length),
+        Device(f"MP{stage}", "pmos", output, gate, "VDD", "VDD", width, 1, length),
+    )
+
+
+DEVICES = (*_inverter("1", "A", "Y_N"), *_inverter("2", "A", "AN"), *_inverter("3", "AN", "Y"))
+
+# Inverters from left to right as (nFET, pFET, flipped): the two on A face each
+# other, and the inner node AN faces the input of the third.
+PLAN = StaticPlan(sites=9, options=(("MN1", "MP1", True), ("MN2", "MP2", False), ("MN3", "MP3", False)))
 
 
 def split() -> Cell:
@@ -23,7 +35,7 @@ def split() -> Cell:
         devices=DEVICES,
         functions={"Y": "A", "Y_N": "!A"},
         stages={"A": STATIC, "Y": STATIC, "Y_N": STATIC},
-        plan=StaticPlan(sites=0),
+        plan=PLAN,
         comparison="sg13g2_buf_1 + sg13g2_inv_1",
         about="splitter, a static dual-rail source sized for quiet edges",
     ))

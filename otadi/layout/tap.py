@@ -1,4 +1,4 @@
-"""vatap: rails, ties, the centre track and a Via3 array up to a full-height Metal4 pad."""
+"""vatap: rails, ties, the centre track and a Via3 array up to a Metal4 pad."""
 from ..circuit import Cell
 from ..template import RowTemplate
 from .plan import TapPlan
@@ -11,8 +11,8 @@ VIA3_ENCLOSURE = 0.05
 METAL4_WIDTH = 0.20
 WIDE_METAL4_SPACE = 0.24
 
-# Half the wide-metal spacing on each side, so the pad keeps Mn.e to any
-# Metal4 of a neighbour that keeps the same margin.
+# Half the wide-metal spacing on each side and at the top and bottom, so the
+# pad keeps Mn.e to any Metal4 of a neighbour that keeps the same margin.
 PAD_MARGIN = WIDE_METAL4_SPACE / 2
 
 
@@ -66,8 +66,9 @@ def build(cell: Cell, row: RowTemplate):
     canvas.via("VA", "Via3", centre, row.track_centre, columns=plan.via3,
                bottom_enclosure="wide", top_enclosure="wide")
 
-    # Metal4 pad, the cell's full height so that pads of stacked rows join under the strap
-    canvas.wire("VA", "Metal4", centre - half, 0.0, centre + half, row.height, pin=True)
+    # Metal4 pad, kept off the top and bottom edges as off the sides, so that a
+    # vatap in the next row at another x leaves no Metal4 sliver where the two meet.
+    canvas.wire("VA", "Metal4", centre - half, PAD_MARGIN, centre + half, row.height - PAD_MARGIN, pin=True)
 
     canvas.rails()
     return canvas.export()

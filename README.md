@@ -1,6 +1,6 @@
 # otadi
 
-otadi is a library of charge-recovery line drivers for IHP SG13G2. The cells sit in sg13g2_stdcell rows and take the energy for their output swing from a ramped power-clock VA instead of VDD. The charge that a driver puts on a line flows back into VA when it ramps down, so the supply spikes that a static buffer puts next to an LNA or a PLL are replaced by the smooth current of a ramped supply. The circuits follow the adiabatic amplifier of Athas, Svensson et al., "Low-Power Digital Systems Based on Adiabatic-Switching Principles" (section II).
+otadi is a library of charge-recovery line drivers for IHP SG13G2. The cells sit in sg13g2_stdcell rows and take the energy for their output swing from a ramped power-clock VA instead of VDD. The charge that a driver puts on a line flows back into VA when it ramps down, so the supply spikes that a static buffer puts next to an LNA or a PLL are replaced by the smooth current of a ramped supply. The circuits follow the adiabatic amplifier and the T-gate logic of Athas, Svensson et al., "Low-Power Digital Systems Based on Adiabatic-Switching Principles" (sections II and IV).
 
 ## Set-up
 
@@ -19,43 +19,67 @@ The project needs these tools on the machine. They are not installed by the proj
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, DRC and LVS decks, kit cells |
 | ngspice, Magic, Netgen, KLayout, Icarus Verilog | simulation, extraction, views |
 
-`make signoff` builds and runs `signoff run signoff/otadi.toml`. `.ci/run` installs what is missing, builds, runs the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
+`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `.ci/run` installs what is missing, builds, runs `make strip`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
 
 ## Cells
 
-Each cell has two T-gates from VA to the outputs and two nFET clamps that hold the undriven output at VSS. The power-clock pin VA is the Metal3 centre track of the row template.
+The central cells are drawn. The power-clocked cells take the energy for their outputs from VA, whose pin is the Metal3 centre track of the row template. split_x1 is static and turns a single-rail signal into a dual-rail pair. vatap sits under a power-clock strap and feeds the track.
+
+| Cell | Function | Phase of its data pins |
+|---|---|---|
+| adamp_x1, adamp_x4 | Y = VA & A, Y_N = VA & A_N | the stage on VA |
+| ao21_x1 | Y = VA & ((A1 & A2) \| B), Y_N = VA & !((A1 & A2) \| B) | the stage on VA, whose pin goes on VP in a block |
+| split_x1 | Y = A, Y_N = !A, from VDD | static |
+| vatap | no logic, VA on Metal3 and Metal4 | none |
 
 | Pin | Direction | Use |
 |---|---|---|
-| A, A_N | input | dual-rail data, static while VA is high |
-| Y, Y_N | output | Y = VA & A and Y_N = VA & A_N, both 0 while VA is low |
-| VA | input | power-clock, Metal3 at y = 1.89 um, 0.50 um wide, full width |
+| A, A_N (A1, A1_N, A2, A2_N, B, B_N) | input | dual-rail data, static while the power-clock is high |
+| Y, Y_N | output | dual-rail data, both 0 while the power-clock is low |
+| VA | input | power-clock, Metal3 at y = 1.89 um, 0.50 um wide, full width, and the Metal4 pad of vatap |
 | VDD, VSS | supply | rails, well and substrate ties |
 
-| Cell | T-gate nFET / pFET | Clamp | Rated load | Size | Area | Comparison buffer |
-|---|---|---|---|---|---|---|
-| adamp_x1 | 2 x 0.5 um / 2 x 1.0 um | 1 x 0.30 um | 0.5 pF | 5.76 x 3.78 um | 21.8 um2 | sg13g2_buf_2, 2.40 x 3.78 um, 9.1 um2 |
-| adamp_x4 | 8 x 0.5 um / 8 x 1.0 um | 2 x 0.50 um | 2 pF | 12.96 x 3.78 um | 49.0 um2 | sg13g2_buf_8, 6.24 x 3.78 um, 23.6 um2 |
+| Cell | Devices | Rated load | Size | Area | Kit equivalent | Its area | Ratio |
+|---|---|---|---|---|---|---|---|
+| adamp_x1 | T-gates 2 x 0.5 um / 2 x 1.0 um, clamps 1 x 0.30 um | 0.5 pF | 5.76 x 3.78 um | 21.8 um2 | sg13g2_buf_2 | 9.1 um2 | 2.4 |
+| adamp_x4 | T-gates 8 x 0.5 um / 8 x 1.0 um, clamps 2 x 0.50 um | 2 pF | 12.96 x 3.78 um | 49.0 um2 | sg13g2_buf_8 | 23.6 um2 | 2.1 |
+| ao21_x1 | six T-gates, six clamps, series devices doubled | one adamp_x4 input | 24.48 x 3.78 um | 92.5 um2 | two sg13g2_a21o_1 | 25.4 um2 | 3.6 |
+| split_x1 | three inverters | one adamp_x4 input | 4.32 x 3.78 um | 16.3 um2 | sg13g2_buf_1 and sg13g2_inv_1 | 12.7 um2 | 1.29 |
+| vatap | five Via3, Metal4 pad 2.0 um | none | 2.40 x 3.78 um | 9.1 um2 | none | | |
 
-The areas are the lvs figure CELL.area_um2 of `signoff run signoff/otadi.toml`. The kit's sizes are read from its LEF. The layout and the row template are described in `doc/cells.rst`, the sizing runs in `doc/sizing.rst`, and the rules that a block must keep for the power-clocks in `doc/power_clock.rst`.
+The areas are the lvs figure CELL.area_um2 of `signoff run signoff/otadi.toml`. The kit's sizes are read from its LEF. The layouts and the row template are described in `doc/cells.rst`, the sizing runs in `doc/sizing.rst`, the strip current in `doc/strip.rst`, and the rules that a block must keep for the power-clocks in `doc/power_clock.rst`.
 
 ## Layout generation and fallbacks
 
-The layout is generated from the circuit description in `otadi/cells/` on PDKMaster's circuit layouter with the c4m-pdk-ihpsg13g2 technology. The transistor strings come from `transistors_layout`, and wires, contacts and vias from `add_wire`. Where a PDKMaster step fails, klayout.db does that step only, and `build/fallback.csv` names it.
+Each cell's layout follows from its circuit description in `otadi/cells/` and a small plan beside it. The power-clocked cells are drawn by one generator on PDKMaster's circuit layouter with the c4m-pdk-ihpsg13g2 technology. Rails, ties, well, implants and the centre track are drawn by shared code for every cell. Where a PDKMaster step fails, klayout.db does that step only, and `build/fallback.csv` names it.
+
+c4m-flexcell draws the transistors, gate poly, input contacts, source contacts and pin columns of split_x1's three inverters. It draws no cell's rails, ties, well, implants or boundary, no drain contact on a finger narrower than 0.73 um, and nothing of adamp, ao21_x1 or vatap, which come from PDKMaster's layouter through the project's own generator.
 
 | Cell | Step | Reason |
 |---|---|---|
-| adamp_x1, adamp_x4 | prBoundary | pdkmaster-io-klayout's export2db writes no boundary shape, so klayout.db adds prBoundary on 189/4 |
+| every cell | prBoundary | pdkmaster-io-klayout's export2db writes no boundary shape, so klayout.db adds prBoundary on 189/4 |
+| split_x1 | rails | flexcell's StdCellCanvas draws its Metal1 rails inside the boundary, where the kit's straddle the edge |
+| split_x1 | ties | flexcell draws its tie rows under its own rails, which are left out |
+| split_x1 | well | flexcell's NWell overhangs by 0.31 um and ends at y = 4.09 um, the template's by 0.24 um at 4.17 um |
+| split_x1 | implants | flexcell's pSD differs from the template's, which is the kit's |
+| split_x1 | drain contacts | on fingers narrower than 0.73 um flexcell's drain contact jog comes 0.04 um from the gate (rule Gat.d asks 0.07 um) |
+| split_x1 | joining | the flexcell factory makes each inverter a cell of its own, so the shared code places them and bridges their pins on Metal1 |
 
 ## Checks
 
 | Figure | Checked by |
 |---|---|
 | DRC, abutment with the kit's cells, LVS, extraction, LEF, originality | `signoff run` (drc, abutment, lvs, pex, lef, original) |
-| Function of the extracted cells against the Verilog model | `signoff run` (logic) |
+| Function of the extracted cells against the Verilog model, vatap by its stated bench | `signoff run` (logic) |
 | Committed LEF, Verilog and schematics equal the rebuilt ones | `signoff run` (rebuilt) |
-| Clamp-open fault caught by lvs and by logic | `signoff run` (faults) |
+| Undriven-rail bounce of adamp_x1, adamp_x4 and ao21_x1 with 30% coupling, at typ and slow | `signoff run` (spec rows bounce_*) |
+| ao21_x1 on VP driving adamp_x4 on VA, rail levels and energy against ideal inputs, at typ and slow | `signoff run` (spec rows cascade_*) |
+| split_x1 settling time and supply current against sg13g2_buf_8 | `signoff run` (spec rows split_*) |
+| vatap isolation, capacitance, Via3 count and resistance | `signoff run` (spec rows vatap_*) |
+| Planted faults (clamp open, ao21 inputs swapped, vatap short and missing Via3) | `signoff run` (faults) |
+| Strip current of the extracted cells at fast 1.65 V, the vatap Via3 count and drivers per strip piece, bounce at fast | `make strip` (`doc/strip.rst`), in CI |
 | T-gate resistance, undriven-rail bounce and energy at schematic level | `make sizing` (`doc/sizing.rst`), not in CI |
+| split_x1 sizing for the quietest supply current that settles in time, at schematic level | `make quiet` (`doc/cells.rst`), not in CI |
 | Power-up and strip-current cases of the second review | `make review` (`doc/power_clock.rst`), not in CI |
 | Liberty, delay and energy tables, setup and hold | not built yet, see `signoff/pending` |
 
@@ -69,6 +93,6 @@ Everything that is not met or not built yet stands in `signoff/pending`, a row e
 | `cells/` | schematics written from the circuit descriptions |
 | `lef/`, `verilog/` | committed views, equal to the rebuilt ones |
 | `signoff/` | configuration, locked limits, pending list |
-| `benches/` | ngspice decks of the sizing and review runs |
+| `benches/` | ngspice decks of the sizing, review, strip and specification runs |
 | `tests/` | pytest, `cases/` (own inputs), `faults/` (planted faults) |
 | `doc/` | design review, cells and template, sizing, power-clock requirements |
