@@ -181,36 +181,44 @@ vatap layout
 vatap is the row cell under a power-clock strap, and it has no devices. The
 shared row code draws its rails, ties, NWell, implants and the VA centre track.
 ``otadi/layout/tap.py`` adds one row of Via3 cuts on the track and a Metal4 pad
-over them. The pad is as wide as the strap and keeps 0.12 um from every edge
-of the cell, so that vataps in neighbouring rows at other x positions leave no
-Metal4 sliver where they meet. The strap of the block joins the pads of a
-vatap column. VA is one port with two pin shapes, the Metal3 track and the
-Metal4 pad.
+over them. The pad keeps 0.12 um from every edge of the cell, so that vataps
+in neighbouring rows at other x positions leave no Metal4 sliver where they
+meet. The strap of the block joins the pads of a vatap column. VA is one port
+with two pin shapes, the Metal3 track and the Metal4 pad.
 
 A vatap feeds the strip pieces on both of its sides, each held to 1 mA RMS,
-and a Via3 carries 0.4 mA RMS, so the plan in ``otadi/cells/vatap.py`` takes
-five cuts. They are 0.19 um squares at the minimum spacing of 0.22 um (V3.a,
-V3.b) in a single row, because two rows would need 0.60 um of the 0.50 um
-track. The pad encloses the row by 0.05 um at its ends (M4.c1), and its
-0.12 um from the cell's edges is half the wide-metal spacing (M4.e). The
-five cuts span 1.83 um of the 2.0 um pad, and the cell is the five sites that
-hold the pad, 2.40 um by 3.78 um. The layout builder refuses a plan with no
-Via3, a pad narrower than 0.20 um (M4.a), a pad too narrow for its cuts, or a
-pad that does not fit the cell with its margins.
+and a Via3 carries 0.4 mA RMS. The cuts do not share the current equally, so
+the plan in ``otadi/cells/vatap.py`` takes the fewest cuts whose worst cut
+stays within 0.4 mA with 1 mA from each side in the ladder of the strip
+document (Strip current and fast-corner bounce, section Strip rule and Via3
+count), with the kit's LEF values. That is six cuts, where five would put
+0.4017 mA on the outer ones. They are 0.19 um squares at the minimum spacing
+of 0.22 um (V3.a, V3.b) in a single row, because two rows would need 0.60 um
+of the 0.50 um track. The pad encloses the row by 0.05 um at its ends (M4.c1),
+so the six cuts, 2.24 um long, need a pad 2.34 um wide. The pad is as wide as
+the strap or as the cuts need, whichever is wider, and its 0.12 um from the
+cell's edges is half the wide-metal spacing (M4.e). With those margins the pad
+needs 2.58 um, and the cell is the six sites that hold it, 2.88 um by 3.78 um,
+or 10.9 um2 by the lvs figure of the sign-off. The layout builder refuses a
+plan with no Via3, a pad narrower than 0.20 um (M4.a), a pad too narrow for
+its cuts, or a pad that does not fit the cell with its margins.
 
 Magic extracts no resistance in a cell without transistors, so the bench takes
 the cut count and the resistance from the pad to the farther track end from
 the layout, with the kit's LEF values of 20 ohm a Via3 and 0.103 ohm a square
-of Metal3. The leakage and the VA capacitance come from the extracted netlist.
-A 2.0 um Metal4 strap carries about 4 mA, two vataps' worth, so a strap that
-feeds more band rows must be wider.
+of Metal3. The six cuts in parallel and the track to the farther cell edge
+make 3.63 ohm in the sign-off's spec row vatap_r_tap, whose limit of 4 ohm is
+the resistance at which the strip rule takes each vatap. One cut fewer
+makes 4.30 ohm. The leakage and the VA capacitance come from the extracted
+netlist. A 2.0 um Metal4 strap carries about 4 mA, two vataps' worth, so a
+strap that feeds more band rows must be wider.
 
 Area against the kit
 --------------------
 
 The areas below are the lvs figure CELL.area_um2 of ``signoff run
 signoff/otadi.toml``, and the kit's are read from its LEF. vatap has no kit
-equivalent and is 9.1 um2.
+equivalent and is 10.9 um2.
 
 .. list-table::
    :header-rows: 1

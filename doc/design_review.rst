@@ -115,8 +115,8 @@ Findings of the first review
        database that sums the drivers on each segment.
      - Partly. ``make strip`` prints the peak and RMS VA current of the
        extracted adamp_x1, adamp_x4 and ao21_x1 at fast 1.65 V, compares the
-       adamp_x4 RMS with C V / T within 5%, and derives five adamp_x4 per
-       strip piece and five Via3 per vatap. The other corners, the cells not
+       adamp_x4 RMS with C V / T within 5%, and derives the vatap pitch of
+       108.5 um and six Via3 per vatap. The other corners, the cells not
        drawn and the routed check are not built.
    * - R7
      - Characterisation with 7 by 7 grids and two-dimensional constraints takes
@@ -128,12 +128,14 @@ Findings of the first review
        and the solver tolerances.
      - ``.ci/run`` prints each stage's wall time, and one run pinned to 2 cores
        is recorded.
-     - Partly. ``.ci/run`` prints each stage's wall time. On 8 cores install
-       took 65 s, build 5 s, tests 15 s and signoff 45 s, 130 s in all. Pinned
-       to 2 cores with ``taskset -c 0,1 .ci/run``, on a machine where other
-       work was running, the same stages took 70 s, 6 s, 15 s and 107 s,
-       198 s in all. The characterisation stage that the budget is for does
-       not exist yet.
+     - Partly. ``.ci/run`` prints each stage's wall time. With the five
+       central cells, ``make strip`` and seven planted faults, a clean clone
+       on 8 cores took 56 s to install, 6 s to build, 81 s for the strip
+       benches, 23 s for the tests and 219 s to sign off, 385 s in all.
+       Pinned to 2 cores with ``taskset -c 6,7``, on a machine where other
+       work was running, the same stages took 55 s, 5 s, 79 s, 23 s and
+       408 s, 570 s in all. The characterisation stage that the budget is for
+       does not exist yet.
    * - R8
      - A slope fitted over 0.5 to 200 ns straddles R*C and measures where the
        window sits rather than the mechanism.
@@ -471,8 +473,8 @@ the central cells. The plan and the issues were fixed before filing.
      - A floorplan hook places the vataps FIXED in every band row at the
        strip pitch, and the special wiring follows the power grid.
      - The floorplan hook and the routed check of the block.
-     - No. The block is not built. The strip pitch it needs, five adamp_x4
-       per piece, comes from ``make strip``.
+     - No. The block is not built. The vatap pitch it needs, 108.5 um,
+       comes from ``make strip``.
    * - D3
      - The hand check of VA-arc energy took the transition index as the full
        ramp and compared single arcs, so it could not catch a factor of 2.
@@ -490,10 +492,119 @@ the central cells. The plan and the issues were fixed before filing.
      - The strip bench's rule and counts, and a routed check with a failing
        case of one vatap at a row's end.
      - Partly. ``make strip`` states the rule, and ``tests/test_strip.py``
-       holds five and seven adamp_x4 at a row's end. The routed check is not
-       built.
+       holds that five adamp_x4 beyond a row's last vatap stay within 1 mA
+       and six do not. The routed check is not built.
    * - D5
      - ``otadi check lvs out/`` could judge an older build/.
      - The build folder is a ``[vars]`` entry that ``otadi check`` sets.
      - A test that plants a DRC error in a second folder, which must fail.
      - No. ``otadi check`` is not built.
+
+Review of the strip rule and the vatap pad
+------------------------------------------
+
+The project's strip rule between two vataps (``doc/strip.rst``, section Strip
+rule and Via3 count) and the vatap's Metal4 pad, which keeps 0.12 um from
+every cell edge (``doc/cells.rst``, section vatap layout), were given to one
+design reviewer, who saw only the architecture, "Design review of the
+architecture", the locked limits and these two passages. The reviewer worked
+cases with ngspice 45 runs of the schematic cells at fast 1.65 V, with the
+strip at 88 mohm per square and each vatap's five Via3 at 20 ohm each from the
+kit's technology LEF, and with arithmetic on the kit's Metal4 rules. The
+schematic adamp_x4 drew 0.1985 mA RMS there, against 0.1975 mA extracted. The
+reviewer's scripts (``strip_share.py``, ``via_share.py``,
+``strap_check.py``, ``both_low.cir``) stayed in the reviewer's run folder and
+are not in the repository. No extracted netlist, routed block or DRC of real
+straps was run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 25 25 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run that covers it
+     - Exists
+   * - E1
+     - The share 1 - x / L assumes both vataps at one potential. In a row
+       of three vataps with ten adamp_x4 spread over each 132 um stretch, the
+       middle vatap's Via3 array carries both stretches and sits lower, so the
+       piece next to an end vatap carries 1.099 mA, above the 1 mA budget,
+       where the share gives 0.993 mA.
+     - serious
+     - The piece loads are solved as a resistive network with each vatap's
+       via-array resistance and feed, and a row's end stretch has its own,
+       shorter pitch.
+     - ``otadi.strip.solve`` on the reviewer's rows (1.0996 mA with ten
+       per 132 um stretch fails, 0.8931 mA with eight per 106 um passes),
+       compared with the hand figure and with the same network in ngspice
+       in ``tests/test_strip.py``.
+     - Yes, for the rule. The routed check on a placed row is not built.
+   * - E2
+     - "Ten spread evenly between two vataps" cannot be held, because the
+       vataps are fixed before placement. Ten adamp_x4 packed against one
+       vatap of a 300 um stretch put 1.46 mA on its piece.
+     - serious
+     - The vatap pitch is a length, set so that no placement of the band's
+       cells at their highest RMS current per um puts more than 1 mA on a
+       piece.
+     - ``otadi.strip.worst_placement`` and the pitch it gives, 108.5 um for
+       evenly spaced vataps, where 2 mA over 15.24 uA per um, 131.2 um, puts
+       1.177 mA on a piece. Ten adamp_x4 packed against one vatap of a
+       300 um stretch fail in ``tests/test_strip.py``.
+     - Partly. No check runs the worst placement on a placed row's real
+       vatap positions or with a strap's feed resistance.
+   * - E3
+     - A vatap may carry 2 mA, and a 2.0 um Metal4 strap at 2 mA per um
+       carries 4 mA, so a strap fed from one end carries two band rows. Three
+       rows need 3.0 um, wider than the vatap, and straps of 2.7 um in
+       columns one site apart leave 0.18 um, below the 0.24 um wide-metal
+       spacing (M4.e). The plan states no feed point for a strap.
+     - serious
+     - The block states each strap's feed point and sizes each strap segment
+       for the vataps it carries at 2 mA per um, or feeds the straps every
+       two rows from a VA bus on a higher metal. A strap keeps 0.24 um from
+       other Metal4 or merges with its neighbour.
+     - A check on the routed database that sums the vataps on each strap
+       segment, with a failing case of three rows on 2.0 um, and a DRC case
+       of two vatap columns one site apart.
+     - No. The block is not built.
+   * - E4
+     - The architecture draws adamp2_x8's VP pin on Metal4 over the cell's
+       full height. Below a vatap at the same x it comes 0.12 um from the
+       pad, against 0.21 um (M4.b), and a VP strap run through a vatap column
+       would short VP to VA.
+     - serious, once adamp2_x8 is drawn
+     - Every otadi Metal4 shape keeps 0.12 um from every cell edge, as the
+       vatap's pad does, and the floorplan keeps VP pins and VP straps
+       0.24 um clear of every VA strap.
+     - A DRC case of adamp2_x8 below a vatap at the same x, and a routed
+       check that no VP Metal4 crosses a VA strap.
+     - No. adamp2_x8 and the block are not built.
+   * - E5
+     - With 1.0 mA from each side, a ladder of five Via3 on the track puts
+       0.4014 mA on each outer cut, above 0.4 mA.
+     - minor
+     - The cut count is sized per cut from the ladder, not per vatap.
+     - ``otadi.network`` solves the ladder of cuts, which puts 0.4017 mA on
+       the outer cut of five and 0.3357 mA on that of six. The vatap takes
+       six cuts, held by the spec row ``vatap_via3`` and a fault with one
+       cut fewer.
+     - Yes.
+
+The reviewer found these parts of the change to hold. Between two vataps at
+one potential the share gave 0.993 mA against 0.988 mA simulated for ten
+evenly spaced adamp_x4, and it bounds the uneven case of the strip document
+from above (0.774 mA by the share, 0.726 mA simulated). The strip's resistance
+of about 23 ohm a stretch leaves the drivers acting as current sources, within
+0.5%. For a mix of four adamp_x4, five adamp_x1 and three ao21_x1 beyond a
+row's last vatap, the summed RMS currents, 1.063 mA, bound the simulated
+1.057 mA from above, and the same case shows that a rule must add currents
+and not count drivers. Pads in stacked rows face each other 0.24 um apart,
+and pads one site apart are 0.88 um apart. The kit's cells draw no Metal3 or
+Metal4. The reviewer also noted that with VA ramping while VP is low, both
+inputs of adamp_x4 sit at 0 and it draws 0.317 mA RMS, 1.6 times its normal
+figure, so the strip rule holds only while the generator keeps the order of
+``doc/power_clock.rst``.

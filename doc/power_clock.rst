@@ -196,13 +196,16 @@ fast-corner bounce" gives both shapes and the hand check.
      - 0.007 mA
      - 0.007 mA
 
-Each piece of strip carries every driver beyond it from its nearest vatap, so
-the piece next to a vatap at a row's end carries the whole end of the row
-(finding D4). With 1 mA per piece, one piece feeds at most five adamp_x4 at
-that ramp, and a vatap, which feeds the pieces on both its sides, takes five
-Via3 at 0.4 mA each. Between two vataps each driver's current divides between
-them by the strip's resistance, and the same count of five holds wherever the
-drivers sit.
+The piece next to a vatap at a row's end carries the whole end of the row
+(finding D4), so with 1 mA per piece it feeds at most five adamp_x4 at that
+ramp. Between vataps the strip, the Via3 arrays and the strap form a resistor
+network, and a vatap with a lighter stretch beside it feeds more than its
+share of the other (finding E1). Since the vataps are placed before the cells,
+the rule holds for any placement of the band's cells (finding E2). Evenly
+spaced vataps then stand at most 108.5 um apart. A vatap takes six Via3,
+because the cuts of a row do not share the current equally and five would put
+0.40 mA on the outer ones with 1 mA from each side (finding E5). The strip
+document gives the network, the worst placement and the ladder of cuts.
 
 .. list-table:: VA current per cell, schematic, 10 ns full sine-shaped ramps back to back, fast 1.65 V (``python -m otadi.review --case strip``)
    :header-rows: 1
@@ -219,6 +222,16 @@ drivers sit.
      - 4 pF
      - 1.132 mA
      - 0.745 mA
+
+The strip rule holds only while the generator keeps the order of the section
+Power-up and power-down. With VA ramping while VP is low, both inputs of a VA
+stage such as adamp_x4 sit at 0, both of its T-gates conduct, and a schematic
+run of the strip's reviewer drew 0.317 mA RMS, 1.6 times the figure above
+(``doc/design_review.rst``, section Review of the strip rule and the vatap
+pad). The Metal4 straps that feed the vataps are the block's. Each strap
+segment carries the vataps beyond its feed point at 2 mA per um, so a 2.0 um
+strap fed from one end serves two band rows, and the block states where each
+strap is fed (finding E3).
 
 The ramps of this second table have a 4.1 ns transition, below the rated
 range, so they size the strips and vias about 2.4 times too large (finding C4).

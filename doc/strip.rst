@@ -10,10 +10,10 @@ feeds the strip through a Via3 array from a Metal4 landing pad (otadi
 architecture, section Row template). The strip and the vias are held to the
 DC figures of the process specification, taken as RMS currents: 1 mA for a
 piece of strip and 0.4 mA for one Via3. This document gives the VA current of
-the extracted cells, the number of drivers a piece of strip may feed and the
-vatap's Via3 count that follow from it, and the bounce of the extracted cells
-at the fast corners, which the sign-off corners do not cover (findings S4, C4,
-R6, R2 and D4 of the design review).
+the extracted cells, the vatap pitch and the vatap's Via3 count that follow
+from it, and the bounce of the extracted cells at the fast corners, which the
+sign-off corners do not cover (findings S4, C4, R6, R2, D4, E1, E2 and E5 of
+the design review).
 
 Every figure below was made by one run of ``make strip``, which runs
 ``signoff extract signoff/otadi.toml adamp_x1 adamp_x4 ao21_x1`` and then
@@ -152,31 +152,143 @@ of 1.67 or 2.44) and the formula of the other shape (11%).
 Strip rule and Via3 count
 -------------------------
 
-Drivers on one power-clock ramp in phase, so the RMS current of N identical
-drivers is N times that of one, and for drivers of different cells the sum of
-their RMS currents is an upper bound. Each piece of strip carries every driver
-beyond it from its nearest vatap. The piece next to a vatap at a row's end
-therefore carries every driver between that vatap and the row's end (finding
-D4). At 0.1975 mA each, five adamp_x4 put 0.988 mA on that piece and six put
-1.185 mA, so one piece may feed at most five adamp_x4. With sine ramps only it
-would be six. The seven adamp_x4 of finding D4 put 1.38 mA on the piece.
+Drivers on one power-clock ramp are in phase, so their RMS currents add as DC
+currents do, and the strip, the vataps and the strap carry them as a resistor
+network. ``otadi.strip.solve`` solves that network for one row. The strip is a
+resistive line of the track's sheet resistance and its 0.50 um width, each
+driver is a current source at its x, and each vatap is a node of the strap, at
+0 V, behind the resistance of its Via3 array plus the strap's feed resistance.
+The solve returns the current of every piece of strip between two
+neighbouring nodes and of every vatap. A vatap whose neighbours carry more
+than it does sits at a higher potential than they do, so it feeds more than
+its share of the stretches beside it (finding E1). The share 1 - x / L of a
+driver between two vataps, which the previous rule used, is exact only when
+every vatap is at one potential, that is with no via or feed resistance, and
+the solve gives it in that case.
 
-Between two vataps the strip shares each driver's current by its resistance
-on either side. A driver at distance x from one vatap, with the other vatap L
-away, takes 1 - x / L of its current from the first. The piece next to a vatap
-therefore carries the sum of (1 - x / L) times each driver's current, taken
-over every driver up to the next vatap and not only those nearer to it. Three
-drivers at 0.1 L and three at 0.6 L put 3.9 times one driver's current on the
-piece, not 3. The count of five holds wherever the drivers sit between two
-vataps, and drivers spread evenly along the stretch put half their sum on each
-end piece, so ten evenly spaced adamp_x4 fit between two vataps.
-``otadi.strip.piece_load`` gives this sum, and its tests hold the row end with
-five and seven adamp_x4 and the case above.
+Placement cannot hold the drivers at chosen positions, because the vataps are
+fixed before the cells are placed (finding E2). ``otadi.strip.worst_placement``
+therefore gives, for each piece, the most current that any placement of at
+most rho_max per um of row can put on it. The current at a point of the strip
+is the sum of the drivers' currents, each times a coefficient of its position
+that is linear along each piece. The worst placement fills every position
+whose coefficient has one sign, and the function integrates that exactly.
+rho_max is the largest RMS current per um of cell width of the cells that the
+bench runs, 15.24 uA per um for adamp_x4 (0.1975 mA over 12.96 um), against
+8.59 uA per um for adamp_x1 and 0.29 uA per um for ao21_x1.
 
-A vatap feeds the pieces on both sides, so its Via3 array carries up to two
-pieces' worth, 2 mA, and needs 2 / 0.4 = 5 Via3. Ten adamp_x4 at the rated ramp
-draw 1.975 mA, which gives the same count. The count assumes that the vias of
-the array share the current equally.
+The rule takes the strip at the lowest sheet resistance that the kit gives for
+Metal3, 73 mohm per square in the low-resistance corner of its Magic
+extraction rules, and each vatap at 4 ohm, the limit of the specification row
+vatap_r_tap, with no feed resistance. A lower strip resistance and a higher
+vatap resistance both put more current on the piece beside the stronger
+vatap and shorten the pitch, so the rule holds for any strip and any vatap
+that the kit and the specification allow. A strap that reaches its vataps through resistance of
+its own adds that resistance as the feed of each vatap, and the rule must then
+be derived again with it.
+
+.. list-table:: Vatap pitch for at most 1 mA per piece, evenly spaced vataps
+   :header-rows: 1
+
+   * - Rule
+     - Pitch
+     - adamp_x4 between two vataps
+     - Worst piece, worst placement
+   * - Ideal vataps, 2 x 1 mA / rho_max
+     - 131.2 um
+     - 9
+     - 1.177 mA
+   * - Network
+     - 108.5 um
+     - 8
+     - 0.999 mA
+
+The adamp_x4 counts are those that fit in the pitch beside one 2.88 um vatap.
+At 131.2 um the worst piece lies beside a vatap whose stretch on its other
+side is empty. That vatap then also draws on the vatap beyond the empty
+stretch, and its loaded side takes 1.177 mA. Shortening the end stretches alone
+does not help. With the other stretches at 131.2 um, an end stretch of 107.9 um
+holds the piece next to the end vatap to 1 mA, while the pieces beside empty
+stretches stay at 1.177 mA. The rule is therefore that evenly spaced vataps
+stand at most 108.5 um apart, the first and the last at the ends of the row.
+At that pitch the piece next to an end vatap carries at most 0.970 mA, less
+than the pieces beside empty stretches, so the end stretches need no shorter
+pitch of their own. With the other stretches at 108.5 um an end stretch of up
+to 113.1 um keeps its end piece within 1 mA. Unevenly spaced vataps are checked
+with ``worst_placement`` on their own positions, since a short stretch beside
+a long one strengthens the vatap between them. Cells beyond a row's last
+vatap all draw through the piece next to it, which may therefore feed at most
+five adamp_x4, 0.988 mA (finding D4).
+
+The tests hold the reviewer's cases with the reviewer's values, a strip of
+88 mohm per square and vataps of 4 ohm. For the first row below, whose
+stretches are loaded alike, the hand figure of the end vatap is
+T / 2 + Rv (T / 2) / (r L + 3 Rv), with T the current of one stretch, Rv the
+vatap and r L the strip of one stretch, and the solve gives it to 1e-9.
+
+.. list-table:: Rows of the design review, solved
+   :header-rows: 1
+
+   * - Row
+     - Worst piece
+     - Within 1 mA
+   * - Three vataps 132 um apart, ten adamp_x4 evenly spread per stretch
+     - 1.0996 mA, next to an end vatap
+     - no
+   * - Three vataps 106 um apart, eight adamp_x4 per stretch
+     - 0.8931 mA
+     - yes
+   * - Ten adamp_x4 packed against one vatap of a 300 um stretch
+     - 1.4746 mA
+     - no
+
+A second simulation holds the solve. The test writes a row of three vataps
+132 um apart with ten adamp_x4 per stretch, the current of four more beyond the
+last vatap and 0.5 ohm of feed at each vatap as a netlist of resistors and DC
+current sources, and ngspice solves it. Every piece and every vatap current
+agrees with the solve within 2e-6, the precision of ngspice's printed values,
+and the test fails outside 0.5%.
+
+A vatap feeds the pieces on both of its sides, up to 1 mA each, and its cuts
+share that current unequally. The cuts sit in one row on the track at a
+0.41 um pitch, and ``otadi.network.cut_currents`` solves them as a ladder. The track
+between neighbouring cuts is a Metal3 resistor 0.41 um long and 0.50 um wide,
+and each cut is 20 ohm. The pad between neighbouring cuts is a Metal4 resistor
+0.41 um long across the pad's 3.54 um height, and each cut's column of pad
+takes its current from the strap through the pad's upper and lower halves in
+parallel. The values are those of the kit's technology LEF, 20 ohm a Via3 and
+0.103 ohm a square of Metal3 and of Metal4. The outer cuts carry the most,
+because the track adds resistance in front of the inner ones. Each cut's
+current grows with the current from either side, so 1 mA from each side is the
+worst case that the piece limit allows.
+
+.. list-table:: Worst cut with 1 mA from each side
+   :header-rows: 1
+
+   * - Cuts
+     - Worst cut
+     - Within 0.4 mA
+   * - 5
+     - 0.4017 mA
+     - no
+   * - 6
+     - 0.3357 mA
+     - yes
+
+The reviewer's ladder, with the pad fed at its centre, gave 0.4014 mA for the
+outer cuts of five (finding E5). Five cuts hold 0.4 mA a cut only up to
+0.996 mA from each side. ``otadi.network.fewest_cuts`` gives the count, and
+the vatap's plan takes it, so the vatap has six cuts. A hand figure holds the
+ladder. With an ideal pad and three cuts, symmetry gives the outer cuts
+(1 + 40 / r) / (1 + 60 / r) mA with r the track between two cuts, 0.0845 ohm,
+which is 0.66714 mA, and the ladder gives it to 1e-9.
+
+``make strip`` prints these figures after the VA currents and writes them into
+``build/strip/strip.json`` under ``rule``. It reads the cell widths from the
+committed LEF, the Metal3 resistance from the kit's Magic extraction rules,
+the vatap resistance from the sign-off configuration and the cut values from
+the kit's technology LEF. It fails if the vatap's cuts exceed 0.4 mA or the
+pitch puts more than 1 mA on a piece.
 
 Shortest period
 ---------------
@@ -265,10 +377,14 @@ What was not run
 
 The strip bench runs at fast_1p65 only. The other corners have a lower swing,
 and the RMS current follows C V / T, so they draw less, but they were not run.
-The drivers are taken as current sources on the strip, whose own resistance
-and capacitance and the vatap's capacitance are left out. Only adamp_x1,
-adamp_x4 and ao21_x1 are covered, since the other power-clocked cells are not
-drawn. No routed database exists, so no check sums the drivers on each piece
-of a placed row, and the cells' own VA vias below the strip are not sized from
-these figures. The bounce benches have no mismatch and use ideal sources for
+In the strip bench each cell is driven from an ideal VA source, and the
+strip's resistance enters only the network of the strip rule, which treats the
+drivers as current sources and leaves out the capacitance of the strip and of
+the vatap. The network is solved with RMS currents, which add only for drivers
+in phase on one ramp. Only adamp_x1, adamp_x4 and ao21_x1 are covered, since
+the other power-clocked cells are not drawn. No routed database exists, so no
+check solves the vataps of a placed row, no strap feed resistance is known,
+and the cells' own VA vias below the strip are not sized from these figures.
+The ladder of the Via3 array is a one-dimensional model of the pad and the
+track and was compared with a hand figure only for an ideal pad. The bounce benches have no mismatch and use ideal sources for
 the inputs.

@@ -245,7 +245,7 @@ MACRO vatap
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN vatap 0 0 ;
-  SIZE 2.4 BY 3.78 ;
+  SIZE 2.88 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN VA
@@ -254,9 +254,9 @@ MACRO vatap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal3 ;
-        RECT 0 1.64 2.4 2.14 ;
+        RECT 0 1.64 2.88 2.14 ;
       LAYER Metal4 ;
-        RECT 0.2 0.12 2.2 3.66 ;
+        RECT 0.27 0.12 2.61 3.66 ;
     END
   END VA
   PIN VDD
@@ -265,7 +265,7 @@ MACRO vatap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 3.56 2.4 4 ;
+        RECT 0 3.56 2.88 4 ;
     END
   END VDD
   PIN VSS
@@ -274,7 +274,7 @@ MACRO vatap
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.22 2.4 0.22 ;
+        RECT 0 -0.22 2.88 0.22 ;
     END
   END VSS
 END vatap

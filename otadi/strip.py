@@ -5,14 +5,20 @@ import json
 import math
 import re
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, ngspice, review
+from . import cells, network, ngspice, review
+from .cells.vatap import array as vatap_array
+from .template import template
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches" / "strip"
+LEF = ROOT / "lef" / "otadi.lef"
+CONFIG = ROOT / "signoff" / "otadi.toml"
+TAP_ROW = "vatap_r_tap"
 
 CORNERS = {
     "typ": ("mos_tt", 1.20, 25),
@@ -60,6 +66,13 @@ RAMPS_PER_PERIOD = {1: 2, 2: 4}
 
 PIECE_LIMIT = 1e-3
 VIA_LIMIT = 0.4e-3
+
+# Strip network: the centre track, rows of STRETCHES stretches for the pitch,
+# searched from SHORTEST um, and the strap joined straight to each vatap.
+TRACK_WIDTH = template().track_width
+STRETCHES = 8
+SHORTEST = 1.0
+FEED_OHM = 0.0
 HAND_TOLERANCE = 0.05
 UNDRIVEN_MAX = 10.0
 DRIVEN_MIN = 90.0
@@ -142,26 +155,159 @@ def drivers_per_piece(rms, limit=PIECE_LIMIT):
     return math.floor(round(limit / rms, 9))
 
 
-def piece_load(drivers, span=None):
-    """RMS current of the strip piece next to a vatap.
+# row network
 
-    drivers holds (distance from the vatap, RMS current) for every driver up to
-    the next vatap, span away, or to the row's end when span is None. Between two
-    vataps the strip shares each driver's current by its resistance on either
-    side, so a driver takes 1 - x / span of its current from this vatap.
+@dataclass(frozen=True)
+class Piece:
+    """Strip between two neighbouring nodes, with its RMS current in A, positive towards larger x."""
+
+    left: float
+    right: float
+    current: float
+
+
+@dataclass(frozen=True)
+class Row:
+    pieces: tuple
+    taps: tuple
+
+    def worst(self):
+        return max(self.pieces, key=lambda piece: abs(piece.current))
+
+
+def _finite(values, name, least=-math.inf, inclusive=True):
+    try:
+        return [network.number(name, value, least, inclusive) for value in values]
+    except (TypeError, network.NetworkError) as error:
+        raise StripError(str(error)) from None
+
+
+def _network(points, vataps, sheet, vatap_ohm, feed_ohm, width):
+    """Nodes, resistors and node index of a strip through points and vataps."""
+    sheet, width = _finite((sheet, width), "strip sheet resistance and width", 0.0, False)
+    to_strap = sum(_finite((vatap_ohm, feed_ohm), "vatap and feed resistance", 0.0))
+    vataps = _finite(vataps, "vatap position")
+    if not vataps:
+        raise StripError("a row needs at least one vatap")
+    if len(set(vataps)) != len(vataps):
+        raise StripError("two vataps at one position")
+    nodes = sorted(set(points) | set(vataps))
+    index = {x: node for node, x in enumerate(nodes)}
+    resistors = [(node - 1, node, sheet / width * (nodes[node] - nodes[node - 1])) for node in range(1, len(nodes))]
+    resistors += [(index[x], None, to_strap) for x in vataps]
+    return nodes, index, resistors
+
+
+def solve(drivers, vataps, sheet, vatap_ohm, feed_ohm=0.0, width=TRACK_WIDTH):
+    """RMS current of every strip piece and every vatap of one row.
+
+    Drivers on one power-clock ramp are in phase, so their RMS currents add as DC
+    currents do. drivers holds (x, RMS current) in um and A, vataps the x of each
+    vatap, which joins the strap through vatap_ohm plus feed_ohm. sheet is the
+    strip's ohm per square and width its width in um. Row.taps gives the current
+    of each vatap in the order of vataps.
     """
-    total = 0.0
-    for distance, rms in drivers:
-        if not rms > 0 or not distance >= 0 or (span is not None and not distance <= span):
-            raise StripError(f"driver at {distance!r} drawing {rms!r} does not lie on the piece's stretch")
-        total += rms if span is None else rms * (1 - distance / span)
-    return total
+    try:
+        points, currents = zip(*drivers) if drivers else ((), ())
+    except (TypeError, ValueError):
+        raise StripError(f"drivers {drivers!r} are not pairs of position and current") from None
+    points = _finite(points, "driver position")
+    currents = _finite(currents, "driver current", 0.0, False)
+    nodes, index, resistors = _network(points, vataps, sheet, vatap_ohm, feed_ohm, width)
+    volts = network.voltages(len(nodes), resistors, [(index[x], current) for x, current in zip(points, currents)])
+    pieces = tuple(Piece(nodes[first], nodes[second], float((volts[first] - volts[second]) / ohm))
+                   for first, second, ohm in resistors if second is not None)
+
+    # Each vatap by its node's balance, which holds for an ideal one too
+    drawn = dict.fromkeys(nodes, 0.0)
+    for x, current in zip(points, currents):
+        drawn[x] += current
+    taps = tuple(drawn[x] + sum(piece.current for piece in pieces if piece.left == x)
+                 - sum(piece.current for piece in pieces if piece.right == x) for x in _finite(vataps, "vatap position"))
+    return Row(pieces, taps)
 
 
-def vias(current, per_via=VIA_LIMIT):
-    if not current > 0:
-        raise StripError(f"via current {current!r} is not positive")
-    return math.ceil(round(current / per_via, 9))
+def worst_placement(vataps, density, sheet, vatap_ohm, feed_ohm=0.0, width=TRACK_WIDTH, extent=None):
+    """The most current each piece between vataps can carry for any placement of at most density A per um.
+
+    The current at a point of the strip is a sum over the drivers of their
+    currents times a coefficient of their position, and that coefficient is
+    linear along each piece. The most the point can carry in either direction
+    comes from filling every position whose coefficient has that sign, which is
+    integrated exactly here. Within a piece the current changes monotonically,
+    so the most it carries is at one of its ends. Drivers lie between the first
+    and the last vatap, or between the two ends of extent.
+    """
+    density = _finite((density,), "current density", 0.0, False)[0]
+    ends = sorted(_finite(vataps if extent is None else extent, "row end"))
+    if len(ends) < 2 or not ends[-1] > ends[0]:
+        raise StripError("the row has no length to place drivers on")
+    nodes, _, resistors = _network([ends[0], ends[-1]], vataps, sheet, vatap_ohm, feed_ohm, width)
+    unit = network.responses(len(nodes), resistors, range(len(nodes)))
+    strips = [(first, second, ohm) for first, second, ohm in resistors if second is not None]
+
+    def bound(measured, end):
+        """Most current towards larger x and towards smaller x at one end of a piece."""
+        first, second, ohm = strips[measured]
+        ahead = behind = 0.0
+        for piece, (left, right, _) in enumerate(strips):
+            length = nodes[right] - nodes[left]
+            # Coefficient for a driver at the left and at the right end of the piece
+            values = [(unit[first, sink] - unit[second, sink]) / ohm for sink in (left, right)]
+            if piece == measured:
+                values = [value + share for value, share in zip(values, ((1.0, 0.0) if end == 0 else (0.0, -1.0)))]
+            for sign in (1.0, -1.0):
+                high, low = max(sign * values[0], sign * values[1]), min(sign * values[0], sign * values[1])
+                area = 0.0 if high <= 0 else length * (high + low) / 2 if low >= 0 \
+                    else length * high * high / (2 * (high - low))
+                if sign > 0:
+                    ahead += area
+                else:
+                    behind += area
+        return density * ahead, density * behind
+
+    pieces = []
+    for measured, (first, second, _) in enumerate(strips):
+        figures = [sign * value for end in (0, 1) for sign, value in zip((1, -1), bound(measured, end))]
+        pieces.append(Piece(nodes[first], nodes[second], float(max(figures, key=abs))))
+    return tuple(pieces)
+
+
+def even_row(pitch, stretches=STRETCHES, end=None):
+    """Vatap positions of a row of stretches at pitch, the two end stretches end long when given."""
+    end = pitch if end is None else end
+    return [0.0] + [end + pitch * index for index in range(stretches - 1)] + [2 * end + pitch * (stretches - 2)]
+
+
+def longest(fits, low, high, tolerance=0.01):
+    """The longest length from low to high that fits, where fits holds up to some length and fails beyond it."""
+    if not fits(low):
+        raise StripError(f"not even {low:g} um fits")
+    if fits(high):
+        return high
+    while high - low > tolerance:
+        middle = (low + high) / 2
+        low, high = (middle, high) if fits(middle) else (low, middle)
+    return low
+
+
+def worst_current(pieces):
+    return max(abs(piece.current) for piece in pieces)
+
+
+def network_pitch(density, sheet, vatap_ohm, feed_ohm=0.0, limit=PIECE_LIMIT):
+    """The longest pitch of evenly spaced vataps whose worst placement keeps every piece within limit."""
+    def fits(pitch):
+        return worst_current(worst_placement(even_row(pitch), density, sheet, vatap_ohm, feed_ohm)) <= limit
+    return longest(fits, SHORTEST, 4 * limit / density)
+
+
+def end_stretch(pitch, density, sheet, vatap_ohm, feed_ohm=0.0, limit=PIECE_LIMIT):
+    """The longest end stretch, the others at pitch, whose worst placement keeps the end piece within limit."""
+    def fits(end):
+        pieces = worst_placement(even_row(pitch, end=end), density, sheet, vatap_ohm, feed_ohm)
+        return abs(pieces[0].current) <= limit
+    return longest(fits, SHORTEST, 4 * limit / density)
 
 
 def hand_rms(load, swing, full, waveform):
@@ -357,19 +503,118 @@ def hand_check(figures):
     return checks, faults
 
 
-def strip_rule(figures):
-    """Drivers per piece from the reference cell's worst waveform, and the vatap's Via3 count."""
+@dataclass(frozen=True)
+class Setting:
+    """What the rule takes besides the currents: cell widths in um, the strip's lowest
+    ohm per square, the vatap's resistance and its cut currents at 1 mA from each side."""
+
+    widths: dict
+    sheet: float
+    vatap_ohm: float
+    cuts: tuple
+    fewer: tuple
+
+
+def macro_widths(text):
+    widths = {}
+    for name, body in re.findall(r"^MACRO (\S+)\s*$(.*?)^END \1\s*$", text, re.M | re.S):
+        size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+\S+\s*;", body, re.M)
+        if not size:
+            raise StripError(f"LEF macro {name} has no SIZE")
+        try:
+            widths[name] = network.number(f"width of {name}", float(size.group(1)), 0.0, False)
+        except ValueError:
+            raise StripError(f"LEF macro {name} has SIZE {size.group(1)!r}") from None
+    return widths
+
+
+def tap_limit(text):
+    """The most resistance the sign-off allows a vatap."""
+    try:
+        rows = [row for row in tomllib.loads(text).get("spec", []) if row.get("name") == TAP_ROW]
+    except tomllib.TOMLDecodeError as error:
+        raise StripError(f"sign-off configuration: {error}") from None
+    if len(rows) != 1 or "max" not in rows[0]:
+        raise StripError(f"sign-off configuration has no single {TAP_ROW} row with a max")
+    try:
+        return network.number(f"{TAP_ROW} max", rows[0]["max"], 0.0, False)
+    except network.NetworkError as error:
+        raise StripError(f"sign-off configuration: {error}") from None
+
+
+def setting():
+    """The cell widths of the committed LEF, the kit's lowest Metal3 sheet resistance,
+    the vatap's resistance limit and the currents of its cuts."""
+    try:
+        widths = macro_widths(LEF.read_text())
+        limit = tap_limit(CONFIG.read_text())
+    except OSError as error:
+        raise StripError(str(error)) from None
+    try:
+        sheet = network.least_sheet(network.kit_file(network.EXTRACT_TECH))
+        values = network.kit()
+        count = cells.cell("vatap").plan.via3
+        cuts = network.cut_currents(count, PIECE_LIMIT, PIECE_LIMIT, values, vatap_array())
+        fewer = network.cut_currents(count - 1, PIECE_LIMIT, PIECE_LIMIT, values, vatap_array()) if count > 1 else ()
+    except network.NetworkError as error:
+        raise StripError(str(error)) from None
+    return Setting(widths, sheet, limit, cuts, fewer)
+
+
+def strip_rule(figures, setting):
+    """Drivers beyond a row's last vatap, the vatap pitch and the vatap's Via3 count."""
     rms = {waveform: entry["rms_mA"] * 1e-3 for waveform, entry in figures[REFERENCE].items()}
     waveform, worst_rms = worst(rms)
     count = drivers_per_piece(worst_rms)
     if count < 1:
         raise StripError(f"one {REFERENCE} draws {worst_rms * 1e3:.4f} mA RMS, above the piece limit")
-    return {"waveform": waveform, "drivers_per_piece": count,
+
+    # Current per um of the densest cell
+    densities = {}
+    for name, shapes in figures.items():
+        if name not in setting.widths:
+            raise StripError(f"the LEF has no width of {name}")
+        densities[name] = max(entry["rms_mA"] for entry in shapes.values()) * 1e-3 / setting.widths[name]
+    densest, density = worst(densities)
+    for name in ("vatap", REFERENCE):
+        if name not in setting.widths:
+            raise StripError(f"the LEF has no width of {name}")
+
+    def between(length):
+        return math.floor(round((length - setting.widths["vatap"]) / setting.widths[REFERENCE], 9))
+
+    def placed(pitch, end=None):
+        return worst_placement(even_row(pitch, end=end), density, setting.sheet, setting.vatap_ohm, FEED_OHM)
+
+    ideal = 2 * PIECE_LIMIT / density
+    pitch = math.floor(network_pitch(density, setting.sheet, setting.vatap_ohm, FEED_OHM) * 10) / 10
+    ideal_end = math.floor(end_stretch(ideal, density, setting.sheet, setting.vatap_ohm, FEED_OHM) * 10) / 10
+    end = math.floor(end_stretch(pitch, density, setting.sheet, setting.vatap_ohm, FEED_OHM) * 10) / 10
+    if not setting.cuts:
+        raise StripError("the vatap has no cuts")
+    return {"waveform": waveform, "drivers_per_piece": count, "end_piece_mA": count * worst_rms * 1e3,
             "drivers_per_piece_by_waveform": {shape: drivers_per_piece(value) for shape, value in rms.items()},
-            "end_piece_mA": count * worst_rms * 1e3,
-            "vatap_mA": 2 * PIECE_LIMIT * 1e3, "vatap_vias": vias(2 * PIECE_LIMIT),
-            "vatap_mA_for_drivers": 2 * count * worst_rms * 1e3,
-            "vatap_vias_for_drivers": vias(2 * count * worst_rms)}
+            "density_uA_per_um": {name: value * 1e6 for name, value in densities.items()},
+            "densest": densest, "sheet_ohm": setting.sheet, "vatap_ohm": setting.vatap_ohm, "feed_ohm": FEED_OHM,
+            "ideal_pitch_um": ideal, "ideal_pitch_drivers": between(ideal),
+            "ideal_pitch_worst_mA": worst_current(placed(ideal)) * 1e3,
+            "ideal_pitch_end_stretch_um": ideal_end,
+            "pitch_um": pitch, "pitch_drivers": between(pitch),
+            "pitch_worst_mA": worst_current(placed(pitch)) * 1e3,
+            "pitch_end_piece_mA": abs(placed(pitch)[0].current) * 1e3,
+            "end_stretch_um": end, "end_stretch_drivers": between(end),
+            "vatap_vias": len(setting.cuts), "cut_mA": max(setting.cuts) * 1e3,
+            "cut_mA_one_fewer": max(setting.fewer) * 1e3 if setting.fewer else None}
+
+
+def rule_faults(rule):
+    faults = []
+    if rule["cut_mA"] > VIA_LIMIT * 1e3:
+        faults.append(f"vatap: {rule['vatap_vias']} Via3 put {rule['cut_mA']:.4f} mA on a cut, "
+                      f"above {VIA_LIMIT * 1e3:g} mA")
+    if rule["pitch_worst_mA"] > PIECE_LIMIT * 1e3:
+        faults.append(f"vatap pitch {rule['pitch_um']} um puts {rule['pitch_worst_mA']:.4f} mA on a piece")
+    return faults
 
 
 def bounce_figures(runs, results):
@@ -431,12 +676,22 @@ def report_strip(strip, hand, rule):
         lines.append(f"  {REFERENCE} {waveform}: RMS {strip[REFERENCE][waveform]['rms_mA']:.4f} mA against "
                      f"{check['hand_mA']:.4f} mA by hand, ratio {check['ratio']:.3f}, "
                      f"{'agrees' if check['agrees'] else 'DISAGREES'} within {HAND_TOLERANCE:.0%}")
-    lines.append(f"  one strip piece may feed at most "
-                 f"{rule['drivers_per_piece']} {REFERENCE} ({rule['waveform']} ramps, "
-                 f"{rule['end_piece_mA']:.3f} mA against {PIECE_LIMIT * 1e3:g} mA)")
-    lines.append(f"  a vatap carries two pieces: {rule['vatap_vias']} Via3 for {rule['vatap_mA']:g} mA "
-                 f"at {VIA_LIMIT * 1e3:g} mA each ({rule['vatap_vias_for_drivers']} for the "
-                 f"{rule['vatap_mA_for_drivers']:.3f} mA of {2 * rule['drivers_per_piece']} {REFERENCE})")
+    lines += ["", f"Strip rule, worst placement of at most {rule['density_uA_per_um'][rule['densest']]:.2f} uA per um "
+              f"({rule['densest']}), strip at {rule['sheet_ohm'] * 1e3:g} mohm per square, vatap at "
+              f"{rule['vatap_ohm']:g} ohm, feed at {rule['feed_ohm']:g} ohm", "",
+              f"  beyond a row's last vatap one piece may feed at most {rule['drivers_per_piece']} {REFERENCE} "
+              f"({rule['waveform']} ramps, {rule['end_piece_mA']:.3f} mA against {PIECE_LIMIT * 1e3:g} mA)",
+              f"  ideal vataps {rule['ideal_pitch_um']:.1f} um apart ({rule['ideal_pitch_drivers']} {REFERENCE} "
+              f"between two) hold 1 mA; through the network the worst piece carries "
+              f"{rule['ideal_pitch_worst_mA']:.3f} mA, and with the others at that pitch an end stretch of "
+              f"{rule['ideal_pitch_end_stretch_um']:.1f} um holds the end piece only",
+              f"  vatap pitch {rule['pitch_um']:.1f} um ({rule['pitch_drivers']} {REFERENCE} between two): "
+              f"worst piece {rule['pitch_worst_mA']:.3f} mA, end piece {rule['pitch_end_piece_mA']:.3f} mA; "
+              f"the end stretch may reach {rule['end_stretch_um']:.1f} um ({rule['end_stretch_drivers']} {REFERENCE})",
+              f"  vatap: {rule['vatap_vias']} Via3, worst cut {rule['cut_mA']:.4f} mA with "
+              f"{PIECE_LIMIT * 1e3:g} mA from each side"
+              + (f" ({rule['vatap_vias'] - 1} would put {rule['cut_mA_one_fewer']:.4f} mA on a cut)"
+                 if rule["cut_mA_one_fewer"] is not None else "")]
     return lines
 
 
@@ -500,8 +755,8 @@ def main(argv=None, command="ngspice"):
         if runs["strip"]:
             strip, found = strip_figures(runs["strip"], results)
             hand, checked = hand_check(strip)
-            rule = strip_rule(strip)
-            faults += found + checked
+            rule = strip_rule(strip, setting())
+            faults += found + checked + rule_faults(rule)
         bounce, found = bounce_figures(runs["bounce"], results)
         faults += found
         inputs, found = input_figures(runs["input"], results)

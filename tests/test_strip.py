@@ -1,6 +1,9 @@
+import dataclasses
 import json
 import math
+import random
 import re
+import tomllib
 
 import pytest
 
@@ -108,34 +111,243 @@ def test_drivers_per_piece_without_current_fails(rms):
         strip.drivers_per_piece(rms)
 
 
-def test_piece_at_a_row_end_carries_every_driver_beyond_it():
-    rms = 0.1975e-3
-    assert strip.piece_load([(index * 13.0, rms) for index in range(5)]) <= strip.PIECE_LIMIT
-    assert strip.piece_load([(index * 13.0, rms) for index in range(7)]) == pytest.approx(7 * rms)
-    assert strip.piece_load([(index * 13.0, rms) for index in range(7)]) > strip.PIECE_LIMIT
+# row network
+
+X4 = 0.1975e-3
+X4_WIDTH = 12.96
+REVIEW = {"sheet": 0.088, "vatap_ohm": 4.0}
 
 
-def test_piece_between_vataps_carries_more_than_its_nearer_half():
-    rms = 0.2e-3
-    drivers = [(10.0, rms)] * 3 + [(60.0, rms)] * 3
-    assert strip.piece_load(drivers, 100.0) == pytest.approx(3 * 0.9 * rms + 3 * 0.4 * rms)
-    assert strip.piece_load(drivers, 100.0) > 3 * rms
-    assert strip.piece_load(drivers, 100.0) < 6 * rms
+def spread(start, stop, count, rms=X4):
+    pitch = (stop - start) / count
+    return [(start + pitch * (index + 0.5), rms) for index in range(count)]
 
 
-@pytest.mark.parametrize("drivers, span", [([(-1.0, 1e-4)], None), ([(101.0, 1e-4)], 100.0),
-                                           ([(10.0, 0.0)], None), ([(math.nan, 1e-4)], None)])
-def test_piece_with_a_driver_off_its_stretch_fails(drivers, span):
+def test_review_row_of_ten_per_stretch_fails():
+    row = strip.solve(spread(0, 132, 10) + spread(132, 264, 10), [0, 132, 264], **REVIEW)
+    worst = row.worst()
+    assert abs(worst.current) == pytest.approx(1.0996e-3, abs=1e-7)
+    assert abs(worst.current) > strip.PIECE_LIMIT
+    assert worst.left == 0 or worst.right == 264
+
+    # Hand: I_A = s + Rv (2T - 3s) / (r L + 3 Rv), s the share of equal potentials
+    share, total, strip_ohm = 10 * X4 / 2, 10 * X4, 0.088 / 0.5 * 132
+    hand = share + 4.0 * (2 * total - 3 * share) / (strip_ohm + 3 * 4.0)
+    assert row.taps[0] == pytest.approx(hand, rel=1e-9)
+    assert row.pieces[0].current == pytest.approx(hand, rel=1e-9)
+
+
+def test_review_row_of_eight_per_end_stretch_passes():
+    row = strip.solve(spread(0, 106, 8) + spread(106, 212, 8), [0, 106, 212], **REVIEW)
+    assert abs(row.worst().current) == pytest.approx(0.8931e-3, abs=1e-7)
+    assert abs(row.worst().current) <= strip.PIECE_LIMIT
+
+
+def test_ten_packed_against_one_vatap_of_300um_fails():
+    drivers = [(X4_WIDTH * (index + 0.5), X4) for index in range(10)]
+    row = strip.solve(drivers, [0, 300], **REVIEW)
+    assert row.pieces[0].current == pytest.approx(1.4746e-3, abs=1e-7)
+    assert row.worst() == row.pieces[0] and abs(row.worst().current) > strip.PIECE_LIMIT
+
+
+def test_share_is_exact_only_with_ideal_vataps():
+    drivers = [(10.0, 0.2e-3)] * 3 + [(60.0, 0.2e-3)] * 3
+    share = 3 * 0.9 * 0.2e-3 + 3 * 0.4 * 0.2e-3
+    ideal = strip.solve(drivers, [0, 100], sheet=0.088, vatap_ohm=0.0)
+    assert ideal.pieces[0].current == pytest.approx(share, rel=1e-12)
+    assert ideal.taps[0] == pytest.approx(share, rel=1e-12)
+    real = strip.solve(drivers, [0, 100], **REVIEW)
+    assert real.pieces[0].current < share
+
+
+def test_piece_beyond_the_last_vatap_carries_every_driver_beyond_it():
+    drivers = [(100.0 + 13.0 * index, X4) for index in range(1, 6)]
+    row = strip.solve(drivers, [0, 100], **REVIEW)
+    outward = [piece for piece in row.pieces if piece.left == 100.0][0]
+    assert outward.current == pytest.approx(5 * X4, rel=1e-12)
+    assert sum(row.taps) == pytest.approx(5 * X4, rel=1e-12)
+
+
+@pytest.mark.parametrize("count, within", [(5, True), (6, False)])
+def test_five_adamp_x4_beyond_the_last_vatap_and_not_six(count, within):
+    drivers = [(100.0 + 13.0 * index, X4) for index in range(1, count + 1)]
+    row = strip.solve(drivers, [0, 100], **REVIEW)
+    outward = [piece for piece in row.pieces if piece.left == 100.0][0]
+    assert (outward.current <= strip.PIECE_LIMIT) == within
+
+
+@pytest.mark.parametrize("near, far", [(0.5e-3, 0.3e-3), (0.3e-3, 0.5e-3)])
+def test_worst_piece_of_unequal_drivers_in_either_order(near, far):
+    row = strip.solve([(10.0, near), (90.0, far)], [0, 100], **REVIEW)
+    worst = row.worst()
+    assert abs(worst.current) == max(abs(piece.current) for piece in row.pieces)
+    assert (worst.left == 0) == (near > far)
+    assert sum(row.taps) == pytest.approx(near + far, rel=1e-12)
+
+
+@pytest.mark.parametrize("drivers, vataps, changes", [
+    ([(10.0, X4)], [], {}),
+    ([(10.0, X4)], [0, 0], {}),
+    ([(math.nan, X4)], [0, 100], {}),
+    ([(10.0, -X4)], [0, 100], {}),
+    ([(10.0, 0.0)], [0, 100], {}),
+    ([("10", X4)], [0, 100], {}),
+    ([(10.0,)], [0, 100], {}),
+    ([(10.0, X4)], [0, "x"], {}),
+    ([(10.0, X4)], [0, 100], {"sheet": 0.0}),
+    ([(10.0, X4)], [0, 100], {"vatap_ohm": -1.0}),
+    ([(10.0, X4)], [0, 100], {"feed_ohm": math.inf}),
+    ([(10.0, X4)], [0, 100], {"width": None}),
+])
+def test_garbled_row_fails(drivers, vataps, changes):
     with pytest.raises(StripError):
-        strip.piece_load(drivers, span)
+        strip.solve(drivers, vataps, **{**REVIEW, **changes})
 
 
-def test_vias_at_the_limit():
-    assert strip.vias(2e-3) == 5
-    assert strip.vias(2.0001e-3) == 6
-    assert strip.vias(0.4e-3) == 1
+def test_feed_resistance_adds_to_the_vatap():
+    drivers = spread(0, 132, 10) + spread(132, 264, 10)
+    fed = strip.solve(drivers, [0, 132, 264], sheet=0.088, vatap_ohm=3.0, feed_ohm=1.0)
+    whole = strip.solve(drivers, [0, 132, 264], sheet=0.088, vatap_ohm=4.0)
+    assert fed.worst().current == pytest.approx(whole.worst().current, rel=1e-12)
+
+
+# worst placement
+
+RHO = X4 / X4_WIDTH
+
+
+def test_worst_placement_with_ideal_vataps_is_half_the_stretch():
+    pieces = strip.worst_placement(strip.even_row(120.0), RHO, sheet=0.088, vatap_ohm=0.0)
+    assert strip.worst_current(pieces) == pytest.approx(RHO * 120 / 2, rel=1e-9)
+
+
+def test_interior_piece_beside_an_empty_stretch_fails_at_the_density_pitch():
+    ideal = 2 * strip.PIECE_LIMIT / RHO
+    assert ideal == pytest.approx(131.24, abs=0.01)
+    pieces = strip.worst_placement(strip.even_row(ideal), RHO, **REVIEW)
+    assert strip.worst_current(pieces) == pytest.approx(1.150e-3, abs=1e-6)
+    # The same row filled on one side of a vatap only, by the solve
+    vataps = strip.even_row(ideal)
+    middle = vataps[4]
+    drivers = [(middle + 0.25 * (index + 0.5), RHO * 0.25) for index in range(int((vataps[-1] - middle) / 0.25))]
+    row = strip.solve(drivers, vataps, **REVIEW)
+    assert abs(row.worst().current) > strip.PIECE_LIMIT
+    assert abs(row.worst().current) <= strip.worst_current(pieces)
+
+
+def test_worst_placement_is_the_fill_of_one_sign():
+    vataps = [0.0, 100.0, 230.0, 300.0]
+    bound = [piece for piece in strip.worst_placement(vataps, RHO, **REVIEW) if piece.left == 100.0][0]
+    step = 0.25
+    points = [step * (index + 0.5) for index in range(int(300 / step))]
+
+    def at(row, end):
+        return [piece.current for piece in row.pieces if (piece.left if end == 100.0 else piece.right) == end][0]
+
+    # Each position's share of the current just right of 100 and just left of 230
+    units = [strip.solve([(x, 1.0)], vataps, **REVIEW) for x in points]
+    reached = []
+    for end in (100.0, 230.0):
+        for sign in (1, -1):
+            filled = [(x, RHO * step) for x, unit in zip(points, units) if sign * at(unit, end) > 0]
+            reached.append(abs(at(strip.solve(filled, vataps, **REVIEW), end)))
+    assert max(reached) == pytest.approx(abs(bound.current), rel=5e-3)
+
+
+def test_random_placements_stay_within_the_worst():
+    vataps = strip.even_row(110.0, 4)
+    pieces = strip.worst_placement(vataps, RHO, **REVIEW)
+    generator = random.Random(7)
+    slots = int(vataps[-1] // X4_WIDTH)
+    for _ in range(50):
+        chosen = [slot for slot in range(slots) if generator.random() < 0.6]
+        if not chosen:
+            continue
+        row = strip.solve([(X4_WIDTH * (slot + 0.5), X4) for slot in chosen], vataps, **REVIEW)
+        for piece in row.pieces:
+            stretch = [bound for bound in pieces if bound.left <= piece.left and piece.right <= bound.right][0]
+            assert abs(piece.current) <= abs(stretch.current) * (1 + 1e-9)
+
+
+@pytest.mark.parametrize("vataps, extent", [([0.0], None), ([0.0, 0.0], None), ([0.0, 100.0], [50.0, 50.0]),
+                                            ([0.0, math.nan], None)])
+def test_worst_placement_of_a_row_without_length_fails(vataps, extent):
     with pytest.raises(StripError):
-        strip.vias(0.0)
+        strip.worst_placement(vataps, RHO, extent=extent, **REVIEW)
+
+
+@pytest.mark.parametrize("density", [0.0, -RHO, math.inf, "1e-5"])
+def test_worst_placement_of_a_garbled_density_fails(density):
+    with pytest.raises(StripError):
+        strip.worst_placement([0.0, 100.0], density, **REVIEW)
+
+
+def test_network_pitch_at_its_limit():
+    pitch = strip.network_pitch(RHO, sheet=0.073, vatap_ohm=4.0)
+    assert 100.0 < pitch < 120.0
+
+    def worst(length):
+        return strip.worst_current(strip.worst_placement(strip.even_row(length), RHO, sheet=0.073, vatap_ohm=4.0))
+    assert worst(pitch) <= strip.PIECE_LIMIT < worst(pitch + 0.05)
+
+
+def test_end_stretch_at_its_limit():
+    ideal = 2 * strip.PIECE_LIMIT / RHO
+    end = strip.end_stretch(ideal, RHO, **REVIEW)
+
+    def first(length):
+        return abs(strip.worst_placement(strip.even_row(ideal, end=length), RHO, **REVIEW)[0].current)
+    assert first(end) <= strip.PIECE_LIMIT < first(end + 0.05)
+    assert 100.0 < end < ideal
+
+
+def test_lower_strip_resistance_shortens_the_pitch():
+    assert strip.network_pitch(RHO, sheet=0.073, vatap_ohm=4.0) < strip.network_pitch(RHO, sheet=0.103, vatap_ohm=4.0)
+    assert strip.network_pitch(RHO, sheet=0.088, vatap_ohm=4.0) < strip.network_pitch(RHO, sheet=0.088, vatap_ohm=3.0)
+
+
+def test_even_row():
+    assert strip.even_row(100.0, 3) == [0.0, 100.0, 200.0, 300.0]
+    assert strip.even_row(100.0, 3, end=80.0) == [0.0, 80.0, 180.0, 260.0]
+
+
+# second simulation of the network
+
+def deck(resistors, sinks, probes):
+    """A netlist of resistors and DC current sources, node 0 the strap, printing named currents."""
+    lines = ["* strip network, resistors and DC current sources"]
+    lines += [f"R{index} n{first} {'0' if second is None else f'n{second}'} {ohm!r}"
+              for index, (first, second, ohm) in enumerate(resistors)]
+    lines += [f"I{index} n{node} 0 DC {current!r}" for index, (node, current) in enumerate(sinks)]
+    lines += [".control", "op"]
+    for name, (first, second, ohm) in probes.items():
+        lines.append(f"let {name} = (v(n{first}) - {'0' if second is None else f'v(n{second})'}) / {ohm!r}")
+        lines.append(f'echo "{name} = $&{name}"')
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_row_solve_against_ngspice(tmp_path):
+    drivers = spread(0, 132, 10) + spread(132, 264, 10) + [(270.0, 3 * X4), (300.0, X4)]
+    vataps = [0.0, 132.0, 264.0]
+    row = strip.solve(drivers, vataps, sheet=0.088, vatap_ohm=4.0, feed_ohm=0.5)
+
+    nodes = sorted({x for x, _ in drivers} | set(vataps))
+    index = {x: node + 1 for node, x in enumerate(nodes)}
+    resistors = [(index[left], index[right], 0.088 / 0.5 * (right - left)) for left, right in zip(nodes, nodes[1:])]
+    resistors += [(index[x], None, 4.5) for x in vataps]
+    probes = {f"p{number}": resistor for number, resistor in enumerate(resistors[:len(nodes) - 1])}
+    probes.update({f"t{number}": (resistor[0], None, -resistor[2])
+                   for number, resistor in enumerate(resistors[len(nodes) - 1:])})
+    path = tmp_path / "network.cir"
+    path.write_text(deck(resistors, [(index[x], current) for x, current in drivers], probes))
+    values = ngspice.run(tmp_path / "run", path, {}, tuple(probes))
+
+    assert len(row.pieces) == len(nodes) - 1
+    for number, piece in enumerate(row.pieces):
+        assert values[f"p{number}"] == pytest.approx(piece.current, rel=5e-3)
+    for number, tap in enumerate(row.taps):
+        assert values[f"t{number}"] == pytest.approx(tap, rel=5e-3)
 
 
 def test_hand_rms_of_both_waveforms():
@@ -337,20 +549,87 @@ def test_hand_check_flags_twice_the_current(folder):
     assert len(faults) == 2 and not any(check["agrees"] for check in checks.values())
 
 
-@pytest.mark.parametrize("linear, sine", [(0.2e-3, 0.15e-3), (0.15e-3, 0.2e-3)])
+SETTING = strip.Setting(widths={"adamp_x1": 5.76, "adamp_x4": 12.96, "ao21_x1": 24.48, "vatap": 2.88},
+                        sheet=0.073, vatap_ohm=4.0, cuts=(0.3357e-3,) * 6, fewer=(0.4017e-3,) * 5)
+
+
+@pytest.mark.parametrize("linear, sine", [(0.1975e-3, 0.15e-3), (0.15e-3, 0.1975e-3)])
 def test_strip_rule_takes_the_worse_waveform_in_either_order(linear, sine):
     figures = {"adamp_x4": {"linear": {"rms_mA": linear * 1e3}, "sine": {"rms_mA": sine * 1e3}}}
-    rule = strip.strip_rule(figures)
+    rule = strip.strip_rule(figures, SETTING)
     assert rule["waveform"] == ("linear" if linear > sine else "sine")
     assert rule["drivers_per_piece"] == 5
-    assert rule["end_piece_mA"] == pytest.approx(1.0)
-    assert rule["vatap_vias"] == 5
-    assert rule["vatap_vias_for_drivers"] == 5
+    assert rule["end_piece_mA"] == pytest.approx(0.9875)
+    assert rule["density_uA_per_um"]["adamp_x4"] == pytest.approx(15.239, abs=1e-3)
+    assert rule["ideal_pitch_um"] == pytest.approx(131.24, abs=0.01)
+    assert rule["ideal_pitch_drivers"] == 9
+    assert rule["ideal_pitch_worst_mA"] > 1.0
+    assert rule["pitch_worst_mA"] <= 1.0 and rule["pitch_end_piece_mA"] <= 1.0
+    assert 100.0 < rule["pitch_um"] < rule["ideal_pitch_um"]
+    assert rule["pitch_drivers"] == math.floor((rule["pitch_um"] - 2.88) / 12.96)
+    assert rule["end_stretch_um"] >= rule["pitch_um"]
+    assert rule["vatap_vias"] == 6 and rule["cut_mA"] == pytest.approx(0.3357)
+    assert rule["cut_mA_one_fewer"] == pytest.approx(0.4017)
+    assert strip.rule_faults(rule) == []
+
+
+@pytest.mark.parametrize("x1, x4", [(0.2e-3, 0.1975e-3), (0.05e-3, 0.1975e-3)])
+def test_strip_rule_takes_the_densest_cell_in_either_order(x1, x4):
+    figures = {"adamp_x1": {"linear": {"rms_mA": x1 * 1e3}}, "adamp_x4": {"linear": {"rms_mA": x4 * 1e3}}}
+    rule = strip.strip_rule(figures, SETTING)
+    densest = "adamp_x1" if x1 / 5.76 > x4 / 12.96 else "adamp_x4"
+    assert rule["densest"] == densest
+    assert rule["ideal_pitch_um"] == pytest.approx(2e-3 / max(x1 / 5.76, x4 / 12.96))
 
 
 def test_strip_rule_of_one_driver_past_the_piece_limit_fails():
     with pytest.raises(StripError, match="above the piece limit"):
-        strip.strip_rule({"adamp_x4": {"linear": {"rms_mA": 1.0001}, "sine": {"rms_mA": 0.5}}})
+        strip.strip_rule({"adamp_x4": {"linear": {"rms_mA": 1.0001}, "sine": {"rms_mA": 0.5}}}, SETTING)
+
+
+def test_strip_rule_without_a_width_fails():
+    setting = dataclasses.replace(SETTING, widths={"adamp_x4": 12.96})
+    with pytest.raises(StripError, match="no width of vatap"):
+        strip.strip_rule({"adamp_x4": {"linear": {"rms_mA": 0.1975}}}, setting)
+    with pytest.raises(StripError, match="no width of ao21_x1"):
+        strip.strip_rule({"adamp_x4": {"linear": {"rms_mA": 0.1975}}, "ao21_x1": {"linear": {"rms_mA": 0.007}}},
+                         setting)
+
+
+def test_rule_fault_of_a_cut_past_its_limit():
+    rule = strip.strip_rule({"adamp_x4": {"linear": {"rms_mA": 0.1975}}},
+                            dataclasses.replace(SETTING, cuts=(0.4001e-3,) * 5))
+    assert strip.rule_faults(rule) == ["vatap: 5 Via3 put 0.4001 mA on a cut, above 0.4 mA"]
+
+
+def test_setting_of_the_project():
+    setting = strip.setting()
+    assert setting.widths["adamp_x4"] == 12.96 and setting.widths["vatap"] == pytest.approx(cells.cell("vatap").plan.sites * 0.48)
+    assert setting.sheet == 0.073
+    rows = {row["name"]: row for row in tomllib.loads(strip.CONFIG.read_text())["spec"]}
+    assert setting.vatap_ohm == rows["vatap_r_tap"]["max"]
+    assert len(setting.cuts) == cells.cell("vatap").plan.via3
+    assert max(setting.cuts) <= strip.VIA_LIMIT < max(setting.fewer)
+
+
+@pytest.mark.parametrize("text", ["MACRO a\n  CLASS CORE ;\nEND a\n", "MACRO a\n  SIZE wide BY 3.78 ;\nEND a\n",
+                                  "MACRO a\n  SIZE -1 BY 3.78 ;\nEND a\n"])
+def test_garbled_lef_width_fails(text):
+    with pytest.raises(StripError):
+        strip.macro_widths(text)
+
+
+def test_lef_widths():
+    assert strip.macro_widths("MACRO a\n  SIZE 2.88 BY 3.78 ;\nEND a\nMACRO b\n  SIZE 1 BY 3.78 ;\nEND b\n") == \
+        {"a": 2.88, "b": 1.0}
+
+
+@pytest.mark.parametrize("text", ["[[spec]]\nname = \"vatap_r_tap\"\nmin = 1\n", "[[spec]]\nname = \"other\"\nmax = 1\n",
+                                  "[[spec]\n", "[[spec]]\nname = \"vatap_r_tap\"\nmax = \"5\"\n",
+                                  "[[spec]]\nname = \"vatap_r_tap\"\nmax = 4\n[[spec]]\nname = \"vatap_r_tap\"\nmax = 5\n"])
+def test_garbled_tap_limit_fails(text):
+    with pytest.raises(StripError):
+        strip.tap_limit(text)
 
 
 def test_input_past_the_ao21_load_fails(folder):
@@ -402,7 +681,8 @@ def test_garbled_measured_value_fails(fake_kit, folder, tmp_path, capsys):
     assert "failed" in capsys.readouterr().err
 
 
-def test_short_transition_fails_the_run(fake_kit, folder, tmp_path, capsys):
+def test_short_transition_fails_the_run(fake_kit, folder, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(strip, "setting", lambda: SETTING)
     lines = ["rise = 9.9e-09" if line.startswith("rise") else line for line in ALL_VALUES]
     arguments = ["--cell", "adamp_x4", "--case", "strip", "--extracted", str(folder), "--out", str(tmp_path / "out")]
     assert strip.main(arguments, printing(tmp_path, lines)) == 1
@@ -412,7 +692,8 @@ def test_short_transition_fails_the_run(fake_kit, folder, tmp_path, capsys):
     assert summary["passed"] is False
 
 
-def test_run_writes_the_summary_with_its_faults(fake_kit, folder, tmp_path, capsys):
+def test_run_writes_the_summary_with_its_faults(fake_kit, folder, tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(strip, "setting", lambda: SETTING)
     arguments = ["--cell", "adamp_x4", "--case", "strip", "--case", "bounce", "--extracted", str(folder),
                  "--out", str(tmp_path / "out")]
     lines = ["rms = 1.9796e-04" if line.startswith("rms") else line for line in ALL_VALUES]
@@ -424,6 +705,15 @@ def test_run_writes_the_summary_with_its_faults(fake_kit, folder, tmp_path, caps
     assert summary["rule"]["drivers_per_piece"] == 5
     assert summary["bounce"]["adamp_x4"]["fast"]["undriven_pct"] == 4.5
     assert summary["faults"] == [line[len("strip: "):] for line in output.err.strip().splitlines()]
+
+
+def test_strip_without_the_kit_rules_fails_with_one_line(fake_kit, folder, tmp_path, capsys):
+    arguments = ["--cell", "adamp_x4", "--case", "strip", "--extracted", str(folder), "--out", str(tmp_path / "out")]
+    lines = ["rms = 1.9796e-04" if line.startswith("rms") else line for line in ALL_VALUES]
+    assert strip.main(arguments, printing(tmp_path, lines)) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and error[0].startswith("strip: no kit file ") and "extract.tech" in error[0]
+    assert not (tmp_path / "out" / strip.RESULTS).exists()
 
 
 def test_strip_without_the_reference_cell_fails(fake_kit, folder, tmp_path, capsys):

@@ -1,5 +1,6 @@
 """vatap: its layout against its plan, its LEF pin, its refused plans and the figures of its bench."""
 import importlib.util
+import math
 import os
 import re
 import tomllib
@@ -8,12 +9,13 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from otadi import lef, ngspice
+from otadi import lef, network, ngspice
 from otadi.cells import cell as describe
 from otadi.layout import LayoutError, build
 from otadi.layout import tap
 from otadi.layout.plan import TapPlan
-from otadi.cells.vatap import PLAN, plan, vatap
+from otadi import strip
+from otadi.cells.vatap import PIECE_A, VIA3_A, array, plan, vatap
 from otadi.template import template
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,12 +63,116 @@ def built():
 
 # Plan
 
+KIT = network.Kit(cut_ohm=20.0, metal3_sheet=0.103, metal4_sheet=0.103)
+PLAN = TapPlan(sites=6, via3=6, pad_width=2.34)
+
+
 def test_plan_from_the_strip_budget():
-    assert PLAN == TapPlan(sites=5, via3=5, pad_width=2.0)
-    assert plan(piece_ma=1.01).via3 == 6
-    assert plan(pieces=1).via3 == 3
-    assert plan(strap_width=2.17).sites == 6
-    assert plan(strap_width=2.16).sites == 5
+    assert plan() == PLAN
+    assert (PIECE_A, VIA3_A) == (strip.PIECE_LIMIT, strip.VIA_LIMIT)
+    assert plan(piece_a=0.8e-3) == TapPlan(sites=5, via3=5, pad_width=2.0)
+    assert plan(piece_a=1.2e-3) == TapPlan(sites=7, via3=7, pad_width=2.75)
+    assert plan(strap_width=2.6).sites == 6
+    assert plan(strap_width=2.65).sites == 7
+
+
+def test_plan_without_the_kit_fails(monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/nokit")
+    with pytest.raises(LayoutError, match="vatap: no kit file /nokit/ihp-sg13g2/libs.ref"):
+        plan()
+
+
+# Cut currents
+
+def test_five_cuts_at_1ma_from_each_side_fail():
+    cuts = network.cut_currents(5, 1e-3, 1e-3, KIT, array())
+    assert max(cuts) == pytest.approx(0.40168e-3, abs=1e-8)
+    assert max(cuts) > VIA3_A
+    assert cuts[0] == max(cuts) == pytest.approx(cuts[-1], rel=1e-12)
+    assert sum(cuts) == pytest.approx(2e-3, rel=1e-12)
+
+
+def test_six_cuts_at_1ma_from_each_side_pass():
+    cuts = network.cut_currents(6, 1e-3, 1e-3, KIT, array())
+    assert max(cuts) == pytest.approx(0.33567e-3, abs=1e-8)
+    assert network.fewest_cuts(1e-3, 1e-3, VIA3_A, KIT, array()) == 6
+    assert network.fewest_cuts(0.995e-3, 0.995e-3, VIA3_A, KIT, array()) == 5
+
+
+def test_three_cuts_against_hand():
+    # With an ideal pad, by symmetry I1 = I3 and I2 = 2 - 2 I1, and 20 (I1 - I2) / r = 1 - I1 in mA
+    track = 0.103 * 0.41 / 0.5
+    hand = (1 + 40 / track) / (1 + 60 / track) * 1e-3
+    cuts = network.cut_currents(3, 1e-3, 1e-3, network.Kit(20.0, 0.103, 0.0), array())
+    assert cuts == pytest.approx((hand, 2e-3 - 2 * hand, hand), rel=1e-9)
+
+
+@pytest.mark.parametrize("left, right", [(1e-3, 0.5e-3), (0.5e-3, 1e-3)])
+def test_worst_cut_on_the_side_of_the_larger_current(left, right):
+    cuts = network.cut_currents(6, left, right, KIT, array())
+    worst = cuts.index(max(cuts))
+    assert worst == (0 if left > right else 5)
+    assert sum(cuts) == pytest.approx(left + right, rel=1e-12)
+
+
+@pytest.mark.parametrize("count, left, right, geometry", [
+    (0, 1e-3, 1e-3, None), (True, 1e-3, 1e-3, None), (2.0, 1e-3, 1e-3, None),
+    (6, -1e-3, 1e-3, None), (6, 1e-3, math.nan, None), (6, "1m", 1e-3, None),
+    (6, 1e-3, 1e-3, network.Array(pitch=0.0, track_width=0.5, pad_height=3.54)),
+])
+def test_garbled_cut_input_fails(count, left, right, geometry):
+    with pytest.raises(network.NetworkError):
+        network.cut_currents(count, left, right, KIT, geometry or array())
+
+
+def test_cut_limit_out_of_reach_fails():
+    with pytest.raises(network.NetworkError, match="64 cuts"):
+        network.fewest_cuts(1e-3, 1e-3, 0.01e-3, KIT, array())
+
+
+def test_kit_values_of_the_cut_ladder():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / network.TECH_LEF
+    assert network.lef_values(path.read_text()) == KIT
+    rules = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / network.EXTRACT_TECH
+    assert network.least_sheet(rules.read_text()) == 0.073
+
+
+LEF_LAYERS = """LAYER Metal3
+  RESISTANCE RPERSQ 0.103 ;
+END Metal3
+LAYER Via3
+  #RESISTANCE 0.68 ;
+  RESISTANCE 20 ;
+END Via3
+LAYER Metal4
+  RESISTANCE RPERSQ 0.103 ;
+END Metal4
+"""
+
+
+@pytest.mark.parametrize("text", [LEF_LAYERS.replace("LAYER Metal4", "LAYER Metal9"),
+                                  LEF_LAYERS.replace("  RESISTANCE 20 ;\n", ""),
+                                  LEF_LAYERS.replace("RPERSQ 0.103 ;\nEND Metal4", "RPERSQ x ;\nEND Metal4"),
+                                  LEF_LAYERS.replace("RESISTANCE 20 ;", "RESISTANCE 20 ;\n  RESISTANCE 9 ;"),
+                                  LEF_LAYERS.replace("RESISTANCE 20 ;", "RESISTANCE -20 ;"), ""])
+def test_garbled_kit_lef_fails(text):
+    with pytest.raises(network.NetworkError):
+        network.lef_values(text)
+
+
+def test_lef_values():
+    assert network.lef_values(LEF_LAYERS) == KIT
+
+
+@pytest.mark.parametrize("text", ["", " resist (allm3)/metal3 low\n", " resist (allm2)/metal2 88\n"])
+def test_garbled_extraction_rules_fail(text):
+    with pytest.raises(network.NetworkError):
+        network.least_sheet(text)
+
+
+def test_least_sheet_of_several_corners():
+    text = " resist (allm3)/metal3 88\n resist (allm3)/metal3 103\n resist (allm3)/metal3 73\n"
+    assert network.least_sheet(text) == 0.073
 
 
 # Built layout
@@ -111,7 +217,7 @@ def test_lef_pin_on_both_metals(built):
     pin = re.search(r"^  PIN VA\n(.*?)^  END VA$", text, re.M | re.S).group(1)
     assert re.findall(r"LAYER (\S+) ;", pin) == ["Metal3", "Metal4"]
     assert "USE CLOCK ;" in pin and "SHAPE ABUTMENT ;" in pin
-    assert "RECT 0.2 0.12 2.2 3.66 ;" in pin
+    assert "RECT 0.27 0.12 2.61 3.66 ;" in pin
     assert "OBS" not in text
 
 
@@ -232,15 +338,15 @@ def test_kit_values_garbled(text):
 def test_layout_figures_against_hand(tmp_path):
     module = layout_figures()
     values = module.figures(written(tmp_path, PLAN), 20.0, 0.103)
-    # 20 ohm / 5 cuts, and 1.2 um of 0.5 um track at 0.103 ohm a square
-    assert values == {"via3": 5, "r_tap_ohm": pytest.approx(20 / 5 + 0.103 * 1.2 / 0.5, abs=1e-4)}
+    # 20 ohm / 6 cuts, and 1.44 um of 0.5 um track at 0.103 ohm a square
+    assert values == {"via3": 6, "r_tap_ohm": pytest.approx(20 / 6 + 0.103 * 1.44 / 0.5, abs=1e-4)}
     assert holds("via3", values["via3"]) and holds("r_tap_ohm", values["r_tap_ohm"])
 
 
 def test_one_cut_short_fails_both_rows(tmp_path):
     module = layout_figures()
-    values = module.figures(written(tmp_path, TapPlan(sites=5, via3=4, pad_width=2.0)), 20.0, 0.103)
-    assert values == {"via3": 4, "r_tap_ohm": pytest.approx(5.2472, abs=1e-4)}
+    values = module.figures(written(tmp_path, TapPlan(sites=6, via3=5, pad_width=2.34)), 20.0, 0.103)
+    assert values == {"via3": 5, "r_tap_ohm": pytest.approx(20 / 5 + 0.103 * 1.44 / 0.5, abs=1e-4)}
     assert not holds("via3", values["via3"])
     assert not holds("r_tap_ohm", values["r_tap_ohm"])
 

@@ -20,6 +20,11 @@ def array_width(via3: int) -> float:
     return round(via3 * (VIA3_WIDTH + VIA3_SPACE) - VIA3_SPACE, 3)
 
 
+def pad_for(via3: int) -> float:
+    """The narrowest pad that encloses the cuts at its ends."""
+    return round(array_width(via3) + 2 * VIA3_ENCLOSURE, 3)
+
+
 def sites_for(pad_width: float, row: RowTemplate) -> int:
     """The fewest sites whose width holds the pad and its margins."""
     return row.sites_for(round(pad_width + 2 * PAD_MARGIN, 3))
@@ -46,7 +51,7 @@ def check(cell: Cell, row: RowTemplate) -> float:
             f"{cell.name}: Metal4 pad of {plan.pad_width} um with {PAD_MARGIN} um each side "
             f"is wider than the cell of {plan.sites} sites ({width} um)"
         )
-    needed = round(array_width(plan.via3) + 2 * VIA3_ENCLOSURE, 3)
+    needed = pad_for(plan.via3)
     if needed > plan.pad_width + 1e-9:
         raise LayoutError(
             f"{cell.name}: {plan.via3} Via3 need a Metal4 pad of {needed} um, the plan's is {plan.pad_width} um"

@@ -28,7 +28,7 @@ The central cells are drawn. The power-clocked cells take the energy for their o
 | Cell | Function | Phase of its data pins |
 |---|---|---|
 | adamp_x1, adamp_x4 | Y = VA & A, Y_N = VA & A_N | the stage on VA |
-| ao21_x1 | Y = VA & ((A1 & A2) \| B), Y_N = VA & !((A1 & A2) \| B) | the stage on VA, whose pin goes on VP in a block |
+| ao21_x1 | Y = VA & ((A1 & A2) \| B), Y_N = VA & !((A1 & A2) \| B) | the stage on its pin VA, which a block puts on the VP or the VA net |
 | split_x1 | Y = A, Y_N = !A, from VDD | static |
 | vatap | no logic, VA on Metal3 and Metal4 | none |
 
@@ -45,7 +45,7 @@ The central cells are drawn. The power-clocked cells take the energy for their o
 | adamp_x4 | T-gates 8 x 0.5 um / 8 x 1.0 um, clamps 2 x 0.50 um | 2 pF | 12.96 x 3.78 um | 49.0 um2 | sg13g2_buf_8 | 23.6 um2 | 2.1 |
 | ao21_x1 | six T-gates, six clamps, series devices doubled | one adamp_x4 input | 24.48 x 3.78 um | 92.5 um2 | two sg13g2_a21o_1 | 25.4 um2 | 3.6 |
 | split_x1 | three inverters | one adamp_x4 input | 4.32 x 3.78 um | 16.3 um2 | sg13g2_buf_1 and sg13g2_inv_1 | 12.7 um2 | 1.29 |
-| vatap | five Via3, Metal4 pad 2.0 um | none | 2.40 x 3.78 um | 9.1 um2 | none | | |
+| vatap | six Via3, Metal4 pad 2.34 um | none | 2.88 x 3.78 um | 10.9 um2 | none | | |
 
 The areas are the lvs figure CELL.area_um2 of `signoff run signoff/otadi.toml`. The kit's sizes are read from its LEF. The layouts and the row template are described in `doc/cells.rst`, the sizing runs in `doc/sizing.rst`, the strip current in `doc/strip.rst`, and the rules that a block must keep for the power-clocks in `doc/power_clock.rst`.
 
