@@ -171,9 +171,10 @@ sg13g2_buf_1 and loads it with adamp_x4's inputs and 20 um of Metal2 per rail.
 It takes the candidate with the lowest peak VDD current and dI/dt against
 sg13g2_buf_8 at 2 pF that settles within 8 ns at slow. Every stage is 0.40 um
 wide, 0.30 um long in the Y_N inverter and 0.20 um in the other two. Settling
-never binds, at 1.2 ns at slow. Fingers of 0.15 um would halve the peak current
-and dI/dt again, but c4m-flexcell draws no finger narrower than 0.40 um and the
-project's generator none narrower than 0.30 um, so the cell keeps 0.40 um.
+never binds, at 1.2 ns at slow. In the same run, fingers of 0.15 um took 0.39
+times the peak current and 0.49 times the dI/dt at slow, but c4m-flexcell draws
+no finger narrower than 0.40 um and the project's generator none narrower than
+0.30 um, so the cell keeps 0.40 um and the quieter sizing is listed as open.
 
 vatap layout
 ------------

@@ -130,11 +130,11 @@ Findings of the first review
        is recorded.
      - Partly. ``.ci/run`` prints each stage's wall time. With the five
        central cells, ``make strip`` and seven planted faults, a clean clone
-       on 8 cores took 56 s to install, 6 s to build, 81 s for the strip
-       benches, 23 s for the tests and 219 s to sign off, 385 s in all.
+       on 8 cores took 51 s to install, 5 s to build, 77 s for the strip
+       benches, 22 s for the tests and 202 s to sign off, 357 s in all.
        Pinned to 2 cores with ``taskset -c 6,7``, on a machine where other
-       work was running, the same stages took 55 s, 5 s, 79 s, 23 s and
-       408 s, 570 s in all. The characterisation stage that the budget is for
+       work was running, an earlier commit of the same change took 55 s,
+       5 s, 79 s, 23 s and 408 s, 570 s in all. The characterisation stage that the budget is for
        does not exist yet.
    * - R8
      - A slope fitted over 0.5 to 200 ns straddles R*C and measures where the
