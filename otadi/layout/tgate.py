@@ -238,9 +238,16 @@ def build(cell: Cell, row: RowTemplate):
     jumpers = {f"{unit.true}@{index}": (channel[0], channel[2]) for index, ((unit, _, _), channel) in enumerate(zip(units, channels))}
     tracks = _assign_tracks(cell, {**spans, **jumpers})
 
+    # Each output's pin is its first T-gate column, or else its first column
+    pins = {}
+    for net in cell.outputs:
+        own = [column for column in columns if column.net == net]
+        if not own:
+            raise LayoutError(f"{cell.name}: output {net} has no column in the plan")
+        pins[net] = next((column for column in own if column.p), own[0])
+
     # Column straps, VA via stacks and track vias
     track_bottom, track_top = row.track
-    labelled = set()
     for column in columns:
         spans_y = [span for span in (column.n, column.p) if span]
         bottom, top = min(s[0] for s in spans_y), max(s[1] for s in spans_y)
@@ -257,18 +264,11 @@ def build(cell: Cell, row: RowTemplate):
             y = tracks[column.net]
             bottom, top = min(bottom, y - VIA_REACH), max(top, y + VIA_REACH)
             canvas.via(column.net, "Via1", column.x, y, bottom_enclosure="tall", top_enclosure="wide")
-        pin = column.net in cell.outputs and column.net not in labelled and column.p is not None
-        if column.net in cell.outputs and column.net not in labelled and not pin:
-            pin = not any(c.net == column.net and c.p for c in columns)
-        if pin:
-            labelled.add(column.net)
+        pin = pins.get(column.net) is column
         canvas.wire(column.net, "Metal1", column.x - STRAP / 2, bottom, column.x + STRAP / 2, top, pin=pin)
     for net, (low, high) in spans.items():
         y = tracks[net]
         canvas.wire(net, "Metal2", low - VIA_REACH, y - TRACK_WIDTH / 2, high + VIA_REACH, y + TRACK_WIDTH / 2)
-    unlabelled = [pin for pin in cell.outputs if pin not in labelled]
-    if unlabelled:
-        raise LayoutError(f"{cell.name}: output {unlabelled[0]} has no column in the plan")
     canvas.wire("VA", "Metal3", 0.0, track_bottom, width, track_top, pin=True)
 
     # Metal2 under each VA via stack, square for the minimum area and joined where two are close
