@@ -293,16 +293,6 @@ def test_devices_refused():
 
 # Layout figures of the bench (via3, r_tap_ohm)
 
-KIT_LEF = """LAYER Metal3
-  RESISTANCE RPERSQ 0.103 ;
-END Metal3
-LAYER Via3
-  #RESISTANCE 0.68 ;
-  RESISTANCE 20 ;
-END Via3
-"""
-
-
 def written(tmp_path, plan: TapPlan) -> Path:
     layout, _, _ = drawn(plan)
     path = tmp_path / "vatap.gds"
@@ -318,21 +308,6 @@ def limits() -> dict[str, dict]:
 def holds(name: str, value: float) -> bool:
     row = limits()[name]
     return row.get("min", value) <= value <= row.get("max", value)
-
-
-def test_kit_values_from_the_lef():
-    module = layout_figures()
-    assert module.kit_values(KIT_LEF) == (20.0, 0.103)
-    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / module.TECH_LEF
-    assert module.kit_values(path.read_text()) == (20.0, 0.103)
-
-
-@pytest.mark.parametrize("text", [KIT_LEF.replace("  RESISTANCE 20 ;\n", ""), KIT_LEF.replace("RPERSQ 0.103", "RPERSQ"),
-                                  KIT_LEF.replace("LAYER Via3", "LAYER Via9"), ""])
-def test_kit_values_garbled(text):
-    module = layout_figures()
-    with pytest.raises(module.LayoutFigureError):
-        module.kit_values(text)
 
 
 def test_layout_figures_against_hand(tmp_path):

@@ -3,15 +3,16 @@
 Magic extracts no resistance in a cell without transistors, so these two
 figures are taken from the layout with the kit's LEF values.
 """
-import os
-import re
 import sys
 from pathlib import Path
 
 import klayout.db as kdb
 
+# signoff starts post scripts from the project's root with the script's own folder on the path.
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+from otadi import network  # noqa: E402
+
 CELL = "vatap"
-TECH_LEF = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "lef" / "sg13g2_tech.lef"
 METAL3, VIA3, METAL4 = (30, 0), (49, 0), (50, 0)
 METAL3_TEXT, METAL4_TEXT = (30, 25), (50, 25)
 CUT = 190
@@ -19,22 +20,6 @@ CUT = 190
 
 class LayoutFigureError(RuntimeError):
     pass
-
-
-def kit_values(text: str) -> tuple[float, float]:
-    """(Via3 ohm per cut, Metal3 ohm per square) from the kit's technology LEF."""
-    def layer(name):
-        found = re.search(rf"^LAYER {name}\s*$(.*?)^END {name}\s*$", text, re.M | re.S)
-        if not found:
-            raise LayoutFigureError(f"technology LEF has no layer {name}")
-        return [line.split("#")[0] for line in found.group(1).splitlines()]
-
-    cut = [re.fullmatch(r"\s*RESISTANCE\s+(\S+)\s*;\s*", line) for line in layer("Via3")]
-    sheet = [re.fullmatch(r"\s*RESISTANCE\s+RPERSQ\s+(\S+)\s*;\s*", line) for line in layer("Metal3")]
-    cut, sheet = [m.group(1) for m in cut if m], [m.group(1) for m in sheet if m]
-    if len(cut) != 1 or len(sheet) != 1:
-        raise LayoutFigureError("technology LEF does not give one Via3 RESISTANCE and one Metal3 RPERSQ")
-    return float(cut[0]), float(sheet[0])
 
 
 def _labelled(layout, top, shapes, text_layer, name):
@@ -89,17 +74,12 @@ def main(argv=None) -> int:
     try:
         if len(argv) != 1:
             raise LayoutFigureError("usage: vatap_layout.py GDS")
-        root = os.environ.get("PDK_ROOT")
-        if not root:
-            raise LayoutFigureError("PDK_ROOT is not set")
-        lef = Path(root) / TECH_LEF
-        if not lef.is_file():
-            raise LayoutFigureError(f"no technology LEF {lef}")
+        kit = network.kit()
         gds = Path(argv[0])
         if not gds.is_file():
             raise LayoutFigureError(f"no layout {gds}")
-        values = figures(gds, *kit_values(lef.read_text()))
-    except (LayoutFigureError, OSError, RuntimeError) as error:
+        values = figures(gds, kit.cut_ohm, kit.metal3_sheet)
+    except (LayoutFigureError, network.NetworkError, OSError, RuntimeError) as error:
         print(f"vatap_layout: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
