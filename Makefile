@@ -5,7 +5,7 @@ BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
 SET ?= core
 STRIP_CELLS ?= adamp_x1 adamp_x4 ao21_x1
 
-.PHONY: setup build views test strip sizing quiet review signoff clean
+.PHONY: setup build views char lib test strip sizing quiet review signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(BOOTSTRAP) -m venv $(VENV)
@@ -22,6 +22,12 @@ views: build
 	cp build/lef/otadi.lef lef/otadi.lef
 	cp build/verilog/otadi.v verilog/otadi.v
 	cp build/spice/*.spice cells/
+
+char: setup
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m otadi.cli char --corner typ --corner slow --out build/lib $(if $(JOBS),--jobs $(JOBS))
+
+lib: char
+	cp build/lib/*.lib build/lib/*.report lib/
 
 test: setup
 	$(PYTHON) -m pytest -q

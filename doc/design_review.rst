@@ -82,7 +82,13 @@ Findings of the first review
        figure.
      - ``signoff run --only arcs`` on adamp_x1, then the own bench with one
        case just inside and one just past each limit.
-     - No. Characterisation and the Liberty views are not built.
+     - Yes. ``signoff run`` compares the delay and slew
+       tables, pin capacitances and leakage of every cell with ngspice, and
+       ``[models] differs`` names setup, hold and energy with their reasons.
+       The setup_hold bench holds adamp_x4's setup and hold at typ and slow,
+       at the stored value and one search tolerance toward VA's edge, and
+       ``tests/test_hand.py`` holds the VA-arc energy
+       (``doc/characterisation.rst``).
    * - R4
      - With DONT_BUFFER_PORTS at its default, OpenROAD puts a kit buffer on
        each driven output net and brings the VDD spikes back.
@@ -162,7 +168,9 @@ Findings of the first review
        covers the load.
      - A unit test that reads the kit Liberty, in which 1.21 pF must select
        buf_8.
-     - No. The comparison is not built.
+     - Yes. ``otadi.comparison.buffer_for`` and ``tests/test_comparison.py``,
+       in which 1.21 pF selects sg13g2_buf_8, 1.20 pF sg13g2_buf_4 and
+       4.81 pF none.
 
 Cases of the second review
 --------------------------
@@ -194,7 +202,9 @@ models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made
      - Setup and hold stored relative to VA's rising and falling 50% crossings,
        with data transition as a second index up to 200 ns, keeping the 10%
        energy criterion.
-     - No.
+     - Yes. ``otadi char`` stores both against VA's 50% crossings with the
+       data transition as the first index of each constraint table, and the
+       setup_hold bench runs the stored values again.
    * - S2
      - The phase rule accepts a VP gate driving A and A_N of adamp2_x8, whose
        pre-stage is also on VP, and a VP and2_x1 driving a VP ao21_x1. Both are
@@ -317,7 +327,10 @@ made.
        adamp2_x8 name VP. A specification bench of adamp2_x8 at typ and slow
        with data at VP's 50% crossing and at VP's end, with no gap and with
        one ramp between VP and VA, reporting each pin's energy.
-     - No. adamp2_x8, characterisation and the Liberty writer are not built.
+     - Partly. ``otadi char`` takes each constraint against the power-clock
+       pin of the stage that the input feeds, from the cell description, and
+       sums the search energy over the power-clock, VDD and the data inputs.
+       adamp2_x8 is not drawn, so no arc names VP yet.
    * - C3
      - A full data-transition index multiplies the constraint searches by
        five. Ten dual-rail input pairs, setup and hold for both data values,
@@ -344,7 +357,13 @@ made.
        searches at a 100 ns data transition for VA transitions of 10 and
        100 ns, and fails if the model lies below a search. The stage time in
        the 2-core record of R7.
-     - No. Characterisation is not built.
+     - Yes. Full searches of the first pair of every cell at 100 ns data
+       with 10 ns and 100 ns VA are written to each corner's report, and
+       ``tests/test_char_report.py`` fails if the model lies below a search
+       by more than its tolerance. At typ the model lies 2.8 ns below the
+       hold search of ao21_x1's A1 at 10 ns VA, which is a listed miss in
+       ``signoff/pending``. Elsewhere it lies above the searches, by up to
+       46 ns at 100 ns VA.
    * - C4
      - The change's strip run uses 10 ns full sine ramps, whose transition of
        4.1 ns lies below the Liberty index. A generator built to the rated
@@ -481,9 +500,10 @@ the central cells. The plan and the issues were fixed before filing.
      - T from the index and the waveform, the rise plus fall sum within 25%,
        and a halved table that must fail.
      - The hand comparison of the characterisation.
-     - No. Characterisation is not built. In one run the cascade bench's
-       ideal-input energy on extracted cells came to 1.17 and 1.07 times
-       2 (R C / T) C V^2 at the full ramp, at typ and slow.
+     - Yes. ``tests/test_hand.py`` compares the rise plus fall energy of
+       adamp_x4 at 2 pF and 50 ns with 2 (R C / T) C V^2 at the full ramp
+       within 25% at typ and slow, and fails on the rise arc alone, on halved
+       tables, on the other corner's R and on the transition taken as T.
    * - D4
      - The strip check summed drivers between two vataps only, so the drivers
        beyond a row's last vatap went uncounted.
@@ -498,7 +518,9 @@ the central cells. The plan and the issues were fixed before filing.
      - ``otadi check lvs out/`` could judge an older build/.
      - The build folder is a ``[vars]`` entry that ``otadi check`` sets.
      - A test that plants a DRC error in a second folder, which must fail.
-     - No. ``otadi check`` is not built.
+     - Yes. ``tests/test_check.py`` builds into a second folder, plants a
+       Metal1 sliver in adamp_x1 there, and ``otadi check drc`` on that folder
+       fails while the project's build/ is not touched.
 
 Review of the strip rule and the vatap pad
 ------------------------------------------

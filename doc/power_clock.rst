@@ -280,9 +280,15 @@ and tolerance of the searches, because at long transitions the energy searches
 need a tighter step than the delay arcs. The architecture's section Time budget
 does not state them yet.
 
-**Test now:** none. Characterisation, the Liberty views, the specification
-bench for setup and hold and the bench that compares the model with full
-searches are not built.
+**Test now:** ``otadi char`` searches every pair of adamp_x1, adamp_x4 and
+ao21_x1 this way at typ and slow and writes the tables into the Liberty views
+(``doc/characterisation.rst``). The setup_hold bench of ``signoff run`` runs
+adamp_x4's stored setup and hold again with a finer step at typ and slow.
+Full searches of the first pair of every cell at 100 ns data with 10 ns and
+100 ns VA check the one-slope model, and ``tests/test_char_report.py`` fails
+where the model lies below a search. The data inputs count in the cycle energy
+by what their static drivers draw, VDD times the charge into each rising
+input, because ideal sources take back the charge of the falling rail.
 
 Summary
 -------
@@ -307,4 +313,5 @@ Summary
    * - Setup and hold against the fed stage's power-clock pin at its 50%
        crossings, energy over every pin, data-transition index from a
        one-slope model, constraint counts in the budget
-     - none
+     - ``otadi char`` and its report, the setup_hold bench at typ and slow,
+       and the model check of ``tests/test_char_report.py``

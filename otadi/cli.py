@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from .cells import SETS, UnknownCell, resolve
+from .check import CHECKS
+from .check import run as run_check
 
 
 class Refused(Exception):
@@ -23,6 +25,10 @@ def parser() -> Parser:
     build.add_argument("--set", dest="sets", action="append", default=[], help=f"cell set ({', '.join(SETS)})")
     build.add_argument("--cell", dest="cells", action="append", default=[], help="one cell")
     build.add_argument("--out", required=True, help="output folder, which must exist")
+    check = commands.add_parser("check", help="the sign-off's drc or lvs on a build folder")
+    check.add_argument("check", choices=CHECKS, help="the signoff check")
+    check.add_argument("folder", help="build folder, which holds gds/")
+    commands.add_parser("char", help="extract and characterise into Liberty (otadi char --help)")
     return top
 
 
@@ -36,10 +42,16 @@ def _output_folder(text: str) -> Path:
 
 
 def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["char"]:
+        from .char.main import main as characterise
+        return characterise(argv[1:])
     try:
         arguments = parser().parse_args(argv)
+        if arguments.command == "check":
+            return run_check(arguments.check, arguments.folder)
         if arguments.command != "build":
-            raise Refused("a command is needed: build")
+            raise Refused("a command is needed: build, check or char")
         names = arguments.sets + arguments.cells
         if not names:
             raise Refused("--set or --cell: nothing to build")
@@ -56,10 +68,11 @@ def main(argv=None) -> int:
     from .circuit import DescriptionError
     from .layout import LayoutError
     from .lef import LefError
+    from .liberty import LibertyError
 
     try:
         build(chosen, out)
-    except (DescriptionError, LayoutError, LefError, OSError) as error:
+    except (DescriptionError, LayoutError, LefError, LibertyError, OSError) as error:
         print(f"otadi: build: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,4 +1,5 @@
-// otadi behavioural models. Written by otadi.verilog from the circuit descriptions.
+// otadi behavioural models. Written by otadi.verilog from the circuit descriptions
+// and, for delays, setup and hold, from the typ Liberty.
 `timescale 1ns/1ps
 // adamp_x1: adiabatic amplifier, T-gates 1 um / 2 um
 module adamp_x1 (A, A_N, VA, Y, Y_N);
@@ -9,6 +10,17 @@ module adamp_x1 (A, A_N, VA, Y, Y_N);
   wire illegal = VA & (~(A ^ A_N));
   assign Y = illegal ? 1'bx : (VA & A);
   assign Y_N = illegal ? 1'bx : (VA & A_N);
+
+  specify
+    (VA => Y) = (2.14456, 2.15173);
+    (A => Y) = (0.846945, 3.01223);
+    (VA => Y_N) = (2.14408, 2.15121);
+    (A_N => Y_N) = (0.847506, 3.01741);
+    $setup(A, posedge VA, 9.99479);
+    $hold(negedge VA, A, 11.2891);
+    $setup(A_N, posedge VA, 9.99479);
+    $hold(negedge VA, A_N, 11.2891);
+  endspecify
 endmodule
 
 // adamp_x4: adiabatic amplifier, T-gates 4 um / 8 um
@@ -20,6 +32,17 @@ module adamp_x4 (A, A_N, VA, Y, Y_N);
   wire illegal = VA & (~(A ^ A_N));
   assign Y = illegal ? 1'bx : (VA & A);
   assign Y_N = illegal ? 1'bx : (VA & A_N);
+
+  specify
+    (VA => Y) = (2.15721, 2.16464);
+    (A => Y) = (0.859924, 3.65154);
+    (VA => Y_N) = (2.15716, 2.16445);
+    (A_N => Y_N) = (0.860211, 3.65624);
+    $setup(A, posedge VA, 9.99479);
+    $hold(negedge VA, A, 11.2891);
+    $setup(A_N, posedge VA, 9.99479);
+    $hold(negedge VA, A_N, 11.2891);
+  endspecify
 endmodule
 
 // split_x1: splitter, a static dual-rail source sized for quiet edges
@@ -28,6 +51,11 @@ module split_x1 (A, Y, Y_N);
   output Y, Y_N;
   assign Y = A;
   assign Y_N = ~A;
+
+  specify
+    (A => Y) = (0.394156, 0.39608);
+    (A => Y_N) = (0.64406, 0.315999);
+  endspecify
 endmodule
 
 // vatap: power-clock tap, Metal3 centre track to a Metal4 strap through a Via3 array
@@ -44,4 +72,27 @@ module ao21_x1 (A1, A1_N, A2, A2_N, B, B_N, VA, Y, Y_N);
   wire illegal = VA & (~(A1 ^ A1_N) | ~(A2 ^ A2_N) | ~(B ^ B_N));
   assign Y = illegal ? 1'bx : (VA & ((A1 & A2) | B));
   assign Y_N = illegal ? 1'bx : (VA & ~((A1 & A2) | B));
+
+  specify
+    (VA => Y) = (0.27702, 0.28687);
+    (A1 => Y) = (0.196823, 0.49938);
+    (A2 => Y) = (0.187773, 0.43644);
+    (B => Y) = (0.257561, 0.47514);
+    (VA => Y_N) = (0.23707, 0.23679);
+    (A1 => Y_N) = (0.20343, 0.511232);
+    (A2 => Y_N) = (0.21002, 0.503771);
+    (B => Y_N) = (0.19615, 0.461349);
+    $setup(A1, posedge VA, 8.33073);
+    $hold(negedge VA, A1, 8.33073);
+    $setup(A1_N, posedge VA, 8.33073);
+    $hold(negedge VA, A1_N, 8.33073);
+    $setup(A2, posedge VA, 8.33073);
+    $hold(negedge VA, A2, 8.33073);
+    $setup(A2_N, posedge VA, 8.33073);
+    $hold(negedge VA, A2_N, 8.33073);
+    $setup(B, posedge VA, 8.33073);
+    $hold(negedge VA, B, 8.70052);
+    $setup(B_N, posedge VA, 8.33073);
+    $hold(negedge VA, B_N, 8.70052);
+  endspecify
 endmodule

@@ -1,0 +1,312 @@
+Characterisation
+================
+
+``otadi char`` turns the netlists that ``signoff extract`` writes into the
+Liberty views ``lib/otadi_typ_1p20V_25C.lib`` and
+``lib/otadi_slow_1p08V_125C.lib``. It follows the architecture's section
+Characterisation and ``doc/power_clock.rst``, section Setup and hold.
+
+.. code-block:: sh
+
+   otadi char --corner typ --corner slow --out lib/
+
+The command extracts the five central cells with ``signoff extract``, runs
+ngspice in batch mode on a fixed number of workers (``--jobs``, by default the
+cores the process may use), one thread and one run folder per worker, and prints one
+progress line per cell and corner with the runs done and the runs still to do
+at most. Every limit is a count of runs, bisections or time steps. Nothing is
+drawn at random. The Liberty text of every corner is made in memory and written
+through temporary files, so a failure leaves no Liberty file behind. Each
+corner also gets a short report, ``lib/NAME.report``, with its counts and the
+checks of the one-slope model.
+
+Definitions
+-----------
+
+The thresholds are the kit's, 50% for delay and 20% to 80% for slew, and all
+ramps are straight, so a full ramp is 1.67 times its 20 to 80% transition.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Figure
+     - Definition
+   * - VA arc delay and slew
+     - VA ramps from 0 to VDD and back with the data static, and Y or Y_N
+       follows it. Delay is from VA's 50% point to the output's, slew is the
+       output's 20 to 80% time. The arc is positive unate with VA as a clock
+       pin. The table holds the slowest legal data state that drives the
+       output. Every state runs at the smallest and the largest load, and
+       the loads between run only for the slowest state at either end.
+   * - VA arc energy
+     - The energy through the VA pin during the rising ramp (rise_power) and
+       the falling ramp (fall_power), in pJ. The load's charge goes out on the
+       rise and comes back on the fall, so each alone carries about plus or
+       minus C V^2 / 2 and their sum is the dissipation.
+   * - Data arc
+     - A rail pair swaps while VA is at VDD, the non-adiabatic case. The
+       related pin is the pin of the pair that the output's function names.
+       The table holds the slowest side state that lets the pair switch the
+       output, found as for the VA arcs.
+   * - split_x1 arcs
+     - Ordinary static arcs from A. The internal energy of each edge is the
+       energy from VDD less C V^2 of the output it charges, booked on Y.
+   * - Pin capacitance
+     - Charge over swing, both edges, averaged over the legal states and VA
+       low and high. VA's with every data state and the smallest load.
+   * - Leakage
+     - Power from VDD, VA and the data sources in each legal state with VA at
+       0 and at VDD.
+   * - Setup
+     - The arrival of the data's 50% point before VA's rising 50% point at
+       which the cycle energy has risen 10% over that of data far from the
+       edge. The cycle energy is the energy through VA and VDD plus, for each
+       data pin that rises, VDD times the charge into it, which is what a
+       static driver draws to charge it. The pair swaps as complementary rails
+       at the rated load per output.
+   * - Hold
+     - Likewise, the departure of the data's 50% point after VA's falling 50%
+       point.
+
+The data inputs are counted by their drivers' energy and not by the energy
+through the data pins. Ideal sources take back the charge of the falling rail,
+so the energy through the pins nets to nearly zero, and a whole cycle of
+ao21_x1 then came out at -0.2 fJ in one run. A 10% rise of such a figure
+cannot be searched.
+
+Grids
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - First index
+     - Second index
+   * - VA arcs and energy
+     - VA transition 10, 25, 50, 100, 200 ns
+     - load 0.001 pF and 0.25, 0.5, 1 and 2 times the rated load
+   * - Data arcs
+     - data transition 0.02, 0.5, 5, 50, 200 ns
+     - the same loads
+   * - Setup and hold
+     - data transition 1, 10, 50, 100, 200 ns
+     - VA transition 10, 25, 50, 100, 200 ns
+   * - split_x1 arcs and energy
+     - input transition 0.0186, 0.174, 0.6408, 1.263, 2.5074 ns
+     - load 0.001, 0.01, 0.02, 0.04, 0.08 pF
+
+The rated loads are 0.5 pF for adamp_x1, 2 pF for adamp_x4 and 26 fF for
+ao21_x1, one adamp_x4 input with its wire (``doc/strip.rst``). The smallest
+load is 1 fF, as in the kit, so that signoff's capacitance of VA, which it
+takes at the smallest load, is the cell's own.
+
+Setup and hold searches
+-----------------------
+
+Each search bisects the data offset between two analytic ends. Data that
+settles just as VA leaves 0 sits half a full VA ramp plus half a full data ramp
+before VA's 50% point. The end that should cost less than 10% lies 5% of the
+full VA ramp and 1 ns beyond that, the end that should cost more lies half a
+full data ramp and 10% of the full VA ramp inside it. A search whose ends do not
+bracket the limit stops the run. A search takes nine runs: the baseline with
+the data 20 ns plus a full data ramp beyond the safe end, the two ends and six
+bisections. The value stored is the end of the last bracket where the energy
+rose 10% or less, so the tolerance is one sixty-fourth of the first bracket.
+The energy runs take at most one hundredth of the longer ramp as their time
+step, with reltol 1e-4.
+
+The data-transition index follows the one-slope model of finding C3. Each pair
+is searched for both data values at the five VA transitions with a 10 ns data
+transition, and once more at 10 ns VA and 200 ns data for the slope k, and the
+table is filled from setup(d, v) = s(v) + k (d - 10 ns). Full searches of the
+first pair of every cell at 100 ns data with 10 ns and 100 ns VA check the
+model. The report lists each check.
+
+Counts and time
+---------------
+
+Each corner makes 144 setup and hold searches, 24 for each of the five
+dual-rail pairs of adamp_x1, adamp_x4 and ao21_x1 and 8 model checks for each
+of the three cells, and 602 other runs for the arcs, capacitances and leakage.
+The figures below are those of the committed reports, written by
+``otadi char --corner typ --corner slow``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Searches
+     - Searches whose bracket end moved once
+     - ngspice runs
+   * - typ
+     - 144
+     - 0
+     - 1898
+   * - slow
+     - 144
+     - 7
+     - 1905
+
+The searches are bisections, so their tolerance is fixed by the bracket.
+It is 0.185 ns at 10 ns data and 10 ns VA and at most 2.66 ns, at 200 ns data.
+In the run that wrote the committed files, on 8 workers, the two corners took
+714 s of wall time and 5711 s of ngspice time, of which the searches took 68%
+and ao21_x1's searches alone 47%. CI_FIGURES
+
+The data and static arcs were first run with ngspice's default trtol of 7 and
+a step of a hundredth of the ramp. signoff's arcs check then found 29 of 463
+slews and delays out, the slews of 20 to 40 ps at 1 fF by up to 56%. With
+trtol 0.15 and a step of a two-hundredth of the ramp the data arcs agree with
+a run at a thousandth within 0.4 ps.
+
+Setup and hold of adamp_x4
+--------------------------
+
+The table gives adamp_x4's constraints of A rising at 10 ns data from the
+committed Liberty files. The stored values lie near half a full VA ramp, the
+time the data may still move once VA has left 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - VA transition
+     - Setup, typ
+     - Hold, typ
+     - Setup, slow
+     - Hold, slow
+   * - 10 ns
+     - 9.995 ns
+     - 11.289 ns
+     - 9.810 ns
+     - 11.659 ns
+   * - 50 ns
+     - 37.768 ns
+     - 38.109 ns
+     - 36.745 ns
+     - 37.086 ns
+   * - 200 ns
+     - 155.583 ns
+     - 155.583 ns
+     - 152.802 ns
+     - 152.802 ns
+
+The setup_hold bench of ``signoff run`` runs the 50 ns entries again at a
+quarter of the search's step. In one run the energy rose 9.55% at the stored
+setup and 10.12% one tolerance (0.34 ns) toward VA's edge, and 9.79% and
+10.86% for hold, the worse of typ and slow each.
+
+The one-slope model lies above the full searches at 100 ns data and 100 ns
+VA by 42 to 46 ns for adamp_x1 and adamp_x4 and by 23 to 30 ns for ao21_x1,
+because the slope is taken at 10 ns VA, where a slow data ramp costs more of
+the window. It errs on the safe side there. At 10 ns VA it lies within 3.2 ns
+of the searches. Once, at typ for ao21_x1's hold, it lies 2.8 ns below the
+search against a tolerance of 1.4 ns. That check fails and is a listed miss
+in ``signoff/pending``.
+
+In CI
+-----
+
+``.ci/run`` characterises into ``build/lib/`` with ``make char`` and signoff's
+rebuilt check compares those files with the committed ones in ``lib/``, within
+1% or 0.5 ps. The committed views are what a flow reads, so CI shows that
+they still follow from the layouts, and signoff's liberty and arcs checks judge
+the same files. ``make lib`` copies a new characterisation into ``lib/``.
+
+What signoff does not compare
+-----------------------------
+
+signoff's arcs check simulates every delay and slew table again at one grid
+point, the pin capacitances and the leakage. It cannot judge setup, hold or
+the VA-arc energy by our definitions, so ``signoff/otadi.toml`` names them
+under ``[models] differs`` and our own benches hold them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Why signoff cannot judge it
+     - Held by
+   * - Setup and hold
+     - energy limits, late data still gives the right output (finding R3)
+     - the setup_hold bench of ``signoff run``, at typ and slow
+   * - VA-arc energy
+     - it comes through the VA pin, not a supply
+     - the hand comparison in ``tests/test_hand.py``
+
+Hand comparisons
+----------------
+
+Each figure that signoff does not simulate again is compared once with a hand
+calculation or a second simulation.
+
+The VA-arc energy of adamp_x4 is compared with 2 (R C / T) C V^2 in
+``tests/test_hand.py`` and by ``python -m otadi.hand``. T is the full ramp,
+1.67 times the table's transition for the straight ramps of the tables. C is
+the load plus the VA pin capacitance, which holds the driven rail's own
+wiring and junctions. R is the average T-gate resistance of "Sizing of
+adamp_x1 and adamp_x4", section T-gate resistance, 561 ohm at typ and
+1052 ohm at slow. The sum of the rise and fall arcs is compared, since each
+alone carries about plus or minus C V^2 / 2, and the limit is 25%.
+
+.. list-table:: adamp_x4, VA to Y at 2 pF, committed Liberty files
+   :header-rows: 1
+
+   * - Corner
+     - Transition
+     - Rise delay
+     - Fall delay
+     - Rise plus fall energy
+     - Hand figure
+     - Ratio
+   * - typ
+     - 10 ns
+     - 2.157 ns
+     - 2.165 ns
+     - 384.0 fJ
+     - 399.7 fJ
+     - 0.961
+   * - typ
+     - 50 ns
+     - 2.741 ns
+     - 2.699 ns
+     - 77.6 fJ
+     - 79.9 fJ
+     - 0.971
+   * - typ
+     - 200 ns
+     - 2.824 ns
+     - 2.804 ns
+     - 17.3 fJ
+     - 20.0 fJ
+     - 0.865
+   * - slow
+     - 10 ns
+     - 3.364 ns
+     - 3.411 ns
+     - 513.6 fJ
+     - 607.4 fJ
+     - 0.846
+   * - slow
+     - 50 ns
+     - 5.424 ns
+     - 5.307 ns
+     - 116.4 fJ
+     - 121.5 fJ
+     - 0.959
+   * - slow
+     - 200 ns
+     - 6.165 ns
+     - 5.996 ns
+     - 27.5 fJ
+     - 30.4 fJ
+     - 0.906
+
+The test fails, as it must, on the rise arc alone, on tables halved on
+purpose (finding D3), on the other corner's R and on the transition taken as
+the full ramp.
+
+The setup and hold values are compared with a second simulation by the
+setup_hold bench above. The delay and slew tables, pin capacitances and
+leakage are simulated again by signoff's arcs check.

@@ -1,0 +1,195 @@
+"""otadi char: extract with signoff, characterise at each corner, write Liberty."""
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from .. import liberty
+from ..circuit import DescriptionError
+from ..layout import LayoutError
+from ..liberty import LibertyError
+from ..cells import cell as described
+from . import CELLS, CORNERS, CharError
+from .arcs import Setting
+from .constraints import MOST_RUNS_PER_SEARCH, search_task
+from .library import areas, plan_for, report_lines, setting_loads
+from .runner import Workers
+
+ROOT = Path(__file__).resolve().parent.parent.parent
+CONFIG = "signoff/otadi.toml"
+HEADER = "Written by otadi char from ngspice runs on the netlists of signoff extract. Do not edit."
+
+
+def extract(cells, log):
+    command = ["signoff", "extract", CONFIG, *cells]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    except OSError as error:
+        raise CharError(f"signoff extract: cannot start: {error.strerror}") from None
+    if result.returncode != 0:
+        last = (result.stdout + result.stderr).strip().splitlines()
+        raise CharError(f"signoff extract failed: {last[-1] if last else 'no output'}")
+    log(f"extracted {' '.join(cells)}")
+
+
+def netlist(folder: Path, name: str, corner: str) -> str:
+    path = folder / f"{name}.spice"
+    try:
+        text = path.read_text()
+    except OSError:
+        raise CharError(f"{name} at {corner}, every figure: no extracted netlist {path}") from None
+    if f".subckt {name} " not in text:
+        raise CharError(f"{name} at {corner}, every figure: {path} holds no subcircuit {name}")
+    return text
+
+
+def characterise(corner_names, cell_names, build: Path, work: Path, jobs: int, log=print,
+                 command: str = "ngspice"):
+    """Liberty text and report lines for each corner."""
+    unknown = [name for name in corner_names if name not in CORNERS]
+    if unknown:
+        raise CharError(f"every cell at {unknown[0]}, every figure: unknown corner "
+                        f"(known: {', '.join(CORNERS)})")
+    try:
+        lef = (build / "lef" / "otadi.lef").read_text()
+    except OSError:
+        raise CharError(f"every cell, area: no built LEF {build / 'lef' / 'otadi.lef'}") from None
+    sizes = areas(lef)
+
+    # Every corner's runs share one pool. The tasks with the most runs in a row
+    # go first so that the single runs fill the workers at the end.
+    owners, plans = [], []
+    for corner_name in corner_names:
+        corner = CORNERS[corner_name]
+        for name in cell_names:
+            cell = described(name)
+            if name not in sizes:
+                raise CharError(f"{name} at {corner_name}, area: not in the built LEF")
+            setting = Setting(cell, corner, netlist(build / "extracted", name, corner_name),
+                              setting_loads(cell))
+            owners.append(setting)
+            plans.append(plan_for(setting, sizes[name]))
+
+    entries = []
+    for number, (setting, plan) in enumerate(zip(owners, plans)):
+        for search in plan.searches:
+            entries.append((MOST_RUNS_PER_SEARCH, search_task(setting, search), (number, "search", search)))
+        for position, task in enumerate(plan.tasks):
+            entries.append((getattr(task, "runs", 1), task, (number, "grid", position)))
+    entries.sort(key=lambda entry: -entry[0])
+    weights = [entry[0] for entry in entries]
+    tasks = [entry[1] for entry in entries]
+    keys = [entry[2] for entry in entries]
+
+    workers = Workers(work, jobs, command)
+    left = {number: 0 for number in range(len(owners))}
+    for number, _, _ in keys:
+        left[number] += 1
+    planned = sum(weights)
+
+    def finished(position):
+        nonlocal planned
+        number = keys[position][0]
+        left[number] -= 1
+        planned -= weights[position]
+        if left[number] == 0:
+            setting = owners[number]
+            log(f"char {setting.corner.name} {setting.cell.name}: {workers.runs} runs done, "
+                f"{planned} to do at most")
+
+    results = workers.map(tasks, finished)
+    spent = sorted(workers.seconds.items(), key=lambda item: -item[1])
+    log("char ngspice time: " + ", ".join(f"{title} {seconds:.0f} s" for title, seconds in spent))
+
+    grids = {number: [None] * len(plan.tasks) for number, plan in enumerate(plans)}
+    searched = {number: {} for number in range(len(plans))}
+    for (number, kind, key), result in zip(keys, results):
+        if kind == "grid":
+            grids[number][key] = result
+        else:
+            searched[number][key] = result
+
+    outputs = {}
+    for corner_name in corner_names:
+        corner = CORNERS[corner_name]
+        cells, found, runs = [], {}, 0
+        for number, (setting, plan) in enumerate(zip(owners, plans)):
+            if setting.corner.name != corner_name:
+                continue
+            cells.append(plan.assemble(grids[number], searched[number]))
+            runs += workers.counts.get(setting.label("").split(",")[0], 0)
+            for search, result in searched[number].items():
+                found[setting.cell.name, search] = result
+        library = liberty.Library(corner.library, corner.vdd, corner.temperature, cells, HEADER)
+        try:
+            text = liberty.text(library)
+        except liberty.LibertyError as error:
+            raise CharError(f"every cell at {corner_name}, Liberty: {error}") from None
+        outputs[corner_name] = (corner.library, text, report_lines(corner, found, runs))
+    return outputs
+
+
+def write(outputs, out: Path):
+    """Every file to a temporary name first, so a failure leaves none behind."""
+    written = []
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise CharError(f"every cell, Liberty: cannot make {out}: {error.strerror}") from None
+    try:
+        for library, text, report in outputs.values():
+            for suffix, body in ((".lib", text), (".report", "\n".join([HEADER, *report]) + "\n")):
+                temporary = out / f".{library}{suffix}.part"
+                written.append((temporary, out / f"{library}{suffix}"))
+                temporary.write_text(body)
+        for temporary, final in written:
+            os.replace(temporary, final)
+    except OSError as error:
+        for temporary, _ in written:
+            if temporary.is_file():
+                temporary.unlink()
+        raise CharError(f"every cell, Liberty: cannot write {error.filename}: {error.strerror}") from None
+    return [final for _, final in written]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="otadi char", description=__doc__)
+    parser.add_argument("--corner", action="append", required=True, help="typ or slow, repeatable")
+    parser.add_argument("--cell", action="append", help="a cell of the core set (default: all five)")
+    parser.add_argument("--build", default="build", help="folder with lef/ and extracted/")
+    parser.add_argument("--out", default="lib", help="folder for the Liberty files")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once (default: the cores this process may use)")
+    parser.add_argument("--no-extract", action="store_true", help="use the netlists already in BUILD/extracted")
+    arguments = parser.parse_args(argv)
+
+    cells = arguments.cell or list(CELLS)
+    started = time.monotonic()
+    try:
+        unknown = [name for name in cells if name not in CELLS]
+        if unknown:
+            raise CharError(f"{unknown[0]}: not a cell of the core set")
+        if arguments.jobs < 1:
+            raise CharError(f"--jobs {arguments.jobs}: below 1")
+        if not arguments.no_extract:
+            if shutil.which("signoff") is None:
+                raise CharError("signoff is not on PATH, so nothing can be extracted")
+            extract(cells, print)
+        build = Path(arguments.build)
+        outputs = characterise(arguments.corner, cells, build, build / "char", arguments.jobs)
+        written = write(outputs, Path(arguments.out))
+    except (CharError, DescriptionError, LayoutError, LibertyError) as error:
+        print(f"otadi char: {error}", file=sys.stderr)
+        return 1
+    for path in written:
+        print(f"wrote {path}")
+    print(f"char: {time.monotonic() - started:.0f} s with {arguments.jobs} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

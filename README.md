@@ -19,7 +19,15 @@ The project needs these tools on the machine. They are not installed by the proj
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, DRC and LVS decks, kit cells |
 | ngspice, Magic, Netgen, KLayout, Icarus Verilog | simulation, extraction, views |
 
-`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `.ci/run` installs what is missing, builds, runs `make strip`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
+`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `make char` extracts the five cells and characterises them at typ and slow into `build/lib/`, and `make lib` copies the result to `lib/`. `.ci/run` installs what is missing, builds, runs `make strip`, `make char`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
+
+| Command | What it does |
+|---|---|
+| `otadi build --set core --out build/` | schematic, layout, LEF and Verilog of the core set |
+| `otadi char --corner typ --corner slow --out lib/` | extraction with `signoff extract` and characterisation into Liberty (`doc/characterisation.rst`) |
+| `otadi check drc build/`, `otadi check lvs build/` | the sign-off's drc or lvs check on the layouts of the named folder |
+
+`otadi check drc FOLDER` and `otadi check lvs FOLDER` pass signoff's output and exit status through unchanged. The folder is given to `signoff/otadi.toml` as its `[vars]` entry `build`, whose default is `build`, so the check judges the named folder and not an older `build/`. Its logs go to `FOLDER/signoff/otadi`, so a check of another folder never touches `build/signoff/otadi`, which a whole run uses. An unknown check, a missing folder or a folder without `gds/` stops with one line and exit status 2 before signoff starts.
 
 ## Cells
 
@@ -71,7 +79,13 @@ c4m-flexcell draws the transistors, gate poly, input contacts, source contacts a
 |---|---|
 | DRC, abutment with the kit's cells, LVS, extraction, LEF, originality | `signoff run` (drc, abutment, lvs, pex, lef, original) |
 | Function of the extracted cells against the Verilog model, vatap by its stated bench | `signoff run` (logic) |
-| Committed LEF, Verilog and schematics equal the rebuilt ones | `signoff run` (rebuilt) |
+| Committed LEF, Verilog, schematics and Liberty equal the rebuilt ones | `signoff run` (rebuilt) |
+| Liberty read by OpenSTA and Yosys, pins, area, senses, complete arcs, Verilog delays within the tables | `signoff run` (liberty) |
+| Delay and slew tables, pin capacitance and leakage against ngspice on the extracted cells | `signoff run` (arcs) |
+| Setup and hold, which signoff does not compare (`[models] differs`) | `signoff run` (spec rows setup_x4_* and hold_x4_* of the setup_hold bench) |
+| VA-arc energy, which signoff does not compare (`[models] differs`) | `tests/test_hand.py` against 2 (R C / T) C V^2 |
+| The one-slope model of setup and hold against full searches | `otadi char` report, `tests/test_char_report.py` |
+| Comparison buffer, the smallest kit buffer whose max_capacitance covers a load | `tests/test_comparison.py` |
 | Undriven-rail bounce of adamp_x1, adamp_x4 and ao21_x1 with 30% coupling, at typ and slow | `signoff run` (spec rows bounce_*) |
 | ao21_x1 on VP driving adamp_x4 on VA, rail levels and energy against ideal inputs, at typ and slow | `signoff run` (spec rows cascade_*) |
 | split_x1 settling time and supply current against sg13g2_buf_8 | `signoff run` (spec rows split_*) |
@@ -81,7 +95,6 @@ c4m-flexcell draws the transistors, gate poly, input contacts, source contacts a
 | T-gate resistance, undriven-rail bounce and energy at schematic level | `make sizing` (`doc/sizing.rst`), not in CI |
 | split_x1 sizing for the quietest supply current that settles in time, at schematic level | `make quiet` (`doc/cells.rst`), not in CI |
 | Power-up and strip-current cases of the second review | `make review` (`doc/power_clock.rst`), not in CI |
-| Liberty, delay and energy tables, setup and hold | not built yet, see `signoff/pending` |
 
 Everything that is not met or not built yet stands in `signoff/pending`, a row each with its reason. No release is cut while it holds a row.
 
@@ -91,8 +104,8 @@ Everything that is not met or not built yet stands in `signoff/pending`, a row e
 |---|---|
 | `otadi/` | the Python package: template, cell descriptions, layout, views, benches, command line |
 | `cells/` | schematics written from the circuit descriptions |
-| `lef/`, `verilog/` | committed views, equal to the rebuilt ones |
+| `lef/`, `lib/`, `verilog/` | committed views, equal to the rebuilt ones, and the characterisation reports |
 | `signoff/` | configuration, locked limits, pending list |
-| `benches/` | ngspice decks of the sizing, review, strip and specification runs |
+| `benches/` | ngspice decks of the sizing, review, strip, characterisation and specification runs |
 | `tests/` | pytest, `cases/` (own inputs), `faults/` (planted faults) |
-| `doc/` | design review, cells and template, sizing, power-clock requirements |
+| `doc/` | design review, cells and template, sizing, power-clock requirements, characterisation |
