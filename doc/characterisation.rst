@@ -43,7 +43,8 @@ ramps are straight, so a full ramp is 1.67 times its 20 to 80% transition.
      - The energy through the VA pin during the rising ramp (rise_power) and
        the falling ramp (fall_power), in pJ. The load's charge goes out on the
        rise and comes back on the fall, so each alone carries about plus or
-       minus C V^2 / 2 and their sum is the dissipation.
+       minus C V^2 / 2 and their sum is the dissipation. Both tables come from
+       the one legal state whose sum is largest.
    * - Data arc
      - A rail pair swaps while VA is at VDD, the non-adiabatic case. The
        related pin is the pin of the pair that the output's function names.
@@ -110,25 +111,35 @@ settles just as VA leaves 0 sits half a full VA ramp plus half a full data ramp
 before VA's 50% point. The end that should cost less than 10% lies 5% of the
 full VA ramp and 1 ns beyond that, the end that should cost more lies half a
 full data ramp and 10% of the full VA ramp inside it. A search whose ends do not
-bracket the limit stops the run. A search takes nine runs: the baseline with
-the data 20 ns plus a full data ramp beyond the safe end, the two ends and six
-bisections. The value stored is the end of the last bracket where the energy
-rose 10% or less, so the tolerance is one sixty-fourth of the first bracket.
-The energy runs take at most one hundredth of the longer ramp as their time
-step, with reltol 1e-4.
+bracket the limit after one widening stops the run. A search takes nine runs,
+the baseline, the two ends and six bisections, and one more when an end has to
+move. An end moves once by 40% of the full VA ramp and half a full data ramp.
+The value stored is the end of the last bracket where the energy rose 10% or
+less, so the tolerance is one sixty-fourth of the bracket. The energy runs take
+at most a two-hundredth of the longer ramp as their time step, with reltol
+1e-4. At a hundredth the stored setup of adamp_x4 lay about one tolerance on
+the safe side of the limit found at a quarter of that step, and the setup_hold
+bench's case one tolerance past it stayed below 10%.
 
 The data-transition index follows the one-slope model of finding C3. Each pair
 is searched for both data values at the five VA transitions with a 10 ns data
 transition, and once more at 10 ns VA and 200 ns data for the slope k, and the
-table is filled from setup(d, v) = s(v) + k (d - 10 ns). Full searches of the
-first pair of every cell at 100 ns data with 10 ns and 100 ns VA check the
-model. The report lists each check.
+table is filled from setup(d, v) = s(v) + k (d - 10 ns) at 10 ns data and
+above. Below 10 ns the row of 10 ns is kept, because the slope taken between
+10 and 200 ns put the 1 ns row far too low (finding F1 of the design review).
+Full searches of the first pair of every cell at 100 ns data with 10 ns and
+100 ns VA, and at 1 ns data with 10 ns VA, check the model. The report lists
+each check.
+
+All runs of one search share one window. It reaches from the unsafe end moved
+once to the baseline, which lies a full data ramp and 20 ns beyond the safe end
+moved once, so a moved end never puts the data outside the run (finding F2).
 
 Counts and time
 ---------------
 
-Each corner makes 144 setup and hold searches, 24 for each of the five
-dual-rail pairs of adamp_x1, adamp_x4 and ao21_x1 and 8 model checks for each
+Each corner makes 156 setup and hold searches, 24 for each of the five
+dual-rail pairs of adamp_x1, adamp_x4 and ao21_x1 and 12 model checks for each
 of the three cells, and 602 other runs for the arcs, capacitances and leakage.
 The figures below are those of the committed reports, written by
 ``otadi char --corner typ --corner slow``.
@@ -141,13 +152,13 @@ The figures below are those of the committed reports, written by
      - Searches whose bracket end moved once
      - ngspice runs
    * - typ
-     - 144
-     - 0
-     - 1898
+     - 156
+     - 12
+     - 2018
    * - slow
-     - 144
-     - 7
-     - 1905
+     - 156
+     - 25
+     - 2031
 
 The searches are bisections, so their tolerance is fixed by the bracket.
 It is 0.185 ns at 10 ns data and 10 ns VA and at most 2.66 ns, at 200 ns data.
@@ -194,16 +205,17 @@ time the data may still move once VA has left 0.
 
 The setup_hold bench of ``signoff run`` runs the 50 ns entries again at a
 quarter of the search's step. In one run the energy rose 9.55% at the stored
-setup and 10.12% one tolerance (0.34 ns) toward VA's edge, and 9.79% and
+setup and 10.11% one tolerance (0.34 ns) toward VA's edge, and 9.78% and
 10.86% for hold, the worse of typ and slow each.
 
 The one-slope model lies above the full searches at 100 ns data and 100 ns
-VA by 42 to 46 ns for adamp_x1 and adamp_x4 and by 23 to 30 ns for ao21_x1,
-because the slope is taken at 10 ns VA, where a slow data ramp costs more of
-the window. It errs on the safe side there. At 10 ns VA it lies within 3.2 ns
-of the searches. Once, at typ for ao21_x1's hold, it lies 2.8 ns below the
-search against a tolerance of 1.4 ns. That check fails and is a listed miss
-in ``signoff/pending``.
+VA by 26 to 46 ns, because the slope is taken at 10 ns VA, where a slow data
+ramp costs more of the window. It errs on the safe side there. At 1 ns data
+and 10 ns VA the held row lies 1.9 to 5.2 ns above the searches. At 100 ns
+data and 10 ns VA it lies within 3.6 ns of them, and once, at slow for
+ao21_x1's hold of A1 falling, 1.8 ns below the search against a tolerance of
+1.4 ns. That check fails and is a listed miss in ``signoff/pending``. Before
+the searches shared one window the same check missed at typ, by 2.8 ns.
 
 In CI
 -----
@@ -234,6 +246,11 @@ under ``[models] differs`` and our own benches hold them.
    * - VA-arc energy
      - it comes through the VA pin, not a supply
      - the hand comparison in ``tests/test_hand.py``
+
+OpenSTA's report_power adds 0.5 C V^2 for every output transition on top of
+the internal energy, which for a VA arc already holds the load's charge going
+out and coming back. Block energy is therefore taken from the benches and not
+from report_power (finding F5 of the design review).
 
 Hand comparisons
 ----------------

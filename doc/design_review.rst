@@ -630,3 +630,86 @@ Metal4. The reviewer also noted that with VA ramping while VP is low, both
 inputs of adamp_x4 sit at 0 and it draws 0.317 mA RMS, 1.6 times its normal
 figure, so the strip rule holds only while the generator keeps the order of
 ``doc/power_clock.rst``.
+
+Review of the characterisation definitions
+------------------------------------------
+
+The definitions of ``doc/characterisation.rst`` and of ``doc/power_clock.rst``,
+section Setup and hold, were given to one design reviewer, who saw only them,
+the issue that asked for the characterisation, the architecture and "Design
+review of the architecture". The reviewer ran 12 ngspice runs of the
+characteriser's own energy cycle on the extracted adamp_x4 and ao21_x1 and
+built the search decks of every cell at slow without running them. F4 and F5
+were reasoned from the committed Liberty files and, for F5, from OpenSTA's
+source, and not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - F1
+     - The 1 ns data row of the setup and hold tables was extrapolated by
+       the one-slope model and never checked. For adamp_x4 at typ and 10 ns
+       VA it gave 2.97 ns, at which the cycle energy rose 74%, while 6.5 ns
+       still cost 8.9%. STA reads this row for inputs fed by split_x1.
+     - serious
+     - Below the searched 10 ns data transition the model holds the searched
+       row. A full search at 1 ns data and 10 ns VA checks the model.
+     - The model check at 1 ns data in each corner's report and
+       ``tests/test_char_report.py``, and ``tests/test_char.py``, which holds
+       that the 1 ns row equals the 10 ns row.
+     - Yes.
+   * - F2
+     - A bracket end moved outward put the data ramp before the start of the
+       run or after its end, and the baseline could lie inside the moved
+       bracket. No committed search took that path.
+     - minor
+     - Every run of a search shares one window, which reaches from the
+       unsafe end moved once to a baseline beyond the safe end moved once,
+       and an offset outside it stops the run.
+     - ``tests/test_char.py`` builds the cycle of every search of every
+       clocked cell at both moved ends and at the baseline and checks that
+       the data ramp lies inside one common window.
+     - Yes.
+   * - F3
+     - Counting a data input by VDD times the charge into it is loose for a
+       VA stage fed from VP, whose input is charged adiabatically. At
+       adamp_x4's stored setup for 200 ns VA the defined energy rose 9.0%
+       while the VA and VDD energy rose 21.1%.
+     - minor
+     - For inputs of a stage that may be fed from VP, store the stricter of
+       the present limit and a 10% rise of the VA and VDD energy alone.
+     - A unit test of the energy sum where the two limits differ, and a
+       setup_hold row at 200 ns VA on the VA and VDD energy.
+     - No. Listed in ``signoff/pending``.
+   * - F4
+     - The rise and fall energy tables came from the states slowest on each
+       edge, which can differ, and each alone carries about plus or minus
+       C V^2 / 2 of its own state. ao21_x1's sums at slow and 200 ns VA were
+       negative, -0.20 to -0.06 fJ.
+     - minor
+     - Both energy tables come from one state, the one whose rise plus fall
+       is largest.
+     - A check that every VA arc's rise plus fall is at least zero in the
+       committed files (``tests/test_hand.py``).
+     - Partly. Both tables now come from one state. At slow ao21_x1's sum
+       is still below zero, down to -0.19 fJ, at 100 and 200 ns VA and the
+       small loads, which is a listed miss in ``signoff/pending``.
+   * - F5
+     - OpenSTA's report_power adds 0.5 C V^2 for every output transition on
+       top of the internal energy, which for a VA arc already holds the load's
+       charge going out and coming back. For adamp_x4 at 2 pF it would report
+       about 3.3 pJ a cycle against 0.38 pJ at 10 ns.
+     - serious for power analysis, none for sign-off
+     - The tables keep the energy through VA, as the issue asks. Block energy
+       is taken from the benches and not from report_power, until a
+       Liberty form that OpenSTA counts once is chosen.
+     - OpenSTA report_power on one adamp_x4 at 2 pF against the bench's rise
+       plus fall within 25%.
+     - No. Listed in ``signoff/pending``.

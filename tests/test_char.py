@@ -334,9 +334,13 @@ def test_constraint_tables_on_the_fake(place, in_process, capsys, kind, timing_t
             assert values.index_1 == CONSTRAINED_TRANSITIONS
             assert values.index_2 == VA_TRANSITIONS
             for data, va in itertools.product(CONSTRAINED_TRANSITIONS, VA_TRANSITIONS):
-                wanted = fake.limit(kind, level, full_ramp(va), full_ramp(data))
-                bound = constraint_bound(kind, level, data, va)
+                # Below the searched data transition the model holds the searched row, which
+                # lies above the fake's limit there, as it does on the cells.
+                held = max(data, SEARCHED_DATA)
+                wanted = fake.limit(kind, level, full_ramp(va), full_ramp(held))
+                bound = constraint_bound(kind, level, held, va)
                 assert abs(values.at(data, va) - wanted) <= bound, (pin, name, data, va)
+                assert values.at(data, va) >= fake.limit(kind, level, full_ramp(va), full_ramp(data)) - bound
 
 
 # Pure functions
@@ -448,9 +452,12 @@ def test_one_slope_model(kind, slope_per_ns):
     for data, row in zip(CONSTRAINED_TRANSITIONS, rows):
         assert len(row) == len(VA_TRANSITIONS)
         for va, value in zip(VA_TRANSITIONS, row):
-            assert value == pytest.approx(2.0 + 0.1 * va + slope_per_ns * (data - SEARCHED_DATA))
-    # Rows by data transition: the first row is the shortest data, the last column the slowest VA.
-    assert rows[0][-1] == pytest.approx(2.0 + 20.0 + slope_per_ns * (CONSTRAINED_TRANSITIONS[0] - SEARCHED_DATA))
+            assert value == pytest.approx(2.0 + 0.1 * va + slope_per_ns * max(data - SEARCHED_DATA, 0.0))
+    # Rows by data transition: the first row is the shortest data, held at the searched row
+    # below it, and the last column the slowest VA.
+    assert CONSTRAINED_TRANSITIONS[0] < SEARCHED_DATA
+    assert rows[0] == rows[CONSTRAINED_TRANSITIONS.index(SEARCHED_DATA)]
+    assert rows[0][-1] == pytest.approx(2.0 + 20.0)
     assert rows[-1][0] == pytest.approx(2.0 + 1.0 + slope_per_ns * (CONSTRAINED_TRANSITIONS[-1] - SEARCHED_DATA))
 
 
@@ -534,3 +541,45 @@ def test_worst_of_picks_each_edge_apart(order):
     ran = [ran[number] for number in order]
     assert worst_of(ran, va_delays, 0)["state"] == "a"
     assert worst_of(ran, va_delays, 1)["state"] == "b"
+
+
+def pwl_times(sources, pin):
+    line = next(line for line in sources.splitlines() if line.startswith(f"V{pin} "))
+    words = line[line.index("PWL(") + 4:-1].split()
+    return [float(word.rstrip("n")) for word in words[0::2]]
+
+
+@pytest.mark.parametrize("name", ["adamp_x1", "adamp_x4", "ao21_x1"])
+def test_every_search_offset_keeps_the_data_in_the_window(name):
+    from otadi.char import CORNERS
+    from otadi.char.arcs import Setting
+    from otadi.char.constraints import baseline_offset, cycle, widening
+    from otadi.char.library import setting_loads
+
+    cell = describe(name)
+    setting = Setting(cell, CORNERS["slow"], "", setting_loads(cell))
+    for kind in (SETUP, HOLD):
+        for search in searches(cell, kind) + check_searches(cell, kind):
+            unsafe, safe = bracket(search)
+            offsets = (unsafe - widening(search), unsafe, safe, safe + widening(search), baseline_offset(search))
+            windows = set()
+            for offset in offsets:
+                run = cycle(setting, search, offset)
+                stop = float(run.values["TSTOP"].rstrip("n"))
+                data = pwl_times(run.values["SOURCES"], search.pair[0])
+                clock = pwl_times(run.values["SOURCES"], "VA")
+                assert 0 < data[0] and data[-1] < stop, (search, offset)
+                windows.add((stop, tuple(clock)))
+            assert len(windows) == 1, search
+
+
+def test_offset_past_the_baseline_fails():
+    from otadi.char import CORNERS
+    from otadi.char.arcs import Setting
+    from otadi.char.constraints import baseline_offset, cycle
+    from otadi.char.library import setting_loads
+
+    setting = Setting(ADAMP, CORNERS["typ"], "", setting_loads(ADAMP))
+    search = Search(SETUP, PAIR, True, 50.0, 10.0)
+    with pytest.raises(CharError, match="outside the cycle"):
+        cycle(setting, search, baseline_offset(search) + 0.001)

@@ -19,10 +19,10 @@ def checks_expected():
     return sum(len(check_searches(cell(name), kind)) for name in CHECKED for kind in ("setup", "hold"))
 
 
-# A listed miss (signoff/pending, char:model_ao21_hold_typ): at typ the model lies 2.8 ns
-# below the full hold search of ao21_x1's A1 at 10 ns VA and 100 ns data, against a
+# A listed miss (signoff/pending, char:model_ao21_hold_slow): at slow the model lies 1.8 ns
+# below the full hold search of ao21_x1's A1 falling at 10 ns VA and 100 ns data, against a
 # tolerance of 1.4 ns.
-LISTED = {"typ": pytest.mark.xfail(strict=True, reason="listed miss char:model_ao21_hold_typ")}
+LISTED = {"slow": pytest.mark.xfail(strict=True, reason="listed miss char:model_ao21_hold_slow")}
 
 
 @pytest.mark.parametrize("corner", [pytest.param(name, marks=LISTED.get(name, ())) for name in sorted(CORNERS)])

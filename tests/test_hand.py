@@ -182,3 +182,44 @@ def test_unknown_corner_fails():
 def test_closing_table_without_liberty_fails(tmp_path, capsys):
     assert hand.main(["--lib", str(tmp_path)]) == 1
     assert "No such file" in capsys.readouterr().err
+
+
+# Every VA arc dissipates (review F4)
+
+def negative_sums(library: liberty.Group) -> list[str]:
+    """Grid points of VA-arc energy tables whose rise plus fall is below zero."""
+    found = []
+    for cell in library.children("cell"):
+        for pin in cell.children("pin"):
+            for power in pin.children("internal_power"):
+                if power.attributes.get("related_pin", "").strip('"') != "VA":
+                    continue
+                rise, fall = power.child("rise_power").table(), power.child("fall_power").table()
+                if (rise.index_1, rise.index_2) != (fall.index_1, fall.index_2):
+                    raise HandError(f"{cell.name}/{pin.name}: rise and fall tables differ in index")
+                for row, first in enumerate(rise.index_1):
+                    for column, second in enumerate(rise.index_2):
+                        if rise.values[row][column] + fall.values[row][column] < 0:
+                            found.append(f"{cell.name}/{pin.name} at {first:g} ns, {second:g} pF")
+    return found
+
+
+# A listed miss (signoff/pending, review:F4): at slow, ao21_x1's rise plus fall is below zero
+# at 100 and 200 ns VA and the small loads.
+LISTED = {"slow": pytest.mark.xfail(strict=True, reason="listed miss review:F4")}
+
+
+@pytest.mark.parametrize("corner", [pytest.param(name, marks=LISTED.get(name, ())) for name in CORNER_NAMES])
+def test_committed_va_arcs_dissipate(corner):
+    assert negative_sums(liberty.read(hand.library_path(LIB, corner))) == []
+
+
+def test_negative_sum_is_found():
+    library = liberty.read(CASE)
+    for cell in library.children("cell"):
+        for pin in cell.children("pin"):
+            for power in pin.children("internal_power"):
+                fall = power.child("fall_power")
+                rise_values = power.child("rise_power").table().values
+                fall.complex["values"] = [[", ".join(str(-value - 1e-6) for value in row) for row in rise_values]]
+    assert negative_sums(library)

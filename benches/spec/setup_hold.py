@@ -14,6 +14,8 @@ from otadi.cells import cell as described  # noqa: E402
 from otadi.char import CORNERS, FULL_PER_TRANSITION, loads  # noqa: E402
 from otadi.char.arcs import hold_time  # noqa: E402
 from otadi.char.constraints import BISECTIONS, HOLD, SETUP, Search, bracket  # noqa: E402
+from otadi.char.constraints import baseline_offset as search_baseline  # noqa: E402
+from otadi.char.constraints import timing as search_timing  # noqa: E402
 from otadi.char.decks import ENERGY_RELTOL, SEARCH_STEPS  # noqa: E402
 
 # The energy cycle of the characteriser's searches, run far from the edge, at
@@ -28,8 +30,6 @@ TIMING_TYPES = {SETUP: "setup_rising", HOLD: "hold_falling"}
 DATA_TRANSITION = 10.0
 VA_TRANSITION = 50.0
 FINER = 4
-SETTLE = 2.0
-MARGIN = 20.0
 NAMES = ("cycle_pj",)
 
 
@@ -80,25 +80,16 @@ def full(transition: float) -> float:
 
 def cycle(kind: str, offset: float, data: float, va: float, largest_pf: float) -> Cycle:
     """The cycle of the characteriser's search, with half the grid's largest load on each output."""
-    va_full, data_full = full(va), full(data)
-    wait = hold_time(va, largest_pf / 2)
-    safe = bracket(Search(kind, PAIR, True, va, data))[1]
-    earliest = safe + data_full + MARGIN
-    if kind == SETUP:
-        va_rise = SETTLE + earliest + data_full / 2 - va_full / 2
-        va_fall = va_rise + va_full + wait
-        arrival = va_rise + va_full / 2 - offset
-        stop = va_fall + va_full + wait
-    else:
-        va_rise = SETTLE
-        va_fall = va_rise + va_full + wait
-        arrival = va_fall + va_full / 2 + offset
-        stop = va_fall + va_full / 2 + earliest + data_full / 2 + wait
-    return Cycle(va_rise, va_fall, arrival - data_full / 2, stop)
+    try:
+        va_rise, va_fall, arrival, stop = search_timing(Search(kind, PAIR, True, va, data), offset,
+                                                        hold_time(va, largest_pf / 2))
+    except ValueError as error:
+        raise BenchError(str(error)) from None
+    return Cycle(va_rise, va_fall, arrival - full(data) / 2, stop)
 
 
 def baseline_offset(kind: str, data: float, va: float) -> float:
-    return bracket(Search(kind, PAIR, True, va, data))[1] + full(data) + MARGIN
+    return search_baseline(Search(kind, PAIR, True, va, data))
 
 
 def pwl(points) -> str:

@@ -40,8 +40,9 @@ STATIC_LOADS = (0.001, 0.01, 0.02, 0.04, 0.08)
 CONSTRAINED_TRANSITIONS = (1.0, 10.0, 50.0, 100.0, 200.0)
 SEARCHED_DATA = 10.0
 SLOPE_DATA = 200.0
-# Data and VA transitions at which full searches check the one-slope model (finding C3)
-CHECK_POINTS = ((100.0, 10.0), (100.0, 100.0))
+# Data and VA transitions at which full searches check the one-slope model (finding C3),
+# and one below the searched data transition, where the model is held flat (review F1)
+CHECK_POINTS = ((100.0, 10.0), (100.0, 100.0), (1.0, 10.0))
 ENERGY_RISE = 0.10
 
 

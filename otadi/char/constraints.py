@@ -53,6 +53,33 @@ def widening(search: Search) -> float:
     return 0.4 * full_ramp(search.va_transition) + full_ramp(search.data_transition) / 2
 
 
+def baseline_offset(search: Search) -> float:
+    """Data far from the edge: beyond the safe end even once it has moved (review F2), so that
+    every run of a search shares one window."""
+    return bracket(search)[1] + widening(search) + full_ramp(search.data_transition) + 20.0
+
+
+def timing(search: Search, offset: float, hold: float) -> tuple[float, float, float, float]:
+    """VA's rise and fall start, the data's 50% point and the stop time of one energy cycle, in ns.
+
+    Every offset that the search may run, from the unsafe end moved once to the
+    baseline, shares one window (review F2)."""
+    va_full = full_ramp(search.va_transition)
+    data_full = full_ramp(search.data_transition)
+    lowest = bracket(search)[0] - widening(search)
+    highest = baseline_offset(search)
+    if not lowest <= offset <= highest:
+        raise ValueError(f"offset {offset:.4g} ns lies outside the cycle")
+    if search.kind == SETUP:
+        middle_rise = SETTLE + highest + data_full / 2
+        rise = middle_rise - va_full / 2
+        fall = rise + va_full + hold
+        return rise, fall, middle_rise - offset, max(fall + va_full, middle_rise - lowest + data_full / 2) + hold
+    rise = SETTLE + max(0.0, data_full / 2 - lowest - 1.5 * va_full - hold)
+    fall = rise + va_full + hold
+    return rise, fall, fall + va_full / 2 + offset, fall + va_full / 2 + highest + data_full / 2 + hold
+
+
 def cycle(setting: Setting, search: Search, offset: float):
     """A VA cycle with the pair swapped offset ns before VA's rising or after its falling 50% point."""
     cell, vdd = setting.cell, setting.corner.vdd
@@ -60,20 +87,11 @@ def cycle(setting: Setting, search: Search, offset: float):
     data_full = full_ramp(search.data_transition)
     load = max(setting.loads)
     hold = hold_time(search.va_transition, load / 2)
-    earliest = bracket(search)[1] + data_full + 20.0
 
-    if search.kind == SETUP:
-        middle_rise = SETTLE + earliest + data_full / 2
-        arrival = middle_rise - offset
-    else:
-        middle_rise = SETTLE + va_full / 2
-    rise = middle_rise - va_full / 2
-    fall = rise + va_full + hold
-    if search.kind == HOLD:
-        arrival = fall + va_full / 2 + offset
-        stop = fall + va_full / 2 + earliest + data_full / 2 + hold
-    else:
-        stop = fall + va_full + hold
+    try:
+        rise, fall, arrival, stop = timing(search, offset, hold)
+    except ValueError as error:
+        raise CharError(setting.label(f"{search.describe()}: {error}")) from None
 
     states = sensitising(cell, search.pair, cell.outputs[0])
     if not states:
@@ -118,7 +136,7 @@ def search_task(setting: Setting, search: Search):
                                 setting.corner.vdd)
 
         unsafe, safe = bracket(search)
-        baseline = energy(safe + full_ramp(search.data_transition) + 20.0)
+        baseline = energy(baseline_offset(search))
         if not baseline > 0:
             raise CharError(setting.label(f"{search.describe()}: baseline cycle energy {baseline:g} pJ"))
         runs = 1
@@ -176,8 +194,10 @@ def slope(results: dict[Search, Found], kind: str, pair, level: bool) -> float:
 
 
 def model(results: dict[Search, Found], kind: str, pair, level: bool, data: float, va: float) -> float:
+    """setup(d, v) = s(v) + k (d - 10 ns), held at s(v) below 10 ns: the slope taken between
+    10 and 200 ns put the 1 ns row of adamp_x4 at 3 ns where 6.5 ns still cost 9% (review F1)."""
     searched = results[Search(kind, pair, level, va, SEARCHED_DATA)].value
-    return searched + slope(results, kind, pair, level) * (data - SEARCHED_DATA)
+    return searched + slope(results, kind, pair, level) * max(data - SEARCHED_DATA, 0.0)
 
 
 def table(results: dict[Search, Found], kind: str, pair, level: bool) -> tuple[tuple[float, ...], ...]:

@@ -171,11 +171,17 @@ def clocked(setting: Setting, area: float) -> Plan:
                 for name, figure in (("cell_rise", "rise_delay"), ("rise_transition", "rise_slew"),
                                      ("cell_fall", "fall_delay"), ("fall_transition", "fall_slew"))}
             timings = [Timing(POWER_CLOCK, "combinational", tables, sense="positive_unate")]
+            # Both energy tables from one state, the one that dissipates most, since each
+            # alone carries about plus or minus C V^2 / 2 of that state's own nodes (review F4).
+            def energy(figure, transition, load):
+                ran = results[va_runs[output, transition]][load]
+                return max(ran, key=lambda result: result["rise_energy"] + result["fall_energy"])[figure]
+
             power = Power(POWER_CLOCK,
                           table_of(power_template, VA_TRANSITIONS, load_index,
-                                   lambda transition, load: worst("rise_energy", transition, load)),
+                                   lambda transition, load: energy("rise_energy", transition, load)),
                           table_of(power_template, VA_TRANSITIONS, load_index,
-                                   lambda transition, load: worst("fall_energy", transition, load)))
+                                   lambda transition, load: energy("fall_energy", transition, load)))
 
             for pair in cell.pairs:
                 related = related_pin(cell, pair, output)
