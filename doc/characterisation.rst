@@ -162,9 +162,15 @@ The figures below are those of the committed reports, written by
 
 The searches are bisections, so their tolerance is fixed by the bracket.
 It is 0.185 ns at 10 ns data and 10 ns VA and at most 2.66 ns, at 200 ns data.
-In the run that wrote the committed files, on 8 workers, the two corners took
-714 s of wall time and 5711 s of ngspice time, of which the searches took 68%
-and ao21_x1's searches alone 47%. CI_FIGURES
+In a clean clone on 8 cores, ``.ci/run`` spent 968 s in its characterisation
+stage, against the architecture's budget of 12 minutes (720 s) for extraction
+and characterisation at typ and slow. The budget is missed and the miss is
+listed in ``signoff/pending`` under finding R7. An earlier state of the
+characteriser, before the review's fixes, took 714 s on 8 workers, with 5711 s
+of ngspice time of which the searches took 68% and ao21_x1's searches alone
+47%. The common window of each search (finding F2), which makes every run of a
+search as long as that for a moved bracket end, and the 12 checks at 1 ns data
+(finding F1) brought it to 968 s.
 
 The data and static arcs were first run with ngspice's default trtol of 7 and
 a step of a hundredth of the ramp. signoff's arcs check then found 29 of 463

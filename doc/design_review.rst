@@ -135,13 +135,16 @@ Findings of the first review
      - ``.ci/run`` prints each stage's wall time, and one run pinned to 2 cores
        is recorded.
      - Partly. ``.ci/run`` prints each stage's wall time. With the five
-       central cells, ``make strip`` and seven planted faults, a clean clone
-       on 8 cores took 51 s to install, 5 s to build, 77 s for the strip
-       benches, 22 s for the tests and 202 s to sign off, 357 s in all.
-       Pinned to 2 cores with ``taskset -c 6,7``, on a machine where other
-       work was running, an earlier commit of the same change took 55 s,
-       5 s, 79 s, 23 s and 408 s, 570 s in all. The characterisation stage that the budget is for
-       does not exist yet.
+       central cells, ``make strip``, ``make char`` and seven planted faults,
+       a clean clone on 8 cores took 46 s to install, 7 s to build, 97 s for
+       the strip benches, 968 s to characterise, 76 s for the tests and 156 s
+       to sign off, 1350 s in all. The characterisation stage misses its
+       budget of 720 s (``doc/characterisation.rst``, section Counts and
+       time). A run pinned to 2 cores of the same change is not yet
+       recorded here. Before characterisation, pinned to 2 cores with
+       ``taskset -c 6,7`` on a machine where other work was running, an
+       earlier commit took 55 s, 5 s, 79 s, 23 s and 408 s to install, build,
+       run the strip benches, test and sign off, 570 s in all.
    * - R8
      - A slope fitted over 0.5 to 200 ns straddles R*C and measures where the
        window sits rather than the mechanism.

@@ -178,9 +178,10 @@ def main(argv=None):
         if not arguments.no_extract:
             if shutil.which("signoff") is None:
                 raise CharError("signoff is not on PATH, so nothing can be extracted")
-            extract(cells, print)
+            extract(cells, lambda line: print(line, flush=True))
         build = Path(arguments.build)
-        outputs = characterise(arguments.corner, cells, build, build / "char", arguments.jobs)
+        outputs = characterise(arguments.corner, cells, build, build / "char", arguments.jobs,
+                               lambda line: print(line, flush=True))
         written = write(outputs, Path(arguments.out))
     except (CharError, DescriptionError, LayoutError, LibertyError) as error:
         print(f"otadi char: {error}", file=sys.stderr)
