@@ -164,7 +164,8 @@ The searches are bisections, so their tolerance is fixed by the bracket.
 It is 0.185 ns at 10 ns data and 10 ns VA and at most 2.66 ns, at 200 ns data.
 In a clean clone on 8 cores, ``.ci/run`` spent 968 s in its characterisation
 stage, against the architecture's budget of 12 minutes (720 s) for extraction
-and characterisation at typ and slow. The budget is missed and the miss is
+and characterisation at typ and slow. Pinned to 2 cores it spent 2915 s there,
+and the whole run 3353 s. The budget is missed and the miss is
 listed in ``signoff/pending`` under finding R7. An earlier state of the
 characteriser, before the review's fixes, took 714 s on 8 workers, with 5711 s
 of ngspice time of which the searches took 68% and ao21_x1's searches alone

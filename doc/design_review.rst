@@ -140,8 +140,10 @@ Findings of the first review
        the strip benches, 968 s to characterise, 76 s for the tests and 156 s
        to sign off, 1350 s in all. The characterisation stage misses its
        budget of 720 s (``doc/characterisation.rst``, section Counts and
-       time). A run pinned to 2 cores of the same change is not yet
-       recorded here. Before characterisation, pinned to 2 cores with
+       time). A clean clone of the same change pinned to 2 cores with
+       ``taskset -c 6,7``, while a second clean clone ran on the other six
+       cores, took 42 s, 4 s, 64 s, 2915 s, 73 s and 255 s, 3353 s in all,
+       within the 60 minutes of CI. Before characterisation, pinned to 2 cores with
        ``taskset -c 6,7`` on a machine where other work was running, an
        earlier commit took 55 s, 5 s, 79 s, 23 s and 408 s to install, build,
        run the strip benches, test and sign off, 570 s in all.
