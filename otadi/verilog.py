@@ -33,17 +33,17 @@ def rated(group: liberty.Group, pin: str) -> float:
 def specify(cell: Cell, group: liberty.Group) -> list[str]:
     lines = ["", "  specify"]
     for output in cell.outputs:
-        load = rated(group, output)
         for timing in group.child("pin", output).children("timing"):
             related = timing.attributes["related_pin"].strip('"')
-            first = VA_TRANSITION if related in cell.power_clocks else DATA_TRANSITION
-            if related not in cell.power_clocks and not cell.pairs:
-                first = None
             rise = timing.child("cell_rise").table()
             fall = timing.child("cell_fall").table()
-            if first is None:
-                first = rise.index_1[len(rise.index_1) // 2]
-                load = rise.index_2[len(rise.index_2) // 2]
+            if related in cell.power_clocks:
+                first, load = VA_TRANSITION, rated(group, output)
+            elif cell.pairs:
+                first, load = DATA_TRANSITION, rated(group, output)
+            else:
+                # a static cell: the middle entry of its tables
+                first, load = rise.index_1[len(rise.index_1) // 2], rise.index_2[len(rise.index_2) // 2]
             lines.append(f"    ({related} => {output}) = ({liberty.number(entry(rise, first, load))}, "
                          f"{liberty.number(entry(fall, first, load))});")
     clock = cell.power_clocks[0] if cell.power_clocks else None
