@@ -5,7 +5,7 @@ BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
 SET ?= core
 STRIP_CELLS ?= adamp_x1 adamp_x4 ao21_x1
 
-.PHONY: setup build views char lib test strip sizing quiet review signoff clean
+.PHONY: setup build views char lib block test strip sizing quiet review signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(BOOTSTRAP) -m venv $(VENV)
@@ -28,6 +28,9 @@ char: setup
 
 lib: char
 	cp build/lib/*.lib build/lib/*.report lib/
+
+block: setup
+	PATH=$(abspath $(VENV))/bin:$$PATH $(PYTHON) -m otadi.cli block --verilog tests/cases/bus8.v --out build/block $(if $(JOBS),--jobs $(JOBS))
 
 test: setup
 	$(PYTHON) -m pytest -q

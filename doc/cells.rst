@@ -67,14 +67,25 @@ with a Metal2 pad of the minimum area under it. Every other net that has more
 than one column is joined by a Metal2 track, and so is each channel's jumper.
 The tracks are at y = 0.56, 0.97, 1.38, 2.40, 2.81 and 3.22 um, clear of the
 via stacks and of the rails, and are given out from left to right, so that
-nets whose spans do not overlap share a track. A plan that needs a seventh
-track at some x is refused.
+nets whose spans do not overlap share a track. A plan may fix the track of a
+net or a jumper instead, which ao21_x1's plan does for every one of them. A
+plan that needs a seventh track at some x, or fixes two nets on one track where
+they meet, is refused.
 
 The channel holds the contacts of the four gate bars and the input pins. X is
 the nFET bar of the left half and the pFET bar of the right half, so a Metal2
 jumper joins the two. X_N is the other two bars, which meet in one vertical
 Metal1 pin. The first channel's pins sit on the site grid where that costs no
 extra site.
+
+Every pin must be reachable by a router from above or below, because the
+centre track fills Metal3 over the middle of the cell (``doc/block.rst``,
+section Pin access of the cells). Where no Metal2 bar of another net holds the
+outer track at y = 0.56 um, an input pin has a foot 0.26 um wide down to
+0.18 um above the VSS rail, and where none holds the track at 3.22 um, the
+complement input has a head up to 0.18 um below the VDD rail. A plan may give
+heads to the true inputs and the outputs too. A jumper or output bar on an
+outer track is part of its pin. The LEF blocks Metal2 under the centre track.
 
 A plan that cannot be drawn is refused with one line that names the cell and
 the fault, and nothing is written. Such a plan names an input that the cell

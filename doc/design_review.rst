@@ -20,9 +20,12 @@ bounce of each driver and the cascade of ao21_x1 into adamp_x4 on extracted
 cells at typ and slow. ``make strip`` runs the strip current and the bounce at
 the fast corners on extracted cells. For the second review ``python -m
 otadi.review`` (decks in ``benches/review/``) runs cases S3 and S4 at
-schematic level. ``.ci/run`` installs, builds, runs the own benches and the
-tests, signs off, and prints each stage's wall time. Everything else named
-below is not built yet.
+schematic level. ``otadi block`` checks the phase rules and the power-clock
+generator of a block, places and routes bus8 and checks its final database,
+and signoff's routed check runs the kit's DRC and LVS on it
+(``doc/block.rst``). ``.ci/run`` installs, builds, runs the own benches, the
+block and the tests, signs off, and prints each stage's wall time. Everything
+else named below is not built yet.
 
 Findings of the first review
 ----------------------------
@@ -51,8 +54,9 @@ Findings of the first review
        driving adamp_x4 on VA, extracted, at typ and slow. The undriven rail
        reached 6.4% of VDD at slow and the energy 1.003 times the
        ideal-input case. With ao21_x1 moved onto VA the same deck at schematic
-       level gave 47.0% and 3.1 times, so the rows can fail. The phase-rule
-       check and its unit tests are not built.
+       level gave 47.0% and 3.1 times, so the rows can fail. The phase check
+       of ``otadi block`` refuses two VP gates in series and a VA output
+       driving a VP stage (``tests/test_phase.py``).
    * - R2
      - With 30% of a 2 pF load coupled between Y and Y_N, a minimum clamp lets
        the undriven rail of adamp_x4 rise 0.2 V at T = 10 ns.
@@ -98,7 +102,9 @@ Findings of the first review
      - A check on the final database that every output port is driven by an
        otadi output pin and that no otadi net reaches an instance that bus8.v
        does not name.
-     - No. The block flow and the check are not built.
+     - Yes. ``otadi block`` runs both checks on the final database
+       (``otadi/block/final.py``), and ``tests/test_final.py`` fails a port
+       driven by a kit buffer and a buffer inserted on an otadi net and on VA.
    * - R5
      - With VA high and VP low, both output pFETs of adamp2_x8 conduct, both
        rails reach about 1.06 V, and the cycle costs 6.0 pJ at 4 pF.
@@ -122,8 +128,10 @@ Findings of the first review
      - Partly. ``make strip`` prints the peak and RMS VA current of the
        extracted adamp_x1, adamp_x4 and ao21_x1 at fast 1.65 V, compares the
        adamp_x4 RMS with C V / T within 5%, and derives the vatap pitch of
-       108.5 um and six Via3 per vatap. The other corners, the cells not
-       drawn and the routed check are not built.
+       108.5 um and six Via3 per vatap. ``otadi block`` sums the placed
+       drivers on each piece of strip, each Via3 array and each strap segment
+       of the routed bus8. The other corners and the cells not drawn are not
+       covered.
    * - R7
      - Characterisation with 7 by 7 grids and two-dimensional constraints takes
        290 CPU-minutes against a CI limit of 60 minutes.
@@ -164,8 +172,8 @@ Findings of the first review
        strip.
      - Routed LVS, and a check on the final database that the VP pin reaches
        the VP port.
-     - No. The cell LVS of adamp_x1 and adamp_x4 does not involve VP, and the
-       block is not built.
+     - Partly. The routed LVS of bus8 runs, but bus8 has no adamp2_x8 and so
+       no VP pin.
    * - R10
      - The comparison buffers ran at 1.67 times the kit's max_capacitance.
      - minor
@@ -221,7 +229,10 @@ models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made
      - The rule is stated per input and per stage. Inputs of stages on VP come
        only from static logic, inputs of stages on VA from static logic or VP
        stages.
-     - No.
+     - Yes. The phase check of ``otadi block`` states the rule per input and
+       stage, and ``tests/test_phase.py`` refuses two VP gates in series and,
+       with a stand-in description of adamp2_x8, a VP gate driving its
+       pre-stage.
    * - S3
      - The start-up rule lets the power-clocks run before VDD is up, which
        forward-biases the T-gate pFET junctions into the NWell on VDD.
@@ -233,7 +244,11 @@ models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made
        has no well resistance. The case holds.
      - VP and VA held at 0 until VDD is valid and static data has settled,
        stopped before VDD falls, and kept within 0.1 V of the rails.
-     - Schematic bench only.
+     - Yes. ``otadi.block.sources`` checks a block's generator description
+       against the order and the 0.1 V margins (``tests/test_sources.py``),
+       and the ``powerup`` rows of ``signoff run`` hold the extracted adamp_x4
+       with VA at VDD + 0.1 V at typ and slow. The schematic bench stays. No
+       transient bench runs the whole sequence on extracted cells.
    * - S4
      - The strip's RMS limit has no stated period, so idle time in the bench
        can hide an overload when ramps run back to back.
@@ -312,7 +327,10 @@ made.
        inverter between two VP gates, adamp2_x8 with VA and VP swapped, and
        A and A_N from two splitters are each refused, and a legal bus8-like
        netlist is accepted.
-     - No. The check in ``otadi block`` is not built.
+     - Yes. ``tests/test_phase.py`` refuses a static cell on VA and on a
+       power-clocked output, rails of one input from two splitters, a VA
+       stage driving a VP stage, and, with a stand-in description of
+       adamp2_x8, its VA and VP pins swapped, and accepts bus8.
    * - C2
      - Setup and hold of adamp2_x8 are taken against VA, but A and A_N feed
        its pre-stage on VP. At 4 pF per rail and T = 100 ns, data changing
@@ -408,7 +426,13 @@ made.
        drop on VDD counts against the same margin.
      - A case of the power-up bench with the off pFET's gate at the lowest
        allowed VP level, at typ and slow, with a limit on VA's current.
-     - No. ``python -m otadi.review --case powerup`` holds that gate at VDD.
+     - Yes. With VA at VDD + 0.1 V the lowest allowed VP is VDD, so the case
+       of the finding breaks the rule. ``powerup_va_fed`` and
+       ``powerup_va_fed_slow`` drive the gate from an extracted ao21_x1 on VP
+       at that level and hold the VA current within 28 nA at typ and 48 nA at
+       slow (7.70 nA and 32.4 nA measured), and a planted fault with VA
+       0.05 V higher fails them. Finding G1 shows that these corners miss the
+       hot ones.
 
 The rules of the change that the reviewer worked through and found to hold are
 listed below.
@@ -491,14 +515,17 @@ the central cells. The plan and the issues were fixed before filing.
        only static pins, and ``tests/test_static_layout.py`` that its layout
        has no Metal3. The block's phase check, which reads the pin classes,
        comes with the routed block.
-     - Partly. The block's check is not built.
+     - Yes. The phase check of ``otadi block`` reads the pin classes and
+       passes bus8, whose splitters have no power-clock pin.
    * - D2
      - Nothing placed a vatap where a strap is drawn.
      - A floorplan hook places the vataps FIXED in every band row at the
        strip pitch, and the special wiring follows the power grid.
      - The floorplan hook and the routed check of the block.
-     - No. The block is not built. The vatap pitch it needs, 108.5 um,
-       comes from ``make strip``.
+     - Yes. ``flow/bus8/floorplan.tcl`` places one vatap FIXED in every band
+       row in a strap column clear of the TopMetal1 stripes, and
+       ``flow/bus8/power_clock.tcl`` draws the strips and straps after the
+       power grid (``doc/block.rst``).
    * - D3
      - The hand check of VA-arc energy took the transition index as the full
        ramp and compared single arcs, so it could not catch a factor of 2.
@@ -518,7 +545,8 @@ the central cells. The plan and the issues were fixed before filing.
        case of one vatap at a row's end.
      - Partly. ``make strip`` states the rule, and ``tests/test_strip.py``
        holds that five adamp_x4 beyond a row's last vatap stay within 1 mA
-       and six do not. The routed check is not built.
+       and six do not. ``tests/test_final.py`` fails the same row built as a
+       database (1.1850 mA) and passes five (0.9875 mA).
    * - D5
      - ``otadi check lvs out/`` could judge an older build/.
      - The build folder is a ``[vars]`` entry that ``otadi check`` sets.
@@ -568,7 +596,8 @@ straps was run.
        per 132 um stretch fails, 0.8931 mA with eight per 106 um passes),
        compared with the hand figure and with the same network in ngspice
        in ``tests/test_strip.py``.
-     - Yes, for the rule. The routed check on a placed row is not built.
+     - Yes. ``otadi block`` solves each placed row of the routed bus8 with
+       ``otadi.strip.solve`` (``otadi/block/final.py``).
    * - E2
      - "Ten spread evenly between two vataps" cannot be held, because the
        vataps are fixed before placement. Ten adamp_x4 packed against one
@@ -581,8 +610,9 @@ straps was run.
        evenly spaced vataps, where 2 mA over 15.24 uA per um, 131.2 um, puts
        1.177 mA on a piece. Ten adamp_x4 packed against one vatap of a
        300 um stretch fail in ``tests/test_strip.py``.
-     - Partly. No check runs the worst placement on a placed row's real
-       vatap positions or with a strap's feed resistance.
+     - Partly. The final-database check runs each placed row with its real
+       vatap positions, but with no strap feed resistance, which is exact for
+       one vatap per row as in bus8.
    * - E3
      - A vatap may carry 2 mA, and a 2.0 um Metal4 strap at 2 mA per um
        carries 4 mA, so a strap fed from one end carries two band rows. Three
@@ -597,7 +627,10 @@ straps was run.
      - A check on the routed database that sums the vataps on each strap
        segment, with a failing case of three rows on 2.0 um, and a DRC case
        of two vatap columns one site apart.
-     - No. The block is not built.
+     - Partly. The final-database check sums the vataps beyond each strap
+       segment from its pin at 2 mA per um, and ``tests/test_final.py``
+       fails three rows on 2.0 um. No DRC case of two columns one site apart
+       is built, and bus8's two columns stand 11 sites apart.
    * - E4
      - The architecture draws adamp2_x8's VP pin on Metal4 over the cell's
        full height. Below a vatap at the same x it comes 0.12 um from the
@@ -609,7 +642,8 @@ straps was run.
        0.24 um clear of every VA strap.
      - A DRC case of adamp2_x8 below a vatap at the same x, and a routed
        check that no VP Metal4 crosses a VA strap.
-     - No. adamp2_x8 and the block are not built.
+     - No. adamp2_x8 is not drawn. The VP strap of bus8 keeps 2.94 um from
+       the VA strap's column.
    * - E5
      - With 1.0 mA from each side, a ladder of five Via3 on the track puts
        0.4014 mA on each outer cut, above 0.4 mA.
@@ -704,7 +738,7 @@ source, and not run.
      - A check that every VA arc's rise plus fall is at least zero in the
        committed files (``tests/test_hand.py``).
      - Partly. Both tables now come from one state. At slow ao21_x1's sum
-       is still below zero, down to -0.19 fJ, at 100 and 200 ns VA and the
+       is still below zero, down to -0.18 fJ, at 100 and 200 ns VA and the
        small loads, which is a listed miss in ``signoff/pending``.
    * - F5
      - OpenSTA's report_power adds 0.5 C V^2 for every output transition on
@@ -718,3 +752,102 @@ source, and not run.
      - OpenSTA report_power on one adamp_x4 at 2 pF against the bench's rise
        plus fall within 25%.
      - No. Listed in ``signoff/pending``.
+
+Review of the block change
+--------------------------
+
+The bus8 block (``doc/block.rst``), the changes to the cells' pins that it
+needed and the power-up section of ``doc/power_clock.rst`` were given to one
+design reviewer, who saw only them, the issue that asked for the block and the
+architecture. The reviewer ran schematic-level ngspice runs of an own adamp
+netlist written from the architecture, which matched the project's power-up
+current within 1% and its cycle energy within 4%, and made the hand
+calculations named below. The reviewer did not see the project's code or
+tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 8 27 20 15
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+     - Exists
+   * - G1
+     - The power-up limit holds at typ and slow only. The off T-gate's pFET
+       leaks into its clamp most at high temperature with fast devices. With
+       VA 0.1 V above VDD the reviewer's netlist drew 242 nA at tt 125 C and
+       1275 nA at ff 125 C, 9 and 49 times a limit formed by the same rule.
+       The limit also counts the leakage with VA at VDD.
+     - serious
+     - State the limit on the current added over VA at VDD, add the hot
+       corners to the power-up bench, and narrow the margin or publish its
+       energy as a stated exception. Size the planted fault's step per corner.
+     - The powerup rows at tt and ff 125 C.
+     - No. Listed in ``signoff/pending``.
+   * - G2
+     - The output rails carry the charging current through ordinary routing.
+       adamp_x4 at 2 pF draws 0.195 mA RMS on Y at fast 1.65 V, within a
+       minimum Metal2 wire and one via (0.40 mA) but past a minimum Metal1
+       wire (0.16 mA). adamp_x8 at 4 pF would sit at the Metal2 limit. No
+       load is stated on the output ports.
+     - serious as the library grows, moderate for bus8
+     - Put a non-default rule on every net with an otadi output pin, a load
+       on the ports, and extend the final-database checks to every segment
+       and cut of those nets.
+     - A final-database check of the output nets with a case just past the
+       limit.
+     - No. Listed in ``signoff/pending``.
+   * - G3
+     - The block's boundary for VA, VP, VDD and VSS was not stated, so a
+       parent router could feed VA through a minimum wire.
+     - moderate
+     - The VA and VP pins are the strap's full 2.34 um on Metal4 and their
+       nets are special. The TopMetal1 stripes are the VDD and VSS pins.
+     - The strap check of ``otadi/block/final.py`` starts at the pin. No
+       abstract of the block is written yet.
+     - Partly. No abstract of bus8 is written.
+   * - G4
+     - Nothing ties clk to the power-clock window or checks that the
+       splitters settle inside it. The en splitters drive four ao21_x1 each.
+     - moderate
+     - Put clk in the generator description, build the SDC from it and time
+       the routed block at slow against the Liberty's setup and hold.
+     - OpenSTA on the routed bus8 with VP and VA as clocks.
+     - No. Listed in ``signoff/pending``.
+   * - G5
+     - ``doc/block.rst`` lacked the figures of the routed block, the
+       picture, the CI time of the block stage and the gate-level simulation.
+     - moderate
+     - Give them with the run that made each.
+     - ``doc/block.rst``, section Results.
+     - Yes.
+   * - G6
+     - The strip check passes easily on bus8 (0.64 mA beyond one end vatap at
+       most), so its case past the limit must be built on purpose.
+     - minor
+     - A row with five adamp_x4 beyond an end vatap passes and one with six
+       fails.
+     - ``tests/test_final.py`` (0.9875 mA passes, 1.1850 mA fails).
+     - Yes.
+   * - G7
+     - The VP strap crosses the VA band. Once adamp2_x8 with its Metal4 VP
+       pin exists, one placed under a strap shorts VA to VP.
+     - minor now, moderate with adamp2_x8
+     - Placement blockages under the strap columns for cells with Metal4,
+       and a final check that no Metal4 of another net lies under a strap.
+     - The routed LVS now, and the final check once adamp2_x8 is drawn.
+     - Partly. Listed with E4 in ``signoff/pending``.
+   * - G8
+     - The pin feet and heads sit at the minimum Metal1 spacing of 0.18 um
+       from the rails, and the pin-access probe ran on lone cells.
+     - minor
+     - The heads and feet are 0.26 um wide, so their run along a rail stays
+       below the 1.0 um at which the wide-metal spacing of 0.22 um applies.
+       The routed block runs them with neighbours, under the power grid and
+       through the kit's DRC.
+     - signoff's drc and abutment checks of the cells and its routed check
+       of bus8.
+     - Yes.

@@ -92,10 +92,12 @@ Every data pin of a cell description names the power-clock pin of the stage
 it feeds or is driven by, or is static, and vatap's VA pin is a power-clock pin
 with no stage (``otadi/circuit.py``, held by ``tests/test_cells.py``).
 
-**Test now:** the cascade rows above and the per-pin phases of the cell
-descriptions. ``otadi block`` is to check these rules on each net and input
-pin before placement and refuse a netlist that breaks them. The check and its
-unit tests are not built.
+**Test now:** the cascade rows above, the per-pin phases of the cell
+descriptions, and the phase check of ``otadi block`` (``otadi/block/phase.py``).
+Before placement it gives every net its phase, applies every rule of this
+section to each net and input pin, and refuses a netlist that breaks one with
+a line naming the net, the pin and the rule. ``tests/test_phase.py`` holds a
+small netlist for each rule that must be refused and bus8, which passes.
 
 Power-up and power-down
 -----------------------
@@ -115,6 +117,12 @@ that rail is VP, so VP's high level must not fall more than 0.1 V below VA's
 (finding C5). The levels are taken at the cell, so the block's IR drop on VDD
 counts against the same margin.
 
+VP's high level has no lower bound of its own, only the one that VA sets. With
+VA at its highest allowed level, VDD + 0.1 V, the lowest allowed VP is
+therefore VDD itself. The off pFET of a VA stage fed from VP then has its gate
+at VDD, as in a stage fed from static logic, and the case of finding C5, VP at
+VDD - 0.1 V with VA at VDD + 0.1 V, breaks the rule.
+
 The pFET sources of every T-gate are on the power-clock and their NWell is on
 VDD. A power-clock that rises while VDD is at 0 forward-biases these junctions
 and powers the VDD rail, and with it the NWell shared with the kit's cells in
@@ -125,7 +133,7 @@ gate sits at the high level of the data input, which is VDD in this bench and
 VP's high level in a stage fed from VP. The current from the pFET junctions
 into the well stays small up to 0.3 V above VDD.
 
-.. list-table:: adamp_x4, VA current past the rails (``python -m otadi.review --case powerup``)
+.. list-table:: adamp_x4 schematic, VA current past the rails (``python -m otadi.review --case powerup``)
    :header-rows: 1
 
    * - Corner
@@ -144,10 +152,70 @@ into the well stays small up to 0.3 V above VDD.
      - 5.9 nA
      - 17 nA
 
-**Test now:** the schematic-level power-up bench above, with the off pFET's
-gate at VDD only. The case with that gate at VP's lowest allowed level is not
-built, nothing checks a block's generator against the order or the margins,
-and the bench has not been run on extracted cells.
+The specification bench ``powerup`` holds the margin on the extracted
+adamp_x4 at DC, with VA at VDD + 0.1 V and Y driven. In one case A and A_N come
+from static drivers. In the other they come from an extracted ao21_x1 on VP at
+VP's lowest allowed level with B high, and its Y stood at VP's level to within
+0.01%. The limit keeps the energy that the margin costs small. For each 100 ns
+that VA stands at its high level, the VA current may add at most a tenth of
+adamp_x4's VA energy per cycle at 2 pF and 100 ns transition in the Liberty
+views, 36.96 fJ at typ and 57.41 fJ at slow. This gives 28 nA at typ, with VA
+at 1.30 V, and 48 nA at slow, with VA at 1.18 V. The planted fault
+``tests/faults/powerup_va_over.patch`` raises VA by one step of 0.05 V, and
+each row must then fail.
+
+.. list-table:: adamp_x4 extracted, VA current with Y driven (``signoff run signoff/otadi.toml --only spec`` and ``--only faults``)
+   :header-rows: 1
+
+   * - Corner
+     - VA at VDD + 0.1 V, gate at VDD
+     - VA at VDD + 0.1 V, gate from ao21_x1 on VP
+     - Limit
+     - VA at VDD + 0.15 V (fault)
+   * - typ
+     - 7.70 nA
+     - 7.70 nA
+     - 28 nA
+     - 35.7 nA
+   * - slow
+     - 32.4 nA
+     - 32.4 nA
+     - 48 nA
+     - 115 nA
+
+A second run of the schematic bench agreed with the extracted cells to within
+0.5% at both corners. The budget is taken at the 100 ns transition of finding
+C5. At the longest rated transition, 200 ns, a cycle loses less energy, and at
+slow the margin's current then costs 14% of it for each 100 ns that VA is high.
+
+A block states its power-clock generator as a description of ideal sources,
+for bus8 ``flow/bus8/sources.toml``. It gives VDD's level and ramps, the ramp
+shape, 20 to 80% transition, period and low window that VP and VA share, and
+for each power-clock its low and high level, the start of its first rise, its
+time at the high level and its number of cycles. ``otadi.block.sources`` checks
+the description against every rule of this section and refuses it with one
+line for each rule that it breaks. VDD counts as valid at the end of its ramp,
+and VP may start one low window later, once the static logic has settled. The
+check also holds the transition within the rated 10 to 200 ns, the period at
+least four full ramps and the window (``otadi.strip.shortest_period``), and VP
+at its low level for the whole window of each period. The same module writes
+the ngspice PWL sources, so that a bench of the block plays the generator that
+was checked. ``otadi block`` reads the description beside the design
+configuration and runs the check before placement.
+
+bus8's generator ramps linearly with a 12 ns transition, a full ramp of 20 ns,
+in a period of 160 ns with a 20 ns window, for two cycles. VA starts as VP's
+rise ends and is back at 0 as VP starts to fall, the schedule of the gate-level
+bench of bus8, so the order holds with no slack.
+
+**Test now:** ``tests/test_sources.py`` holds the check with a description
+just past each rule and one at it, and with missing and garbled files. The
+``powerup`` rows of ``signoff run signoff/otadi.toml`` hold the extracted
+adamp_x4 at typ and slow, each caught by the planted fault, and
+``tests/test_powerup.py`` runs the deck on behavioural stand-ins. The
+schematic bench above stays. No transient bench runs the whole power-up
+sequence on extracted cells, and the block's IR drop on VDD is not yet counted
+against the margin.
 
 Ramps, minimum period and strip current
 ---------------------------------------
@@ -241,8 +309,11 @@ Its row was simulated as two adamp_x4 subcircuits in parallel.
 **Test now:** ``make strip`` in CI, with its transition check, its comparison
 of the adamp_x4 RMS with C V / T, and the unit test of the period rule in
 ``tests/test_strip.py``. It covers adamp_x1, adamp_x4 and ao21_x1 at fast
-1.65 V only. The other corners, the cells not drawn yet and the check on the
-routed database that sums the drivers on each piece are not built.
+1.65 V only. The final-database checks of ``otadi block``
+(``otadi/block/final.py``, ``doc/block.rst``) sum the placed drivers on each
+piece of strip, each vatap's Via3 array and each strap segment of the routed
+bus8 from these figures. The other corners and the cells not drawn yet are not
+covered.
 
 Setup and hold
 --------------
@@ -301,11 +372,14 @@ Summary
    * - A phase per net, inputs per stage and phase, power-clock pins of
        adamp2_x8, dual-rail pairs from one cell, no static cell on a
        power-clocked net
-     - the cascade rows on extracted ao21_x1 and adamp_x4, and the per-pin
-       phases of the cell descriptions. The block's check is not built.
+     - the cascade rows on extracted ao21_x1 and adamp_x4, the per-pin
+       phases of the cell descriptions, and the phase check of
+       ``otadi block`` with its unit tests
    * - Power-up and power-down order, 0.1 V margin at the cell against VDD and
        against every rail that gates the T-gates
-     - schematic-level bench of adamp_x4, gate at VDD only
+     - the check of the generator description and its unit tests, the
+       ``powerup`` rows on the extracted adamp_x4 at typ and slow with the
+       gate at VDD and from ao21_x1 on VP, and the schematic bench
    * - Ramps stated by transition, minimum period with a stated low window,
        RMS taken back to back at the shortest full ramp
      - ``make strip`` on the extracted adamp_x1, adamp_x4 and ao21_x1 at

@@ -73,6 +73,13 @@ def macro(cell: Cell, layout: kdb.Layout, top: kdb.Cell, row: RowTemplate) -> st
         if not rest.is_empty():
             obstructions[name] = rest
 
+    # Metal2 under the power-clock track is blocked: a via there cannot reach Metal3, which the
+    # track fills, and in ao21_x1 the cell's own Metal2 tracks leave a pin no other way out.
+    if cell.power_clocks:
+        bottom, top = row.track
+        under = kdb.Region(kdb.Box(0, round(bottom / dbu), boundary.width(), round(top / dbu)))
+        obstructions["Metal2"] = (obstructions.get("Metal2", kdb.Region()) + under).merged()
+
     missing = [port for port in cell.ports if port not in pins]
     if missing:
         raise LefError(f"{cell.name}: no pin shape for {', '.join(missing)}")

@@ -218,7 +218,9 @@ def test_lef_pin_on_both_metals(built):
     assert re.findall(r"LAYER (\S+) ;", pin) == ["Metal3", "Metal4"]
     assert "USE CLOCK ;" in pin and "SHAPE ABUTMENT ;" in pin
     assert "RECT 0.27 0.12 2.61 3.66 ;" in pin
-    assert "OBS" not in text
+    # The only obstruction is the Metal2 under the centre track, which every power-clocked cell blocks
+    obstruction = re.search(r"^  OBS\n(.*?)^  END$", text, re.M | re.S).group(1)
+    assert obstruction.split() == ["LAYER", "Metal2", ";", "RECT", "0", "1.64", "2.88", "2.14", ";"]
 
 
 def test_no_devices(built):

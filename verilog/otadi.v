@@ -13,9 +13,9 @@ module adamp_x1 (A, A_N, VA, Y, Y_N);
 
   specify
     (VA => Y) = (2.14456, 2.15173);
-    (A => Y) = (0.846945, 3.01223);
+    (A => Y) = (0.846946, 3.01223);
     (VA => Y_N) = (2.14408, 2.15121);
-    (A_N => Y_N) = (0.847506, 3.01741);
+    (A_N => Y_N) = (0.847509, 3.01741);
     $setup(A, posedge VA, 9.99479);
     $hold(negedge VA, A, 11.2891);
     $setup(A_N, posedge VA, 9.99479);
@@ -35,9 +35,9 @@ module adamp_x4 (A, A_N, VA, Y, Y_N);
 
   specify
     (VA => Y) = (2.15721, 2.16464);
-    (A => Y) = (0.859924, 3.65154);
+    (A => Y) = (0.859921, 3.65153);
     (VA => Y_N) = (2.15716, 2.16445);
-    (A_N => Y_N) = (0.860211, 3.65624);
+    (A_N => Y_N) = (0.860236, 3.65625);
     $setup(A, posedge VA, 9.99479);
     $hold(negedge VA, A, 11.2891);
     $setup(A_N, posedge VA, 9.99479);
@@ -74,25 +74,25 @@ module ao21_x1 (A1, A1_N, A2, A2_N, B, B_N, VA, Y, Y_N);
   assign Y_N = illegal ? 1'bx : (VA & ~((A1 & A2) | B));
 
   specify
-    (VA => Y) = (0.27702, 0.28687);
-    (A1 => Y) = (0.196823, 0.49938);
-    (A2 => Y) = (0.187773, 0.43644);
-    (B => Y) = (0.257561, 0.47514);
-    (VA => Y_N) = (0.23707, 0.23679);
-    (A1 => Y_N) = (0.20343, 0.511232);
-    (A2 => Y_N) = (0.21002, 0.503771);
-    (B => Y_N) = (0.19615, 0.461349);
+    (VA => Y) = (0.28377, 0.29804);
+    (A1 => Y) = (0.199832, 0.51844);
+    (A2 => Y) = (0.1928, 0.4639);
+    (B => Y) = (0.2655, 0.51355);
+    (VA => Y_N) = (0.25923, 0.25969);
+    (A1 => Y_N) = (0.21149, 0.528995);
+    (A2 => Y_N) = (0.21763, 0.530777);
+    (B => Y_N) = (0.19832, 0.463865);
     $setup(A1, posedge VA, 8.33073);
     $hold(negedge VA, A1, 8.33073);
     $setup(A1_N, posedge VA, 8.33073);
     $hold(negedge VA, A1_N, 8.33073);
-    $setup(A2, posedge VA, 8.33073);
+    $setup(A2, posedge VA, 8.51562);
     $hold(negedge VA, A2, 8.33073);
-    $setup(A2_N, posedge VA, 8.33073);
+    $setup(A2_N, posedge VA, 8.51562);
     $hold(negedge VA, A2_N, 8.33073);
-    $setup(B, posedge VA, 8.33073);
+    $setup(B, posedge VA, 8.14583);
     $hold(negedge VA, B, 8.70052);
-    $setup(B_N, posedge VA, 8.33073);
+    $setup(B_N, posedge VA, 8.14583);
     $hold(negedge VA, B_N, 8.70052);
   endspecify
 endmodule

@@ -38,13 +38,19 @@ DEVICES = (
     clamp("B", "Y_N", "B", "VSS", 1),
 )
 
-# Each clamp sits on the nFET bar of its gate, so no gate runs up. The order
-# keeps every channel and junction within the six Metal2 tracks.
+# Each clamp sits on the nFET bar of its gate, so no gate runs up. A2's unit comes first, so that
+# the six Metal2 tracks leave the top one at y = 3.22 um free over the whole cell. Every pin then
+# has a head there, where a router's Via1 lands and goes on up in Metal2. A1's jumper also takes the
+# bottom track and is part of its pin, since A1's head sits 0.48 um from A1_N's over the bar at
+# 2.81 um, where the two Via1 cannot both land.
 PLAN = TGatePlan(units=(
-    Unit("A1", "A1_N", left=("MC_A1", ("MN_A1", "MP_A1")), right=(("MN_A1N", "MP_A1N"), "MC_A1N")),
     Unit("A2", "A2_N", left=("MC_A2", ("MN_A2", "MP_A2")), right=(("MN_A2N", "MP_A2N"), "MC_A2N")),
+    Unit("A1", "A1_N", left=("MC_A1", ("MN_A1", "MP_A1")), right=(("MN_A1N", "MP_A1N"), "MC_A1N")),
     Unit("B", "B_N", left=("MC_B", ("MN_B", "MP_B")), right=(("MN_BN", "MP_BN"), "MC_BN")),
-))
+), tracks=(
+    ("A1@1", 0.56), ("NYN", 0.97), ("Y", 1.38), ("B@2", 1.38), ("CYN", 2.40), ("Y_N", 2.40),
+    ("A2@0", 2.81), ("CY", 2.81), ("NY", 3.22),
+), heads=True)
 
 INPUTS = ("A1", "A1_N", "A2", "A2_N", "B", "B_N")
 

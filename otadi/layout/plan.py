@@ -21,7 +21,12 @@ class Unit:
 
 @dataclass(frozen=True)
 class TGatePlan:
+    """units in order along x; tracks, where given, fixes the Metal2 track of a net or a jumper (PIN@unit);
+    heads gives true inputs and outputs a head on the top track too, where it is free."""
+
     units: tuple[Unit, ...]
+    tracks: tuple[tuple[str, float], ...] = ()
+    heads: bool = False
 
 
 @dataclass(frozen=True)

@@ -22,6 +22,8 @@ P_BAR = (3.13, 3.43)
 GATE_CONTACT_N = 0.57
 GATE_CONTACT_P = 3.28
 STRAP = 0.21
+PIN_HEAD = 0.26
+M1_SPACE = 0.18
 VSS_STRAP = 0.16
 GATE_HALF = 0.065
 RUN_UP_STEP = 0.04
@@ -160,9 +162,27 @@ def _check_run_ups(cell: Cell, half: Half, outer_first: bool) -> None:
 
 
 def _assign_tracks(cell: Cell, spans: dict[str, tuple[float, float]]) -> dict[str, float]:
-    ends = {track: -1e9 for track in TRACKS}
-    chosen = {}
+    """The plan's fixed tracks first, then the rest greedily along x."""
+    fixed = dict(cell.plan.tracks)
+    unknown = sorted(set(fixed) - set(spans))
+    if unknown:
+        raise LayoutError(f"{cell.name}: the plan fixes a track for {unknown[0]}, which has no Metal2 span")
+    taken: dict[float, list[tuple[float, float]]] = {track: [] for track in TRACKS}
+    for net, track in fixed.items():
+        if track not in taken:
+            raise LayoutError(f"{cell.name}: the plan puts {net} on y = {track} um, which is not a Metal2 track")
+        low, high = spans[net]
+        for other_low, other_high in taken[track]:
+            if low - VIA_REACH < other_high + VIA_REACH + TRACK_SPACE - 1e-9 and \
+                    other_low - VIA_REACH < high + VIA_REACH + TRACK_SPACE - 1e-9:
+                raise LayoutError(f"{cell.name}: the plan puts {net} on the track at y = {track} um, which is taken there")
+        taken[track].append((low, high))
+
+    ends = {track: max((high + VIA_REACH for _, high in spans_on), default=-1e9) for track, spans_on in taken.items()}
+    chosen = dict(fixed)
     for net, (low, high) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+        if net in fixed:
+            continue
         for track in TRACKS:
             if low - VIA_REACH >= ends[track] + TRACK_SPACE - 1e-9:
                 chosen[net] = track
@@ -237,6 +257,7 @@ def build(cell: Cell, row: RowTemplate):
     spans = {net: span for net, span in spans.items() if span[1] > span[0]}
     jumpers = {f"{unit.true}@{index}": (channel[0], channel[2]) for index, ((unit, _, _), channel) in enumerate(zip(units, channels))}
     tracks = _assign_tracks(cell, {**spans, **jumpers})
+    bars = [(tracks[net], low - VIA_REACH, high + VIA_REACH) for net, (low, high) in {**spans, **jumpers}.items()]
 
     # Each output's pin is its first T-gate column, or else its first column
     pins = {}
@@ -266,9 +287,15 @@ def build(cell: Cell, row: RowTemplate):
             canvas.via(column.net, "Via1", column.x, y, bottom_enclosure="tall", top_enclosure="wide")
         pin = pins.get(column.net) is column
         canvas.wire(column.net, "Metal1", column.x - STRAP / 2, bottom, column.x + STRAP / 2, top, pin=pin)
+        if pin and plan.heads and _clear(bars, max(TRACKS), column.x):
+            head = row.vdd_rail[0] - M1_SPACE
+            canvas.wire(column.net, "Metal1", column.x - STRAP / 2, bottom, column.x + STRAP / 2, head, pin=True)
+            canvas.wire(column.net, "Metal1", column.x - PIN_HEAD / 2, GATE_CONTACT_P - 0.08, column.x + PIN_HEAD / 2,
+                        head, pin=True)
     for net, (low, high) in spans.items():
         y = tracks[net]
-        canvas.wire(net, "Metal2", low - VIA_REACH, y - TRACK_WIDTH / 2, high + VIA_REACH, y + TRACK_WIDTH / 2)
+        canvas.wire(net, "Metal2", low - VIA_REACH, y - TRACK_WIDTH / 2, high + VIA_REACH, y + TRACK_WIDTH / 2,
+                    pin=net in cell.outputs and y in (min(TRACKS), max(TRACKS)))
     canvas.wire("VA", "Metal3", 0.0, track_bottom, width, track_top, pin=True)
 
     # Metal2 under each VA via stack, square for the minimum area and joined where two are close
@@ -282,7 +309,7 @@ def build(cell: Cell, row: RowTemplate):
 
     # Gate bars, channel contacts, input pins and jumpers
     for index, ((unit, left, right), channel) in enumerate(zip(units, channels)):
-        _gates(canvas, left, right, channel, n_centre, tracks[f"{unit.true}@{index}"])
+        _gates(canvas, left, right, channel, n_centre, tracks[f"{unit.true}@{index}"], bars)
 
     canvas.rails()
     return canvas.export()
@@ -335,7 +362,13 @@ def _devices(canvas: Canvas, units, n_centre: float) -> None:
                     place([item[2] for item in run], run[0][0], centre)
 
 
-def _gates(canvas: Canvas, left: Half, right: Half, channel, n_centre: float, jumper_y: float) -> None:
+def _clear(bars, track: float, x: float) -> bool:
+    """No Metal2 bar on the track comes within a router's Via1 pad and its spacing of x."""
+    reach = PIN_HEAD / 2 + 0.03 + TRACK_SPACE
+    return all(not (low - reach < x < high + reach) for y, low, high in bars if y == track)
+
+
+def _gates(canvas: Canvas, left: Half, right: Half, channel, n_centre: float, jumper_y: float, bars) -> None:
     gate_a, gate_an, jumper = channel
 
     def n_bottom(group):
@@ -395,8 +428,23 @@ def _gates(canvas: Canvas, left: Half, right: Half, channel, n_centre: float, ju
     pin_top = max(GATE_CONTACT_N + 0.08, jumper_y + VIA_REACH)
     canvas.wire(true, "Metal1", gate_a - half, min(GATE_CONTACT_N - 0.08, jumper_y - VIA_REACH), gate_a + half, pin_top, pin=True)
     canvas.wire(complement, "Metal1", gate_an - half, GATE_CONTACT_N - 0.08, gate_an + half, GATE_CONTACT_P + 0.08, pin=True)
+
+    # Pin feet and heads reach 0.18 um from the rails where no bar holds the outer
+    # track. A router's Via1 there keeps 0.21 um of Metal2 from the tracks at y = 0.97 um and 2.81 um.
+    bottom, top = canvas.row.vss_rail[1] + M1_SPACE, canvas.row.vdd_rail[0] - M1_SPACE
+    low_track, high_track = min(TRACKS), max(TRACKS)
+    for net, x in ((true, gate_a), (complement, gate_an)):
+        if _clear(bars, low_track, x):
+            canvas.wire(net, "Metal1", x - PIN_HEAD / 2, bottom, x + PIN_HEAD / 2, GATE_CONTACT_N + 0.08, pin=True)
+    heads = ((true, gate_a), (complement, gate_an)) if canvas.cell.plan.heads else ((complement, gate_an),)
+    for net, x in heads:
+        if _clear(bars, high_track, x):
+            canvas.wire(net, "Metal1", x - half, GATE_CONTACT_N, x + half, top, pin=True)
+            canvas.wire(net, "Metal1", x - PIN_HEAD / 2, GATE_CONTACT_P - 0.08, x + PIN_HEAD / 2, top, pin=True)
     jumper_bottom = min(GATE_CONTACT_P - 0.08, jumper_y - VIA_REACH)
     canvas.wire(true, "Metal1", jumper - half, jumper_bottom, jumper + half, max(GATE_CONTACT_P + 0.08, jumper_y + VIA_REACH))
     canvas.via(true, "Via1", gate_a, jumper_y, bottom_enclosure="tall", top_enclosure="wide")
     canvas.via(true, "Via1", jumper, jumper_y, bottom_enclosure="tall", top_enclosure="wide")
-    canvas.wire(true, "Metal2", gate_a - VIA_REACH, jumper_y - TRACK_WIDTH / 2, jumper + VIA_REACH, jumper_y + TRACK_WIDTH / 2)
+    # A jumper on an outer track is part of the true pin, which the router reaches in Metal2 from outside.
+    canvas.wire(true, "Metal2", gate_a - VIA_REACH, jumper_y - TRACK_WIDTH / 2, jumper + VIA_REACH,
+                jumper_y + TRACK_WIDTH / 2, pin=jumper_y in (min(TRACKS), max(TRACKS)))

@@ -1,0 +1,1 @@
+"""Place and route of a block of otadi cells with OpenROAD-flow-scripts."""

@@ -1,0 +1,443 @@
+# otadi cell abstracts as committed before the pin-access changes of doc/block.rst, written by otadi.lef; a test case of otadi.block.access
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+MACRO adamp_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN adamp_x1 0 0 ;
+  SIZE 5.76 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 2.27 0.49 2.27 0.65 2.295 0.65 2.295 2.545 2.505 2.545 2.505 0.65 2.53 0.65 2.53 0.49 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 2.75 0.49 2.75 0.65 2.775 0.65 2.775 3.2 2.75 3.2 2.75 3.36 3.01 3.36 3.01 3.2 2.985 3.2 2.985 0.65 3.01 0.65 3.01 0.49 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.885 0.79 1.095 3.06 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.645 0.79 3.855 3.06 ;
+    END
+  END Y_N
+  PIN VA
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 1.64 5.76 2.14 ;
+    END
+  END VA
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 5.76 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 0 -0.22 0 0.22 0.4 0.22 0.4 1.19 0.56 1.19 0.56 0.22 5.2 0.22 5.2 1.19 5.36 1.19 5.36 0.22 5.76 0.22 5.76 -0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.395 0.79 1.605 3.06 ;
+      RECT 1.905 0.79 2.115 3.06 ;
+      RECT 4.155 0.79 4.365 3.06 ;
+      RECT 4.665 0.79 4.875 3.06 ;
+      POLYGON 3.255 2.255 3.255 3.2 3.23 3.2 3.23 3.36 3.49 3.36 3.49 3.2 3.465 3.2 3.465 2.255 ;
+    LAYER Metal2 ;
+      RECT 0.845 0.87 2.155 1.07 ;
+      RECT 3.605 0.87 4.915 1.07 ;
+      RECT 1.31 1.7 1.69 2.08 ;
+      RECT 4.07 1.7 4.45 2.08 ;
+      RECT 2.255 2.3 3.505 2.5 ;
+  END
+END adamp_x1
+
+MACRO adamp_x4
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN adamp_x4 0 0 ;
+  SIZE 12.96 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 5.87 0.49 5.87 0.65 5.895 0.65 5.895 2.545 6.105 2.545 6.105 0.65 6.13 0.65 6.13 0.49 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 6.35 0.49 6.35 0.65 6.375 0.65 6.375 3.2 6.35 3.2 6.35 3.36 6.61 3.36 6.61 3.2 6.585 3.2 6.585 0.65 6.61 0.65 6.61 0.49 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 1.425 0.79 1.635 3.06 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 7.245 0.79 7.455 3.06 ;
+    END
+  END Y_N
+  PIN VA
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 1.64 12.96 2.14 ;
+    END
+  END VA
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 12.96 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 0 -0.22 0 0.22 0.94 0.22 0.94 1.29 1.1 1.29 1.1 0.22 11.86 0.22 11.86 1.29 12.02 1.29 12.02 0.22 12.96 0.22 12.96 -0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.405 0.79 0.615 1.29 ;
+      RECT 12.345 0.79 12.555 1.29 ;
+      RECT 1.935 0.79 2.145 3.06 ;
+      RECT 2.445 0.79 2.655 3.06 ;
+      RECT 2.955 0.79 3.165 3.06 ;
+      RECT 3.465 0.79 3.675 3.06 ;
+      RECT 3.975 0.79 4.185 3.06 ;
+      RECT 4.485 0.79 4.695 3.06 ;
+      RECT 4.995 0.79 5.205 3.06 ;
+      RECT 5.505 0.79 5.715 3.06 ;
+      RECT 7.755 0.79 7.965 3.06 ;
+      RECT 8.265 0.79 8.475 3.06 ;
+      RECT 8.775 0.79 8.985 3.06 ;
+      RECT 9.285 0.79 9.495 3.06 ;
+      RECT 9.795 0.79 10.005 3.06 ;
+      RECT 10.305 0.79 10.515 3.06 ;
+      RECT 10.815 0.79 11.025 3.06 ;
+      RECT 11.325 0.79 11.535 3.06 ;
+      POLYGON 6.855 2.255 6.855 3.2 6.83 3.2 6.83 3.36 7.09 3.36 7.09 3.2 7.065 3.2 7.065 2.255 ;
+    LAYER Metal2 ;
+      RECT 0.365 0.87 5.755 1.07 ;
+      RECT 7.205 0.87 12.595 1.07 ;
+      RECT 1.85 1.7 2.23 2.08 ;
+      RECT 2.87 1.7 3.25 2.08 ;
+      RECT 3.89 1.7 4.27 2.08 ;
+      RECT 4.91 1.7 5.29 2.08 ;
+      RECT 7.67 1.7 8.05 2.08 ;
+      RECT 8.69 1.7 9.07 2.08 ;
+      RECT 9.71 1.7 10.09 2.08 ;
+      RECT 10.73 1.7 11.11 2.08 ;
+      RECT 5.855 2.3 7.105 2.5 ;
+  END
+END adamp_x4
+
+MACRO split_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN split_x1 0 0 ;
+  SIZE 4.32 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 1.08 0.94 1.08 2.84 1.29 2.84 1.29 1.92 1.59 1.92 1.59 2.84 1.8 2.84 1.8 0.94 1.59 0.94 1.59 1.68 1.29 1.68 1.29 0.94 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 3.61 0.56 3.82 3.22 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.4 0.56 0.61 3.22 ;
+    END
+  END Y_N
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 1.055 3.06 1.055 3.56 0 3.56 0 4 4.32 4 4.32 3.56 3.265 3.56 3.265 3.06 3.005 3.06 3.005 3.56 1.825 3.56 1.825 3.06 1.565 3.06 1.565 3.56 1.315 3.56 1.315 3.06 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 0 -0.22 0 0.22 1.055 0.22 1.055 0.72 1.315 0.72 1.315 0.22 1.565 0.22 1.565 0.72 1.825 0.72 1.825 0.22 3.005 0.22 3.005 0.72 3.265 0.72 3.265 0.22 4.32 0.22 4.32 -0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      POLYGON 2.17 0.56 2.17 3.22 2.38 3.22 2.38 1.92 3.03 1.92 3.03 2.84 3.24 2.84 3.24 0.94 3.03 0.94 3.03 1.68 2.38 1.68 2.38 0.56 ;
+  END
+END split_x1
+
+MACRO vatap
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN vatap 0 0 ;
+  SIZE 2.88 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN VA
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 1.64 2.88 2.14 ;
+      LAYER Metal4 ;
+        RECT 0.27 0.12 2.61 3.66 ;
+    END
+  END VA
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 2.88 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 -0.22 2.88 0.22 ;
+    END
+  END VSS
+END vatap
+
+MACRO ao21_x1
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN ao21_x1 0 0 ;
+  SIZE 24.48 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 3.71 0.49 3.71 0.65 3.735 0.65 3.735 2.955 3.945 2.955 3.945 0.65 3.97 0.65 3.97 0.49 ;
+    END
+  END A1
+  PIN A1_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 4.19 0.49 4.19 0.65 4.215 0.65 4.215 3.2 4.19 3.2 4.19 3.36 4.45 3.36 4.45 3.2 4.425 3.2 4.425 0.65 4.45 0.65 4.45 0.49 ;
+    END
+  END A1_N
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 12.08 0.49 12.08 0.65 12.105 0.65 12.105 1.115 12.315 1.115 12.315 0.65 12.34 0.65 12.34 0.49 ;
+    END
+  END A2
+  PIN A2_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 12.56 0.49 12.56 0.65 12.585 0.65 12.585 3.2 12.56 3.2 12.56 3.36 12.82 3.36 12.82 3.2 12.795 3.2 12.795 0.65 12.82 0.65 12.82 0.49 ;
+    END
+  END A2_N
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 19.43 0.49 19.43 0.65 19.455 0.65 19.455 1.115 19.665 1.115 19.665 0.65 19.69 0.65 19.69 0.49 ;
+    END
+  END B
+  PIN B_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 19.91 0.49 19.91 0.65 19.935 0.65 19.935 3.2 19.91 3.2 19.91 3.36 20.17 3.36 20.17 3.2 20.145 3.2 20.145 0.65 20.17 0.65 20.17 0.49 ;
+    END
+  END B_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 10.185 0.84 10.395 3.365 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 21.315 0.84 21.525 3.06 ;
+    END
+  END Y_N
+  PIN VA
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 1.64 24.48 2.14 ;
+    END
+  END VA
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 24.48 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 0 -0.22 0 0.22 8.68 0.22 8.68 1.39 8.84 1.39 8.84 0.22 17.05 0.22 17.05 1.24 17.21 1.24 17.21 0.22 23.38 0.22 23.38 1.39 23.54 1.39 23.54 0.22 24.48 0.22 24.48 -0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.285 0.79 0.495 1.39 ;
+      RECT 7.635 0.415 7.845 1.39 ;
+      RECT 9.165 0.79 9.375 1.39 ;
+      RECT 16.005 0.415 16.215 1.39 ;
+      RECT 23.865 0.415 24.075 1.39 ;
+      RECT 0.795 0.79 1.005 2.545 ;
+      RECT 17.535 0.94 17.745 2.545 ;
+      RECT 1.305 0.84 1.515 3.06 ;
+      RECT 1.815 0.84 2.025 3.06 ;
+      RECT 2.325 0.84 2.535 3.06 ;
+      RECT 2.835 0.84 3.045 3.06 ;
+      RECT 3.345 0.84 3.555 3.06 ;
+      RECT 5.085 0.84 5.295 3.06 ;
+      RECT 5.595 0.84 5.805 3.06 ;
+      RECT 6.105 0.84 6.315 3.06 ;
+      RECT 6.615 0.84 6.825 3.06 ;
+      RECT 7.125 0.84 7.335 3.06 ;
+      RECT 9.675 0.84 9.885 3.06 ;
+      RECT 10.695 0.84 10.905 3.06 ;
+      RECT 11.715 0.84 11.925 3.06 ;
+      RECT 13.455 0.84 13.665 3.06 ;
+      RECT 13.965 0.84 14.175 3.06 ;
+      RECT 14.475 0.84 14.685 3.06 ;
+      RECT 14.985 0.84 15.195 3.06 ;
+      RECT 15.495 0.84 15.705 3.06 ;
+      RECT 18.045 0.84 18.255 3.06 ;
+      RECT 19.065 0.84 19.275 3.06 ;
+      RECT 20.805 0.84 21.015 3.06 ;
+      RECT 21.825 0.84 22.035 3.06 ;
+      RECT 22.335 0.84 22.545 3.06 ;
+      RECT 22.845 0.84 23.055 3.06 ;
+      POLYGON 4.695 2.665 4.695 3.2 4.67 3.2 4.67 3.36 4.93 3.36 4.93 3.2 4.905 3.2 4.905 2.665 ;
+      POLYGON 13.065 0.825 13.065 3.2 13.04 3.2 13.04 3.36 13.3 3.36 13.3 3.2 13.275 3.2 13.275 0.825 ;
+      POLYGON 20.415 0.825 20.415 3.2 20.39 3.2 20.39 3.36 20.65 3.36 20.65 3.2 20.625 3.2 20.625 0.825 ;
+      RECT 8.145 0.79 8.355 3.365 ;
+      RECT 11.205 0.84 11.415 3.365 ;
+      RECT 16.515 0.79 16.725 3.365 ;
+      RECT 18.555 0.84 18.765 3.365 ;
+    LAYER Metal2 ;
+      RECT 7.595 0.46 24.115 0.66 ;
+      RECT 0.245 0.87 9.415 1.07 ;
+      RECT 12.065 0.87 13.315 1.07 ;
+      RECT 19.415 0.87 20.665 1.07 ;
+      RECT 1.775 1.28 11.965 1.48 ;
+      RECT 1.22 1.7 1.6 2.08 ;
+      RECT 2.24 1.7 2.62 2.08 ;
+      RECT 3.26 1.7 3.64 2.08 ;
+      RECT 5 1.7 5.38 2.08 ;
+      RECT 6.02 1.7 6.4 2.08 ;
+      RECT 7.04 1.7 7.42 2.08 ;
+      RECT 13.37 1.7 13.75 2.08 ;
+      RECT 14.39 1.7 14.77 2.08 ;
+      RECT 15.41 1.7 15.79 2.08 ;
+      RECT 17.96 1.7 18.34 2.08 ;
+      RECT 18.98 1.7 19.36 2.08 ;
+      RECT 0.755 2.3 22.585 2.5 ;
+      RECT 3.695 2.71 4.945 2.91 ;
+      RECT 5.555 2.71 23.095 2.91 ;
+      RECT 8.105 3.12 18.805 3.32 ;
+  END
+END ao21_x1
+END LIBRARY

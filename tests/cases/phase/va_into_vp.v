@@ -1,0 +1,12 @@
+// A VA output drives a stage on VP.
+module va_into_vp (a, b, c, VA, VP, y, y_n);
+  input a, b, c, VA, VP;
+  output y, y_n;
+  wire a_t, a_f, b_t, b_f, c_t, c_f, e_t, e_f, s_t, s_f;
+  split_x1 split_a (.A(a), .Y(a_t), .Y_N(a_f));
+  split_x1 split_b (.A(b), .Y(b_t), .Y_N(b_f));
+  split_x1 split_c (.A(c), .Y(c_t), .Y_N(c_f));
+  adamp_x1 early (.A(a_t), .A_N(a_f), .Y(e_t), .Y_N(e_f), .VA(VA));
+  ao21_x1 late (.A1(e_t), .A1_N(e_f), .A2(b_t), .A2_N(b_f), .B(c_t), .B_N(c_f), .Y(s_t), .Y_N(s_f), .VA(VP));
+  adamp_x4 drive (.A(s_t), .A_N(s_f), .Y(y), .Y_N(y_n), .VA(VA));
+endmodule

@@ -18,14 +18,16 @@ The project needs these tools on the machine. They are not installed by the proj
 | `signoff` | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off |
 | IHP SG13G2 kit in `$PDK_ROOT/ihp-sg13g2` | models, DRC and LVS decks, kit cells |
 | ngspice, Magic, Netgen, KLayout, Icarus Verilog | simulation, extraction, views |
+| OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME` | the bus8 block |
 
-`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `make char` extracts the five cells and characterises them at typ and slow into `build/lib/`, and `make lib` copies the result to `lib/`. `.ci/run` installs what is missing, builds, runs `make strip`, `make char`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
+`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make block` places and routes the bus8 block of `tests/cases/bus8.v` into `build/block/` (`doc/block.rst`), which signoff's routed check judges. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `make char` extracts the five cells and characterises them at typ and slow into `build/lib/`, and `make lib` copies the result to `lib/`. `.ci/run` installs what is missing, builds, runs `make strip`, `make block`, `make char`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
 
 | Command | What it does |
 |---|---|
 | `otadi build --set core --out build/` | schematic, layout, LEF and Verilog of the core set |
 | `otadi char --corner typ --corner slow --out lib/` | extraction with `signoff extract` and characterisation into Liberty (`doc/characterisation.rst`) |
 | `otadi check drc build/`, `otadi check lvs build/` | the sign-off's drc or lvs check on the layouts of the named folder |
+| `otadi block --verilog tests/cases/bus8.v` | phase check, generator check, place and route with OpenROAD-flow-scripts, and the final-database checks, into `build/block/` (`doc/block.rst`) |
 
 `otadi check drc FOLDER` and `otadi check lvs FOLDER` pass signoff's output and exit status through unchanged. The folder is given to `signoff/otadi.toml` as its `[vars]` entry `build`, whose default is `build`, so the check judges the named folder and not an older `build/`. Its logs go to `FOLDER/signoff/otadi`, so a check of another folder never touches `build/signoff/otadi`, which a whole run uses. An unknown check, a missing folder or a folder without `gds/` stops with one line and exit status 2 before signoff starts.
 
@@ -95,6 +97,11 @@ c4m-flexcell draws the transistors, gate poly, input contacts, source contacts a
 | T-gate resistance, undriven-rail bounce and energy at schematic level | `make sizing` (`doc/sizing.rst`), not in CI |
 | split_x1 sizing for the quietest supply current that settles in time, at schematic level | `make quiet` (`doc/cells.rst`), not in CI |
 | Power-up and strip-current cases of the second review | `make review` (`doc/power_clock.rst`), not in CI |
+| VA current of the extracted adamp_x4 with VA 0.1 V above VDD, at typ and slow | `signoff run` (spec rows powerup_*) |
+| Power-clock phase rules of a block netlist, and the block's generator against the order and margins | `otadi block`, `tests/test_phase.py`, `tests/test_sources.py` |
+| Outputs driven by otadi pins, no inserted cells on otadi nets, VA and VP special, vataps in every band row, strip, Via3 and strap currents of the routed bus8 | `otadi block` (`otadi/block/final.py`), `tests/test_final.py` |
+| DRC and LVS of the routed bus8 with every row cell | `signoff run` (routed) |
+| bus8 through two power-clock cycles in Icarus Verilog with the otadi model | `tests/test_bus8_sim.py` |
 
 Everything that is not met or not built yet stands in `signoff/pending`, a row each with its reason. No release is cut while it holds a row.
 
@@ -108,4 +115,5 @@ Everything that is not met or not built yet stands in `signoff/pending`, a row e
 | `signoff/` | configuration, locked limits, pending list |
 | `benches/` | ngspice decks of the sizing, review, strip, characterisation and specification runs |
 | `tests/` | pytest, `cases/` (own inputs), `faults/` (planted faults) |
-| `doc/` | design review, cells and template, sizing, power-clock requirements, characterisation |
+| `flow/` | the bus8 block's OpenROAD-flow-scripts configuration, hooks and power-clock generator |
+| `doc/` | design review, cells and template, sizing, power-clock requirements, characterisation, the bus8 block |
