@@ -203,6 +203,8 @@ The figures below come from one run of ``make block JOBS=4`` on the cells of
 this change and from ``signoff run signoff/otadi.toml --only routed`` on its
 output. OpenROAD was run with ``OR_SEED = 1``. The run took 3 min 43 s on a
 machine that was characterising at the same time, 135 s of it in routing.
+In the CI run of commit 9ce17e2 on 8 cores the block stage gave the same
+figures in 145 s, against the architecture's budget of 8 minutes.
 
 .. list-table::
    :header-rows: 1

@@ -179,6 +179,15 @@ slews and delays out, the slews of 20 to 40 ps at 1 fF by up to 56%. With
 trtol 0.15 and a step of a two-hundredth of the ramp the data arcs agree with
 a run at a thousandth within 0.4 ps.
 
+After the pin changes of the bus8 block (``doc/block.rst``) the cells were
+characterised again with ``make char JOBS=4``, which took 1745 s on a machine
+that was placing and routing at the same time. adamp_x4's figures in this
+document did not change. In the CI run of that change signoff's arcs check
+found adamp_x1's VA-to-Y rise at slow, 100 ns and 125 fF, at 1590 ps in the
+table against 1503 ps in its own run, 5.7% where 5% is allowed. Our deck gives
+1590.6 ps at a ten times finer step, so the two runs differ in something other
+than the step. The point stands in ``signoff/pending``.
+
 Setup and hold of adamp_x4
 --------------------------
 
