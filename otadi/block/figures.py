@@ -4,7 +4,6 @@ import re
 from pathlib import Path
 
 FILL = re.compile(r"^sg13g2_(fill|decap)_")
-STRIP_LAYER = "Metal3"
 
 
 class FiguresError(Exception):
@@ -19,22 +18,16 @@ def _rows(dump):
 
 
 def bands(dump) -> dict[str, list[int]]:
-    """Row indices, counted from the bottom, whose centre line carries a power-clock strip."""
-    rows = _rows(dump)
-    found = {}
-    for net in dump["nets"]:
-        if net["name"] not in ("VA", "VP"):
-            continue
-        for shape in net["swires"]:
-            if shape["layer"] != STRIP_LAYER or shape["via"]:
-                continue
-            x1, y1, x2, y2 = shape["box"]
-            for index, row in enumerate(rows):
-                left, bottom, right, top = row["box"]
-                centre = (bottom + top) / 2
-                if y1 < centre < y2 and x1 <= left and x2 >= right:
-                    found.setdefault(net["name"], set()).add(index)
-    return {name: sorted(indices) for name, indices in found.items()}
+    """Row indices, counted from the bottom, of each power-clock's band, as the final checks find them."""
+    from .final import Block
+
+    block = Block(dump)
+    found, _ = block.bands()
+    rows = {}
+    for index, row in enumerate(block.rows):
+        if found[row.name]:
+            rows.setdefault(found[row.name], []).append(index)
+    return rows
 
 
 def utilisation(dump, indices) -> float:

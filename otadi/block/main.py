@@ -117,8 +117,12 @@ def main(argv=None) -> int:
         return 1
 
     # Final views and figures
-    from .figures import figures, lines
-    found = figures(out / "work" / "database.json", flow, violations, result)
+    from .figures import FiguresError, figures, lines
+    try:
+        found = figures(out / "work" / "database.json", flow, violations, result)
+    except FiguresError as error:
+        print(f"otadi block: figures: {error}", file=sys.stderr)
+        return 1
     text = "\n".join([*lines(found), *report(result)]) + "\n"
     (out / f"{design}.json").write_text(json.dumps({"figures": found, "seconds": seconds}, indent=2) + "\n")
     # Picture for doc/block.rst
