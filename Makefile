@@ -38,16 +38,16 @@ test: setup
 
 strip: setup
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/otadi.toml $(STRIP_CELLS)
-	$(PYTHON) -m otadi.strip --out build/strip $(addprefix --cell ,$(STRIP_CELLS))
+	$(PYTHON) -m otadi.study.strip --out build/strip $(addprefix --cell ,$(STRIP_CELLS))
 
 sizing: setup
-	$(PYTHON) -m otadi.sizing --out build/sizing
+	$(PYTHON) -m otadi.study.sizing --out build/sizing
 
 quiet: setup
-	$(PYTHON) -m otadi.quiet --out build/quiet
+	$(PYTHON) -m otadi.study.quiet --out build/quiet
 
 review: setup
-	$(PYTHON) -m otadi.review --out build/review
+	$(PYTHON) -m otadi.study.review --out build/review
 
 signoff: build
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff run signoff/otadi.toml

@@ -613,7 +613,7 @@ Each figure that signoff does not simulate again is compared once with a hand
 calculation or a second simulation.
 
 The VA-arc energy of adamp_x4 is compared with 2 (R C / T) C V^2 in
-``tests/test_hand.py`` and by ``python -m otadi.hand``. T is the full ramp,
+``tests/test_hand.py`` and by ``python -m otadi.study.hand``. T is the full ramp,
 1.67 times the table's transition for the straight ramps of the tables. C is
 the load plus the VA pin capacitance, which holds the driven rail's own
 wiring and junctions. R is the average T-gate resistance of "Sizing of
@@ -621,7 +621,7 @@ adamp_x1 and adamp_x4", section T-gate resistance, 561 ohm at typ and
 1052 ohm at slow. The sum of the rise and fall arcs is compared, since each
 alone carries about plus or minus C V^2 / 2, and the limit is 25%.
 
-.. list-table:: adamp_x4, VA to Y at 2 pF, committed Liberty files (``python -m otadi.hand``)
+.. list-table:: adamp_x4, VA to Y at 2 pF, committed Liberty files (``python -m otadi.study.hand``)
    :header-rows: 1
 
    * - Corner

@@ -12,7 +12,7 @@ each finding forward with the test or run that covers it and says plainly
 whether that test exists.
 
 These exist so far. The sizing benches for T-gate resistance and clamp bounce
-run at schematic level (``python -m otadi.sizing``, reported in
+run at schematic level (``python -m otadi.study.sizing``, reported in
 ``doc/sizing.rst``). The five central cells, adamp_x1, adamp_x4, split_x1,
 vatap and ao21_x1, go through ``signoff run signoff/otadi.toml`` with its drc,
 abutment, lvs, pex, lef, original, logic and spec checks. Planted faults make
@@ -20,7 +20,7 @@ lvs, logic and the vatap rows fail. The specification rows hold the clamp
 bounce of each driver and the cascade of ao21_x1 into adamp_x4 on extracted
 cells at typ and slow. ``make strip`` runs the strip current and the bounce at
 the fast corners on extracted cells. For the second review ``python -m
-otadi.review`` (decks in ``benches/review/``) runs cases S3 and S4 at
+otadi.study.review`` (decks in ``benches/review/``) runs cases S3 and S4 at
 schematic level. ``otadi block`` checks the phase rules and the power-clock
 generator of a block, places and routes bus8 and checks its final database,
 and signoff's routed check runs the kit's DRC and LVS on it
@@ -66,7 +66,7 @@ Findings of the first review
        about 1 um for adamp_x4.
      - A specification bench with the coupled-pair load at slow and fast,
        undriven rail at most 10% of VDD, and a sweep that takes a coupled load.
-     - Partly. The schematic bounce bench of ``python -m otadi.sizing`` picks
+     - Partly. The schematic bounce bench of ``python -m otadi.study.sizing`` picks
        the clamp widths at slow and fast, and lvs compares the drawn clamps
        with the schematic. The specification rows ``bounce_x1_undriven``,
        ``bounce_x4_undriven`` and ``bounce_ao21_undriven`` of ``signoff run``
@@ -188,7 +188,7 @@ Cases of the second review
 --------------------------
 
 The runs below are schematic-level ngspice runs of adamp_x4 on the kit's PSP
-models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made by ``python -m otadi.review`` with
+models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made by ``python -m otadi.study.review`` with
 ``PDK_ROOT`` pointing at the kit. The rules that follow from these cases are in
 ``doc/power_clock.rst``.
 
@@ -235,7 +235,7 @@ models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made
    * - S3
      - The start-up rule lets the power-clocks run before VDD is up, which
        forward-biases the T-gate pFET junctions into the NWell on VDD.
-     - ``python -m otadi.review --case powerup`` ramps VA of adamp_x4 to 1.20 V
+     - ``python -m otadi.study.review --case powerup`` ramps VA of adamp_x4 to 1.20 V
        at typ with A and A_N at 0. With VDD floating on 10 pF and 1 kohm, VDD
        reaches 0.326 V and VA feeds 0.326 mA per cell into it, 1.46 mA at peak
        while the rail charges. With VDD held at 0 the current is 271 mA, a
@@ -251,7 +251,7 @@ models, with adamp_x8 built as two adamp_x4 in parallel for the strip pair, made
    * - S4
      - The strip's RMS limit has no stated period, so idle time in the bench
        can hide an overload when ramps run back to back.
-     - ``python -m otadi.review --case strip`` at fast 1.65 V with 10 ns sine
+     - ``python -m otadi.study.review --case strip`` at fast 1.65 V with 10 ns sine
        ramps. Two adamp_x8 (each two adamp_x4 in parallel) at 4 pF draw 0.894 mA RMS with VA ramping 36% of the
        period and 1.489 mA back to back, so the pair passes the 1 mA limit only
        with idle time. The case's arithmetic holds, and one sine ramp at typ
@@ -408,7 +408,7 @@ made.
      - Yes. ``make strip`` measures the transition of its own VA source and
        fails outside 10 to 200 ns, and ``tests/test_strip.py`` holds the
        period rule, with a 10 ns full sine ramp refused. ``python -m
-       otadi.review --case strip`` still runs 10 ns full ramps, and its
+       otadi.study.review --case strip`` still runs 10 ns full ramps, and its
        figures stand only as an upper bound.
    * - C5
      - The change bounds VA's high level against VDD only, but in a VA stage
@@ -591,12 +591,12 @@ straps was run.
      - The piece loads are solved as a resistive network with each vatap's
        via-array resistance and feed, and a row's end stretch has its own,
        shorter pitch.
-     - ``otadi.strip.solve`` on the reviewer's rows (1.0996 mA with ten
+     - ``otadi.study.strip.solve`` on the reviewer's rows (1.0996 mA with ten
        per 132 um stretch fails, 0.8931 mA with eight per 106 um passes),
        compared with the hand figure and with the same network in ngspice
        in ``tests/test_strip.py``.
      - Yes. ``otadi block`` solves each placed row of the routed bus8 with
-       ``otadi.strip.solve`` (``otadi/block/final.py``).
+       ``otadi.study.strip.solve`` (``otadi/block/final.py``).
    * - E2
      - "Ten spread evenly between two vataps" cannot be held, because the
        vataps are fixed before placement. Ten adamp_x4 packed against one
@@ -605,7 +605,7 @@ straps was run.
      - The vatap pitch is a length, set so that no placement of the band's
        cells at their highest RMS current per um puts more than 1 mA on a
        piece.
-     - ``otadi.strip.worst_placement`` and the pitch it gives, 108.5 um for
+     - ``otadi.study.strip.worst_placement`` and the pitch it gives, 108.5 um for
        evenly spaced vataps, where 2 mA over 15.24 uA per um, 131.2 um, puts
        1.177 mA on a piece. Ten adamp_x4 packed against one vatap of a
        300 um stretch fail in ``tests/test_strip.py``.

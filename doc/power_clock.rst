@@ -12,7 +12,7 @@ Time budget now carry the same rules. Each rule says whether a test holds it
 now.
 
 Most figures below come from schematic-level ngspice runs of adamp_x4 and
-adamp_x8 on the kit's PSP models, made by ``python -m otadi.review`` with
+adamp_x8 on the kit's PSP models, made by ``python -m otadi.study.review`` with
 ``PDK_ROOT`` pointing at the kit. The decks are in ``benches/review/``. The
 figure for a VP gate driving adamp2_x8 comes from the reviewer's run named
 there. The strip currents at the rated transition and the cascade of ao21_x1
@@ -133,7 +133,7 @@ gate sits at the high level of the data input, which is VDD in this bench and
 VP's high level in a stage fed from VP. The current from the pFET junctions
 into the well stays small up to 0.3 V above VDD.
 
-.. list-table:: adamp_x4 schematic, VA current past the rails (``python -m otadi.review --case powerup``)
+.. list-table:: adamp_x4 schematic, VA current past the rails (``python -m otadi.study.review --case powerup``)
    :header-rows: 1
 
    * - Corner
@@ -197,7 +197,7 @@ the description against every rule of this section and refuses it with one
 line for each rule that it breaks. VDD counts as valid at the end of its ramp,
 and VP may start one low window later, once the static logic has settled. The
 check also holds the transition within the rated 10 to 200 ns, the period at
-least four full ramps and the window (``otadi.strip.shortest_period``), and VP
+least four full ramps and the window (``otadi.study.strip.shortest_period``), and VP
 at its low level for the whole window of each period. The same module writes
 the ngspice PWL sources, so that a bench of the block plays the generator that
 was checked. ``otadi block`` reads the description beside the design
@@ -275,7 +275,7 @@ because the cuts of a row do not share the current equally and five would put
 0.40 mA on the outer ones with 1 mA from each side (finding E5). The strip
 document gives the network, the worst placement and the ladder of cuts.
 
-.. list-table:: VA current per cell, schematic, 10 ns full sine-shaped ramps back to back, fast 1.65 V (``python -m otadi.review --case strip``)
+.. list-table:: VA current per cell, schematic, 10 ns full sine-shaped ramps back to back, fast 1.65 V (``python -m otadi.study.review --case strip``)
    :header-rows: 1
 
    * - Cell

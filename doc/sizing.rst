@@ -30,7 +30,7 @@ of 10 ns, at the slow and the fast corner.
 
 The benches are ngspice decks in ``benches/sizing/`` on the kit's corner
 models. The decks hold only sources, loads and measurements. The circuit comes
-from the description in ``otadi/cells``. For each run ``otadi/sizing.py``
+from the description in ``otadi/cells``. For each run ``otadi/study/sizing.py``
 takes the cell from ``otadi.cells.cell``, writes its subcircuit with
 ``otadi.schematic.spice`` into ``cell.spice`` in the run folder, and fills in the
 deck with the rated load of the description. The schematic writer gives each
@@ -61,7 +61,7 @@ Every figure below was made by one run of
 
 .. code-block:: sh
 
-   python -m otadi.sizing
+   python -m otadi.study.sizing
 
 which ran 47 decks in 17 s of wall time with three ngspice processes at once.
 ``--corner`` limits a run to some corners and ``--out`` sets the run folder.
@@ -123,7 +123,7 @@ Clamp width
 A clamp finger must be at least 0.30 um wide. A narrower finger cannot hold a
 source or drain contact in a straight diffusion, since the 0.16 um contact needs
 0.07 um of active area on each side, and the layout generator refuses it. The
-candidates therefore start at 0.30 um, and ``otadi/sizing.py`` refuses a clamp
+candidates therefore start at 0.30 um, and ``otadi/study/sizing.py`` refuses a clamp
 finger narrower than that or wider than 0.74 um.
 
 Bench ``bounce`` drives Y (A = VDD, A_N = 0) and ramps VA from 0 to VDD and back

@@ -17,7 +17,7 @@ the design review).
 
 Every figure below was made by one run of ``make strip``, which runs
 ``signoff extract signoff/otadi.toml adamp_x1 adamp_x4 ao21_x1`` and then
-``python -m otadi.strip --out build/strip --cell adamp_x1 --cell adamp_x4
+``python -m otadi.study.strip --out build/strip --cell adamp_x1 --cell adamp_x4
 --cell ao21_x1`` on the netlists that signoff extract writes into
 ``build/extracted/``. The decks are in ``benches/strip/``, and the runs use the
 project's ngspice runner with one thread each, two at a time. The runner
@@ -154,7 +154,7 @@ Strip rule and Via3 count
 
 Drivers on one power-clock ramp are in phase, so their RMS currents add as DC
 currents do, and the strip, the vataps and the strap carry them as a resistor
-network. ``otadi.strip.solve`` solves that network for one row. The strip is a
+network. ``otadi.study.strip.solve`` solves that network for one row. The strip is a
 resistive line of the track's sheet resistance and its 0.50 um width, each
 driver is a current source at its x, and each vatap is a node of the strap, at
 0 V, behind the resistance of its Via3 array plus the strap's feed resistance.
@@ -167,7 +167,7 @@ every vatap is at one potential, that is with no via or feed resistance, and
 the solve gives it in that case.
 
 Placement cannot hold the drivers at chosen positions, because the vataps are
-fixed before the cells are placed (finding E2). ``otadi.strip.worst_placement``
+fixed before the cells are placed (finding E2). ``otadi.study.strip.worst_placement``
 therefore gives, for each piece, the most current that any placement of at
 most rho_max per um of row can put on it. The current at a point of the strip
 is the sum of the drivers' currents, each times a coefficient of its position
@@ -296,7 +296,7 @@ Shortest period
 The shortest power-clock period is two full ramps plus the block's low window
 for VA alone, and four full ramps plus the window with VP. The window covers
 the splitters' delay and the setup and hold of the inputs they drive, so it
-must be longer than 0. ``otadi.strip.shortest_period(transition, waveform,
+must be longer than 0. ``otadi.study.strip.shortest_period(transition, waveform,
 window, phases)`` gives that period and refuses a transition outside 10 to
 200 ns, a window of 0 or less, a phase count other than 1 or 2, an unknown
 waveform and a value that is not a finite number. A 10 ns full sine ramp has a
@@ -367,7 +367,7 @@ slow`` on the same extraction, the runner gave the figures of the sign-off's
 bounce rows from ``signoff run signoff/otadi.toml --only spec`` to every
 printed digit (5.25793%, 8.61969%, 6.39504% and 9.88397% undriven for adamp_x1
 and adamp_x4 at typ and slow). At fast, the schematic-level bench of
-``python -m otadi.sizing``, which ramps VA the same way, gave 45.8 mV for
+``python -m otadi.study.sizing``, which ramps VA the same way, gave 45.8 mV for
 adamp_x1 and 55.8 mV for adamp_x4 (Sizing of adamp_x1 and adamp_x4, section
 Clamp width). The extracted cells give 47.1 mV and 59.5 mV, 1.03 and 1.07
 times those.

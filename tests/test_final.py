@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from otadi import network, strip
+from otadi import network
+from otadi.study import strip
 from otadi.block import database, final
 from otadi.block.database import DatabaseError
 from otadi.block.final import FinalError

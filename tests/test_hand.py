@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
-from otadi import hand, liberty
+from otadi import liberty
+from otadi.study import hand
 from otadi.char import CORNERS
-from otadi.hand import Comparison, HandError
+from otadi.study.hand import Comparison, HandError
 from otadi.liberty import Table
 
 ROOT = Path(__file__).parent.parent

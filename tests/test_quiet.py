@@ -2,10 +2,11 @@ import dataclasses
 
 import pytest
 
-from otadi import ngspice, quiet
+from otadi import ngspice
+from otadi.study import quiet
 from otadi.cells.split import STAGES
-from otadi.quiet import Candidate, QuietError, Run, Stage
-from otadi.sizing import CORNERS
+from otadi.study.quiet import Candidate, QuietError, Run, Stage
+from otadi.study.sizing import CORNERS
 from conftest import stub
 
 DESIGN = quiet.design(quiet.description())

@@ -3,8 +3,9 @@ import math
 
 import pytest
 
-from otadi import cells, ngspice, review
-from otadi.review import ReviewError
+from otadi import cells, ngspice
+from otadi.study import review
+from otadi.study.review import ReviewError
 from otadi.schematic import spice
 from conftest import stub
 

@@ -3,10 +3,11 @@ import math
 
 import pytest
 
-from otadi import ngspice, sizing
+from otadi import ngspice
+from otadi.study import sizing
 from otadi.cells import adamp
 from otadi.schematic import spice
-from otadi.sizing import CORNERS, Clamp, Run, SizingError
+from otadi.study.sizing import CORNERS, Clamp, Run, SizingError
 from conftest import stub
 
 

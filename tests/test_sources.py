@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from otadi import strip
+from otadi.study import strip
 from otadi.block import sources
 from otadi.block.sources import SourcesError
 

@@ -7,8 +7,9 @@ import tomllib
 
 import pytest
 
-from otadi import cells, ngspice, strip
-from otadi.strip import StripError
+from otadi import cells, ngspice
+from otadi.study import strip
+from otadi.study.strip import StripError
 from conftest import stub
 
 NS = 1e-9

@@ -14,7 +14,7 @@ from otadi.cells import cell as describe
 from otadi.layout import LayoutError, build
 from otadi.layout import tap
 from otadi.layout.plan import TapPlan
-from otadi import strip
+from otadi.study import strip
 from otadi.cells.vatap import PIECE_A, VIA3_A, array, plan, vatap
 from otadi.template import template
 

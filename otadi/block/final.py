@@ -6,7 +6,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import cells, network, strip
+from .. import cells, network
+from ..study import strip
 from ..cells.vatap import array as vatap_array
 from ..template import template
 from . import database

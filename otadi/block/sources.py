@@ -9,7 +9,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import strip
+from ..study import strip
 
 NS = 1e-9
 MARGIN = 0.1

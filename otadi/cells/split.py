@@ -2,7 +2,7 @@
 from ..circuit import STATIC, Cell, Device, validate
 from ..layout.plan import StaticPlan
 
-# Width and length of each stage from the quiet sizing (python -m otadi.quiet).
+# Width and length of each stage from the quiet sizing (python -m otadi.study.quiet).
 STAGES = {
     "1": (0.40, 0.30),
     "2": (0.40, 0.20),

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 
 from ..liberty import CellView, Pin, Power, Table, Timing
-from ..strip import rated_load
+from ..study.strip import rated_load
 from . import (CHECK_POINTS, CONSTRAINED_TRANSITIONS, DATA_TRANSITIONS, STATIC_LOADS,
                STATIC_TRANSITIONS, VA_TRANSITIONS, CharError, Corner, loads)
 from .arcs import (POWER_CLOCK, Setting, capacitance, charges, data_arc, data_edges, leakage, legal_states,

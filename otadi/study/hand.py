@@ -6,9 +6,9 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import liberty
-from .char import CORNERS, HIGH, LOW
-from .liberty import LibertyError, Table
+from .. import liberty
+from ..char import CORNERS, HIGH, LOW
+from ..liberty import LibertyError, Table
 
 CELL = "adamp_x4"
 OUTPUT = "Y"
@@ -163,7 +163,7 @@ def rows(folder: Path) -> list[tuple]:
 
 
 def main(argv=None) -> int:
-    parser = argparse.ArgumentParser(prog="python -m otadi.hand", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m otadi.study.hand", description=__doc__)
     parser.add_argument("--lib", default="lib", help="folder of the Liberty files")
     arguments = parser.parse_args(argv)
     try:

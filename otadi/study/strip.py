@@ -11,11 +11,12 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells, network, ngspice, review
-from .cells.vatap import array as vatap_array
-from .template import template
+from .. import cells, network, ngspice
+from . import review
+from ..cells.vatap import array as vatap_array
+from ..template import template
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BENCHES = ROOT / "benches" / "strip"
 LEF = ROOT / "lef" / "otadi.lef"
 CONFIG = ROOT / "signoff" / "otadi.toml"
@@ -715,7 +716,7 @@ def report_bounce(bounce):
 
 
 def main(argv=None, command="ngspice"):
-    parser = argparse.ArgumentParser(prog="python -m otadi.strip", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m otadi.study.strip", description=__doc__)
     parser.add_argument("--cell", action="append", help=f"cell, repeatable (default {' '.join(CELLS)})")
     parser.add_argument("--case", action="append", choices=("strip", "bounce"),
                         help="bench, repeatable (default both)")
@@ -776,7 +777,7 @@ def main(argv=None, command="ngspice"):
         lines += report_bounce(bounce)
     print("\n".join(lines).rstrip())
 
-    summary = {"command": " ".join(["python -m otadi.strip", *(argv if argv is not None else sys.argv[1:])]),
+    summary = {"command": " ".join(["python -m otadi.study.strip", *(argv if argv is not None else sys.argv[1:])]),
                "corner": STRIP_CORNER, "transition_ns": TRANSITION * 1e9, "cells": names,
                "strip": strip, "hand": hand, "rule": rule, "bounce": bounce,
                "adamp_x4_input_fF": inputs, "ao21_load_fF": AO21_LOAD * 1e15,

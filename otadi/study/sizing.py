@@ -12,11 +12,11 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cells, ngspice
-from .circuit import Cell
-from .schematic import spice
+from .. import cells, ngspice
+from ..circuit import Cell
+from ..schematic import spice
 
-BENCH_DIR = Path(__file__).resolve().parent.parent / "benches" / "sizing"
+BENCH_DIR = Path(__file__).resolve().parents[2] / "benches" / "sizing"
 NETLIST = "cell.spice"
 JOBS_MAX = 3
 
@@ -466,7 +466,7 @@ def report(results: dict[Run, dict[str, float]], corners: list[str]) -> tuple[st
 
 def main(argv: list[str] | None = None) -> int:
     default_out = Path(tempfile.gettempdir()) / f"otadi-sizing-{getpass.getuser()}"
-    parser = argparse.ArgumentParser(prog="python -m otadi.sizing", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m otadi.study.sizing", description=__doc__)
     parser.add_argument("--corner", action="append", choices=list(CORNERS),
                         help="corner to run, repeatable (default: all)")
     parser.add_argument("--out", type=Path, default=default_out, help=f"run folder (default {default_out})")

@@ -10,10 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, ngspice
-from .schematic import spice
+from .. import cells, ngspice
+from ..schematic import spice
 
-BENCHES = Path(__file__).resolve().parent.parent / "benches" / "review"
+BENCHES = Path(__file__).resolve().parents[2] / "benches" / "review"
 
 CORNERS = {
     "typ": ("mos_tt", 1.20, 25),
@@ -320,7 +320,7 @@ def report_strip(runs, results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m otadi.review", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m otadi.study.review", description=__doc__)
     parser.add_argument("--case", action="append", choices=("powerup", "strip"),
                         help="bench to run, repeatable (default both)")
     parser.add_argument("--out", default="build/review", help="run folder")

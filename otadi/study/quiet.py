@@ -12,12 +12,12 @@ import tempfile
 import time
 from pathlib import Path
 
-from . import cells, ngspice
-from .circuit import Cell
-from .schematic import spice
+from .. import cells, ngspice
+from ..circuit import Cell
+from ..schematic import spice
 from .sizing import CORNERS, Corner, table
 
-BENCH = Path(__file__).resolve().parent.parent / "benches" / "sizing" / "split_quiet.cir"
+BENCH = Path(__file__).resolve().parents[2] / "benches" / "sizing" / "split_quiet.cir"
 STDCELLS = Path("libs.ref") / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 NETLIST = "cell.spice"
 JOBS_MAX = 2
@@ -327,7 +327,7 @@ def plan() -> list[Run]:
 
 def main(argv: list[str] | None = None) -> int:
     default_out = Path(tempfile.gettempdir()) / f"otadi-quiet-{getpass.getuser()}"
-    parser = argparse.ArgumentParser(prog="python -m otadi.quiet", description=__doc__)
+    parser = argparse.ArgumentParser(prog="python -m otadi.study.quiet", description=__doc__)
     parser.add_argument("--out", type=Path, default=default_out, help=f"run folder (default {default_out})")
     parser.add_argument("--jobs", type=int, default=JOBS_MAX, choices=range(1, JOBS_MAX + 1),
                         help=f"ngspice processes at once (default {JOBS_MAX})")
