@@ -4,8 +4,9 @@ PYTHON ?= $(VENV)/bin/python
 BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
 SET ?= core
 STRIP_CELLS ?= adamp_x1 adamp_x4 ao21_x1
+STUDY_CELLS ?= adamp_x1 adamp_x4 ao21_x1 split_x1
 
-.PHONY: setup build views char lib block test strip sizing quiet review signoff clean
+.PHONY: setup build views char lib block test strip study sizing quiet review signoff clean
 
 $(VENV)/installed: pyproject.toml
 	$(BOOTSTRAP) -m venv $(VENV)
@@ -39,6 +40,11 @@ test: setup
 strip: setup
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/otadi.toml $(STRIP_CELLS)
 	$(PYTHON) -m otadi.study.strip --out build/strip $(addprefix --cell ,$(STRIP_CELLS))
+
+study: setup
+	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/otadi.toml $(STUDY_CELLS)
+	$(PYTHON) -m otadi.study.energy --out build/study
+	$(PYTHON) -m otadi.study.noise --out build/study
 
 sizing: setup
 	$(PYTHON) -m otadi.study.sizing --out build/sizing

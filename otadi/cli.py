@@ -20,6 +20,7 @@ def parser() -> Parser:
     check.add_argument("check", choices=CHECKS, help="the signoff check")
     check.add_argument("folder", help="build folder, which holds gds/")
     commands.add_parser("char", help="extract and characterise into Liberty (otadi char --help)")
+    commands.add_parser("sweep", help="energy per cycle against ramp time (otadi sweep --help)")
     commands.add_parser("block", help="phase check, place and route of a block (otadi block --help)")
     return top
 
@@ -38,6 +39,9 @@ def main(argv=None) -> int:
     if argv[:1] == ["char"]:
         from .char.main import main as characterise
         return characterise(argv[1:])
+    if argv[:1] == ["sweep"]:
+        from .study.sweep import main as sweep
+        return sweep(argv[1:])
     if argv[:1] == ["block"]:
         from .block.main import main as block
         return block(argv[1:])
@@ -46,7 +50,7 @@ def main(argv=None) -> int:
         if arguments.command == "check":
             return run_check(arguments.check, arguments.folder)
         if arguments.command != "build":
-            raise Refused("a command is needed: build, check, char or block")
+            raise Refused("a command is needed: build, check, char, sweep or block")
         names = arguments.sets + arguments.cells
         if not names:
             raise Refused("--set or --cell: nothing to build")

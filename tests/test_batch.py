@@ -106,6 +106,25 @@ def test_run_that_does_not_fit_the_batch_is_refused(edit, words):
         deck(CELL, SETTING.corner, VA_ARCS, [RUNS[0], odd, RUNS[2]])
 
 
+def test_couplings_are_altered_with_the_loads():
+    coupled = [replace(run, couplings=(("Y", "Y_N", 0.1 * (number + 1)),)) for number, run in enumerate(RUNS)]
+    text = deck(CELL, SETTING.corner, VA_ARCS, coupled)
+    assert "CKY_Y_N Y Y_N 1f" in text.splitlines()
+    found, _ = sections(text)
+    for number, lines in enumerate(found):
+        altered = [line for line in lines if line.startswith("alter @cky_y_n[capacitance]")]
+        assert altered == [f"alter @cky_y_n[capacitance] = {0.1 * (number + 1) * 1e-12:.6g}"]
+        assert lines.index(altered[0]) < next(at for at, line in enumerate(lines) if line.startswith("tran "))
+
+
+@pytest.mark.parametrize("position", [0, 1])
+def test_run_without_the_batch_coupling_is_refused(position):
+    coupled = [replace(run, couplings=(("Y", "Y_N", 0.6),)) for run in RUNS]
+    coupled[position] = RUNS[position]
+    with pytest.raises(CharError, match="couples other outputs than the rest of the batch"):
+        deck(CELL, SETTING.corner, VA_ARCS, coupled)
+
+
 def test_batch_without_runs_is_refused():
     with pytest.raises(CharError, match="adamp_x1 at typ, VA arcs: a batch without runs"):
         deck(CELL, SETTING.corner, VA_ARCS, [])

@@ -26,6 +26,10 @@ def capacitor_name(pin: str) -> str:
     return f"c{pin}".lower()
 
 
+def coupling_name(first: str, second: str) -> str:
+    return f"ck{first}_{second}".lower()
+
+
 def vector(points, scale: float) -> str:
     """A PWL vector in seconds for alter; a level is held from 0 to 1 s."""
     if len(points) == 1:
@@ -39,6 +43,7 @@ def deck(cell: Cell, corner: Corner, kind: str, runs: list[Run]) -> str:
         raise CharError(f"{cell.name} at {corner.name}, {kind}: a batch without runs")
     pins = sorted(runs[0].sources)
     outputs = sorted({pin for run in runs for pin in run.loads})
+    pairs = sorted({(first, second) for run in runs for first, second, _ in run.couplings})
     for run in runs:
         if run.kind != kind:
             raise CharError(f"{run.label}: a {run.kind} run in a batch of {kind}")
@@ -48,6 +53,8 @@ def deck(cell: Cell, corner: Corner, kind: str, runs: list[Run]) -> str:
             raise CharError(f"{run.label}: a run {run.finer:g} times finer in a batch {runs[0].finer:g} times finer")
         if run.stop > 0 and sorted(run.loads) != outputs:
             raise CharError(f"{run.label}: loads {', '.join(sorted(run.loads))}, the batch {', '.join(outputs)}")
+        if run.stop > 0 and sorted((first, second) for first, second, _ in run.couplings) != pairs:
+            raise CharError(f"{run.label}: couples other outputs than the rest of the batch")
 
     solver = SOLVERS[kind]
     lines = [
@@ -62,6 +69,7 @@ def deck(cell: Cell, corner: Corner, kind: str, runs: list[Run]) -> str:
     ]
     lines += [f"V{pin} {pin} 0 PWL(0 0 1 0)" for pin in pins]
     lines += [f"C{pin} {pin} 0 1f" for pin in outputs]
+    lines += [f"{coupling_name(first, second).upper()} {first} {second} 1f" for first, second in pairs]
     lines += ["", ".control", "set num_threads=1", "option noinit"]
     for number_, run in enumerate(runs):
         lines.append(f'echo "{START.format(number_)}"')
@@ -72,6 +80,8 @@ def deck(cell: Cell, corner: Corner, kind: str, runs: list[Run]) -> str:
         if run.stop > 0:
             for pin in outputs:
                 lines.append(f"alter @{capacitor_name(pin)}[capacitance] = {number(run.loads[pin] * 1e-12)}")
+            for first, second, value in run.couplings:
+                lines.append(f"alter @{coupling_name(first, second)}[capacitance] = {number(value * 1e-12)}")
             lines.append(f"tran {number(run.step / 10)}n {number(run.stop)}n 0 {number(run.step)}n")
             lines.append("rusage accept")
         else:

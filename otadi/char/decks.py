@@ -19,6 +19,10 @@ SEARCHES = "setup and hold searches"
 MODEL_CHECKS = "model checks"
 KINDS = (VA_ARCS, DATA_ARCS, STATIC_ARCS, CAPACITANCE, LEAKAGE, SEARCHES, MODEL_CHECKS)
 
+# Kinds of run of the energy sweep (otadi.study.sweep)
+SWEEP = "energy sweep"
+OPERATING = "operating points"
+
 
 @dataclass(frozen=True)
 class Solver:
@@ -59,7 +63,7 @@ SEARCH = Solver("trap", 1e-5, 0.1, 48, 50.0)
 TIMING = Solver("trap", 1e-4, 0.1, 48, 50.0)
 
 SOLVERS = {VA_ARCS: ENERGY, STATIC_ARCS: ENERGY, CAPACITANCE: ENERGY, SEARCHES: SEARCH,
-           MODEL_CHECKS: SEARCH, DATA_ARCS: TIMING, LEAKAGE: TIMING}
+           MODEL_CHECKS: SEARCH, DATA_ARCS: TIMING, LEAKAGE: TIMING, SWEEP: ENERGY, OPERATING: TIMING}
 
 
 @dataclass(frozen=True)
@@ -67,7 +71,8 @@ class Run:
     """One transient (or, with stop 0, one operating point) of a batch.
 
     sources maps each driven pin to its PWL points in (ns, V), loads each output
-    to its capacitance in pF. The measures end in one printed 'name = value' for
+    to its capacitance in pF to ground, couplings a pair of outputs to the
+    capacitance between them in pF. The measures end in one printed 'name = value' for
     each of names. A run finer than 1 takes its solver's trtol divided by that
     factor, as the accuracy checks' references do."""
 
@@ -80,6 +85,7 @@ class Run:
     measures: tuple
     names: tuple
     finer: float = 1.0
+    couplings: tuple = ()
 
 
 def number(value: float) -> str:

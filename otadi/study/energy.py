@@ -1,0 +1,81 @@
+"""The energy study's ideal row on the extracted central cells at typ and slow."""
+
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+from .. import cells
+from ..char import CORNERS, CharError
+from ..char.main import netlist
+from ..char.runner import Workers
+from . import sweep
+from .strip import rated_load
+
+# Cells at their rated loads, and adamp_x4 with 30% of its load between the rails (finding R2)
+CASES = (("adamp_x1", 0.0), ("adamp_x4", 0.0), ("ao21_x1", 0.0), ("adamp_x4", 0.3))
+RAMPS = (0.5, 1000.0)
+POINTS = 17
+SLOPES = "slopes.csv"
+
+
+def plans(extracted: Path, corner_names) -> list:
+    found = []
+    for corner_name in corner_names:
+        corner = CORNERS[corner_name]
+        for name, coupling in CASES:
+            cell = cells.cell(name)
+            found.append(sweep.Plan(cell, corner, round(rated_load(cell) * 1e12, 6), coupling, sweep.WAVES,
+                                    sweep.spaced(*RAMPS, POINTS), netlist(extracted, name, corner_name)))
+    return found
+
+
+def counts_lines(workers: Workers) -> list[str]:
+    lines = []
+    for (corner, kind), count in sorted(workers.counts.items()):
+        lines.append(f"study {corner} {kind}: {count.processes} ngspice processes, {count.runs} runs, "
+                     f"{count.points} accepted time points, {count.seconds:.0f} s of ngspice")
+    return lines
+
+
+def main(argv=None, command: str = "ngspice") -> int:
+    parser = argparse.ArgumentParser(prog="python -m otadi.study.energy", description=__doc__)
+    parser.add_argument("--extracted", default="build/extracted", help="folder of signoff extract")
+    parser.add_argument("--out", default="build/study", help="folder for the tables and plots")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="default typ and slow")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    arguments = parser.parse_args(argv)
+    if arguments.jobs < 1:
+        parser.error(f"--jobs {arguments.jobs} must be at least 1")
+
+    started = time.monotonic()
+    out = Path(arguments.out)
+    slopes = out / SLOPES
+    # A table left from an earlier run must not stand for this one
+    if slopes.is_file():
+        slopes.unlink()
+    try:
+        chosen = plans(Path(arguments.extracted), arguments.corner or ["typ", "slow"])
+        workers = Workers(out / "work", arguments.jobs, command)
+        results = sweep.sweep(chosen, workers, lambda line: print(line, flush=True))
+        written = sweep.write(results, out)
+        rows = [row for result in results for row in sweep.fit_rows(result)]
+        temporary = out / f".{SLOPES}.part"
+        temporary.write_text(sweep.fit_table(rows))
+        os.replace(temporary, slopes)
+    except (CharError, sweep.SweepError, OSError) as error:
+        print(f"study: {error}", file=sys.stderr)
+        return 1
+    for result in results:
+        for line in sweep.summary(result):
+            print(line)
+    for line in counts_lines(workers):
+        print(line)
+    print(f"wrote {len(written)} tables and plots and {slopes}")
+    print(f"study: {time.monotonic() - started:.0f} s with {arguments.jobs} workers")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,167 @@
+"""otadi sweep: arguments, runs on a stand-in ngspice, and the energy integral against C V^2."""
+import csv
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+from conftest import stub
+from otadi.cells import cell as describe
+from otadi.char import CORNERS
+from otadi.char.arcs import Setting
+from otadi.char.decks import Measures, Run, SWEEP, SOLVERS
+from otadi.char.runner import Group, Workers
+from otadi.study import fit, sweep
+
+ROOT = Path(__file__).resolve().parent.parent
+FAKE = Path(__file__).parent / "cases" / "fake_sweep_ngspice.py"
+SUBCIRCUIT = ".subckt {name} A A_N Y Y_N VA VDD VSS\n.ends\n"
+
+
+@pytest.fixture
+def arguments_only(tmp_path):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    return build, tmp_path / "out", stub(tmp_path, "exit 1")
+
+
+@pytest.fixture
+def folders(tmp_path, fake_kit):
+    build = tmp_path / "build"
+    (build / "extracted").mkdir(parents=True)
+    (build / "extracted" / "adamp_x1.spice").write_text(SUBCIRCUIT.format(name="adamp_x1"))
+    command = stub(tmp_path, f'exec {sys.executable} {FAKE} "$@"')
+    return build, tmp_path / "out", command
+
+
+def run(folders, *extra):
+    build, out, command = folders
+    argv = ["adamp_x1", "--load", "1p", "--ramp", "1n:1u", "--points", "7", "--build", str(build), "--no-extract",
+            "--out", str(out), "--jobs", "2", *extra]
+    return sweep.main(argv, command=command)
+
+
+# Arguments
+
+@pytest.mark.parametrize("cell, extra, words", [
+    ("nokit_x1", [], "cell nokit_x1: unknown cell"),
+    ("adamp_x2", [], "cell adamp_x2: cell 'adamp_x2' is in the plan but not drawn yet"),
+    ("split_x1", [], "cell split_x1: no power-clock pin"),
+    ("vatap", [], "cell vatap: no output to load"),
+    ("adamp_x1", ["--load", "2q"], "--load 2q: not a number"),
+    ("adamp_x1", ["--load", "0p"], "--load 0p: not positive"),
+    ("adamp_x1", ["--ramp", "200n:0.5n"], "--ramp 200n:0.5n: the first ramp must be shorter"),
+    ("adamp_x1", ["--ramp", "10n:10n"], "--ramp 10n:10n: the first ramp must be shorter"),
+    ("adamp_x1", ["--ramp", ":"], "--ramp :: give the shortest and longest"),
+    ("adamp_x1", ["--ramp", ""], "--ramp : give the shortest and longest"),
+    ("adamp_x1", ["--ramp", "0.5n"], "--ramp 0.5n: give the shortest and longest"),
+    ("adamp_x1", ["--ramp", "0.099n:200n"], "--ramp 0.099n:200n: outside 0.1 ns to 1 us"),
+    ("adamp_x1", ["--ramp", "0.5n:1.001u"], "--ramp 0.5n:1.001u: outside 0.1 ns to 1 us"),
+    ("adamp_x1", ["--points", "2"], "--points 2: at least 3"),
+    ("adamp_x1", ["--points", "seven"], "--points seven: at least 3"),
+    ("adamp_x1", ["--wave", "square"], "--wave square: sine, trapezoid or both"),
+    ("adamp_x1", ["--corner", "fast"], "--corner fast: not a corner"),
+    ("adamp_x1", ["--coupling", "1"], "--coupling 1: outside 0 to 1"),
+    ("adamp_x1", ["--coupling", "-0.1"], "--coupling -0.1: outside 0 to 1"),
+    ("adamp_x1", ["--coupling", "a third"], "--coupling a third: not a number"),
+    ("adamp_x1", ["--jobs", "0"], "--jobs 0: at least 1"),
+])
+def test_bad_argument_stops_with_one_line(arguments_only, capsys, cell, extra, words):
+    build, out, command = arguments_only
+    argv = [cell, "--load", "1p", "--ramp", "1n:1u", *extra, "--build", str(build), "--no-extract", "--out", str(out)]
+    status = sweep.main(argv, command=command)
+    error = capsys.readouterr().err.strip().splitlines()
+    assert status == 2
+    assert len(error) == 1 and error[0].startswith("otadi sweep: ") and words in error[0]
+    assert not out.exists()
+
+
+def test_missing_netlist_names_the_cell(folders, capsys):
+    build, out, _ = folders
+    (build / "extracted" / "adamp_x1.spice").unlink()
+    assert run(folders) == 1
+    assert "adamp_x1 at typ, every figure: no extracted netlist" in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("text, value", [("2p", 2e-12), ("2pF", 2e-12), ("500f", 5e-13), ("0.5p", 5e-13),
+                                         ("1e-12", 1e-12)])
+def test_load_with_prefix(text, value):
+    assert sweep.quantity(text, "F", "--load") == pytest.approx(value)
+
+
+def test_ramps_log_spaced_with_both_ends():
+    ramps = sweep.spaced(0.5, 200.0, 17)
+    assert len(ramps) == 17 and ramps[0] == 0.5 and ramps[-1] == 200.0
+    ratios = [later / earlier for earlier, later in zip(ramps, ramps[1:])]
+    assert max(ratios) == pytest.approx(min(ratios), rel=1e-6)
+
+
+# Runs on the stand-in
+
+def test_sweep_writes_table_fit_and_plot(folders, capsys):
+    build, out, _ = folders
+    assert run(folders, "--coupling", "0.3") == 0
+    printed = capsys.readouterr().out
+    assert printed.count("sweep adamp_x1 at typ, 1 pF, 0.3 coupled, sine, T = ") == 7
+    rows = list(csv.DictReader((out / "adamp_x1_typ_1pF_coupled0.3.csv").read_text().splitlines()))
+    assert len(rows) == 14 and {row["wave"] for row in rows} == {"sine", "trapezoid"}
+    for row in rows:
+        full = float(row["ramp_ns"])
+        assert float(row["va_fj"]) == pytest.approx(2 * 1e-12 * 1.2 ** 2 * 1e-9 / (full * 1e-9) * 1e15, rel=1e-5)
+        assert float(row["energy_fj"]) == pytest.approx(float(row["va_fj"]) + 1.0, rel=1e-6)
+    (found,) = [row for row in csv.DictReader((out / "adamp_x1_typ_1pF_coupled0.3.fit.csv").read_text().splitlines())
+                if row["wave"] == "trapezoid"]
+    assert float(found["resistance_ohm"]) == pytest.approx(1000.0, rel=1e-4)
+    assert float(found["capacitance_ff"]) == pytest.approx(1000.0, rel=1e-3)
+    assert (out / "adamp_x1_typ_1pF_coupled0.3.png").stat().st_size > 0
+    points = fit.read_points(out / "adamp_x1_typ_1pF_coupled0.3.csv", "adamp_x1", "typ", "sine", 0.3)
+    assert [full * 1e9 for full, _ in points] == pytest.approx(sweep.spaced(1.0, 1000.0, 7), rel=1e-5)
+
+
+def test_run_that_prints_no_energy_names_the_point(folders, capsys, monkeypatch):
+    monkeypatch.setenv("FAKE_SWEEP", "silent")
+    monkeypatch.setenv("FAKE_SWEEP_MATCH", r"trapezoid, T = 10 ns$")
+    build, out, _ = folders
+    assert run(folders) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1
+    assert error[0].startswith("otadi sweep: adamp_x1 at typ, 1 pF, trapezoid, T = 10 ns:")
+    assert not list(out.glob("*")) if out.exists() else True
+
+
+def test_non_positive_point_stops_the_fit(folders, capsys, monkeypatch):
+    monkeypatch.setenv("FAKE_SWEEP", "negative")
+    monkeypatch.setenv("FAKE_SWEEP_MATCH", r"sine, T = 1000 ns$")
+    build, out, _ = folders
+    assert run(folders) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "adamp_x1 at typ" in error[0] and "sine" in error[0] and "1000 ns" in error[0]
+    assert "not positive" in error[0]
+    assert not out.exists() or not list(out.glob("*"))
+
+
+# Hand comparison: the energy integral against C V^2 of a static cell
+
+def test_energy_integral_against_c_v_squared(tmp_path):
+    """split_x1 switches 0.2 pF on Y and on Y_N for each edge of A, so one cycle of A takes 2 C V^2 from VDD."""
+    netlist = ROOT / "build" / "extracted" / "split_x1.spice"
+    if not netlist.is_file():
+        pytest.fail(f"no extracted netlist {netlist}; run signoff extract signoff/otadi.toml split_x1")
+    corner = CORNERS["typ"]
+    load, vdd = 0.2, corner.vdd
+    setting = Setting(describe("split_x1"), corner, netlist.read_text(), (load,))
+    measures = Measures(vdd)
+    measures.power("pvdd", ["VDD"])
+    measures.energy("vdd_energy", "pvdd", 0.0, 100.0)
+    waves = {"A": [(1.0, 0.0), (1.05, vdd), (50.0, vdd), (50.05, 0.0)]}
+    step = SOLVERS[SWEEP].largest_step(0.05)
+    run_ = Run("split_x1 at typ, one cycle of A", SWEEP, waves, {"Y": load, "Y_N": load}, 100.0, step,
+               tuple(measures.lines), tuple(measures.names))
+    workers = Workers(tmp_path, 1)
+    ((values,),) = workers.map([Group(setting, SWEEP, [sweep.single(run_)], [None])])
+    hand = 2 * load * 1e-12 * vdd ** 2 * 1e12
+    # Internal nodes and crowbar current add a few percent; a factor of 2 or a half C V^2 fails
+    print(f"split_x1 one cycle of A: {values['vdd_energy']:.4g} pJ from VDD against 2 C V^2 = {hand:.4g} pJ")
+    assert 1.0 <= values["vdd_energy"] / hand <= 1.10

@@ -20,13 +20,14 @@ The project needs these tools on the machine. They are not installed by the proj
 | ngspice, Magic, Netgen, KLayout, Icarus Verilog | simulation, extraction, views |
 | OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME` | the bus8 block |
 
-`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make block` places and routes the bus8 block of `tests/cases/bus8.v` into `build/block/` (`doc/block.rst`), which signoff's routed check judges. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `make char` extracts the five cells and characterises them at typ and slow into `build/lib/`, and `make lib` copies the result to `lib/`. `.ci/run` installs what is missing, builds, runs `make strip`, `make block`, `make char`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
+`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make block` places and routes the bus8 block of `tests/cases/bus8.v` into `build/block/` (`doc/block.rst`), which signoff's routed check judges. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `make study` extracts the cells of the energy study and runs the study and the supply-noise comparison into `build/study/` (`doc/study.rst`). `make char` extracts the five cells and characterises them at typ and slow into `build/lib/`, and `make lib` copies the result to `lib/`. `.ci/run` installs what is missing, builds, runs `make strip`, `make study`, `make block`, `make char`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
 
 | Command | What it does |
 |---|---|
 | `otadi build --set core --out build/` | schematic, layout, LEF and Verilog of the core set |
 | `otadi char --corner typ --corner slow --out lib/` | extraction with `signoff extract` and characterisation into Liberty (`doc/characterisation.rst`) |
 | `otadi check drc build/`, `otadi check lvs build/` | the sign-off's drc or lvs check on the layouts of the named folder |
+| `otadi sweep adamp_x4 --load 2p --ramp 0.5n:200n` | energy per cycle against the full VA ramp on the extracted cell, sine and trapezoid, with the slope fitted where T is at least 10 R*C, a table and a plot in `build/study/` (`doc/study.rst`) |
 | `otadi block --verilog tests/cases/bus8.v` | phase check, generator check, place and route with OpenROAD-flow-scripts, and the final-database checks, into `build/block/` (`doc/block.rst`) |
 
 `otadi check drc FOLDER` and `otadi check lvs FOLDER` pass signoff's output and exit status through unchanged. The folder is given to `signoff/otadi.toml` as its `[vars]` entry `build`, whose default is `build`, so the check judges the named folder and not an older `build/`. Its logs go to `FOLDER/signoff/otadi`, so a check of another folder never touches `build/signoff/otadi`, which a whole run uses. An unknown check, a missing folder or a folder without `gds/` stops with one line and exit status 2 before signoff starts.
@@ -97,6 +98,9 @@ c4m-flexcell draws the transistors, gate poly, input contacts, source contacts a
 | split_x1 settling time and supply current against sg13g2_buf_8 | `signoff run` (spec rows split_*) |
 | vatap isolation, capacitance, Via3 count and resistance | `signoff run` (spec rows vatap_*) |
 | Planted faults (clamp open, ao21 inputs swapped, vatap short and missing Via3) | `signoff run` (faults) |
+| Energy per cycle against ramp time, the slope against our equations' within 0.05 and a window of at least a decade, for adamp_x1, adamp_x4 and ao21_x1 at typ and slow | `signoff run` (spec rows study_*), from `make study` |
+| Peak VDD current and dI/dt of split_x1 with adamp_x1 or adamp_x4 against the comparison buffer from kit flip-flop edges, at typ and slow | `signoff run` (spec rows noise_*), from `make study` |
+| The energy integral against C V^2, the slope fit against synthetic data, the FFT against a trapezoid's harmonics, dI/dt against a known ramp | `tests/test_sweep.py`, `tests/test_study_fit.py`, `tests/test_study_noise.py` |
 | Strip current of the extracted cells at fast 1.65 V, the vatap Via3 count and drivers per strip piece, bounce at fast | `make strip` (`doc/strip.rst`), in CI |
 | T-gate resistance, undriven-rail bounce and energy at schematic level | `make sizing` (`doc/sizing.rst`), not in CI |
 | split_x1 sizing for the quietest supply current that settles in time, at schematic level | `make quiet` (`doc/cells.rst`), not in CI |
@@ -113,7 +117,7 @@ Everything that is not met or not built yet stands in `signoff/pending`, a row e
 
 | Path | Content |
 |---|---|
-| `otadi/` | the Python package: template, cell descriptions, layout, views, benches, command line |
+| `otadi/` | the Python package: template, cell descriptions, layout, views, characterisation (`char/`), the routed block (`block/`), the study and sizing benches (`study/`), command line |
 | `cells/` | schematics written from the circuit descriptions |
 | `lef/`, `lib/`, `verilog/` | committed views, equal to the rebuilt ones, and the characterisation reports |
 | `signoff/` | configuration, locked limits, pending list |
