@@ -45,6 +45,7 @@ study: setup
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/otadi.toml $(STUDY_CELLS)
 	$(PYTHON) -m otadi.study.energy --out build/study
 	$(PYTHON) -m otadi.study.noise --out build/study
+	$(PYTHON) -m otadi.study.conventional --out build/study
 
 sizing: setup
 	$(PYTHON) -m otadi.study.sizing --out build/sizing

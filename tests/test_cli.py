@@ -179,3 +179,11 @@ def test_description_that_cannot_be_read_writes_nothing(tmp_path, monkeypatch, c
     assert status == 1
     assert captured.err.splitlines() == ["otadi: build: adamp_x1: data pin A_N has no phase"]
     assert list(tmp_path.iterdir()) == []
+
+
+def test_sweep_refusal_through_the_script(place):
+    cwd, out = place
+    result = run(["sweep", "adamp_x4", "--load", "2q", "--ramp", "0.5n:200n", "--out", str(out / "study")], cwd)
+    assert_refused(result, cwd, out, "--load 2q")
+    result = run(["sweep", "split_x1", "--load", "2p", "--ramp", "0.5n:200n", "--out", str(out / "study")], cwd)
+    assert_refused(result, cwd, out, "split_x1", "no power-clock pin")
