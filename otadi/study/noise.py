@@ -578,7 +578,7 @@ def method_lines(bits) -> list[str]:
         f"Pattern: {len(bits)} bits from numpy's PCG64 with seed {SEED}, periodic, "
         f"{round(activity(bits) * len(bits))} toggles (activity {activity(bits):g}) and {ones} ones, "
         f"bit 0 first: {''.join(map(str, bits))}.",
-        f"VA: {RAMP * 1e9:g} ns full ramps back to back with a {WINDOW * 1e9:g} ns low window, cycle "
+        f"VA: {RAMP * 1e9:g} ns full ramps back to back and a low window of {WINDOW * 1e9:g} ns, cycle "
         f"{CYCLE * 1e9:g} ns. The flip-flops are clocked {CLOCK_DELAY * 1e9:g} ns into the window.",
         f"Each bit pair is one run of a lead-in cycle and the kept cycle, {ENERGY.describe().replace('longer ', '')}"
         f" ({ENERGY.largest_step(RAMP * 1e9):.4g} ns), with breakpoints every {GRID * 1e12:g} ps over the kept "
