@@ -1,4 +1,7 @@
-"""Figures of the energy study and the supply-noise comparison that make study wrote, at signoff's corner."""
+"""Figures of the energy study and the supply-noise comparison that make study wrote, for one cell at signoff's corner.
+
+One point of each of the cell's sweeps is run again on signoff's netlist, so that
+the tables are shown to be of this circuit."""
 
 import csv
 import math
@@ -6,9 +9,18 @@ import os
 import sys
 from pathlib import Path
 
+# signoff starts commands from the project's root with the script's own folder on the path.
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from otadi.cells import cell as described  # noqa: E402
+from otadi.char import CORNERS, CharError  # noqa: E402
+from otadi.char.runner import Group, Workers  # noqa: E402
+from otadi.study import sweep  # noqa: E402
+
 # The study's cases, each at both waves, as otadi.study.energy runs them
-SWEEPS = (("adamp_x1", 0.0), ("adamp_x4", 0.0), ("ao21_x1", 0.0), ("adamp_x4", 0.3))
+SWEEPS = {"adamp_x1": ((0.5, 0.0),), "adamp_x4": ((2.0, 0.0), (2.0, 0.3)), "ao21_x1": ((0.026, 0.0),)}
 WAVES = ("sine", "trapezoid")
+RECHECKED = "trapezoid"
 DRIVERS = ("adamp_x1", "adamp_x4")
 SLOPE_COLUMNS = ("cell", "corner", "wave", "coupling", "first_ns", "last_ns", "points", "measured", "expected")
 NOISE_COLUMNS = ("driver", "corner", "peak_ratio", "didt_ratio")
@@ -16,6 +28,13 @@ NOISE_COLUMNS = ("driver", "corner", "peak_ratio", "didt_ratio")
 
 class BenchError(Exception):
     pass
+
+
+def environment(name: str) -> str:
+    value = os.environ.get(name, "")
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
 
 
 def rows(path: Path, needed: tuple) -> list[dict]:
@@ -49,12 +68,20 @@ def one(table: list[dict], what: str, **match) -> dict:
     return found[0]
 
 
-def slope_lines(folder: Path, corner: str) -> list[str]:
+def name_of(cell: str, coupling: float, wave: str) -> str:
+    return f"{cell}{'_coupled' if coupling else ''}_{wave}"
+
+
+def stem(cell: str, corner: str, load: float, coupling: float) -> str:
+    return f"{cell}_{corner}_{load:g}pF{f'_coupled{coupling:g}' if coupling else ''}"
+
+
+def slope_lines(folder: Path, cell: str, corner: str) -> list[str]:
     table = rows(folder / "slopes.csv", SLOPE_COLUMNS)
     lines = []
-    for cell, coupling in SWEEPS:
+    for _, coupling in SWEEPS[cell]:
         for wave in WAVES:
-            name = f"{cell}{'_coupled' if coupling else ''}_{wave}"
+            name = name_of(cell, coupling, wave)
             row = one(table, name, cell=cell, corner=corner, wave=wave, coupling=f"{coupling:g}")
             count = int(figure(row["points"], f"{name} points"))
             if count >= 2:
@@ -70,28 +97,66 @@ def slope_lines(folder: Path, corner: str) -> list[str]:
     return lines
 
 
-def noise_lines(folder: Path, corner: str) -> list[str]:
+def noise_lines(folder: Path, cell: str, corner: str) -> list[str]:
+    if cell not in DRIVERS:
+        return []
     table = rows(folder / "noise.csv", NOISE_COLUMNS)
-    lines = []
-    for driver in DRIVERS:
-        row = one(table, f"noise of {driver}", driver=driver, corner=corner)
-        for column in ("peak_ratio", "didt_ratio"):
-            lines.append(f"{driver}_{column} = {figure(row[column], f'{driver} {column}'):.5g}")
-    return lines
+    row = one(table, f"noise of {cell}", driver=cell, corner=corner)
+    return [f"{column} = {figure(row[column], f'{cell} {column}'):.5g}" for column in ("peak_ratio", "didt_ratio")]
+
+
+def tabled(folder: Path, cell: str, corner: str, load: float, coupling: float) -> tuple[float, float]:
+    """The middle ramp of the trapezoid sweep in ns and its energy in fJ."""
+    path = folder / f"{stem(cell, corner, load, coupling)}.csv"
+    table = [row for row in rows(path, ("wave", "ramp_ns", "energy_fj")) if row["wave"] == RECHECKED]
+    if not table:
+        raise BenchError(f"{path} has no {RECHECKED} rows")
+    middle = table[len(table) // 2]
+    return figure(middle["ramp_ns"], f"{path} ramp_ns"), figure(middle["energy_fj"], f"{path} energy_fj")
+
+
+def rerun(cell: str, corner_name: str, load: float, coupling: float, full: float, netlist: str,
+          folder: Path) -> float:
+    """The cycle energy in fJ of one trapezoid point on the given netlist."""
+    plan = sweep.Plan(described(cell), CORNERS[corner_name], load, coupling, (RECHECKED,), (full,), netlist)
+    run = sweep.energy_run(plan, RECHECKED, full)
+    workers = Workers(folder, 1)
+    ((values,),) = workers.map([Group(plan.setting, run.kind, [sweep.single(run)], [None])])
+    return sum(sweep.energies(values, run.label))
+
+
+def recheck_lines(folder: Path, cell: str, corner: str, netlist: str, work: Path) -> list[str]:
+    worst = 0.0
+    for load, coupling in SWEEPS[cell]:
+        full, energy = tabled(folder, cell, corner, load, coupling)
+        again = rerun(cell, corner, load, coupling, full, netlist, work / stem(cell, corner, load, coupling))
+        if not energy > 0:
+            raise BenchError(f"{cell} at {corner}: the table's energy {energy:g} fJ is not positive")
+        worst = max(worst, 100 * abs(again / energy - 1))
+    return [f"recheck_pct = {worst:.4f}"]
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: study.py STUDY_FOLDER", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in SWEEPS:
+        print(f"usage: study.py {{{','.join(SWEEPS)}}} STUDY_FOLDER", file=sys.stderr)
         return 2
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if not corner:
-        print("study: SIGNOFF_CORNER is not set", file=sys.stderr)
-        return 1
+    cell, folder = argv[0], Path(argv[1])
     try:
-        lines = slope_lines(Path(argv[0]), corner) + noise_lines(Path(argv[0]), corner)
-    except BenchError as error:
+        corner = environment("SIGNOFF_CORNER")
+        if corner not in CORNERS:
+            raise BenchError(f"corner {corner} is not one the study runs ({', '.join(CORNERS)})")
+        if abs(float(environment("SIGNOFF_VDD")) - CORNERS[corner].vdd) > 1e-6:
+            raise BenchError(f"SIGNOFF_VDD {environment('SIGNOFF_VDD')} is not the study's {CORNERS[corner].vdd:g} V")
+        try:
+            netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
+        except OSError as error:
+            raise BenchError(f"{error.filename}: {error.strerror}") from None
+        if f".subckt {cell} " not in netlist:
+            raise BenchError(f"signoff's netlist holds no subcircuit {cell}")
+        lines = slope_lines(folder, cell, corner) + noise_lines(folder, cell, corner)
+        lines += recheck_lines(folder, cell, corner, netlist, Path(environment("SIGNOFF_DIR")))
+    except (BenchError, CharError, sweep.SweepError, ValueError) as error:
         print(f"study: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
