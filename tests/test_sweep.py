@@ -120,26 +120,20 @@ def test_sweep_writes_table_fit_and_plot(folders, capsys):
     assert [full * 1e9 for full, _ in points] == pytest.approx(sweep.spaced(1.0, 1000.0, 7), rel=1e-5)
 
 
-def test_run_that_prints_no_energy_names_the_point(folders, capsys, monkeypatch):
-    monkeypatch.setenv("FAKE_SWEEP", "silent")
-    monkeypatch.setenv("FAKE_SWEEP_MATCH", r"trapezoid, T = 10 ns$")
+@pytest.mark.parametrize("fault, match, words", [
+    ("silent", r"trapezoid, T = 10 ns$", "adamp_x1 at typ, 1 pF, trapezoid, T = 10 ns: "),
+    ("negative", r"sine, T = 1000 ns$", "adamp_x1 at typ, 1 pF, sine, T = 1000 ns: energy"),
+], ids=["no energy", "energy not positive"])
+def test_bad_point_stops_with_one_line_naming_it(folders, capsys, monkeypatch, fault, match, words):
+    monkeypatch.setenv("FAKE_SWEEP", fault)
+    monkeypatch.setenv("FAKE_SWEEP_MATCH", match)
     build, out, _ = folders
     assert run(folders) == 1
     error = capsys.readouterr().err.strip().splitlines()
-    assert len(error) == 1
-    assert error[0].startswith("otadi sweep: adamp_x1 at typ, 1 pF, trapezoid, T = 10 ns:")
-    assert not list(out.glob("*")) if out.exists() else True
-
-
-def test_non_positive_point_stops_the_fit(folders, capsys, monkeypatch):
-    monkeypatch.setenv("FAKE_SWEEP", "negative")
-    monkeypatch.setenv("FAKE_SWEEP_MATCH", r"sine, T = 1000 ns$")
-    build, out, _ = folders
-    assert run(folders) == 1
-    error = capsys.readouterr().err.strip().splitlines()
-    assert len(error) == 1 and "adamp_x1 at typ" in error[0] and "sine" in error[0] and "1000 ns" in error[0]
-    assert "not positive" in error[0]
-    assert not out.exists() or not list(out.glob("*"))
+    assert len(error) == 1 and error[0].startswith(f"otadi sweep: {words}")
+    if fault == "negative":
+        assert error[0].endswith("is not positive")
+    assert not out.exists() or not any(out.iterdir())
 
 
 # Hand comparison: the energy integral against C V^2 of a static cell
