@@ -66,15 +66,17 @@ Findings of the first review
        about 1 um for adamp_x4.
      - A specification bench with the coupled-pair load at slow and fast,
        undriven rail at most 10% of VDD, and a sweep that takes a coupled load.
-     - Partly. The schematic bounce bench of ``python -m otadi.study.sizing`` picks
+     - Yes. The schematic bounce bench of ``python -m otadi.study.sizing`` picks
        the clamp widths at slow and fast, and lvs compares the drawn clamps
        with the schematic. The specification rows ``bounce_x1_undriven``,
        ``bounce_x4_undriven`` and ``bounce_ao21_undriven`` of ``signoff run``
        hold the benches on the extracted cells at typ and slow, the corners of
        the locked specification. ``make strip`` runs the same decks on the
        same netlists at fast 1.32 V and fast 1.65 V with the project's own
-       runner, where adamp_x4 reached 4.5% and 3.3%. The sweep with a coupled
-       load is not built.
+       runner, where adamp_x4 reached 4.5% and 3.3%. ``otadi sweep`` takes
+       a coupled load with ``--coupling``, and the study sweeps adamp_x4 with
+       30% of its 2 pF between the rails at typ and slow, held by the rows
+       ``study_adamp_x4_coupled_*`` (``doc/study.rst``).
    * - R3
      - Setup and hold against VA are energy limits, so signoff's "disturbed 30%
        short" cannot be shown and the VA arc energy, which enters through an
@@ -162,7 +164,12 @@ Findings of the first review
        envelope at 0.5 pF, T^-3/4 from a schematic family of stage sizes.
      - A unit test of the fit on synthetic data of known R*C, which must refuse
        a window below 10 R*C.
-     - No. The energy study is not built.
+     - Yes. ``tests/test_study_fit.py`` fits synthetic data from our
+       equations and refuses a point just below 10 R*C. The study fits only
+       from 10 R*C of each extracted cell (``doc/study.rst``). The T^-1/2
+       and T^-3/4 rows wait for the drive family and adamp2_x8 in
+       ``signoff/pending``. The slope limit of 0.05 catches a factor of 2 in
+       R*C in one case of four, a listed miss.
    * - R9
      - VP strips at two off-centre Metal3 positions took two of eight Metal3
        tracks, and nothing fed VP, so routed LVS would fail.
@@ -860,8 +867,8 @@ and the three work items drawn from them were read by one reviewer with the
 requirements, the plan, the project and signoff's help. The reviewer ran short
 ngspice cases on the extracted cells. The findings are those of "Design review
 of the architecture", section Review of the plan for characterisation cost,
-the study and the drive family. The characterisation work covers H1 and H2.
-The study covers H3 and H4, and the drive family H5, and those are not built.
+the study and the drive family. The characterisation work covers H1 and H2,
+the study H3 and H4, and the drive family H5, which is not built.
 
 .. list-table::
    :header-rows: 1
@@ -910,8 +917,13 @@ The study covers H3 and H4, and the drive family H5, and those are not built.
      - serious
      - The four bit pairs with the fine step in the VA-low window, the
        pattern built from them, checked once against a direct 8-bit run.
-     - The study's supply-noise bench.
-     - No. The study is not built; ``signoff/pending`` holds the row.
+     - The study's supply-noise bench, ``python -m otadi.study.noise``.
+     - Yes. The 16 pair runs of adamp_x1 and adamp_x4 at typ and slow take
+       about 150 CPU-s. The direct 8-bit run of adamp_x4 at typ, made once
+       at a 10 ps step throughout, differs from the pattern built from the
+       pairs by at most 0.065% of the peak in the otadi side's VDD current
+       and 0.104% in its peak dI/dt (``doc/study.rst``, section Direct
+       check).
    * - H4
      - The ideal row counted VA energy only, which goes negative at slow for
        ao21_x1 at long ramps.
@@ -920,7 +932,11 @@ The study covers H3 and H4, and the drive family H5, and those are not built.
        adiabatic term falls below ten times the held-VA leakage, and a stop
        on a non-positive point.
      - The study's slope fit and its unit test.
-     - No. The study is not built; ``signoff/pending`` holds the row.
+     - Yes. The sweep integrates VA, VDD and the inputs and fits their sum,
+       and ``tests/test_study_fit.py`` and ``tests/test_sweep.py`` hold the
+       leakage edge and the stop on a non-positive point. At slow the
+       leakage leaves ao21_x1 less than a decade, a listed miss in
+       ``signoff/pending``.
    * - H5
      - The best finger candidate, 0.74/1.40 um, cannot be drawn in the
        template.

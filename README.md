@@ -32,7 +32,7 @@ The project needs these tools on the machine. They are not installed by the proj
 
 `otadi check drc FOLDER` and `otadi check lvs FOLDER` pass signoff's output and exit status through unchanged. The folder is given to `signoff/otadi.toml` as its `[vars]` entry `build`, whose default is `build`, so the check judges the named folder and not an older `build/`. Its logs go to `FOLDER/signoff/otadi`, so a check of another folder never touches `build/signoff/otadi`, which a whole run uses. An unknown check, a missing folder or a folder without `gds/` stops with one line and exit status 2 before signoff starts.
 
-`otadi char` and `otadi block` check every argument and input file before they extract or place anything, and a refusal writes nothing. A refused argument stops the command with one line naming it and exit status 2. A block netlist that breaks a phase rule, or a generator description that cannot be read or breaks the order, stops `otadi block` with exit status 1. `otadi char --build FOLDER` extracts the layouts of `FOLDER/gds` into `FOLDER/extracted` and characterises those netlists. `otadi block` keeps the final views of an earlier run until its first flow stage starts. The worker count `--jobs` of both commands is by default the number of cores the process may use.
+`otadi char`, `otadi sweep` and `otadi block` check every argument and input file before they extract, simulate or place anything, and a refusal writes nothing. A refused argument stops the command with one line naming it and exit status 2. A block netlist that breaks a phase rule, or a generator description that cannot be read or breaks the order, stops `otadi block` with exit status 1. `otadi char --build FOLDER` extracts the layouts of `FOLDER/gds` into `FOLDER/extracted` and characterises those netlists. `otadi block` keeps the final views of an earlier run until its first flow stage starts. The worker count `--jobs` of the three commands is by default the number of cores the process may use.
 
 ## Cells
 
@@ -98,7 +98,7 @@ c4m-flexcell draws the transistors, gate poly, input contacts, source contacts a
 | split_x1 settling time and supply current against sg13g2_buf_8 | `signoff run` (spec rows split_*) |
 | vatap isolation, capacitance, Via3 count and resistance | `signoff run` (spec rows vatap_*) |
 | Planted faults (clamp open, ao21 inputs swapped, vatap short and missing Via3) | `signoff run` (faults) |
-| Energy per cycle against ramp time, the slope against our equations' within 0.05 and a window of at least a decade, for adamp_x1, adamp_x4 and ao21_x1 at typ and slow | `signoff run` (spec rows study_*), from `make study` |
+| Energy per cycle against ramp time, the slope against our equations' within 0.05 and a window of at least a decade, for adamp_x1, adamp_x4 and ao21_x1 at typ and slow, with one point of each sweep run again on signoff's netlist | `signoff run` (spec rows study_*), from `make study` |
 | Peak VDD current and dI/dt of split_x1 with adamp_x1 or adamp_x4 against the comparison buffer from kit flip-flop edges, at typ and slow | `signoff run` (spec rows noise_*), from `make study` |
 | The energy integral against C V^2, the slope fit against synthetic data, the FFT against a trapezoid's harmonics, dI/dt against a known ramp | `tests/test_sweep.py`, `tests/test_study_fit.py`, `tests/test_study_noise.py` |
 | Strip current of the extracted cells at fast 1.65 V, the vatap Via3 count and drivers per strip piece, bounce at fast | `make strip` (`doc/strip.rst`), in CI |
