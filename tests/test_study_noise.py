@@ -595,3 +595,24 @@ def test_pair_run_on_the_kit(tmp_path):
     assert 1e-6 < noise.peak(found.otadi[0]) < noise.peak(found.buffer[0]) < 2e-3
     assert 1e-15 < found.otadi_energy[0] < 100e-15 and 5e-15 < found.va_energy[0] < 50e-15
     assert found.points > 800
+
+
+def level_waves(run, cycle, vdd, offsets):
+    """Waveforms flat at each node's expected level plus its offset in shares of VDD."""
+    bit = run.bits[cycle]
+    expected = {"q_otadi": bit, "q_buffer": bit, "out": bit, "out_n": 1 - bit, "z": bit}
+    times = numpy.array([0.0, noise.CYCLE * len(run.bits)])
+    return {"time": times, **{f"v({node})": numpy.full(2, (level + offsets.get(node, 0.0)) * vdd)
+                              for node, level in expected.items()}}
+
+
+@pytest.mark.parametrize("node", ["q_otadi", "out", "out_n", "z"])
+@pytest.mark.parametrize("offset, fails", [(0.099, False), (-0.099, False), (0.101, True), (-0.101, True)])
+def test_levels_within_a_tenth_of_vdd(node, offset, fails):
+    run = Run("adamp_x4", "typ", (0, 1))
+    waves = level_waves(run, 1, 1.2, {node: offset})
+    if fails:
+        with pytest.raises(noise.NoiseError, match=f"cycle 1: {node} is at"):
+            noise.check_levels(run, waves, 1, 1.2)
+    else:
+        noise.check_levels(run, waves, 1, 1.2)

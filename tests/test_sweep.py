@@ -159,3 +159,90 @@ def test_energy_integral_against_c_v_squared(tmp_path):
     # Internal nodes and crowbar current add a few percent; a factor of 2 or a half C V^2 fails
     print(f"split_x1 one cycle of A: {values['vdd_energy']:.4g} pJ from VDD against 2 C V^2 = {hand:.4g} pJ")
     assert 1.0 <= values["vdd_energy"] / hand <= 1.10
+
+
+# Limits of the arguments, just inside
+
+@pytest.mark.parametrize("text, expected", [("0.1n:1u", (0.1, 1000.0)), ("100p:1000n", (0.1, 1000.0)),
+                                            ("0.5n:200n", (0.5, 200.0))])
+def test_ramp_range_just_inside(text, expected):
+    assert sweep.ramp_range(text) == pytest.approx(expected)
+
+
+def test_three_points_and_coupling_just_under_one(folders):
+    assert run(folders, "--points", "3", "--coupling", "0.999") == 0
+
+
+# Step check against finer runs
+
+def checked_result(coarse, fine, finest):
+    plan = sweep.Plan(describe("adamp_x1"), CORNERS["typ"], 0.5, 0.0, ("trapezoid",), (10.0, 20.0, 40.0), "")
+    result = sweep.Result(plan)
+    for full in plan.ramps:
+        result.points["trapezoid", full] = (coarse, 0.0, 0.0)
+    for full in sweep.checked(plan.ramps):
+        result.references += [("trapezoid", full, 4.0, fine), ("trapezoid", full, 16.0, finest)]
+    return result
+
+
+@pytest.mark.parametrize("coarse", [104.9, 95.1])
+def test_energy_within_five_percent_of_four_times_finer(coarse):
+    sweep.check_references(checked_result(coarse, 100.0, 100.0))
+
+
+@pytest.mark.parametrize("coarse", [105.1, 94.9])
+def test_energy_past_five_percent_of_four_times_finer_stops(coarse):
+    with pytest.raises(sweep.SweepError, match=r"adamp_x1 at typ, 0.5 pF, trapezoid, T = 20 ns: energy .* not within 5%"):
+        sweep.check_references(checked_result(coarse, 100.0, 100.0))
+
+
+@pytest.mark.parametrize("finest", [101.9, 98.1])
+def test_reference_within_two_percent_of_sixteen_times_finer(finest):
+    sweep.check_references(checked_result(100.0, 100.0, finest))
+
+
+@pytest.mark.parametrize("finest", [102.1, 97.9])
+def test_reference_past_two_percent_of_sixteen_times_finer_stops(finest):
+    with pytest.raises(sweep.SweepError, match="the 4 times finer energy .* not within 2%"):
+        sweep.check_references(checked_result(100.0, 100.0, finest))
+
+
+def test_checked_ramps_are_the_middle_and_the_longest():
+    assert sweep.checked((1.0, 2.0, 4.0, 8.0, 16.0)) == (4.0, 16.0)
+    assert sweep.checked((1.0, 2.0)) == (2.0,)
+
+
+# Resistance and the model ratio
+
+def resistance_answers(currents):
+    plan = sweep.Plan(describe("adamp_x1"), CORNERS["typ"], 0.5, 0.0, ("trapezoid",), (10.0,), "")
+    runs = sweep.resistance_runs(plan)
+    return plan, [(run, {"current_ua": current}) for run, current in zip(runs, currents)]
+
+
+def test_mean_resistance_of_the_levels():
+    levels = sweep.RESISTANCE_LEVELS
+    # 1 kohm at every level but the first, 3 kohm there, and 0.5 uA of leakage that cancels
+    currents = []
+    for step in range(levels):
+        resistance = 3000.0 if step == 0 else 1000.0
+        currents += [0.5 + 1e6 * sweep.OFFSET / resistance, 0.5 - 1e6 * sweep.OFFSET / resistance]
+    plan, answers = resistance_answers(currents)
+    assert sweep.mean_resistance(plan, answers) == pytest.approx((3000.0 + 1000.0 * (levels - 1)) / levels)
+
+
+def test_t_gate_that_is_not_on_stops():
+    plan, answers = resistance_answers([0.1, 0.1] * sweep.RESISTANCE_LEVELS)
+    with pytest.raises(sweep.SweepError, match="T-gate to Y at .* V, VA above: the T-gate carries 0 uA"):
+        sweep.mean_resistance(plan, answers)
+
+
+@pytest.mark.parametrize("low, high, worst", [(0.9, 1.05, 0.9), (0.95, 1.2, 1.2)])
+def test_model_ratio_is_the_farthest_from_one(low, high, worst):
+    plan = sweep.Plan(describe("adamp_x1"), CORNERS["typ"], 0.5, 0.0, ("trapezoid",), (10.0, 20.0, 40.0), "")
+    result = sweep.Result(plan, resistance=1000.0, capacitance=1e-12)
+    shape = sweep.model(result, "trapezoid")
+    for full, factor in zip(plan.ramps, (low, 1.0, high)):
+        result.points["trapezoid", full] = (float(shape.energy(full * 1e-9)) * 1e15 * factor, 0.0, 0.0)
+    result.fits = sweep.fits(result)
+    assert sweep.model_ratio(result, "trapezoid") == pytest.approx(worst)

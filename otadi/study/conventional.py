@@ -106,6 +106,7 @@ def main(argv=None) -> int:
         print(f"conventional: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
+    print("conventional: the losses of the power-clock generator are excluded")
     print(f"wrote {folder / TABLE}")
     return 0
 

@@ -525,7 +525,10 @@ def write(results: list[Result], out: Path) -> list[Path]:
 
 def summary(result: Result) -> list[str]:
     plan = result.plan
-    lines = [f"sweep {plan.label('model')}: R {result.resistance:.4g} ohm, C {result.capacitance * 1e15:.4g} fF, "
+    lines = [f"sweep {plan.label('cycle')}: VA rises over T and falls over T back to back, with "
+             f"{LOW_WINDOW:g} ns of VA low in each cycle. Energy is over VA, VDD and the inputs, the losses of "
+             "the power-clock generator excluded",
+             f"sweep {plan.label('model')}: R {result.resistance:.4g} ohm, C {result.capacitance * 1e15:.4g} fF, "
              f"R*C {result.resistance * result.capacitance * 1e9:.4g} ns, leakage {result.leakage_low * 1e9:.4g} nW "
              f"with VA low and {result.leakage_high * 1e9:.4g} nW with VA high"]
     for wave, found in result.fits.items():
