@@ -523,60 +523,67 @@ rebuilt check compares those files with the committed ones in ``lib/``, within
 they still follow from the layouts, and signoff's liberty and arcs checks judge
 the same files. ``make lib`` copies a new characterisation into ``lib/``.
 
-The table gives the wall time of each stage of ``.ci/run`` in a clean clone of
-commit 46c7a47 with an empty HOME, once on all 8 cores and once pinned to 2
-cores with ``taskset -c 0,1`` while a script kept every other process off
-those cores. Both ended with SIGNOFF OPEN and exit status 0. The architecture's
-budget, set for every cell of the library, is beside them. Before this change,
-at commit 0da268b, the 8-core run took 1807 s, 896 s of it in char and 457 s in
-the tests.
+The table gives the wall time of each stage of ``.ci/run`` in two clean clones
+with an empty HOME, one of commit 4830203 on all 6 cores of the machine and one
+of commit 7622260 pinned to 2 cores with ``taskset -c 0,1`` while a script kept
+every other process off those cores. The two commits differ only in documents
+and in the wording of ``signoff/pending``.
+Both ended with SIGNOFF OPEN and exit status 0. The architecture's budget, set
+for every cell of the library on 8 and 2 cores, is beside them. Before the
+batched characteriser, at commit 0da268b, the 8-core run took 1807 s, 896 s of
+it in char and 457 s in the tests.
 
-.. list-table:: Stages of ``.ci/run`` at commit 46c7a47
+.. list-table:: Stages of ``.ci/run``
    :header-rows: 1
 
    * - Stage
-     - 8 cores
-     - 2 cores
+     - 6 cores, 4830203
+     - 2 cores, 7622260
      - Budget on 8 cores
      - Budget on 2 cores
    * - install
-     - 32 s
-     - 36 s
+     - 29 s
+     - 33 s
      - 2 min with build
      - 3 min with build
    * - build
-     - 3 s
-     - 4 s
+     - 2 s
+     - 2 s
      -
      -
    * - strip
-     - 39 s
-     - 60 s
+     - 34 s
+     - 33 s
      - 4 min with the study
      - 10 min with the study
+   * - study
+     - 86 s
+     - 214 s
+     -
+     -
    * - block
-     - 119 s
-     - 201 s
+     - 130 s
+     - 164 s
      - 4 min
      - 6 min
    * - char
-     - 207 s
-     - 708 s
+     - 210 s
+     - 593 s
      - 8 min
      - 24 min
    * - tests
-     - 119 s
-     - 164 s
+     - 122 s
+     - 167 s
      - 3 min
      - 6 min
    * - signoff
-     - 82 s
-     - 211 s
+     - 123 s
+     - 184 s
      - 4 min
      - 8 min
    * - total
-     - 601 s
-     - 1384 s
+     - 736 s
+     - 1390 s
      - 30 min with margin
      - 60 min with margin
 

@@ -146,9 +146,10 @@ Findings of the first review
      - ``.ci/run`` prints each stage's wall time, and one run pinned to 2 cores
        is recorded.
      - Yes for the five central cells. ``.ci/run`` prints each stage's wall
-       time. A clean clone of commit 46c7a47 took 601 s on 8 cores, 207 s of
-       it to extract and characterise and 119 s for the tests, and 1384 s
-       pinned to 2 cores, 708 s and 164 s of it. Each stage is within
+       time. A clean clone of commit 4830203 took 736 s on 6 cores, 210 s of
+       it to extract and characterise, 86 s for the study and 122 s for the
+       tests, and a clean clone of commit 7622260 took 1390 s pinned to 2
+       cores, 593 s, 214 s and 167 s of it. Each stage is within
        the architecture's budget for every cell
        (``doc/characterisation.rst``, section In CI). The budget with all
        eleven cells rests on the count of the searches, since the cells still

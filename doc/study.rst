@@ -60,6 +60,10 @@ of the sign-off, and signoff's rows hold them.
        and ``build/study/slopes.csv``.
    * - ``python -m otadi.study.noise``
      - The supply-noise comparison into ``build/study/noise.csv``.
+   * - ``python -m otadi.study.conventional``
+     - adamp_x4's sweeps plus split_x1's energy per bit into
+       ``build/study/conventional.csv`` (section Conventional and two-stage
+       rows).
 
 A sweep writes ``CELL_CORNER_LOADpF.csv`` with the energy of each point through
 VA, VDD and the data inputs, ``CELL_CORNER_LOADpF.fit.csv`` with the model and
@@ -941,6 +945,8 @@ Time
 
 The ``make study`` stage of the CI run named above took 86 s on six cores,
 and together with ``make strip`` 120 s, within the architecture's 4 minutes on
-8 cores for the strip and study benches. The sweeps made 344 transient runs in
+8 cores for the strip and study benches. In a clean clone of commit 7622260
+pinned to 2 cores the study took 214 s and the two stages 247 s, against
+10 minutes (``doc/characterisation.rst``, section In CI). The sweeps made 344 transient runs in
 64 ngspice processes with 322,783 accepted time points, and 208 operating
 points. The noise bench made 16 runs.
