@@ -1,6 +1,5 @@
 """otadi sweep: arguments, runs on a stand-in ngspice, and the energy integral against C V^2."""
 import csv
-import math
 import sys
 from pathlib import Path
 

@@ -10,6 +10,7 @@ from pathlib import Path
 from .. import liberty
 from ..arguments import Parser, Refused, writable
 from ..circuit import DescriptionError
+from ..files import together
 from ..layout import LayoutError
 from ..liberty import LibertyError
 from ..cells import cell as described
@@ -150,26 +151,19 @@ def characterise(corner_names, cell_names, build: Path, work: Path, jobs: int, l
 
 
 def write(outputs, out: Path):
-    """Every file to a temporary name first, so a failure leaves none behind."""
-    written = []
+    """Every Liberty file and report, all or none."""
     try:
         out.mkdir(parents=True, exist_ok=True)
     except OSError as error:
         raise CharError(f"every cell, Liberty: cannot make {out}: {error.strerror}") from None
+    files = []
+    for library, text, report in outputs.values():
+        for suffix, body in ((".lib", text), (".report", "\n".join([HEADER, *report]) + "\n")):
+            files.append((f"{library}{suffix}", lambda path, body=body: path.write_text(body)))
     try:
-        for library, text, report in outputs.values():
-            for suffix, body in ((".lib", text), (".report", "\n".join([HEADER, *report]) + "\n")):
-                temporary = out / f".{library}{suffix}.part"
-                written.append((temporary, out / f"{library}{suffix}"))
-                temporary.write_text(body)
-        for temporary, final in written:
-            os.replace(temporary, final)
+        return together(out, files)
     except OSError as error:
-        for temporary, _ in written:
-            if temporary.is_file():
-                temporary.unlink()
         raise CharError(f"every cell, Liberty: cannot write {error.filename}: {error.strerror}") from None
-    return [final for _, final in written]
 
 
 def main(argv=None):

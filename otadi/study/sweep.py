@@ -18,6 +18,7 @@ from ..char.arcs import Setting, levels, when
 from ..char.decks import OPERATING, SOLVERS, SWEEP, Measures, Run, level, number
 from ..char.main import extract, netlist
 from ..char.runner import Group, Workers
+from ..files import together
 from . import fit
 
 WAVES = ("sine", "trapezoid")
@@ -500,27 +501,18 @@ def plot(result: Result, path: Path):
 
 
 def write(results: list[Result], out: Path) -> list[Path]:
-    """Every table and plot to a temporary name first, so a failure leaves none behind."""
-    written = []
+    """Every table and plot, all or none."""
+    files = []
+    for result in results:
+        stem = result.plan.name
+        for suffix, body in ((".csv", table(result)), (".fit.csv", fit_table(fit_rows(result)))):
+            files.append((f"{stem}{suffix}", lambda path, body=body: path.write_text(body)))
+        files.append((f"{stem}.png", lambda path, result=result: plot(result, path)))
     try:
         out.mkdir(parents=True, exist_ok=True)
-        for result in results:
-            stem = result.plan.name
-            for suffix, body in ((".csv", table(result)), (".fit.csv", fit_table(fit_rows(result)))):
-                temporary = out / f".{stem}{suffix}.part"
-                temporary.write_text(body)
-                written.append((temporary, out / f"{stem}{suffix}"))
-            temporary = out / f".{stem}.png.part"
-            plot(result, temporary)
-            written.append((temporary, out / f"{stem}.png"))
-        for temporary, final in written:
-            os.replace(temporary, final)
+        return together(out, files)
     except OSError as error:
-        for temporary, _ in written:
-            if temporary.is_file():
-                temporary.unlink()
         raise SweepError(f"--out: cannot write {error.filename}: {error.strerror}") from None
-    return [final for _, final in written]
 
 
 def summary(result: Result) -> list[str]:
