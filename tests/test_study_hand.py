@@ -10,7 +10,7 @@ from otadi.cells import cell as describe
 from otadi.char import CORNERS
 from otadi.char.arcs import Setting
 from otadi.char.decks import SOLVERS, SWEEP, Measures, Run
-from otadi.char.runner import Group, Workers
+from otadi.char.runner import Group, Workers, single
 from otadi.study import fit, sweep
 from otadi.study.quiet import METAL2_F_PER_UM, WIRE_LENGTH
 
@@ -54,7 +54,7 @@ def splitter_toggle(tmp_path) -> float:
     waves = {"A": [(1.0, 0.0), (1.05, corner.vdd), (51.0, corner.vdd), (51.05, 0.0)]}
     run = Run("split_x1 at typ, two toggles", SWEEP, waves, loads, 100.0, SOLVERS[SWEEP].largest_step(0.05),
               tuple(measures.lines), tuple(measures.names))
-    ((values,),) = Workers(tmp_path, 1).map([Group(setting, SWEEP, [sweep.single(run)], [None])])
+    ((values,),) = Workers(tmp_path, 1).map([Group(setting, SWEEP, [single(run)], [None])])
     return values["vdd_energy"] * 1e3 / 2
 
 

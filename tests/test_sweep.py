@@ -10,7 +10,7 @@ from otadi.cells import cell as describe
 from otadi.char import CORNERS
 from otadi.char.arcs import Setting
 from otadi.char.decks import Measures, Run, SWEEP, SOLVERS
-from otadi.char.runner import Group, Workers
+from otadi.char.runner import Group, Workers, single
 from otadi.study import fit, sweep
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -153,7 +153,7 @@ def test_energy_integral_against_c_v_squared(tmp_path):
     run_ = Run("split_x1 at typ, one cycle of A", SWEEP, waves, {"Y": load, "Y_N": load}, 100.0, step,
                tuple(measures.lines), tuple(measures.names))
     workers = Workers(tmp_path, 1)
-    ((values,),) = workers.map([Group(setting, SWEEP, [sweep.single(run_)], [None])])
+    ((values,),) = workers.map([Group(setting, SWEEP, [single(run_)], [None])])
     hand = 2 * load * 1e-12 * vdd ** 2 * 1e12
     # Internal nodes and crowbar current add a few percent; a factor of 2 or a half C V^2 fails
     print(f"split_x1 one cycle of A: {values['vdd_energy']:.4g} pJ from VDD against 2 C V^2 = {hand:.4g} pJ")

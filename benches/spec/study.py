@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from otadi.cells import cell as described  # noqa: E402
 from otadi.char import CORNERS, CharError  # noqa: E402
-from otadi.char.runner import Group, Workers  # noqa: E402
+from otadi.char.runner import Group, Workers, single  # noqa: E402
 from otadi.study import sweep  # noqa: E402
 
 # The study's cases, each at both waves, as otadi.study.energy runs them
@@ -121,7 +121,7 @@ def rerun(cell: str, corner_name: str, load: float, coupling: float, full: float
     plan = sweep.Plan(described(cell), CORNERS[corner_name], load, coupling, (RECHECKED,), (full,), netlist)
     run = sweep.energy_run(plan, RECHECKED, full)
     workers = Workers(folder, 1)
-    ((values,),) = workers.map([Group(plan.setting, run.kind, [sweep.single(run)], [None])])
+    ((values,),) = workers.map([Group(plan.setting, run.kind, [single(run)], [None])])
     return sum(sweep.energies(values, run.label))
 
 

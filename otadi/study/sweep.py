@@ -17,7 +17,7 @@ from ..char import CORNERS, CharError
 from ..char.arcs import Setting, levels, when
 from ..char.decks import OPERATING, SOLVERS, SWEEP, Measures, Run, level, number
 from ..char.main import extract, netlist
-from ..char.runner import Group, Workers
+from ..char.runner import Group, Workers, single
 from ..files import together
 from . import fit
 
@@ -258,24 +258,17 @@ def charge_run(plan: Plan, resistance: float) -> Run:
                1.0, couplings)
 
 
-def batches(plan: Plan, runs: list[Run], key) -> list[Group]:
+def batches(plan: Plan, keyed: list, convert=None) -> list[Group]:
+    """(key, run) pairs of one kind and step factor into groups of a few runs.
+
+    convert(key, run) gives the function that each run's values pass through in
+    the worker's thread, or None."""
     groups = []
-    for start in range(0, len(runs), GROUP_RUNS):
-        chunk = runs[start:start + GROUP_RUNS]
-        tasks = [single(run) for run in chunk]
-        groups.append(Group(plan.setting, chunk[0].kind, tasks, [(key, run) for run in chunk]))
+    for start in range(0, len(keyed), GROUP_RUNS):
+        chunk = keyed[start:start + GROUP_RUNS]
+        tasks = [single(run, convert(key, run) if convert else None) for key, run in chunk]
+        groups.append(Group(plan.setting, chunk[0][1].kind, tasks, chunk))
     return groups
-
-
-def single(run, after=None):
-    """A task of one run; after(values) is called in the worker's thread."""
-    def task():
-        (values,) = yield [run]
-        if after is not None:
-            after(values)
-        return values
-    task.runs = 1
-    return task
 
 
 # Reading
@@ -314,8 +307,8 @@ def sweep(plans: list[Plan], workers: Workers, log=print) -> list[Result]:
     # Leakage and resistance
     groups = []
     for number, plan in enumerate(plans):
-        groups += batches(plan, leakage_runs(plan), (number, "leakage"))
-        groups += batches(plan, resistance_runs(plan), (number, "resistance"))
+        groups += batches(plan, [((number, "leakage"), run) for run in leakage_runs(plan)])
+        groups += batches(plan, [((number, "resistance"), run) for run in resistance_runs(plan)])
     answers = {}
     for group, values in zip(groups, workers.map(groups)):
         for (key, run), result in zip(group.keys, values):
@@ -327,30 +320,26 @@ def sweep(plans: list[Plan], workers: Workers, log=print) -> list[Result]:
         result.va_leakage_high = value(high, "va_current_na", high_run.label) * 1e-9
         result.resistance = mean_resistance(result.plan, answers[number, "resistance"])
 
-    def progress(run):
-        def after(values):
+    def progress(key, run):
+        if key[1] != "energy":
+            return None
+
+        def logged(values):
             va, vdd, inputs = energies(values, run.label)
             log(f"sweep {run.label}: {va + vdd + inputs:.5g} fJ (VA {va:.5g}, VDD {vdd:.5g}, inputs {inputs:.3g})")
-        return after
+            return values
+        return logged
 
     # Charge, energy and references
     groups = []
     for number, (plan, result) in enumerate(zip(plans, results)):
-        runs = [charge_run(plan, result.resistance)]
-        keys = [(number, "charge", None, None, 1.0)]
-        for wave in plan.waves:
-            for full in plan.ramps:
-                runs.append(energy_run(plan, wave, full))
-                keys.append((number, "energy", wave, full, 1.0))
-        for chunk in range(0, len(runs), GROUP_RUNS):
-            part = runs[chunk:chunk + GROUP_RUNS]
-            tasks = [single(run, progress(run) if run.kind == SWEEP and "T = " in run.label else None)
-                     for run in part]
-            groups.append(Group(plan.setting, SWEEP, tasks, list(zip(keys[chunk:chunk + GROUP_RUNS], part))))
+        keyed = [((number, "charge", None, None, 1.0), charge_run(plan, result.resistance))]
+        keyed += [((number, "energy", wave, full, 1.0), energy_run(plan, wave, full))
+                  for wave in plan.waves for full in plan.ramps]
+        groups += batches(plan, keyed, progress)
         for factor in FINER:
-            part = [energy_run(plan, wave, full, factor) for wave in plan.waves for full in checked(plan.ramps)]
-            keys = [(number, "reference", wave, full, factor) for wave in plan.waves for full in checked(plan.ramps)]
-            groups.append(Group(plan.setting, SWEEP, [single(run) for run in part], list(zip(keys, part))))
+            groups += batches(plan, [((number, "reference", wave, full, factor), energy_run(plan, wave, full, factor))
+                                     for wave in plan.waves for full in checked(plan.ramps)])
     groups.sort(key=lambda group: -sum(run.stop / run.step for _, run in group.keys))
 
     for group, values in zip(groups, workers.map(groups)):
