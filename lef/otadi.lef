@@ -83,6 +83,91 @@ MACRO adamp_x1
   END
 END adamp_x1
 
+MACRO adamp_x2
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN adamp_x2 0 0 ;
+  SIZE 7.68 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 3.23 0.4 3.23 0.65 3.255 0.65 3.255 2.545 3.465 2.545 3.465 0.65 3.49 0.65 3.49 0.4 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 3.71 0.4 3.71 0.65 3.735 0.65 3.735 3.2 3.71 3.2 3.71 3.38 3.97 3.38 3.97 3.2 3.945 3.2 3.945 0.65 3.97 0.65 3.97 0.4 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0.825 0.79 1.035 3.06 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 4.605 0.79 4.815 3.06 ;
+    END
+  END Y_N
+  PIN VA
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 1.64 7.68 2.14 ;
+    END
+  END VA
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 7.68 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 0 -0.22 0 0.22 0.34 0.22 0.34 1.29 0.5 1.29 0.5 0.22 7.18 0.22 7.18 1.29 7.34 1.29 7.34 0.22 7.68 0.22 7.68 -0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 1.335 0.79 1.545 3.06 ;
+      RECT 1.845 0.79 2.055 3.06 ;
+      RECT 2.355 0.79 2.565 3.06 ;
+      RECT 2.865 0.79 3.075 3.06 ;
+      RECT 5.115 0.79 5.325 3.06 ;
+      RECT 5.625 0.79 5.835 3.06 ;
+      RECT 6.135 0.79 6.345 3.06 ;
+      RECT 6.645 0.79 6.855 3.06 ;
+      POLYGON 4.215 2.255 4.215 3.2 4.19 3.2 4.19 3.36 4.45 3.36 4.45 3.2 4.425 3.2 4.425 2.255 ;
+    LAYER Metal2 ;
+      RECT 0.785 0.87 3.115 1.07 ;
+      RECT 4.565 0.87 6.895 1.07 ;
+      RECT 0 1.64 7.68 2.14 ;
+      RECT 3.215 2.3 4.465 2.5 ;
+  END
+END adamp_x2
+
 MACRO adamp_x4
   CLASS CORE ;
   ORIGIN 0 0 ;
@@ -177,6 +262,119 @@ MACRO adamp_x4
       RECT 5.855 2.3 7.105 2.5 ;
   END
 END adamp_x4
+
+MACRO adamp_x8
+  CLASS CORE ;
+  ORIGIN 0 0 ;
+  FOREIGN adamp_x8 0 0 ;
+  SIZE 23.04 BY 3.78 ;
+  SYMMETRY X Y ;
+  SITE CoreSite ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 10.91 0.4 10.91 0.65 10.935 0.65 10.935 2.545 11.145 2.545 11.145 0.65 11.17 0.65 11.17 0.4 ;
+    END
+  END A
+  PIN A_N
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 11.39 0.4 11.39 0.65 11.415 0.65 11.415 3.2 11.39 3.2 11.39 3.38 11.65 3.38 11.65 3.2 11.625 3.2 11.625 0.65 11.65 0.65 11.65 0.4 ;
+    END
+  END A_N
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 2.385 0.79 2.595 3.06 ;
+    END
+  END Y
+  PIN Y_N
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER Metal1 ;
+        RECT 12.285 0.79 12.495 3.06 ;
+    END
+  END Y_N
+  PIN VA
+    DIRECTION INPUT ;
+    USE CLOCK ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal3 ;
+        RECT 0 1.64 23.04 2.14 ;
+    END
+  END VA
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        RECT 0 3.56 23.04 4 ;
+    END
+  END VDD
+  PIN VSS
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER Metal1 ;
+        POLYGON 0 -0.22 0 0.22 0.88 0.22 0.88 1.29 1.04 1.29 1.04 0.22 1.9 0.22 1.9 1.29 2.06 1.29 2.06 0.22 20.98 0.22 20.98 1.29 21.14 1.29 21.14 0.22 22 0.22 22 1.29 22.16 1.29 22.16 0.22 23.04 0.22 23.04 -0.22 ;
+    END
+  END VSS
+  OBS
+    LAYER Metal1 ;
+      RECT 0.345 0.79 0.555 1.29 ;
+      RECT 1.365 0.79 1.575 1.29 ;
+      RECT 21.465 0.79 21.675 1.29 ;
+      RECT 22.485 0.79 22.695 1.29 ;
+      RECT 2.895 0.79 3.105 3.06 ;
+      RECT 3.405 0.79 3.615 3.06 ;
+      RECT 3.915 0.79 4.125 3.06 ;
+      RECT 4.425 0.79 4.635 3.06 ;
+      RECT 4.935 0.79 5.145 3.06 ;
+      RECT 5.445 0.79 5.655 3.06 ;
+      RECT 5.955 0.79 6.165 3.06 ;
+      RECT 6.465 0.79 6.675 3.06 ;
+      RECT 6.975 0.79 7.185 3.06 ;
+      RECT 7.485 0.79 7.695 3.06 ;
+      RECT 7.995 0.79 8.205 3.06 ;
+      RECT 8.505 0.79 8.715 3.06 ;
+      RECT 9.015 0.79 9.225 3.06 ;
+      RECT 9.525 0.79 9.735 3.06 ;
+      RECT 10.035 0.79 10.245 3.06 ;
+      RECT 10.545 0.79 10.755 3.06 ;
+      RECT 12.795 0.79 13.005 3.06 ;
+      RECT 13.305 0.79 13.515 3.06 ;
+      RECT 13.815 0.79 14.025 3.06 ;
+      RECT 14.325 0.79 14.535 3.06 ;
+      RECT 14.835 0.79 15.045 3.06 ;
+      RECT 15.345 0.79 15.555 3.06 ;
+      RECT 15.855 0.79 16.065 3.06 ;
+      RECT 16.365 0.79 16.575 3.06 ;
+      RECT 16.875 0.79 17.085 3.06 ;
+      RECT 17.385 0.79 17.595 3.06 ;
+      RECT 17.895 0.79 18.105 3.06 ;
+      RECT 18.405 0.79 18.615 3.06 ;
+      RECT 18.915 0.79 19.125 3.06 ;
+      RECT 19.425 0.79 19.635 3.06 ;
+      RECT 19.935 0.79 20.145 3.06 ;
+      RECT 20.445 0.79 20.655 3.06 ;
+      POLYGON 11.895 2.255 11.895 3.2 11.87 3.2 11.87 3.36 12.13 3.36 12.13 3.2 12.105 3.2 12.105 2.255 ;
+    LAYER Metal2 ;
+      RECT 0.305 0.87 10.795 1.07 ;
+      RECT 12.245 0.87 22.735 1.07 ;
+      RECT 0 1.64 23.04 2.14 ;
+      RECT 10.895 2.3 12.145 2.5 ;
+  END
+END adamp_x8
 
 MACRO split_x1
   CLASS CORE ;

@@ -23,6 +23,17 @@ module adamp_x1 (A, A_N, VA, Y, Y_N);
   endspecify
 endmodule
 
+// adamp_x2: adiabatic amplifier, T-gates 2 um / 4 um
+module adamp_x2 (A, A_N, VA, Y, Y_N);
+  input A, A_N, VA;
+  output Y, Y_N;
+
+  // Equal rails while the power-clock is high drive both outputs (see doc/power_clock.rst).
+  wire illegal = VA & (~(A ^ A_N));
+  assign Y = illegal ? 1'bx : (VA & A);
+  assign Y_N = illegal ? 1'bx : (VA & A_N);
+endmodule
+
 // adamp_x4: adiabatic amplifier, T-gates 4 um / 8 um
 module adamp_x4 (A, A_N, VA, Y, Y_N);
   input A, A_N, VA;
@@ -43,6 +54,17 @@ module adamp_x4 (A, A_N, VA, Y, Y_N);
     $setup(A_N, posedge VA, 9.89644);
     $hold(negedge VA, A_N, 11.273);
   endspecify
+endmodule
+
+// adamp_x8: adiabatic amplifier, T-gates 8 um / 16 um
+module adamp_x8 (A, A_N, VA, Y, Y_N);
+  input A, A_N, VA;
+  output Y, Y_N;
+
+  // Equal rails while the power-clock is high drive both outputs (see doc/power_clock.rst).
+  wire illegal = VA & (~(A ^ A_N));
+  assign Y = illegal ? 1'bx : (VA & A);
+  assign Y_N = illegal ? 1'bx : (VA & A_N);
 endmodule
 
 // split_x1: splitter, a static dual-rail source sized for quiet edges

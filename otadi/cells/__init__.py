@@ -7,14 +7,16 @@ from .vatap import vatap
 
 CELLS = {
     "adamp_x1": lambda: amplifier.adamp(1),
+    "adamp_x2": lambda: amplifier.adamp(2),
     "adamp_x4": lambda: amplifier.adamp(4),
+    "adamp_x8": lambda: amplifier.adamp(8),
     "split_x1": split,
     "vatap": vatap,
     "ao21_x1": ao21,
 }
 
-CORE = ("adamp_x1", "adamp_x4", "split_x1", "vatap", "ao21_x1")
-PLANNED = ("adamp_x2", "adamp_x8", "adamp2_x8", "and2_x1", "fill", "tie")
+CORE = ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8", "split_x1", "vatap", "ao21_x1")
+PLANNED = ("adamp2_x8", "and2_x1", "fill", "tie")
 SETS = {
     "core": CORE,
     "all": CORE,

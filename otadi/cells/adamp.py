@@ -8,7 +8,9 @@ PFET_FINGER = 1.0
 # Clamp fingers and finger width per drive, from the sizing benches (doc/sizing.rst).
 CLAMPS = {
     1: (1, 0.30),
+    2: (1, 0.50),
     4: (2, 0.50),
+    8: (4, 0.50),
 }
 
 RATED_LOAD_PF = {1: 0.5, 2: 1.0, 4: 2.0, 8: 4.0}

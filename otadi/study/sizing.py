@@ -20,7 +20,7 @@ BENCH_DIR = Path(__file__).resolve().parents[2] / "benches" / "sizing"
 NETLIST = "cell.spice"
 JOBS_MAX = 3
 
-SIZED_CELLS = ("adamp_x1", "adamp_x4")
+SIZED_CELLS = ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8")
 TGATE_DEVICES = ("MN_Y", "MP_Y")
 TGATE_PORTS = ("A", "A_N", "Y", "VA", "VDD", "VSS")
 CLAMP_DEVICES = ("MC_Y", "MC_YN")
@@ -69,8 +69,11 @@ CORNERS = {
 # The design's own clamp is swept as well, whether listed here or not.
 CLAMP_CANDIDATES = {
     "adamp_x1": [Clamp(1, w) for w in (0.3, 0.35, 0.4, 0.5, 0.6, 0.74)],
+    "adamp_x2": [Clamp(1, w) for w in (0.3, 0.4, 0.5, 0.6, 0.74)] + [Clamp(2, w) for w in (0.3, 0.4)],
     "adamp_x4": [Clamp(1, w) for w in (0.3, 0.5, 0.74)]
     + [Clamp(2, w) for w in (0.3, 0.4, 0.45, 0.5, 0.6, 0.74)],
+    "adamp_x8": [Clamp(2, w) for w in (0.5, 0.74)] + [Clamp(3, w) for w in (0.5, 0.6, 0.74)]
+    + [Clamp(4, w) for w in (0.4, 0.45, 0.5, 0.6)],
 }
 
 RESISTANCE_CORNERS = ("typ", "slow", "fast")
