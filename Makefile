@@ -3,7 +3,7 @@ VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
 SET ?= core
-STRIP_CELLS ?= adamp_x1 adamp_x4 ao21_x1
+STRIP_CELLS ?= adamp_x1 adamp_x2 adamp_x4 adamp_x8 ao21_x1
 STUDY_CELLS ?= adamp_x1 adamp_x4 ao21_x1 split_x1
 
 .PHONY: setup build views char lib block test strip study sizing quiet review signoff clean

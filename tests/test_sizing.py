@@ -54,7 +54,7 @@ def test_cell_decks_run_on_the_kit(tmp_path):
 # Circuit from the description
 
 def test_design_read_from_description():
-    for drive in (1, 4):
+    for drive in (1, 2, 4, 8):
         cell = sizing.description(f"adamp_x{drive}")
         assert sizing.design_clamp(cell) == Clamp(*adamp.CLAMPS[drive])
         assert sizing.rated_load(cell) == pytest.approx(adamp.RATED_LOAD_PF[drive] * 1e-12)
@@ -209,20 +209,42 @@ def bounce_results(name, bounce_of):
     return results
 
 
-def test_report_fails_when_sweep_differs_from_design():
-    design = sizing.design_clamp(sizing.description("adamp_x1"))
-    assert design.width < 0.74
-    results = bounce_results("adamp_x1", lambda clamp: 0.05 if clamp.width >= 0.74 else 0.2)
+@pytest.mark.parametrize("name", sizing.SIZED_CELLS)
+def test_report_fails_when_sweep_differs_from_design(name):
+    design = sizing.design_clamp(sizing.description(name))
+    widest = sizing.candidates(name)[-1]
+    assert design.width < widest.width
+    results = bounce_results(name, lambda clamp: 0.05 if clamp.width >= widest.width else 0.2)
     _, failures = sizing.report(results, list(CORNERS))
-    assert any("adamp_x1: sweep chose 1 x 0.74 um" in failure for failure in failures)
+    assert failures == [f"{name}: sweep chose {widest}, the design has {design}"]
 
 
-def test_report_passes_when_sweep_picks_design():
-    design = sizing.design_clamp(sizing.description("adamp_x1"))
-    results = bounce_results("adamp_x1", lambda clamp: 0.05 if clamp.width >= design.width else 0.2)
-    text, failures = sizing.report(results, list(CORNERS))
+@pytest.mark.parametrize("name, text", [
+    ("adamp_x1", "adamp_x1 clamp: 1 x 0.3 um (0.30 um), as in the design"),
+    ("adamp_x2", "adamp_x2 clamp: 1 x 0.5 um (0.50 um), as in the design"),
+    ("adamp_x4", "adamp_x4 clamp: 2 x 0.5 um (1.00 um), as in the design"),
+    ("adamp_x8", "adamp_x8 clamp: 4 x 0.5 um (2.00 um), as in the design"),
+])
+def test_report_passes_when_sweep_picks_design(name, text):
+    design = sizing.design_clamp(sizing.description(name))
+    results = bounce_results(name, lambda clamp: 0.05 if clamp.width >= design.width else 0.2)
+    report, failures = sizing.report(results, list(CORNERS))
     assert failures == []
-    assert "adamp_x1 clamp: 1 x 0.3 um (0.30 um), as in the design" in text
+    assert text in report
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_adamp_x8_sweep_of_the_run_chooses_its_design_in_either_order(reverse):
+    # Slow and fast peaks of python -m otadi.study.sizing at commit 50735ee, where
+    # 3 x 0.5 um bounces more than the narrower 2 x 0.74 um
+    entries = [(Clamp(2, 0.5), 0.1630, 0.1049), (Clamp(2, 0.74), 0.1252, 0.0725), (Clamp(3, 0.5), 0.1278, 0.0727),
+               (Clamp(4, 0.4), 0.1237, 0.0684), (Clamp(3, 0.6), 0.1114, 0.0612), (Clamp(4, 0.45), 0.1136, 0.0615),
+               (Clamp(4, 0.5), 0.1048, 0.0558), (Clamp(3, 0.74), 0.0940, 0.0499), (Clamp(4, 0.6), 0.0903, 0.0469)]
+    if reverse:
+        entries.reverse()
+    assert sizing.choose_clamp(sweep(*entries)) == Clamp(4, 0.5)
+    entries = [(clamp, 0.1081 if clamp == Clamp(4, 0.5) else slow, fast) for clamp, slow, fast in entries]
+    assert sizing.choose_clamp(sweep(*entries)) == Clamp(3, 0.74)
 
 
 @pytest.mark.parametrize("ratio, fails", [(1.24, False), (1.26, True), (1 / 1.24, False), (1 / 1.26, True)])
@@ -238,7 +260,8 @@ def test_report_checks_bounce_against_hand_figure(ratio, fails):
     assert any("not within 1.25 of the hand figure" in failure for failure in failures) == fails
 
 
-@pytest.mark.parametrize("name, load, fails", [("adamp_x1", 0.5e-12, False), ("adamp_x4", 2e-12, True)])
+@pytest.mark.parametrize("name, load, fails", [("adamp_x1", 0.5e-12, False), ("adamp_x2", 1e-12, True),
+                                              ("adamp_x4", 2e-12, True), ("adamp_x8", 4e-12, True)])
 def test_listed_bounce_miss_is_reported_not_failed(name, load, fails):
     corner = CORNERS["slow"]
     design = sizing.design_clamp(sizing.description(name))

@@ -116,3 +116,35 @@ def test_bounce_ao21_cut_short_prints_no_figure(tmp_path):
     assert "before the last cycle ends" in text
     with pytest.raises(NgspiceError, match="missing output driven_pct"):
         ngspice.parse(text, ("driven_pct", "undriven_pct"))
+
+
+# Amplifier bounce
+
+BOUNCE_DECKS = ["bounce_x1.sp", "bounce_x2.sp", "bounce_x4.sp", "bounce_x8.sp"]
+
+
+def bounce(tmp_path, deck, drive, bump, edit=None):
+    """The deck with Y driven in the first cycle and Y_N in the second, levels changing while VA is low."""
+    return simulate(tmp_path, deck, {"drive": drive, "bump": bump, "level": [0, 0], "gate_bump": [0, 0]},
+                    first_change=50e-9, edit=edit)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["second_worse", "first_worse"])
+@pytest.mark.parametrize("deck", BOUNCE_DECKS)
+def test_bounce_takes_the_worse_cycle_in_either_order(tmp_path, deck, order):
+    drive, bump = [0.97, 0.93][::-order], [0.04, 0.07][::order]
+    values = ngspice.parse(bounce(tmp_path, deck, drive, bump), ("driven_pct", "undriven_pct"))
+    assert values["driven_pct"] == pytest.approx(93, abs=1e-3)
+    assert values["undriven_pct"] == pytest.approx(7, abs=1e-3)
+
+
+@pytest.mark.parametrize("stop, prints", [("40n", False), ("95n", False), ("97n", True)])
+@pytest.mark.parametrize("deck", BOUNCE_DECKS)
+def test_bounce_cut_before_the_second_cycle_ends_prints_no_figure(tmp_path, deck, stop, prints):
+    text = bounce(tmp_path, deck, [1, 1], [0, 0], edit=lambda text: text.replace("tran 10p 116n", f"tran 10p {stop}"))
+    if prints:
+        assert ngspice.parse(text, ("driven_pct", "undriven_pct")) == {"driven_pct": 100, "undriven_pct": 0}
+    else:
+        assert "before the second cycle ends" in text
+        with pytest.raises(NgspiceError, match="missing output"):
+            ngspice.parse(text, ("driven_pct", "undriven_pct"))

@@ -24,7 +24,7 @@ def netlist(name, ports=None):
 def folder(tmp_path):
     extracted = tmp_path / "extracted"
     extracted.mkdir()
-    for name in ("adamp_x1", "adamp_x4", "ao21_x1"):
+    for name in ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8", "ao21_x1"):
         (extracted / f"{name}.spice").write_text(netlist(name))
     return extracted
 
@@ -508,6 +508,39 @@ def test_ao21_load_is_the_rail_of_its_bounce_deck():
     assert strip.rail_of(input_at_typ * 1e-15) <= strip.AO21_LOAD
 
 
+AMPLIFIERS = [name for name in strip.BOUNCE_DECKS if name.startswith("adamp_")]
+
+
+@pytest.mark.parametrize("name", AMPLIFIERS)
+def test_amplifier_bounce_deck_holds_the_rated_load(name):
+    text = strip.BOUNCE_DECKS[name][0].read_text()
+    load = cells.cell(name).rated_load_pf
+    found = {key: float(value) for key, value in re.findall(r"^(Cy|Cy_n|Cpair) \S+ \S+ ([\d.]+)p$", text, re.M)}
+    assert found == pytest.approx({"Cy": 0.7 * load, "Cy_n": 0.7 * load, "Cpair": strip.COUPLED_SHARE * load})
+    assert re.search(rf"^Xdut a a_n y y_n va vdd 0 {name}$", text, re.M)
+
+
+@pytest.mark.parametrize("name", AMPLIFIERS)
+def test_amplifier_bounce_deck_is_a_signoff_bench_with_both_rows(name):
+    config = tomllib.loads(strip.CONFIG.read_text())
+    bench = "bounce_" + name.removeprefix("adamp_")
+    assert {"name": bench, "deck": str(strip.BOUNCE_DECKS[name][0].relative_to(strip.ROOT))} in config["bench"]
+    rows = {row["name"]: row for row in config["spec"] if row.get("cell") == name}
+    assert rows[f"{bench}_undriven"]["figure"] == f"{bench}.undriven_pct"
+    assert rows[f"{bench}_undriven"]["max"] == strip.UNDRIVEN_MAX
+    assert rows[f"{bench}_driven"]["figure"] == f"{bench}.driven_pct"
+    assert rows[f"{bench}_driven"]["min"] == strip.DRIVEN_MIN
+
+
+def test_make_strip_covers_every_power_clocked_cell_of_the_library():
+    config = tomllib.loads(strip.CONFIG.read_text())
+    clocked = [name for name in config["library"]["cells"] if cells.cell(name).power_clocks and name != "vatap"]
+    makefile = (strip.ROOT / "Makefile").read_text()
+    listed = re.search(r"^STRIP_CELLS \?= (.*)$", makefile, re.M).group(1).split()
+    assert sorted(listed) == sorted(clocked)
+    assert set(strip.CELLS) <= set(listed) and set(listed) <= set(strip.BOUNCE_DECKS)
+
+
 # figures
 
 def strip_results(runs, rms_y, rms_y_n, rise=10.002 * NS):
@@ -532,7 +565,7 @@ def test_strip_figures_take_the_worse_rail_in_either_order(folder, rms_y, rms_y_
     assert entry["rms_mA"] == pytest.approx(1.02 * 0.19796, rel=1e-3)
     assert entry["peak_mA"] == pytest.approx(1.1 * 1.02 * 0.19796, rel=1e-3)
     checks, faults = strip.hand_check(figures)
-    assert faults == [] and all(check["agrees"] for check in checks.values())
+    assert faults == [] and all(check["agrees"] for check in checks["adamp_x4"].values())
 
 
 def test_strip_figures_flag_a_short_transition(folder):
@@ -547,10 +580,32 @@ def test_hand_check_flags_twice_the_current(folder):
     runs = strip.strip_runs(["adamp_x4"], folder)
     figures, _ = strip.strip_figures(runs, strip_results(runs, 2.0, 2.0))
     checks, faults = strip.hand_check(figures)
-    assert len(faults) == 2 and not any(check["agrees"] for check in checks.values())
+    assert len(faults) == 2 and not any(check["agrees"] for check in checks["adamp_x4"].values())
 
 
-SETTING = strip.Setting(widths={"adamp_x1": 5.76, "adamp_x4": 12.96, "ao21_x1": 24.48, "vatap": 2.88},
+@pytest.mark.parametrize("scale, agrees", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_hand_check_holds_every_amplifier_at_its_limit(folder, scale, agrees):
+    runs = strip.strip_runs(["adamp_x4", "adamp_x8"], folder)
+    figures, _ = strip.strip_figures(runs, strip_results(runs, 1.0, 1.0))
+    for entry in figures["adamp_x8"].values():
+        entry["rms_mA"] *= scale
+    checks, faults = strip.hand_check(figures)
+    assert all(check["agrees"] for check in checks["adamp_x4"].values())
+    assert all(check["agrees"] == agrees for check in checks["adamp_x8"].values())
+    assert len(faults) == (0 if agrees else 2) and all(fault.startswith("adamp_x8 ") for fault in faults)
+
+
+def test_hand_check_leaves_out_the_gate_with_its_own_charge(folder):
+    runs = strip.strip_runs(["adamp_x4", "ao21_x1"], folder)
+    figures, _ = strip.strip_figures(runs, strip_results(runs, 1.0, 1.0))
+    for entry in figures["ao21_x1"].values():
+        entry["rms_mA"] *= 2
+    checks, faults = strip.hand_check(figures)
+    assert list(checks) == ["adamp_x4"] and faults == []
+
+
+SETTING = strip.Setting(widths={"adamp_x1": 5.76, "adamp_x2": 7.68, "adamp_x4": 12.96, "adamp_x8": 23.04,
+                                "ao21_x1": 24.48, "vatap": 2.88},
                         sheet=0.073, vatap_ohm=4.0, cuts=(0.3357e-3,) * 6, fewer=(0.4017e-3,) * 5)
 
 
@@ -583,9 +638,33 @@ def test_strip_rule_takes_the_densest_cell_in_either_order(x1, x4):
     assert rule["ideal_pitch_um"] == pytest.approx(2e-3 / max(x1 / 5.76, x4 / 12.96))
 
 
+@pytest.mark.parametrize("x4, x8", [(0.1975e-3, 0.3943e-3), (0.1975e-3, 0.3e-3)])
+def test_strip_rule_takes_the_denser_of_adamp_x4_and_adamp_x8_in_either_order(x4, x8):
+    figures = {"adamp_x8": {"linear": {"rms_mA": x8 * 1e3}}, "adamp_x4": {"linear": {"rms_mA": x4 * 1e3}}}
+    rule = strip.strip_rule(figures, SETTING)
+    densest, width = ("adamp_x8", 23.04) if x8 / 23.04 > x4 / 12.96 else ("adamp_x4", 12.96)
+    assert rule["densest"] == densest
+    assert rule["pitch_densest"] == math.floor((rule["pitch_um"] - 2.88) / width)
+    assert rule["drivers_per_piece_by_cell"] == {"adamp_x8": math.floor(1e-3 / x8), "adamp_x4": 5}
+
+
+@pytest.mark.parametrize("rms, count", [(0.5e-3, 2), (0.5001e-3, 1), (0.3943e-3, 2), (0.3333e-3, 3)])
+def test_adamp_x8_beyond_the_last_vatap_at_the_piece_limit(rms, count):
+    figures = {"adamp_x4": {"linear": {"rms_mA": 0.1975}}, "adamp_x8": {"linear": {"rms_mA": rms * 1e3}}}
+    assert strip.strip_rule(figures, SETTING)["drivers_per_piece_by_cell"]["adamp_x8"] == count
+
+
 def test_strip_rule_of_one_driver_past_the_piece_limit_fails():
     with pytest.raises(StripError, match="above the piece limit"):
         strip.strip_rule({"adamp_x4": {"linear": {"rms_mA": 1.0001}, "sine": {"rms_mA": 0.5}}}, SETTING)
+
+
+def test_strip_rule_of_another_cell_past_the_piece_limit_fails():
+    figures = {"adamp_x4": {"linear": {"rms_mA": 0.1975}}, "adamp_x8": {"linear": {"rms_mA": 1.0001}}}
+    with pytest.raises(StripError, match="one adamp_x8 draws more than 1 mA RMS"):
+        strip.strip_rule(figures, SETTING)
+    figures["adamp_x8"]["linear"]["rms_mA"] = 1.0
+    assert strip.strip_rule(figures, SETTING)["drivers_per_piece_by_cell"]["adamp_x8"] == 1
 
 
 def test_strip_rule_without_a_width_fails():

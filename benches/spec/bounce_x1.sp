@@ -16,6 +16,15 @@ Cpair y y_n 0.15p
 .control
 tran 10p 116n
 
+* ngspice cuts a window that runs past the end of the run short without a word
+let run_end = time[length(time) - 1]
+let last_stop = 96e-9
+let complete = 1
+if run_end < last_stop
+  echo "bounce_x1: the run ends at $&run_end s, before the second cycle ends at $&last_stop s, so no figure is printed"
+  let complete = 0
+end
+
 * Y drives in the first cycle, Y_N in the second
 meas tran first_driven max v(y) from=0 to=46.5n
 meas tran first_undriven max v(y_n) from=0 to=46.5n
@@ -32,7 +41,9 @@ if second_driven < first_driven
 end
 let undriven_pct = 100 * undriven / v(vdd)[0]
 let driven_pct = 100 * driven / v(vdd)[0]
-echo "undriven_pct = $&undriven_pct"
-echo "driven_pct = $&driven_pct"
+if complete
+  echo "undriven_pct = $&undriven_pct"
+  echo "driven_pct = $&driven_pct"
+end
 .endc
 .end

@@ -17,8 +17,8 @@ LIMIT = 0.25
 LOAD = 2.0
 TRANSITIONS = (10.0, 50.0, 200.0)
 
-# Average T-gate resistance in ohm over the swing, from "Sizing of adamp_x1 and
-# adamp_x4", section T-gate resistance.
+# Average T-gate resistance in ohm over the swing, from "Sizing of the adamp
+# family", section T-gate resistance.
 RESISTANCE = {
     (CELL, "typ"): 561.0,
     (CELL, "slow"): 1052.0,

@@ -1,4 +1,4 @@
-"""Schematic-level sizing benches for the T-gates and clamps of adamp_x1 and adamp_x4."""
+"""Schematic-level sizing benches for the T-gates and clamps of the adamp family."""
 
 from __future__ import annotations
 

@@ -35,15 +35,19 @@ BOUNCE_CORNERS = ("fast", "fast_1p65")
 # so by default it runs at fast only, the corner of finding R2.
 SHORT_CORNERS = {"ao21_x1": ("fast",)}
 
-CELLS = ("adamp_x1", "adamp_x4")
+CELLS = ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8")
 REFERENCE = "adamp_x4"
+# Cells whose load is a plain capacitor, so that C V / T holds their RMS current
+HAND_CELLS = ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8")
 NETLIST = "cell.spice"
 RESULTS = "strip.json"
 
 SPEC = ROOT / "benches" / "spec"
 BOUNCE_DECKS = {
     "adamp_x1": (SPEC / "bounce_x1.sp", ("adamp_x1",)),
+    "adamp_x2": (SPEC / "bounce_x2.sp", ("adamp_x2",)),
     "adamp_x4": (SPEC / "bounce_x4.sp", ("adamp_x4",)),
+    "adamp_x8": (SPEC / "bounce_x8.sp", ("adamp_x8",)),
     "ao21_x1": (SPEC / "bounce_ao21.sp", ("ao21_x1", "adamp_x4")),
 }
 
@@ -490,18 +494,19 @@ def strip_figures(runs, results):
 
 
 def hand_check(figures):
-    """The reference cell's RMS against C V / T for each waveform."""
+    """The RMS of every amplifier in the run against C V / T for each waveform."""
     if REFERENCE not in figures:
         raise StripError(f"{REFERENCE} is not in the cell list; the piece count and the hand check need it")
     checks, faults = {}, []
-    for waveform, entry in figures[REFERENCE].items():
-        hand = hand_rms(entry["load_pF"] * 1e-12, entry["swing_V"], entry["full_ns"] * 1e-9, waveform)
-        ratio = entry["rms_mA"] * 1e-3 / hand
-        holds = agrees(entry["rms_mA"] * 1e-3, hand)
-        checks[waveform] = {"hand_mA": hand * 1e3, "ratio": ratio, "agrees": holds}
-        if not holds:
-            faults.append(f"{REFERENCE} {waveform}: RMS {entry['rms_mA']:.4f} mA is {ratio:.3f} times "
-                          f"the hand figure, outside {HAND_TOLERANCE:.0%}")
+    for name in (name for name in figures if name in HAND_CELLS):
+        for waveform, entry in figures[name].items():
+            hand = hand_rms(entry["load_pF"] * 1e-12, entry["swing_V"], entry["full_ns"] * 1e-9, waveform)
+            ratio = entry["rms_mA"] * 1e-3 / hand
+            holds = agrees(entry["rms_mA"] * 1e-3, hand)
+            checks.setdefault(name, {})[waveform] = {"hand_mA": hand * 1e3, "ratio": ratio, "agrees": holds}
+            if not holds:
+                faults.append(f"{name} {waveform}: RMS {entry['rms_mA']:.4f} mA is {ratio:.3f} times "
+                              f"the hand figure, outside {HAND_TOLERANCE:.0%}")
     return checks, faults
 
 
@@ -578,6 +583,11 @@ def strip_rule(figures, setting):
             raise StripError(f"the LEF has no width of {name}")
         densities[name] = max(entry["rms_mA"] for entry in shapes.values()) * 1e-3 / setting.widths[name]
     densest, density = worst(densities)
+    beyond = {name: drivers_per_piece(max(entry["rms_mA"] for entry in shapes.values()) * 1e-3)
+              for name, shapes in figures.items()}
+    for name, alone in beyond.items():
+        if alone < 1:
+            raise StripError(f"one {name} draws more than {PIECE_LIMIT * 1e3:g} mA RMS, above the piece limit")
     for name in ("vatap", REFERENCE):
         if name not in setting.widths:
             raise StripError(f"the LEF has no width of {name}")
@@ -596,12 +606,14 @@ def strip_rule(figures, setting):
         raise StripError("the vatap has no cuts")
     return {"waveform": waveform, "drivers_per_piece": count, "end_piece_mA": count * worst_rms * 1e3,
             "drivers_per_piece_by_waveform": {shape: drivers_per_piece(value) for shape, value in rms.items()},
+            "drivers_per_piece_by_cell": beyond,
             "density_uA_per_um": {name: value * 1e6 for name, value in densities.items()},
             "densest": densest, "sheet_ohm": setting.sheet, "vatap_ohm": setting.vatap_ohm, "feed_ohm": FEED_OHM,
             "ideal_pitch_um": ideal, "ideal_pitch_drivers": between(ideal),
             "ideal_pitch_worst_mA": worst_current(placed(ideal)) * 1e3,
             "ideal_pitch_end_stretch_um": ideal_end,
             "pitch_um": pitch, "pitch_drivers": between(pitch),
+            "pitch_densest": math.floor(round((pitch - setting.widths["vatap"]) / setting.widths[densest], 9)),
             "pitch_worst_mA": worst_current(placed(pitch)) * 1e3,
             "pitch_end_piece_mA": abs(placed(pitch)[0].current) * 1e3,
             "end_stretch_um": end, "end_stretch_drivers": between(end),
@@ -674,20 +686,24 @@ def report_strip(strip, hand, rule):
                          f" {entry['full_ns']:6.2f} ns {low:7.3f} to {high:7.3f} ns"
                          f" {entry['peak_mA']:.4f}mA {entry['rms_mA']:.4f}mA")
     lines.append("")
-    for waveform, check in hand.items():
-        lines.append(f"  {REFERENCE} {waveform}: RMS {strip[REFERENCE][waveform]['rms_mA']:.4f} mA against "
-                     f"{check['hand_mA']:.4f} mA by hand, ratio {check['ratio']:.3f}, "
-                     f"{'agrees' if check['agrees'] else 'DISAGREES'} within {HAND_TOLERANCE:.0%}")
+    for name, checks in hand.items():
+        for waveform, check in checks.items():
+            lines.append(f"  {name} {waveform}: RMS {strip[name][waveform]['rms_mA']:.4f} mA against "
+                         f"{check['hand_mA']:.4f} mA by hand, ratio {check['ratio']:.3f}, "
+                         f"{'agrees' if check['agrees'] else 'DISAGREES'} within {HAND_TOLERANCE:.0%}")
     lines += ["", f"Strip rule, worst placement of at most {rule['density_uA_per_um'][rule['densest']]:.2f} uA per um "
               f"({rule['densest']}), strip at {rule['sheet_ohm'] * 1e3:g} mohm per square, vatap at "
               f"{rule['vatap_ohm']:g} ohm, feed at {rule['feed_ohm']:g} ohm", "",
               f"  beyond a row's last vatap one piece may feed at most {rule['drivers_per_piece']} {REFERENCE} "
-              f"({rule['waveform']} ramps, {rule['end_piece_mA']:.3f} mA against {PIECE_LIMIT * 1e3:g} mA)",
+              f"({rule['waveform']} ramps, {rule['end_piece_mA']:.3f} mA against {PIECE_LIMIT * 1e3:g} mA); "
+              "of one cell alone " + ", ".join(f"{count} {name}" for name, count
+                                              in rule["drivers_per_piece_by_cell"].items()),
               f"  ideal vataps {rule['ideal_pitch_um']:.1f} um apart ({rule['ideal_pitch_drivers']} {REFERENCE} "
               f"between two) hold 1 mA; through the network the worst piece carries "
               f"{rule['ideal_pitch_worst_mA']:.3f} mA, and with the others at that pitch an end stretch of "
               f"{rule['ideal_pitch_end_stretch_um']:.1f} um holds the end piece only",
-              f"  vatap pitch {rule['pitch_um']:.1f} um ({rule['pitch_drivers']} {REFERENCE} between two): "
+              f"  vatap pitch {rule['pitch_um']:.1f} um ({rule['pitch_drivers']} {REFERENCE} or "
+              f"{rule['pitch_densest']} {rule['densest']} between two): "
               f"worst piece {rule['pitch_worst_mA']:.3f} mA, end piece {rule['pitch_end_piece_mA']:.3f} mA; "
               f"the end stretch may reach {rule['end_stretch_um']:.1f} um ({rule['end_stretch_drivers']} {REFERENCE})",
               f"  vatap: {rule['vatap_vias']} Via3, worst cut {rule['cut_mA']:.4f} mA with "

@@ -1,4 +1,4 @@
-* Behavioural stand-ins for ao21_x1 and adamp_x4 in the specification decks.
+* Behavioural stand-ins for ao21_x1 and the amplifiers in the specification decks.
 * Each output follows its power-clock scaled by a global level that the test sets per cycle.
 .global drive bump level gate_bump
 
@@ -12,4 +12,22 @@ BY_N Y_N VSS V = V(VA) * ((V(A1) > V(VDD) / 2 && V(A2) > V(VDD) / 2) || V(B) > V
 BY Y VSS V = V(VA) * (V(A) > V(VDD) / 2 ? V(drive) : V(bump))
 BY_N Y_N VSS V = V(VA) * (V(A_N) > V(VDD) / 2 ? V(drive) : V(bump))
 BVA VA VSS I = 1m * V(VA) * (V(A) + V(A_N)) / V(VDD)
+.ends
+
+* adamp_x1 as adamp_x4, for its bounce deck
+.subckt adamp_x1 A A_N Y Y_N VA VDD VSS
+BY Y VSS V = V(VA) * (V(A) > V(VDD) / 2 ? V(drive) : V(bump))
+BY_N Y_N VSS V = V(VA) * (V(A_N) > V(VDD) / 2 ? V(drive) : V(bump))
+.ends
+
+* adamp_x2 as adamp_x4, for its bounce deck
+.subckt adamp_x2 A A_N Y Y_N VA VDD VSS
+BY Y VSS V = V(VA) * (V(A) > V(VDD) / 2 ? V(drive) : V(bump))
+BY_N Y_N VSS V = V(VA) * (V(A_N) > V(VDD) / 2 ? V(drive) : V(bump))
+.ends
+
+* adamp_x8 as adamp_x4, for its bounce deck
+.subckt adamp_x8 A A_N Y Y_N VA VDD VSS
+BY Y VSS V = V(VA) * (V(A) > V(VDD) / 2 ? V(drive) : V(bump))
+BY_N Y_N VSS V = V(VA) * (V(A_N) > V(VDD) / 2 ? V(drive) : V(bump))
 .ends
