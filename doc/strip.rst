@@ -15,17 +15,18 @@ from it, and the bounce of the extracted cells at the fast corners, which the
 sign-off corners do not cover (findings S4, C4, R6, R2, D4, E1, E2 and E5 of
 the design review).
 
-Every figure below was made by one run of ``make strip``, which runs
-``signoff extract signoff/otadi.toml adamp_x1 adamp_x4 ao21_x1`` and then
-``python -m otadi.study.strip --out build/strip --cell adamp_x1 --cell adamp_x4
---cell ao21_x1`` on the netlists that signoff extract writes into
+Every figure below was made by one run of ``make strip`` at commit 5cdfdcd,
+which runs ``signoff extract signoff/otadi.toml adamp_x1 adamp_x2 adamp_x4
+adamp_x8 ao21_x1`` and then ``python -m otadi.study.strip --out build/strip
+--cell adamp_x1 --cell adamp_x2 --cell adamp_x4 --cell adamp_x8 --cell
+ao21_x1`` on the netlists that signoff extract writes into
 ``build/extracted/``. The decks are in ``benches/strip/``, and the runs use the
 project's ngspice runner with one thread each, two at a time. The runner
 prints the tables below and writes them into ``build/strip/strip.json``, with
 its faults and a pass flag. It exits non-zero when a run fails, a measured
 value is missing or garbled, or a limit below is missed. Pinned to two cores
-(``taskset -c 0,1``) on a machine with other work running, the target took
-79 s.
+(``taskset -c 4,5``) on a machine with other work running, the target took
+70 s.
 
 Strip bench
 -----------
@@ -46,8 +47,14 @@ architecture sets the strip rule.
    * - adamp_x1
      - 0.5 pF
      - rated load of the circuit description
+   * - adamp_x2
+     - 1 pF
+     - rated load of the circuit description
    * - adamp_x4
      - 2 pF
+     - rated load of the circuit description
+   * - adamp_x8
+     - 4 pF
      - rated load of the circuit description
    * - ao21_x1
      - 26 fF
@@ -58,8 +65,8 @@ specification benches adds 20 um of Metal2 (1.48 fF) and couples 30% of the
 whole rail to the other rail, which makes 25.4 fF at typ. The runner measures
 the input of the extracted adamp_x4 at each corner it uses, as the charge into
 A over a 10 ns ramp of A with VA and A_N at 0, which is the state while a
-leading stage drives it. It gave 16.22 fF at fast_1p65 and 16.15 fF at fast.
-With the wire and the coupled share that is at most 25.28 fF, and the runner
+leading stage drives it. It gave 16.26 fF at fast_1p65 and 16.19 fF at fast.
+With the wire and the coupled share that is at most 25.34 fF, and the runner
 fails if a corner's rail comes to more than 26 fF.
 
 The ramps are set by their 20 to 80% transition of 10 ns, the rated minimum.
@@ -70,51 +77,42 @@ full ramp up to a 10 ps step, so the ramps are 16.67 ns and 24.42 ns long. A
 measures the rising and the falling transition of its own VA node in the last
 period and fails if either lies outside 10 to 200 ns.
 
+Every run measured a VA transition of 10.002 ns on the linear ramps and
+10.005 ns on the sine ramps.
+
 .. list-table:: VA current, extracted cells, fast_1p65, ramps back to back
    :header-rows: 1
 
    * - Cell
-     - Ramp
-     - Full ramp
-     - Measured transition
-     - Peak
-     - RMS
+     - Linear, 16.67 ns, peak
+     - Linear RMS
+     - Sine, 24.42 ns, peak
+     - Sine RMS
    * - adamp_x1
-     - linear
-     - 16.67 ns
-     - 10.002 ns
      - 0.0538 mA
      - 0.0495 mA
-   * - adamp_x1
-     - sine
-     - 24.42 ns
-     - 10.005 ns
      - 0.0548 mA
      - 0.0381 mA
+   * - adamp_x2
+     - 0.1074 mA
+     - 0.0989 mA
+     - 0.1093 mA
+     - 0.0762 mA
    * - adamp_x4
-     - linear
-     - 16.67 ns
-     - 10.002 ns
      - 0.2147 mA
      - 0.1975 mA
-   * - adamp_x4
-     - sine
-     - 24.42 ns
-     - 10.005 ns
      - 0.2184 mA
      - 0.1522 mA
+   * - adamp_x8
+     - 0.4291 mA
+     - 0.3943 mA
+     - 0.4364 mA
+     - 0.3043 mA
    * - ao21_x1
-     - linear
-     - 16.67 ns
-     - 10.002 ns
-     - 0.0073 mA
-     - 0.0071 mA
-   * - ao21_x1
-     - sine
-     - 24.42 ns
-     - 10.005 ns
      - 0.0078 mA
-     - 0.0054 mA
+     - 0.0076 mA
+     - 0.0084 mA
+     - 0.0058 mA
 
 At the same transition a linear ramp is shorter than a sine ramp, so it draws
 the larger RMS current. The strip rule below takes the linear figure, which
@@ -129,24 +127,38 @@ C dV/dt throughout. For a linear full ramp T the current is C V / T in each
 ramp, with a reversed sign on the way down, so its RMS is C V / T. For a sine
 ramp the current is (pi/2) (C V / T) sin(pi t / T), whose RMS is
 pi / (2 sqrt 2) times C V / T, or 1.111 C V / T. The runner compares the RMS
-of adamp_x4 with these figures for its rated 2 pF alone and fails outside 5%.
-That catches a factor of 2, the transition taken for the full ramp (a factor
-of 1.67 or 2.44) and the formula of the other shape (11%).
+of every amplifier with these figures for its rated load alone and fails
+outside 5%. That catches a factor of 2, the transition taken for the full ramp
+(a factor of 1.67 or 2.44) and the formula of the other shape (11%). ao21_x1 is
+left out, since its own charge is most of its current.
 
-.. list-table:: adamp_x4, 2 pF, 1.65 V
+.. list-table:: RMS against the C V / T form at the rated load, 1.65 V
    :header-rows: 1
 
-   * - Ramp
-     - Simulated RMS
-     - C V / T form
+   * - Cell
+     - Linear, C V / T form
      - Ratio
-   * - linear, 16.67 ns
-     - 0.1975 mA
+     - Sine, C V / T form
+     - Ratio
+   * - adamp_x1
+     - 0.0495 mA
+     - 1.001
+     - 0.0375 mA
+     - 1.016
+   * - adamp_x2
+     - 0.0990 mA
+     - 0.999
+     - 0.0750 mA
+     - 1.015
+   * - adamp_x4
      - 0.1980 mA
      - 0.998
-   * - sine, 24.42 ns
-     - 0.1522 mA
      - 0.1501 mA
+     - 1.014
+   * - adamp_x8
+     - 0.3959 mA
+     - 0.996
+     - 0.3002 mA
      - 1.014
 
 Strip rule and Via3 count
@@ -174,8 +186,34 @@ is the sum of the drivers' currents, each times a coefficient of its position
 that is linear along each piece. The worst placement fills every position
 whose coefficient has one sign, and the function integrates that exactly.
 rho_max is the largest RMS current per um of cell width of the cells that the
-bench runs, 15.24 uA per um for adamp_x4 (0.1975 mA over 12.96 um), against
-8.59 uA per um for adamp_x1 and 0.29 uA per um for ao21_x1.
+bench runs. The drive family draws more current per um the larger the drive,
+because the T-gates and the load double from one drive to the next while the
+cell's fixed parts do not.
+
+.. list-table:: RMS current per um of cell width, linear ramps
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Current per um
+   * - adamp_x1
+     - 5.76 um
+     - 8.60 uA
+   * - adamp_x2
+     - 7.68 um
+     - 12.88 uA
+   * - adamp_x4
+     - 12.96 um
+     - 15.24 uA
+   * - adamp_x8
+     - 23.04 um
+     - 17.11 uA
+   * - ao21_x1
+     - 24.48 um
+     - 0.31 uA
+
+adamp_x8 therefore sets rho_max, 12% above adamp_x4, which set it before
+adamp_x8 was drawn.
 
 The rule takes the strip at the lowest sheet resistance that the kit gives for
 Metal3, 73 mohm per square in the low-resistance corner of its Magic
@@ -193,32 +231,37 @@ be derived again with it.
    * - Rule
      - Pitch
      - adamp_x4 between two vataps
+     - adamp_x8 between two vataps
      - Worst piece, worst placement
    * - Ideal vataps, 2 x 1 mA / rho_max
-     - 131.2 um
-     - 9
-     - 1.177 mA
-   * - Network
-     - 108.5 um
+     - 116.9 um
      - 8
+     - 4
+     - 1.196 mA
+   * - Network
+     - 94.6 um
+     - 7
+     - 3
      - 0.999 mA
 
-The adamp_x4 counts are those that fit in the pitch beside one 2.88 um vatap.
-At 131.2 um the worst piece lies beside a vatap whose stretch on its other
-side is empty. That vatap then also draws on the vatap beyond the empty
-stretch, and its loaded side takes 1.177 mA. Shortening the end stretches alone
-does not help. With the other stretches at 131.2 um, an end stretch of 107.9 um
-holds the piece next to the end vatap to 1 mA, while the pieces beside empty
-stretches stay at 1.177 mA. The rule is therefore that evenly spaced vataps
-stand at most 108.5 um apart, the first and the last at the ends of the row.
-At that pitch the piece next to an end vatap carries at most 0.970 mA, less
-than the pieces beside empty stretches, so the end stretches need no shorter
-pitch of their own. With the other stretches at 108.5 um an end stretch of up
-to 113.1 um keeps its end piece within 1 mA. Unevenly spaced vataps are checked
+The counts are those that fit in the pitch beside one 2.88 um vatap. At
+116.9 um the worst piece lies beside a vatap whose stretch on its other side
+is empty. That vatap then also draws on the vatap beyond the empty stretch,
+and its loaded side takes 1.196 mA. Shortening the end stretches alone does
+not help. With the other stretches at 116.9 um, an end stretch of 93.9 um holds
+the piece next to the end vatap to 1 mA, while the pieces beside empty
+stretches stay at 1.196 mA. The rule is therefore that evenly spaced vataps
+stand at most 94.6 um apart, the first and the last at the ends of the row.
+Before adamp_x8 was drawn, adamp_x4 set rho_max and the pitch was 108.5 um.
+At 94.6 um the piece next to an end vatap carries at most 0.963 mA, less than
+the pieces beside empty stretches, so the end stretches need no shorter pitch
+of their own. With the other stretches at 94.6 um an end stretch of up to
+99.6 um keeps its end piece within 1 mA. Unevenly spaced vataps are checked
 with ``worst_placement`` on their own positions, since a short stretch beside
 a long one strengthens the vatap between them. Cells beyond a row's last
-vatap all draw through the piece next to it, which may therefore feed at most
-five adamp_x4, 0.988 mA (finding D4).
+vatap all draw through the piece next to it, whose RMS currents must add up
+to at most 1 mA (finding D4). Of one cell alone that is 20 adamp_x1,
+10 adamp_x2, 5 adamp_x4 (0.988 mA) or 2 adamp_x8 (0.789 mA).
 
 The tests hold the reviewer's cases with the reviewer's values, a strip of
 88 mohm per square and vataps of 4 ohm. For the first row below, whose
@@ -260,7 +303,8 @@ parallel. The values are those of the kit's technology LEF, 20 ohm a Via3 and
 0.103 ohm a square of Metal3 and of Metal4. The outer cuts carry the most,
 because the track adds resistance in front of the inner ones. Each cut's
 current grows with the current from either side, so 1 mA from each side is the
-worst case that the piece limit allows.
+worst case that the piece limit allows. The cut count therefore does not
+depend on the cells of the row, and adamp_x8 leaves it at six.
 
 .. list-table:: Worst cut with 1 mA from each side
    :header-rows: 1
@@ -321,8 +365,8 @@ they bound every period at that transition.
 Bounce at the fast corners
 --------------------------
 
-The bounce rows of the sign-off run the specification decks of adamp_x1 and
-adamp_x4 at typ and slow, the corners of the locked limits. The fast corner of
+The bounce rows of the sign-off run the specification decks of the four
+amplifiers at typ and slow, the corners of the locked limits. The fast corner of
 finding R2 is run here by the project's own runner rather than by a second
 sign-off configuration, which would need a locked limits file of its own. The
 runner renders the decks unchanged for ngspice with the ff models at -40 C and
@@ -334,43 +378,59 @@ case. ao21_x1 runs the deck of its specification rows, ten cycles with an
 extracted adamp_x4 as its load, which takes about 70 s a corner. It runs at
 fast only by default, and ``--corner`` sets the corners of every cell.
 
-.. list-table:: Bounce on a coupled pair, extracted cells
+.. list-table:: Undriven rail on a coupled pair, extracted cells, in % of VDD
    :header-rows: 1
 
    * - Cell
-     - Corner
-     - Undriven rail
-     - Driven rail
-   * - adamp_x1
      - fast, 1.32 V
+     - fast_1p65
+   * - adamp_x1
      - 3.57%
-     - 100.00%
-   * - adamp_x1
-     - fast_1p65
      - 2.54%
-     - 100.00%
+   * - adamp_x2
+     - 4.41%
+     - 3.21%
    * - adamp_x4
-     - fast, 1.32 V
      - 4.51%
-     - 100.00%
-   * - adamp_x4
-     - fast_1p65
      - 3.31%
-     - 100.00%
+   * - adamp_x8
+     - 4.65%
+     - 3.46%
    * - ao21_x1
-     - fast, 1.32 V
-     - 0.21%
-     - 100.00%
+     - 0.22%
+     - not run
+
+The driven rail reached 100.00% of VDD in every run.
 
 Two comparisons hold these figures. With ``--case bounce --corner typ --corner
-slow`` on the same extraction, the runner gave the figures of the sign-off's
-bounce rows from ``signoff run signoff/otadi.toml --only spec`` to every
-printed digit (5.25793%, 8.61969%, 6.39504% and 9.88397% undriven for adamp_x1
-and adamp_x4 at typ and slow). At fast, the schematic-level bench of
-``python -m otadi.study.sizing``, which ramps VA the same way, gave 45.8 mV for
-adamp_x1 and 55.8 mV for adamp_x4 (Sizing of adamp_x1 and adamp_x4, section
-Clamp width). The extracted cells give 47.1 mV and 59.5 mV, 1.03 and 1.07
-times those.
+slow`` for the four amplifiers on the same extraction, the runner gave the
+figures of ``signoff sim signoff/otadi.toml bounce_x1 bounce_x2 bounce_x4
+bounce_x8`` to every printed digit.
+
+.. list-table:: Undriven rail in the sign-off's bounce rows, extracted cells, in % of VDD
+   :header-rows: 1
+
+   * - Cell
+     - typ
+     - slow
+   * - adamp_x1
+     - 5.25795
+     - 8.6197
+   * - adamp_x2
+     - 6.29957
+     - 9.81929
+   * - adamp_x4
+     - 6.39499
+     - 9.88394
+   * - adamp_x8
+     - 6.52325
+     - 9.95544
+
+At fast, the schematic-level bench of ``python -m otadi.study.sizing``, which
+ramps VA the same way, gave 45.8 mV for adamp_x1 and 55.8 mV for adamp_x2,
+adamp_x4 and adamp_x8 (Sizing of the adamp family, section Clamp width). The
+extracted cells give 47.1 mV, 58.3 mV, 59.6 mV and 61.4 mV, 1.03, 1.04, 1.07
+and 1.10 times those. The layout adds more to the larger cells.
 
 What was not run
 ----------------
@@ -381,8 +441,8 @@ In the strip bench each cell is driven from an ideal VA source, and the
 strip's resistance enters only the network of the strip rule, which treats the
 drivers as current sources and leaves out the capacitance of the strip and of
 the vatap. The network is solved with RMS currents, which add only for drivers
-in phase on one ramp. Only adamp_x1, adamp_x4 and ao21_x1 are covered, since
-the other power-clocked cells are not drawn. No routed database exists, so no
+in phase on one ramp. Only adamp_x1, adamp_x2, adamp_x4, adamp_x8 and ao21_x1
+are covered, since the other power-clocked cells are not drawn. No routed database exists, so no
 check solves the vataps of a placed row, no strap feed resistance is known,
 and the cells' own VA vias below the strip are not sized from these figures.
 The ladder of the Via3 array is a one-dimensional model of the pad and the
