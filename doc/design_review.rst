@@ -129,9 +129,10 @@ Findings of the first review
        compared once with a hand calculation, and a check on the routed
        database that sums the drivers on each segment.
      - Partly. ``make strip`` prints the peak and RMS VA current of the
-       extracted adamp_x1, adamp_x4 and ao21_x1 at fast 1.65 V, compares the
-       adamp_x4 RMS with C V / T within 5%, and derives the vatap pitch of
-       108.5 um and six Via3 per vatap. ``otadi block`` sums the placed
+       extracted adamp_x1, adamp_x2, adamp_x4, adamp_x8 and ao21_x1 at fast
+       1.65 V, compares the RMS of each adamp with C V / T within 5%, and
+       derives the vatap pitch of 94.6 um, which adamp_x8 sets, and six Via3
+       per vatap. ``otadi block`` sums the placed
        drivers on each piece of strip, each Via3 array and each strap segment
        of the routed bus8. The other corners and the cells not drawn are not
        covered.
@@ -613,9 +614,9 @@ straps was run.
      - The vatap pitch is a length, set so that no placement of the band's
        cells at their highest RMS current per um puts more than 1 mA on a
        piece.
-     - ``otadi.study.strip.worst_placement`` and the pitch it gives, 108.5 um for
-       evenly spaced vataps, where 2 mA over 15.24 uA per um, 131.2 um, puts
-       1.177 mA on a piece. Ten adamp_x4 packed against one vatap of a
+     - ``otadi.study.strip.worst_placement`` and the pitch it gives, 94.6 um for
+       evenly spaced vataps with adamp_x8 at 17.11 uA per um, where 2 mA over
+       that current per um, 116.9 um, puts 1.196 mA on a piece. Ten adamp_x4 packed against one vatap of a
        300 um stretch fail in ``tests/test_strip.py``.
      - Partly. The final-database check runs each placed row with its real
        vatap positions, but with no strap feed resistance, which is exact for

@@ -265,12 +265,12 @@ fast-corner bounce" gives both shapes and the hand check.
      - 0.007 mA
 
 The piece next to a vatap at a row's end carries the whole end of the row
-(finding D4), so with 1 mA per piece it feeds at most five adamp_x4 at that
-ramp. Between vataps the strip, the Via3 arrays and the strap form a resistor
+(finding D4), so with 1 mA per piece it feeds at most five adamp_x4 or two
+adamp_x8 at that ramp. Between vataps the strip, the Via3 arrays and the strap form a resistor
 network, and a vatap with a lighter stretch beside it feeds more than its
 share of the other (finding E1). Since the vataps are placed before the cells,
 the rule holds for any placement of the band's cells (finding E2). Evenly
-spaced vataps then stand at most 108.5 um apart. A vatap takes six Via3,
+spaced vataps then stand at most 94.6 um apart, a pitch that adamp_x8 sets. A vatap takes six Via3,
 because the cuts of a row do not share the current equally and five would put
 0.40 mA on the outer ones with 1 mA from each side (finding E5). The strip
 document gives the network, the worst placement and the ladder of cuts.
