@@ -11,7 +11,7 @@ from .template import template
 TYPICAL = Path(__file__).resolve().parent.parent / "lib" / "otadi_typ_1p20V_25C.lib"
 
 
-def build(names: tuple[str, ...], out: Path, progress=print, typical: Path = TYPICAL) -> dict:
+def build(names: tuple[str, ...], out: Path, progress=print, typical: Path = TYPICAL, make=describe) -> dict:
     """Every view is made in memory first, so a cell that cannot be drawn leaves out untouched.
 
     The Verilog delays come from the committed typ Liberty; a cell that it does not
@@ -23,7 +23,7 @@ def build(names: tuple[str, ...], out: Path, progress=print, typical: Path = TYP
     cells, layouts, macros, fallbacks = [], [], [], []
     for name in names:
         progress(f"build {name}")
-        cell = describe(name)
+        cell = make(name)
         layout, top, cell_fallbacks = draw(cell, row)
         cells.append(cell)
         layouts.append((name, layout))

@@ -143,8 +143,33 @@ def test_build_one_cell(place):
 
 def test_planned_cell_refused(place):
     cwd, out = place
-    result = run(["build", "--cell", "adamp_x8", "--out", str(out)], cwd)
-    assert_refused(result, cwd, out, "adamp_x8", "not drawn yet")
+    result = run(["build", "--cell", "adamp2_x8", "--out", str(out)], cwd)
+    assert_refused(result, cwd, out, "adamp2_x8", "not drawn yet")
+
+
+def test_drive_that_does_not_exist_refused(place):
+    cwd, out = place
+    result = run(["build", "--cell", "adamp_x1", "--cell", "adamp_x3", "--out", str(out)], cwd)
+    assert_refused(result, cwd, out, "--cell", "adamp_x3")
+
+
+@pytest.mark.parametrize("nfet, pfet, fault", [
+    (0.1, 1.0, "adamp_x4: MN_Y has 0.1 um fingers, below the kit's minimum of 0.15 um for sg13_lv_nmos"),
+    (0.5, 0.2, "adamp_x4: MP_Y has 0.2 um fingers, narrower than the 0.3 um that a contact in a straight diffusion needs"),
+    (0.97, 1.0, "adamp_x4: MN_Y has 0.97 um fingers, wider than the 0.96 um the row holds"),
+    (0.5, 1.25, "adamp_x4: MP_Y has 1.25 um fingers, wider than the 1.24 um the row holds"),
+])
+def test_finger_that_cannot_be_drawn_writes_nothing(tmp_path, monkeypatch, capsys, nfet, pfet, fault):
+    from otadi import cli
+    from otadi.cells import CELLS
+    from otadi.cells.adamp import adamp
+
+    monkeypatch.setitem(CELLS, "adamp_x4", lambda: adamp(4, nfet, pfet))
+    status = cli.main(["build", "--cell", "adamp_x1", "--cell", "adamp_x4", "--out", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert status == 1
+    assert captured.err.splitlines() == [f"otadi: build: {fault}"]
+    assert list(tmp_path.iterdir()) == []
 
 
 def test_cell_that_cannot_be_drawn_writes_nothing(tmp_path, monkeypatch, capsys):

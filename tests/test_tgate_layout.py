@@ -9,6 +9,7 @@ from otadi.cells.ao21 import PLAN as AO21_PLAN
 from otadi.layout import LayoutError, build
 from otadi.layout import tgate
 from otadi.layout.plan import TGatePlan, Unit
+from otadi.layout.row import KIT_PARAMETERS, kit_minimum_width
 from otadi.template import template
 
 METAL1, METAL1_LABEL, METAL2, METAL3 = (8, 0), (8, 25), (10, 0), (30, 0)
@@ -134,10 +135,100 @@ def test_run_up_not_outermost():
     refused(replace(cell, plan=plan), "MC_Y runs its gate up to the pFET bar, so it must be outermost")
 
 
-def test_finger_too_wide():
+def with_width(cell, name, width):
+    return replace(cell, devices=tuple(replace(d, width=width) if d.name == name else d for d in cell.devices))
+
+
+def test_finger_too_tall_for_the_row():
     cell = describe("adamp_x1")
-    devices = tuple(replace(d, width=0.7) if d.name == "MN_Y" else d for d in cell.devices)
-    refused(replace(cell, devices=devices), "wider than the row holds")
+    refused(with_width(cell, "MN_Y", tgate.N_WIDEST + 0.01), f"MN_Y has {tgate.N_WIDEST + 0.01:g} um fingers, wider than")
+    refused(with_width(cell, "MP_YN", tgate.P_WIDEST + 0.01), f"MP_YN has {tgate.P_WIDEST + 0.01:g} um fingers, wider than")
+
+
+def test_finger_below_the_kit_minimum():
+    cell = describe("adamp_x1")
+    refused(with_width(cell, "MC_Y", 0.14), "MC_Y has 0.14 um fingers, below the kit's minimum of 0.15 um for sg13_lv_nmos")
+    refused(with_width(cell, "MP_Y", 0.14), "MP_Y has 0.14 um fingers, below the kit's minimum of 0.15 um for sg13_lv_pmos")
+
+
+def test_finger_at_the_kit_minimum_has_no_room_for_a_contact():
+    cell = describe("adamp_x1")
+    refused(with_width(cell, "MC_YN", 0.15), "MC_YN has 0.15 um fingers, narrower than the 0.3 um that a contact")
+    refused(with_width(cell, "MN_YN", 0.29), "MN_YN has 0.29 um fingers, narrower than the 0.3 um that a contact")
+
+
+def test_kit_minimum_read_from_the_kit():
+    assert kit_minimum_width("sg13_lv_nmos") == 0.15
+    assert kit_minimum_width("sg13_lv_pmos") == 0.15
+
+
+def test_kit_minimum_without_the_kit(tmp_path, monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
+        kit_minimum_width("sg13_lv_nmos")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(LayoutError, match="no nmos_minW"):
+        kit_minimum_width("sg13_lv_nmos")
+    with pytest.raises(LayoutError, match="nokit/libs.tech.*no nmos_minW"):
+        kit_minimum_width("sg13_lv_nmos", kit="nokit")
+    with pytest.raises(LayoutError, match="no minimum width is known for device model nokit_nmos"):
+        kit_minimum_width("nokit_nmos")
+
+
+@pytest.mark.parametrize("text, match", [
+    ('{"techParams": {"nmos_minW": "wide"}}', "is not a width"),
+    ('{"techParams": {"nmos_minW": "-0.15u"}}', "is not a width"),
+    ('{"techParams": {}}', "no nmos_minW"),
+    ('{"techParams": ', "no nmos_minW"),
+])
+def test_kit_minimum_garbled(tmp_path, monkeypatch, text, match):
+    path = tmp_path / "ihp-sg13g2" / KIT_PARAMETERS
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(LayoutError, match=match):
+        kit_minimum_width("sg13_lv_nmos")
+
+
+# Tallest fingers
+
+def boxes(layout, top, layer):
+    return [polygon.bbox() for polygon in region(layout, top, layer).each()]
+
+
+@pytest.fixture(scope="module")
+def tallest():
+    from otadi.cells.adamp import adamp
+
+    cell = adamp(1, tgate.N_WIDEST, tgate.P_WIDEST)
+    layout, top, _ = build(cell, template())
+    return layout, top
+
+
+def test_tallest_fingers_fill_the_rows(tallest):
+    layout, top = tallest
+    actives = [box for box in boxes(layout, top, (1, 0)) if box.height() < 2000]
+    assert (480, 1440) in {(box.bottom, box.top) for box in actives}
+    assert (2060, 3300) in {(box.bottom, box.top) for box in actives}
+
+
+def test_tallest_fingers_keep_poly_off_the_ties(tallest):
+    layout, top = tallest
+    poly = region(layout, top, (5, 0))
+    box = poly.bbox()
+    assert box.bottom >= 150 + 70 and box.top <= 3630 - 70
+    assert poly.width_check(130).is_empty()
+
+
+def test_today_s_fingers_keep_the_first_plan():
+    assert tgate.levels(0.5, 1.0) == tgate.Levels(1.04, 2.56, (0.42, 0.72), (3.13, 3.43))
+    assert tgate.levels(0.65, 1.0).n_bar == (0.42, 0.72)
+
+
+def test_tallest_levels():
+    level = tgate.levels(tgate.N_WIDEST, tgate.P_WIDEST)
+    assert (tgate.N_WIDEST, tgate.P_WIDEST) == (0.96, 1.24)
+    assert level.n_bar == (0.22, 0.41) and level.p_bar == (3.37, 3.56)
 
 
 def test_no_plan():

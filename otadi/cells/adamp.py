@@ -20,14 +20,16 @@ COMPARISON = {1: "sg13g2_buf_2", 2: "sg13g2_buf_4", 4: "sg13g2_buf_8", 8: "sg13g
 PLAN = TGatePlan(units=(Unit("A", "A_N", left=("MC_Y", ("MN_Y", "MP_Y")), right=(("MN_YN", "MP_YN"), "MC_YN")),))
 
 
-def adamp(drive: int) -> Cell:
-    fingers = 2 * drive
+def adamp(drive: int, nfet_finger: float = NFET_FINGER, pfet_finger: float = PFET_FINGER,
+          fingers: int | None = None) -> Cell:
+    """The family member of this drive; the finger study draws it with other fingers under the same name."""
+    fingers = 2 * drive if fingers is None else fingers
     clamp_fingers, clamp_width = CLAMPS[drive]
     devices = (
-        Device("MN_Y", "nmos", "Y", "A", "VA", "VSS", NFET_FINGER, fingers),
-        Device("MP_Y", "pmos", "Y", "A_N", "VA", "VDD", PFET_FINGER, fingers),
-        Device("MN_YN", "nmos", "Y_N", "A_N", "VA", "VSS", NFET_FINGER, fingers),
-        Device("MP_YN", "pmos", "Y_N", "A", "VA", "VDD", PFET_FINGER, fingers),
+        Device("MN_Y", "nmos", "Y", "A", "VA", "VSS", nfet_finger, fingers),
+        Device("MP_Y", "pmos", "Y", "A_N", "VA", "VDD", pfet_finger, fingers),
+        Device("MN_YN", "nmos", "Y_N", "A_N", "VA", "VSS", nfet_finger, fingers),
+        Device("MP_YN", "pmos", "Y_N", "A", "VA", "VDD", pfet_finger, fingers),
         Device("MC_Y", "nmos", "Y", "A_N", "VSS", "VSS", clamp_width, clamp_fingers),
         Device("MC_YN", "nmos", "Y_N", "A", "VSS", "VSS", clamp_width, clamp_fingers),
     )
@@ -46,5 +48,5 @@ def adamp(drive: int) -> Cell:
         drive=drive,
         rated_load_pf=RATED_LOAD_PF[drive],
         comparison=COMPARISON[drive],
-        about=f"adiabatic amplifier, T-gates {NFET_FINGER * fingers:g} um / {PFET_FINGER * fingers:g} um",
+        about=f"adiabatic amplifier, T-gates {round(nfet_finger * fingers, 3):g} um / {round(pfet_finger * fingers, 3):g} um",
     ))

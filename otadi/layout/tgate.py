@@ -5,22 +5,35 @@ from dataclasses import dataclass, field
 from ..circuit import Cell, Device
 from ..template import RowTemplate
 from .plan import TGatePlan, Unit
-from .row import Canvas, LayoutError
+from .row import Canvas, LayoutError, kit_minimum_width
 
 PITCH = 0.51
 MARGIN = 0.35
 CHANNEL_EDGE = 0.39
 GATE_PIN_PITCH = 0.48
 
-# Vertical plan of a row, in um
+# Vertical plan of a row, in um. Fingers up to 0.65 um and 1.00 um keep the
+# first plan, with 0.30 um gate bars. Taller nFETs grow down to 0.30 um above
+# the tie's pSD (pSD.j) and taller pFETs up to 0.30 um below the row's pSD edge
+# (pSD.i), and the bar between the diffusion and the tie thins to fit.
 N_ACTIVE_BOTTOM = 0.79
+N_ACTIVE_TOP = 1.44
+N_ACTIVE_LOWEST = 0.48
 P_ACTIVE_BOTTOM = 2.06
-N_WIDEST = 0.65
-P_WIDEST = 1.0
-N_BAR = (0.42, 0.72)
-P_BAR = (3.13, 3.43)
+P_ACTIVE_HIGHEST = 3.30
+BAR = 0.30
+POLY_WIDTH = 0.13
+POLY_TO_ACTIVE = 0.07
+N_BAR_LOWEST = 0.22
+P_BAR_HIGHEST = 3.56
+N_WIDEST = round(N_ACTIVE_TOP - N_ACTIVE_LOWEST, 3)
+P_WIDEST = round(P_ACTIVE_HIGHEST - P_ACTIVE_BOTTOM, 3)
 GATE_CONTACT_N = 0.57
 GATE_CONTACT_P = 3.28
+CONTACT_PAD = 0.15
+# A finger narrower than this cannot hold its 0.16 um contact with 0.07 um of
+# Activ on each side in a straight diffusion.
+CONTACT_FINGER = 0.30
 STRAP = 0.21
 PIN_HEAD = 0.26
 M1_SPACE = 0.18
@@ -37,6 +50,39 @@ MERGE_PADS = 0.6
 TRACK_SPACE = 0.21
 VIA_REACH = 0.145
 FIXED_NETS = ("VA", "VSS", "VDD")
+
+
+@dataclass(frozen=True)
+class Levels:
+    """Diffusion centres and gate bars of a cell, in um."""
+
+    n_centre: float
+    p_centre: float
+    n_bar: tuple[float, float]
+    p_bar: tuple[float, float]
+
+
+def levels(n_widest: float, p_widest: float) -> Levels:
+    n_bottom = min(N_ACTIVE_BOTTOM, round(N_ACTIVE_TOP - n_widest, 3))
+    n_bar_top = round(min(n_bottom - POLY_TO_ACTIVE, GATE_CONTACT_N + CONTACT_PAD), 3)
+    n_bar = (round(max(n_bar_top - BAR, N_BAR_LOWEST), 3), n_bar_top)
+    p_top = round(P_ACTIVE_BOTTOM + p_widest, 3)
+    p_bar_bottom = round(max(p_top + POLY_TO_ACTIVE, GATE_CONTACT_P - CONTACT_PAD), 3)
+    p_bar = (p_bar_bottom, round(min(p_bar_bottom + BAR, P_BAR_HIGHEST), 3))
+    return Levels(round(n_bottom + n_widest / 2, 3), round(P_ACTIVE_BOTTOM + p_widest / 2, 3), n_bar, p_bar)
+
+
+def _check_width(cell: Cell, device: Device, widest: float) -> None:
+    kit = kit_minimum_width(device.model)
+    if device.width < kit - 1e-9:
+        raise LayoutError(f"{cell.name}: {device.name} has {device.width:g} um fingers, below the kit's minimum of "
+                          f"{kit:g} um for {device.model}")
+    if device.width < CONTACT_FINGER - 1e-9:
+        raise LayoutError(f"{cell.name}: {device.name} has {device.width:g} um fingers, narrower than the "
+                          f"{CONTACT_FINGER:g} um that a contact in a straight diffusion needs")
+    if device.width > widest + 1e-9:
+        raise LayoutError(f"{cell.name}: {device.name} has {device.width:g} um fingers, wider than the "
+                          f"{widest:g} um the row holds")
 
 
 @dataclass
@@ -91,8 +137,9 @@ def _groups(cell: Cell, names: tuple, bar_n: str, bar_p: str, placed: set) -> li
         nfet, pfet = devices[0], devices[1] if len(devices) == 2 else None
         if nfet.kind != "nmos" or (pfet and pfet.kind != "pmos"):
             raise LayoutError(f"{cell.name}: plan group {entry} must be an nFET, then a pFET")
-        if nfet.width > N_WIDEST or (pfet and pfet.width > P_WIDEST):
-            raise LayoutError(f"{cell.name}: a finger of {entry} is wider than the row holds")
+        _check_width(cell, nfet, N_WIDEST)
+        if pfet:
+            _check_width(cell, pfet, P_WIDEST)
         run_up = False
         if pfet:
             if {pfet.source, pfet.drain} != {nfet.source, nfet.drain} or pfet.fingers != nfet.fingers:
@@ -217,9 +264,9 @@ def build(cell: Cell, row: RowTemplate):
         raise LayoutError(f"{cell.name}: plan places no group for device {missing[0]}")
 
     # Columns along x, from a zero origin
-    n_centre = round(N_ACTIVE_BOTTOM + max(d.width for d in cell.devices if d.kind == "nmos") / 2, 3)
     p_widths = [d.width for d in cell.devices if d.kind == "pmos"]
-    p_centre = round(P_ACTIVE_BOTTOM + (max(p_widths) if p_widths else 0) / 2, 3)
+    level = levels(max(d.width for d in cell.devices if d.kind == "nmos"), max(p_widths) if p_widths else 0.0)
+    n_centre, p_centre = level.n_centre, level.p_centre
     channels = []
     x = MARGIN - PITCH
     for unit, left, right in units:
@@ -269,6 +316,7 @@ def build(cell: Cell, row: RowTemplate):
 
     # Column straps, VA via stacks and track vias
     track_bottom, track_top = row.track
+    straps = []
     for column in columns:
         spans_y = [span for span in (column.n, column.p) if span]
         bottom, top = min(s[0] for s in spans_y), max(s[1] for s in spans_y)
@@ -276,6 +324,7 @@ def build(cell: Cell, row: RowTemplate):
             if column.p:
                 raise LayoutError(f"{cell.name}: a T-gate column at x = {column.x} is on VSS")
             canvas.wire("VSS", "Metal1", column.x - VSS_STRAP / 2, 0.0, column.x + VSS_STRAP / 2, top)
+            straps.append((column.x - VSS_STRAP / 2, 0.0, column.x + VSS_STRAP / 2, top))
             continue
         if column.net == "VA":
             bottom, top = min(bottom, row.track_centre - VIA_REACH), max(top, row.track_centre + VIA_REACH)
@@ -287,6 +336,7 @@ def build(cell: Cell, row: RowTemplate):
             canvas.via(column.net, "Via1", column.x, y, bottom_enclosure="tall", top_enclosure="wide")
         pin = pins.get(column.net) is column
         canvas.wire(column.net, "Metal1", column.x - STRAP / 2, bottom, column.x + STRAP / 2, top, pin=pin)
+        straps.append((column.x - STRAP / 2, bottom, column.x + STRAP / 2, top))
         if pin and plan.heads and _clear(bars, max(TRACKS), column.x):
             head = row.vdd_rail[0] - M1_SPACE
             canvas.wire(column.net, "Metal1", column.x - STRAP / 2, bottom, column.x + STRAP / 2, head, pin=True)
@@ -309,7 +359,7 @@ def build(cell: Cell, row: RowTemplate):
 
     # Gate bars, channel contacts, input pins and jumpers
     for index, ((unit, left, right), channel) in enumerate(zip(units, channels)):
-        _gates(canvas, left, right, channel, n_centre, tracks[f"{unit.true}@{index}"], bars)
+        _gates(canvas, left, right, channel, level, tracks[f"{unit.true}@{index}"], bars, straps)
 
     canvas.rails()
     return canvas.export()
@@ -362,14 +412,38 @@ def _devices(canvas: Canvas, units, n_centre: float) -> None:
                     place([item[2] for item in run], run[0][0], centre)
 
 
+def _crowded(straps, left: float, bottom: float, right: float, top: float) -> bool:
+    """A column strap comes closer to the box than the Metal1 spacing."""
+    for strap_left, strap_bottom, strap_right, strap_top in straps:
+        dx = max(strap_left - right, left - strap_right, 0.0)
+        dy = max(strap_bottom - top, bottom - strap_top, 0.0)
+        if dx * dx + dy * dy < M1_SPACE * M1_SPACE - 1e-6:
+            return True
+    return False
+
+
 def _clear(bars, track: float, x: float) -> bool:
     """No Metal2 bar on the track comes within a router's Via1 pad and its spacing of x."""
     reach = PIN_HEAD / 2 + 0.03 + TRACK_SPACE
     return all(not (low - reach < x < high + reach) for y, low, high in bars if y == track)
 
 
-def _gates(canvas: Canvas, left: Half, right: Half, channel, n_centre: float, jumper_y: float, bars) -> None:
+def _gates(canvas: Canvas, left: Half, right: Half, channel, level: Levels, jumper_y: float, bars, straps) -> None:
     gate_a, gate_an, jumper = channel
+    n_centre, n_bar, p_bar = level.n_centre, level.n_bar, level.p_bar
+
+    # Beside a tall diffusion a column strap runs past the channel contacts, which
+    # then take their Metal1 upright, and the jumper's contact moves down to keep
+    # that Metal1 clear of the VDD rail.
+    rail_clear = canvas.row.vdd_rail[0] - M1_SPACE
+    half_pad = PIN_HEAD / 2
+
+    def enclosure(x, y):
+        return "tall" if _crowded(straps, x - half_pad, y - 0.08, x + half_pad, y + 0.08) else "wide"
+
+    contact_a = enclosure(gate_a, GATE_CONTACT_N)
+    contact_jumper = enclosure(jumper, GATE_CONTACT_P)
+    jumper_contact = round(rail_clear - half_pad, 3) if contact_jumper == "tall" else GATE_CONTACT_P
 
     def n_bottom(group):
         return round(n_centre - group.nfet.width / 2, 3)
@@ -387,14 +461,14 @@ def _gates(canvas: Canvas, left: Half, right: Half, channel, n_centre: float, ju
                     step = RUN_UP_STEP if x > p_edge else -RUN_UP_STEP
                 top = n_top(group)
                 canvas.wire(half.bar_p, "GatPoly", x - GATE_HALF, top, x + GATE_HALF, top + 0.3)
-                canvas.wire(half.bar_p, "GatPoly", x + step - GATE_HALF, top + 0.18, x + step + GATE_HALF, P_BAR[1])
+                canvas.wire(half.bar_p, "GatPoly", x + step - GATE_HALF, top + 0.18, x + step + GATE_HALF, p_bar[1])
                 p_gates.append(x + step)
                 continue
-            canvas.wire(half.bar_n, "GatPoly", x - GATE_HALF, N_BAR[0], x + GATE_HALF, n_bottom(group))
+            canvas.wire(half.bar_n, "GatPoly", x - GATE_HALF, n_bar[0], x + GATE_HALF, n_bottom(group))
             n_gates.append(x)
             if group.pfet:
                 column = next(c for c in half.columns if abs(c.x - (x - PITCH / 2)) < 1e-6)
-                canvas.wire(half.bar_p, "GatPoly", x - GATE_HALF, column.p[1], x + GATE_HALF, P_BAR[1])
+                canvas.wire(half.bar_p, "GatPoly", x - GATE_HALF, column.p[1], x + GATE_HALF, p_bar[1])
                 p_gates.append(x)
         return n_gates, p_gates
 
@@ -409,21 +483,28 @@ def _gates(canvas: Canvas, left: Half, right: Half, channel, n_centre: float, ju
 
     # Bars: the left half's nFET bar and the right half's pFET bar are the true input
     if left_n:
-        canvas.wire(left.bar_n, "GatPoly", min(left_n) - GATE_HALF, N_BAR[0], gate_a + 0.15, N_BAR[1])
+        canvas.wire(left.bar_n, "GatPoly", min(left_n) - GATE_HALF, n_bar[0], gate_a + CONTACT_PAD, n_bar[1])
     if left_p:
-        canvas.wire(left.bar_p, "GatPoly", min(left_p) - GATE_HALF, P_BAR[0], gate_an + 0.15, P_BAR[1])
+        canvas.wire(left.bar_p, "GatPoly", min(left_p) - GATE_HALF, p_bar[0], gate_an + CONTACT_PAD, p_bar[1])
     if right_n:
-        canvas.wire(right.bar_n, "GatPoly", gate_an - 0.15, N_BAR[0], max(right_n) + GATE_HALF, N_BAR[1])
+        canvas.wire(right.bar_n, "GatPoly", gate_an - CONTACT_PAD, n_bar[0], max(right_n) + GATE_HALF, n_bar[1])
     if right_p:
-        canvas.wire(right.bar_p, "GatPoly", jumper - 0.15, P_BAR[0], max(right_p) + GATE_HALF, P_BAR[1])
+        canvas.wire(right.bar_p, "GatPoly", jumper - CONTACT_PAD, p_bar[0], max(right_p) + GATE_HALF, p_bar[1])
+
+    # Where a bar is thinner than a contact needs, the channel widens it into a pad.
+    for net, x, y, bar in ((left.bar_n, gate_a, GATE_CONTACT_N, n_bar), (left.bar_p, gate_an, GATE_CONTACT_N, n_bar),
+                           (left.bar_p, gate_an, GATE_CONTACT_P, p_bar), (left.bar_n, jumper, jumper_contact, p_bar)):
+        low, high = min(bar[0], y - CONTACT_PAD), max(bar[1], y + CONTACT_PAD)
+        if (low, high) != tuple(bar):
+            canvas.wire(net, "GatPoly", x - CONTACT_PAD, low, x + CONTACT_PAD, high)
 
     # Channel contacts and pins
     true, complement = left.bar_n, left.bar_p
     poly = canvas.prims["GatPoly"]
-    canvas.via(true, "Cont", gate_a, GATE_CONTACT_N, bottom=poly, top_enclosure="wide")
+    canvas.via(true, "Cont", gate_a, GATE_CONTACT_N, bottom=poly, top_enclosure=contact_a)
     canvas.via(complement, "Cont", gate_an, GATE_CONTACT_N, bottom=poly, top_enclosure="wide")
     canvas.via(complement, "Cont", gate_an, GATE_CONTACT_P, bottom=poly, top_enclosure="wide")
-    canvas.via(true, "Cont", jumper, GATE_CONTACT_P, bottom=poly, top_enclosure="wide")
+    canvas.via(true, "Cont", jumper, jumper_contact, bottom=poly, top_enclosure=contact_jumper)
     half = STRAP / 2
     pin_top = max(GATE_CONTACT_N + 0.08, jumper_y + VIA_REACH)
     canvas.wire(true, "Metal1", gate_a - half, min(GATE_CONTACT_N - 0.08, jumper_y - VIA_REACH), gate_a + half, pin_top, pin=True)
@@ -435,14 +516,16 @@ def _gates(canvas: Canvas, left: Half, right: Half, channel, n_centre: float, ju
     low_track, high_track = min(TRACKS), max(TRACKS)
     for net, x in ((true, gate_a), (complement, gate_an)):
         if _clear(bars, low_track, x):
-            canvas.wire(net, "Metal1", x - PIN_HEAD / 2, bottom, x + PIN_HEAD / 2, GATE_CONTACT_N + 0.08, pin=True)
+            foot = half if _crowded(straps, x - half_pad, bottom, x + half_pad, GATE_CONTACT_N + 0.08) else half_pad
+            canvas.wire(net, "Metal1", x - foot, bottom, x + foot, GATE_CONTACT_N + 0.08, pin=True)
     heads = ((true, gate_a), (complement, gate_an)) if canvas.cell.plan.heads else ((complement, gate_an),)
     for net, x in heads:
         if _clear(bars, high_track, x):
+            head = half if _crowded(straps, x - half_pad, GATE_CONTACT_P - 0.08, x + half_pad, top) else half_pad
             canvas.wire(net, "Metal1", x - half, GATE_CONTACT_N, x + half, top, pin=True)
-            canvas.wire(net, "Metal1", x - PIN_HEAD / 2, GATE_CONTACT_P - 0.08, x + PIN_HEAD / 2, top, pin=True)
-    jumper_bottom = min(GATE_CONTACT_P - 0.08, jumper_y - VIA_REACH)
-    canvas.wire(true, "Metal1", jumper - half, jumper_bottom, jumper + half, max(GATE_CONTACT_P + 0.08, jumper_y + VIA_REACH))
+            canvas.wire(net, "Metal1", x - head, GATE_CONTACT_P - 0.08, x + head, top, pin=True)
+    jumper_bottom = min(jumper_contact - 0.08, jumper_y - VIA_REACH)
+    canvas.wire(true, "Metal1", jumper - half, jumper_bottom, jumper + half, max(jumper_contact + 0.08, jumper_y + VIA_REACH))
     canvas.via(true, "Via1", gate_a, jumper_y, bottom_enclosure="tall", top_enclosure="wide")
     canvas.via(true, "Via1", jumper, jumper_y, bottom_enclosure="tall", top_enclosure="wide")
     # A jumper on an outer track is part of the true pin, which the router reaches in Metal2 from outside.
