@@ -231,11 +231,14 @@ class Run:
     corner: str
     bits: tuple[int, ...]
     direct: bool = False
+    netlist: str = ""
+    variant: str = ""
 
     @property
     def name(self) -> str:
         kind = "direct" if self.direct else "".join(map(str, self.bits))
-        return f"noise-{self.driver}-{self.corner}-{kind}"
+        driver = f"{self.driver}-{self.variant}" if self.variant else self.driver
+        return f"noise-{driver}-{self.corner}-{kind}"
 
     @property
     def kept(self) -> int:
@@ -329,9 +332,9 @@ def comparison(load_pf: float) -> str:
         raise NoiseError(str(error)) from None
 
 
-def extracted(name: str, folder: Path) -> str:
-    """Text of an extracted netlist whose ports are those of the description."""
-    path = Path(folder) / f"{name}.spice"
+def extracted(name: str, folder: Path, path: Path | None = None) -> str:
+    """Text of an extracted netlist whose ports are those of the description, from folder or else from path."""
+    path = Path(path) if path else Path(folder) / f"{name}.spice"
     if not path.is_file():
         raise NoiseError(f"{path}: no extracted netlist; run signoff extract signoff/otadi.toml {name}")
     text = path.read_text(errors="replace")
@@ -366,7 +369,8 @@ class Cycles:
 def simulate(run: Run, out: Path, extracted_folder: Path, command: str = "ngspice") -> Cycles:
     kit = ngspice.kit()
     try:
-        files = {f"{name}.spice": extracted(name, extracted_folder) for name in (SPLIT, run.driver)}
+        files = {f"{SPLIT}.spice": extracted(SPLIT, extracted_folder),
+                 f"{run.driver}.spice": extracted(run.driver, extracted_folder, run.netlist or None)}
         filled = values(run, kit)
     except (NoiseError, cells.UnknownCell) as error:
         raise NoiseError(f"{run.name}: {error}") from None
@@ -473,29 +477,33 @@ class Figures:
         return self.otadi_slope / self.buffer_slope
 
 
-def pair_runs(driver: str, corner: str) -> list[Run]:
-    return [Run(driver, corner, pair) for pair in PAIRS]
+def pair_runs(driver: str, corner: str, netlist: str = "", variant: str = "") -> list[Run]:
+    """The four bit pairs of a driver, from the extracted folder or from a candidate's netlist."""
+    return [Run(driver, corner, pair, netlist=netlist, variant=variant) for pair in PAIRS]
 
 
-def side(results: dict, driver: str, corner: str, name: str) -> dict:
+def side(results: dict, driver: str, corner: str, name: str, netlist: str = "", variant: str = "") -> dict:
     """The kept cycle of each bit pair for one side."""
     found = {}
-    for run in pair_runs(driver, corner):
+    for run in pair_runs(driver, corner, netlist, variant):
         if run not in results:
             raise NoiseError(f"{run.name}: no result")
         found[run.bits] = getattr(results[run], name)[0]
     return found
 
 
-def figures(driver: str, corner: str, results: dict, bits=None) -> tuple[Figures, dict]:
+def figures(driver: str, corner: str, results: dict, bits=None, netlist: str = "",
+            variant: str = "") -> tuple[Figures, dict]:
     """Peaks, energies and spectrum bands of the pattern built from the four pair runs,
     and the pattern's currents on the grid."""
     bits = pattern() if bits is None else bits
-    currents = {name: build(bits, side(results, driver, corner, name)) for name in ("otadi", "buffer")}
+    currents = {name: build(bits, side(results, driver, corner, name, netlist, variant))
+                for name in ("otadi", "buffer")}
     for name, samples in currents.items():
         if not peak(samples) > 0:
             raise NoiseError(f"{driver} at {corner}: the {name} side draws no current")
-    energies = {name: side(results, driver, corner, f"{name}_energy") for name in ("otadi", "va", "buffer")}
+    energies = {name: side(results, driver, corner, f"{name}_energy", netlist, variant)
+                for name in ("otadi", "va", "buffer")}
     random = {name: float(numpy.mean([energies[name][pair] for pair in pairs_of(bits)])) for name in energies}
     toggle = {name: float(numpy.mean([energies[name][pair] for pair in TOGGLES])) for name in energies}
     bands = {}
@@ -508,7 +516,7 @@ def figures(driver: str, corner: str, results: dict, bits=None) -> tuple[Figures
                     slope_peak(currents["otadi"]), slope_peak(currents["buffer"]),
                     random["otadi"], random["va"], random["buffer"], toggle["otadi"], toggle["va"], toggle["buffer"],
                     bands["otadi"], bands["buffer"],
-                    max(results[run].ramp_error for run in pair_runs(driver, corner)))
+                    max(results[run].ramp_error for run in pair_runs(driver, corner, netlist, variant)))
     return found, currents
 
 
