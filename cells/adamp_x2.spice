@@ -1,10 +1,10 @@
-* adamp_x2: adiabatic amplifier, T-gates 2 um / 4 um
+* adamp_x2: adiabatic amplifier, T-gates 3.84 um / 4.96 um
 * Written by otadi.schematic from the circuit description in otadi/cells.
 .subckt adamp_x2 A A_N Y Y_N VA VDD VSS
-XMN_Y Y A VA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
-XMP_Y Y A_N VA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=4
-XMN_YN Y_N A_N VA VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=4
-XMP_YN Y_N A VA VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=4
+XMN_Y Y A VA VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=4
+XMP_Y Y A_N VA VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=4
+XMN_YN Y_N A_N VA VSS sg13_lv_nmos w=0.96u l=0.13u ng=1 m=4
+XMP_YN Y_N A VA VDD sg13_lv_pmos w=1.24u l=0.13u ng=1 m=4
 XMC_Y Y A_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 XMC_YN Y_N A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 .ends

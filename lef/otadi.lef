@@ -14,7 +14,7 @@ MACRO adamp_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 2.27 0.4 2.27 0.65 2.295 0.65 2.295 2.545 2.505 2.545 2.505 0.65 2.53 0.65 2.53 0.4 ;
+        RECT 2.295 0.4 2.505 2.545 ;
     END
   END A
   PIN A_N
@@ -30,7 +30,7 @@ MACRO adamp_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.885 0.79 1.095 3.06 ;
+        RECT 0.885 0.48 1.095 3.3 ;
     END
   END Y
   PIN Y_N
@@ -38,7 +38,7 @@ MACRO adamp_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.645 0.79 3.855 3.06 ;
+        RECT 3.645 0.48 3.855 3.3 ;
     END
   END Y_N
   PIN VA
@@ -65,16 +65,16 @@ MACRO adamp_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0 -0.22 0 0.22 0.4 0.22 0.4 1.19 0.56 1.19 0.56 0.22 5.2 0.22 5.2 1.19 5.36 1.19 5.36 0.22 5.76 0.22 5.76 -0.22 ;
+        POLYGON 0 -0.22 0 0.22 0.4 0.22 0.4 1.11 0.56 1.11 0.56 0.22 5.2 0.22 5.2 1.11 5.36 1.11 5.36 0.22 5.76 0.22 5.76 -0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.395 0.79 1.605 3.06 ;
-      RECT 1.905 0.79 2.115 3.06 ;
-      RECT 4.155 0.79 4.365 3.06 ;
-      RECT 4.665 0.79 4.875 3.06 ;
-      POLYGON 3.255 2.255 3.255 3.2 3.23 3.2 3.23 3.36 3.49 3.36 3.49 3.2 3.465 3.2 3.465 2.255 ;
+      RECT 1.395 0.48 1.605 3.3 ;
+      RECT 1.905 0.48 2.115 3.3 ;
+      RECT 4.155 0.48 4.365 3.3 ;
+      RECT 4.665 0.48 4.875 3.3 ;
+      POLYGON 3.255 2.255 3.255 3.33 3.28 3.33 3.28 3.38 3.44 3.38 3.44 3.33 3.465 3.33 3.465 2.255 ;
     LAYER Metal2 ;
       RECT 0.845 0.87 2.155 1.07 ;
       RECT 3.605 0.87 4.915 1.07 ;
@@ -95,7 +95,7 @@ MACRO adamp_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 3.23 0.4 3.23 0.65 3.255 0.65 3.255 2.545 3.465 2.545 3.465 0.65 3.49 0.65 3.49 0.4 ;
+        RECT 3.255 0.4 3.465 2.545 ;
     END
   END A
   PIN A_N
@@ -111,7 +111,7 @@ MACRO adamp_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.825 0.79 1.035 3.06 ;
+        RECT 0.825 0.48 1.035 3.3 ;
     END
   END Y
   PIN Y_N
@@ -119,7 +119,7 @@ MACRO adamp_x2
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 4.605 0.79 4.815 3.06 ;
+        RECT 4.605 0.48 4.815 3.3 ;
     END
   END Y_N
   PIN VA
@@ -146,20 +146,20 @@ MACRO adamp_x2
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0 -0.22 0 0.22 0.34 0.22 0.34 1.29 0.5 1.29 0.5 0.22 7.18 0.22 7.18 1.29 7.34 1.29 7.34 0.22 7.68 0.22 7.68 -0.22 ;
+        POLYGON 0 -0.22 0 0.22 0.34 0.22 0.34 1.21 0.5 1.21 0.5 0.22 7.18 0.22 7.18 1.21 7.34 1.21 7.34 0.22 7.68 0.22 7.68 -0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 1.335 0.79 1.545 3.06 ;
-      RECT 1.845 0.79 2.055 3.06 ;
-      RECT 2.355 0.79 2.565 3.06 ;
-      RECT 2.865 0.79 3.075 3.06 ;
-      RECT 5.115 0.79 5.325 3.06 ;
-      RECT 5.625 0.79 5.835 3.06 ;
-      RECT 6.135 0.79 6.345 3.06 ;
-      RECT 6.645 0.79 6.855 3.06 ;
-      POLYGON 4.215 2.255 4.215 3.2 4.19 3.2 4.19 3.36 4.45 3.36 4.45 3.2 4.425 3.2 4.425 2.255 ;
+      RECT 1.335 0.48 1.545 3.3 ;
+      RECT 1.845 0.48 2.055 3.3 ;
+      RECT 2.355 0.48 2.565 3.3 ;
+      RECT 2.865 0.48 3.075 3.3 ;
+      RECT 5.115 0.48 5.325 3.3 ;
+      RECT 5.625 0.48 5.835 3.3 ;
+      RECT 6.135 0.48 6.345 3.3 ;
+      RECT 6.645 0.48 6.855 3.3 ;
+      POLYGON 4.215 2.255 4.215 3.33 4.24 3.33 4.24 3.38 4.4 3.38 4.4 3.33 4.425 3.33 4.425 2.255 ;
     LAYER Metal2 ;
       RECT 0.785 0.87 3.115 1.07 ;
       RECT 4.565 0.87 6.895 1.07 ;
@@ -180,7 +180,7 @@ MACRO adamp_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 5.87 0.4 5.87 0.65 5.895 0.65 5.895 2.545 6.105 2.545 6.105 0.65 6.13 0.65 6.13 0.4 ;
+        RECT 5.895 0.4 6.105 2.545 ;
     END
   END A
   PIN A_N
@@ -196,7 +196,7 @@ MACRO adamp_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.425 0.79 1.635 3.06 ;
+        RECT 1.425 0.48 1.635 3.3 ;
     END
   END Y
   PIN Y_N
@@ -204,7 +204,7 @@ MACRO adamp_x4
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 7.245 0.79 7.455 3.06 ;
+        RECT 7.245 0.48 7.455 3.3 ;
     END
   END Y_N
   PIN VA
@@ -231,30 +231,30 @@ MACRO adamp_x4
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0 -0.22 0 0.22 0.94 0.22 0.94 1.29 1.1 1.29 1.1 0.22 11.86 0.22 11.86 1.29 12.02 1.29 12.02 0.22 12.96 0.22 12.96 -0.22 ;
+        POLYGON 0 -0.22 0 0.22 0.94 0.22 0.94 1.21 1.1 1.21 1.1 0.22 11.86 0.22 11.86 1.21 12.02 1.21 12.02 0.22 12.96 0.22 12.96 -0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.405 0.79 0.615 1.29 ;
-      RECT 12.345 0.79 12.555 1.29 ;
-      RECT 1.935 0.79 2.145 3.06 ;
-      RECT 2.445 0.79 2.655 3.06 ;
-      RECT 2.955 0.79 3.165 3.06 ;
-      RECT 3.465 0.79 3.675 3.06 ;
-      RECT 3.975 0.79 4.185 3.06 ;
-      RECT 4.485 0.79 4.695 3.06 ;
-      RECT 4.995 0.79 5.205 3.06 ;
-      RECT 5.505 0.79 5.715 3.06 ;
-      RECT 7.755 0.79 7.965 3.06 ;
-      RECT 8.265 0.79 8.475 3.06 ;
-      RECT 8.775 0.79 8.985 3.06 ;
-      RECT 9.285 0.79 9.495 3.06 ;
-      RECT 9.795 0.79 10.005 3.06 ;
-      RECT 10.305 0.79 10.515 3.06 ;
-      RECT 10.815 0.79 11.025 3.06 ;
-      RECT 11.325 0.79 11.535 3.06 ;
-      POLYGON 6.855 2.255 6.855 3.2 6.83 3.2 6.83 3.36 7.09 3.36 7.09 3.2 7.065 3.2 7.065 2.255 ;
+      RECT 0.405 0.71 0.615 1.21 ;
+      RECT 12.345 0.71 12.555 1.21 ;
+      RECT 1.935 0.48 2.145 3.3 ;
+      RECT 2.445 0.48 2.655 3.3 ;
+      RECT 2.955 0.48 3.165 3.3 ;
+      RECT 3.465 0.48 3.675 3.3 ;
+      RECT 3.975 0.48 4.185 3.3 ;
+      RECT 4.485 0.48 4.695 3.3 ;
+      RECT 4.995 0.48 5.205 3.3 ;
+      RECT 5.505 0.48 5.715 3.3 ;
+      RECT 7.755 0.48 7.965 3.3 ;
+      RECT 8.265 0.48 8.475 3.3 ;
+      RECT 8.775 0.48 8.985 3.3 ;
+      RECT 9.285 0.48 9.495 3.3 ;
+      RECT 9.795 0.48 10.005 3.3 ;
+      RECT 10.305 0.48 10.515 3.3 ;
+      RECT 10.815 0.48 11.025 3.3 ;
+      RECT 11.325 0.48 11.535 3.3 ;
+      POLYGON 6.855 2.255 6.855 3.33 6.88 3.33 6.88 3.38 7.04 3.38 7.04 3.33 7.065 3.33 7.065 2.255 ;
     LAYER Metal2 ;
       RECT 0.365 0.87 5.755 1.07 ;
       RECT 7.205 0.87 12.595 1.07 ;
@@ -275,7 +275,7 @@ MACRO adamp_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 10.91 0.4 10.91 0.65 10.935 0.65 10.935 2.545 11.145 2.545 11.145 0.65 11.17 0.65 11.17 0.4 ;
+        RECT 10.935 0.4 11.145 2.545 ;
     END
   END A
   PIN A_N
@@ -291,7 +291,7 @@ MACRO adamp_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 2.385 0.79 2.595 3.06 ;
+        RECT 2.385 0.48 2.595 3.3 ;
     END
   END Y
   PIN Y_N
@@ -299,7 +299,7 @@ MACRO adamp_x8
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 12.285 0.79 12.495 3.06 ;
+        RECT 12.285 0.48 12.495 3.3 ;
     END
   END Y_N
   PIN VA
@@ -326,48 +326,48 @@ MACRO adamp_x8
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0 -0.22 0 0.22 0.88 0.22 0.88 1.29 1.04 1.29 1.04 0.22 1.9 0.22 1.9 1.29 2.06 1.29 2.06 0.22 20.98 0.22 20.98 1.29 21.14 1.29 21.14 0.22 22 0.22 22 1.29 22.16 1.29 22.16 0.22 23.04 0.22 23.04 -0.22 ;
+        POLYGON 0 -0.22 0 0.22 0.88 0.22 0.88 1.21 1.04 1.21 1.04 0.22 1.9 0.22 1.9 1.21 2.06 1.21 2.06 0.22 20.98 0.22 20.98 1.21 21.14 1.21 21.14 0.22 22 0.22 22 1.21 22.16 1.21 22.16 0.22 23.04 0.22 23.04 -0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.345 0.79 0.555 1.29 ;
-      RECT 1.365 0.79 1.575 1.29 ;
-      RECT 21.465 0.79 21.675 1.29 ;
-      RECT 22.485 0.79 22.695 1.29 ;
-      RECT 2.895 0.79 3.105 3.06 ;
-      RECT 3.405 0.79 3.615 3.06 ;
-      RECT 3.915 0.79 4.125 3.06 ;
-      RECT 4.425 0.79 4.635 3.06 ;
-      RECT 4.935 0.79 5.145 3.06 ;
-      RECT 5.445 0.79 5.655 3.06 ;
-      RECT 5.955 0.79 6.165 3.06 ;
-      RECT 6.465 0.79 6.675 3.06 ;
-      RECT 6.975 0.79 7.185 3.06 ;
-      RECT 7.485 0.79 7.695 3.06 ;
-      RECT 7.995 0.79 8.205 3.06 ;
-      RECT 8.505 0.79 8.715 3.06 ;
-      RECT 9.015 0.79 9.225 3.06 ;
-      RECT 9.525 0.79 9.735 3.06 ;
-      RECT 10.035 0.79 10.245 3.06 ;
-      RECT 10.545 0.79 10.755 3.06 ;
-      RECT 12.795 0.79 13.005 3.06 ;
-      RECT 13.305 0.79 13.515 3.06 ;
-      RECT 13.815 0.79 14.025 3.06 ;
-      RECT 14.325 0.79 14.535 3.06 ;
-      RECT 14.835 0.79 15.045 3.06 ;
-      RECT 15.345 0.79 15.555 3.06 ;
-      RECT 15.855 0.79 16.065 3.06 ;
-      RECT 16.365 0.79 16.575 3.06 ;
-      RECT 16.875 0.79 17.085 3.06 ;
-      RECT 17.385 0.79 17.595 3.06 ;
-      RECT 17.895 0.79 18.105 3.06 ;
-      RECT 18.405 0.79 18.615 3.06 ;
-      RECT 18.915 0.79 19.125 3.06 ;
-      RECT 19.425 0.79 19.635 3.06 ;
-      RECT 19.935 0.79 20.145 3.06 ;
-      RECT 20.445 0.79 20.655 3.06 ;
-      POLYGON 11.895 2.255 11.895 3.2 11.87 3.2 11.87 3.36 12.13 3.36 12.13 3.2 12.105 3.2 12.105 2.255 ;
+      RECT 0.345 0.71 0.555 1.21 ;
+      RECT 1.365 0.71 1.575 1.21 ;
+      RECT 21.465 0.71 21.675 1.21 ;
+      RECT 22.485 0.71 22.695 1.21 ;
+      RECT 2.895 0.48 3.105 3.3 ;
+      RECT 3.405 0.48 3.615 3.3 ;
+      RECT 3.915 0.48 4.125 3.3 ;
+      RECT 4.425 0.48 4.635 3.3 ;
+      RECT 4.935 0.48 5.145 3.3 ;
+      RECT 5.445 0.48 5.655 3.3 ;
+      RECT 5.955 0.48 6.165 3.3 ;
+      RECT 6.465 0.48 6.675 3.3 ;
+      RECT 6.975 0.48 7.185 3.3 ;
+      RECT 7.485 0.48 7.695 3.3 ;
+      RECT 7.995 0.48 8.205 3.3 ;
+      RECT 8.505 0.48 8.715 3.3 ;
+      RECT 9.015 0.48 9.225 3.3 ;
+      RECT 9.525 0.48 9.735 3.3 ;
+      RECT 10.035 0.48 10.245 3.3 ;
+      RECT 10.545 0.48 10.755 3.3 ;
+      RECT 12.795 0.48 13.005 3.3 ;
+      RECT 13.305 0.48 13.515 3.3 ;
+      RECT 13.815 0.48 14.025 3.3 ;
+      RECT 14.325 0.48 14.535 3.3 ;
+      RECT 14.835 0.48 15.045 3.3 ;
+      RECT 15.345 0.48 15.555 3.3 ;
+      RECT 15.855 0.48 16.065 3.3 ;
+      RECT 16.365 0.48 16.575 3.3 ;
+      RECT 16.875 0.48 17.085 3.3 ;
+      RECT 17.385 0.48 17.595 3.3 ;
+      RECT 17.895 0.48 18.105 3.3 ;
+      RECT 18.405 0.48 18.615 3.3 ;
+      RECT 18.915 0.48 19.125 3.3 ;
+      RECT 19.425 0.48 19.635 3.3 ;
+      RECT 19.935 0.48 20.145 3.3 ;
+      RECT 20.445 0.48 20.655 3.3 ;
+      POLYGON 11.895 2.255 11.895 3.33 11.92 3.33 11.92 3.38 12.08 3.38 12.08 3.33 12.105 3.33 12.105 2.255 ;
     LAYER Metal2 ;
       RECT 0.305 0.87 10.795 1.07 ;
       RECT 12.245 0.87 22.735 1.07 ;

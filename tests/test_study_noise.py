@@ -616,3 +616,36 @@ def test_levels_within_a_tenth_of_vdd(node, offset, fails):
             noise.check_levels(run, waves, 1, 1.2)
     else:
         noise.check_levels(run, waves, 1, 1.2)
+
+
+# A candidate's netlist in place of the extracted folder's
+
+def test_candidate_netlist_is_taken_from_its_own_path(tmp_path):
+    folder = stand_ins(tmp_path, ("split_x1",))
+    candidate = tmp_path / "candidate" / "adamp_x4.spice"
+    candidate.parent.mkdir()
+    shutil.copy(ROOT / "cells" / "adamp_x4.spice", candidate)
+    assert noise.extracted("adamp_x4", folder, candidate).startswith(candidate.read_text()[:20])
+    with pytest.raises(NoiseError, match="adamp_x4.spice: no extracted netlist"):
+        noise.extracted("adamp_x4", folder)
+
+
+def test_candidate_netlist_missing_or_with_other_ports_fails(tmp_path):
+    with pytest.raises(NoiseError, match="nothing.spice: no extracted netlist"):
+        noise.extracted("adamp_x4", tmp_path, tmp_path / "nothing.spice")
+    wrong = tmp_path / "wrong.spice"
+    wrong.write_text(".subckt adamp_x4 A A_N Y_N Y VA VDD VSS\n.ends\n")
+    with pytest.raises(NoiseError, match="ports A A_N Y Y_N VA VDD VSS"):
+        noise.extracted("adamp_x4", tmp_path, wrong)
+
+
+def test_candidate_runs_are_named_apart_and_read_apart():
+    plain = noise.pair_runs("adamp_x4", "typ")
+    other = noise.pair_runs("adamp_x4", "typ", "/candidate/adamp_x4.spice", "n0.96")
+    assert plain[1].name == "noise-adamp_x4-typ-01" and other[1].name == "noise-adamp_x4-n0.96-typ-01"
+    results = {Run(**{**vars(run), "netlist": "/candidate/adamp_x4.spice", "variant": "n0.96"}): cycles
+               for run, cycles in pair_results().items()}
+    found, _ = noise.figures("adamp_x4", "typ", results, None, "/candidate/adamp_x4.spice", "n0.96")
+    assert found.otadi_peak == pytest.approx(40e-6)
+    with pytest.raises(NoiseError, match="noise-adamp_x4-typ-00: no result"):
+        noise.figures("adamp_x4", "typ", results)

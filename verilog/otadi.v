@@ -1,7 +1,7 @@
 // otadi behavioural models. Written by otadi.verilog from the circuit descriptions
 // and, for delays, setup and hold, from the typ Liberty.
 `timescale 1ns/1ps
-// adamp_x1: adiabatic amplifier, T-gates 1 um / 2 um
+// adamp_x1: adiabatic amplifier, T-gates 1.92 um / 2.48 um
 module adamp_x1 (A, A_N, VA, Y, Y_N);
   input A, A_N, VA;
   output Y, Y_N;
@@ -23,7 +23,7 @@ module adamp_x1 (A, A_N, VA, Y, Y_N);
   endspecify
 endmodule
 
-// adamp_x2: adiabatic amplifier, T-gates 2 um / 4 um
+// adamp_x2: adiabatic amplifier, T-gates 3.84 um / 4.96 um
 module adamp_x2 (A, A_N, VA, Y, Y_N);
   input A, A_N, VA;
   output Y, Y_N;
@@ -34,7 +34,7 @@ module adamp_x2 (A, A_N, VA, Y, Y_N);
   assign Y_N = illegal ? 1'bx : (VA & A_N);
 endmodule
 
-// adamp_x4: adiabatic amplifier, T-gates 4 um / 8 um
+// adamp_x4: adiabatic amplifier, T-gates 7.68 um / 9.92 um
 module adamp_x4 (A, A_N, VA, Y, Y_N);
   input A, A_N, VA;
   output Y, Y_N;
@@ -56,7 +56,7 @@ module adamp_x4 (A, A_N, VA, Y, Y_N);
   endspecify
 endmodule
 
-// adamp_x8: adiabatic amplifier, T-gates 8 um / 16 um
+// adamp_x8: adiabatic amplifier, T-gates 15.36 um / 19.84 um
 module adamp_x8 (A, A_N, VA, Y, Y_N);
   input A, A_N, VA;
   output Y, Y_N;

@@ -2,8 +2,9 @@
 from ..circuit import Cell, Device, validate
 from ..layout.plan import TGatePlan, Unit
 
-NFET_FINGER = 0.5
-PFET_FINGER = 1.0
+# The tallest fingers the row holds, chosen by energy per bit with split_x1 (python -m otadi.study.fingers)
+NFET_FINGER = 0.96
+PFET_FINGER = 1.24
 
 # Clamp fingers and finger width per drive, from the sizing benches (doc/sizing.rst).
 CLAMPS = {
