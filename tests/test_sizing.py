@@ -38,7 +38,8 @@ def test_main_without_kit_fails(tmp_path, monkeypatch, capsys):
 
 def test_tgate_dc_deck_runs_on_the_kit(tmp_path):
     values = sizing.run_deck(Run("tgate_dc", "adamp_x4", CORNERS["typ"]), tmp_path)
-    assert 400 < values["r_avg"] < 800
+    # 561 ohm with the first 4 um / 8 um T-gate, and about 1.5 times the conductance with 7.68 um / 9.92 um
+    assert 300 < values["r_avg"] < 450
     assert values["r_avg"] < values["r_peak"]
 
 

@@ -21,9 +21,11 @@ COMPARISON = {1: "sg13g2_buf_2", 2: "sg13g2_buf_4", 4: "sg13g2_buf_8", 8: "sg13g
 PLAN = TGatePlan(units=(Unit("A", "A_N", left=("MC_Y", ("MN_Y", "MP_Y")), right=(("MN_YN", "MP_YN"), "MC_YN")),))
 
 
-def adamp(drive: int, nfet_finger: float = NFET_FINGER, pfet_finger: float = PFET_FINGER,
+def adamp(drive: int, nfet_finger: float | None = None, pfet_finger: float | None = None,
           fingers: int | None = None) -> Cell:
     """The family member of this drive; the finger study draws it with other fingers under the same name."""
+    nfet_finger = NFET_FINGER if nfet_finger is None else nfet_finger
+    pfet_finger = PFET_FINGER if pfet_finger is None else pfet_finger
     fingers = 2 * drive if fingers is None else fingers
     clamp_fingers, clamp_width = CLAMPS[drive]
     devices = (
