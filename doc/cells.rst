@@ -87,12 +87,37 @@ complement input has a head up to 0.18 um below the VDD rail. A plan may give
 heads to the true inputs and the outputs too. A jumper or output bar on an
 outer track is part of its pin. The LEF blocks Metal2 under the centre track.
 
+The nFET diffusion runs from y = 0.79 um up to 1.44 um, 0.31 um below the
+NWell (NW.d), and the pFET diffusion from 2.06 um, 0.31 um inside the NWell
+(NW.c), upwards. Fingers up to 0.65 um and 1.00 um have 0.30 um gate bars
+below the nFETs and above the pFETs. A taller nFET grows down to 0.48 um,
+where its gate keeps 0.30 um from the substrate tie's pSD (pSD.j), and a taller
+pFET grows up to 3.30 um, where its gate keeps 0.30 um inside the row's pSD
+edge at 3.60 um (pSD.i). The tallest fingers are therefore 0.96 um and
+1.24 um. The gate bar between a tall diffusion and its tie keeps 0.07 um from
+both (Gat.d) and is 0.19 um thick at the tallest fingers. In the channel each
+bar widens into a 0.30 um pad for its contact. A column strap beside a tall
+diffusion runs past the channel's first contact and past the jumper's, so
+there the contacts take their Metal1 upright, the pin foot is 0.21 um wide,
+and the jumper's contact moves down to y = 3.25 um to keep that Metal1 0.18 um
+from the VDD rail. Today's cells with 0.50 um and 1.00 um fingers are drawn as
+before.
+
+The kit allows fingers down to 0.15 um, which the generator reads from the
+kit's pycell parameters nmos_minW and pmos_minW under PDK_ROOT. The generator's
+own minimum is higher, 0.30 um, because a finger narrower than that cannot
+hold its 0.16 um contact with 0.07 um of Activ on each side in a straight
+diffusion. A finger below the kit's minimum is refused as such, and a finger
+between the two as one that has no room for its contact.
+
 A plan that cannot be drawn is refused with one line that names the cell and
-the fault, and nothing is written. Such a plan names an input that the cell
-does not have, a device that the circuit does not have, places a device twice
-or not at all, puts a T-gate on the wrong bars, a finger wider than the row
-holds, or a run-up clamp inside its half. ``tests/test_tgate_layout.py`` holds
-each case.
+the fault, and nothing is written, no GDS and no LEF. Such a plan names an
+input that the cell does not have, a device that the circuit does not have,
+places a device twice or not at all, puts a T-gate on the wrong bars, has a
+finger below the kit's minimum, narrower than its contact needs or taller than
+the row holds, or a run-up clamp inside its half. ``tests/test_tgate_layout.py``
+holds each case, and ``tests/test_cli.py`` the same fingers through ``otadi
+build``, which also refuses a drive that does not exist, such as adamp_x3.
 
 Amplifier layout
 ----------------
@@ -114,27 +139,112 @@ runs up to the pFET bar. Y and Y_N each take a Metal2 track along their half.
      - Width
    * - adamp_x1
      - 2
-     - 0.5 um / 1.0 um
+     - 0.96 um / 1.24 um
      - 1 x 0.30 um
      - 12
      - 5.76 um
+   * - adamp_x2
+     - 4
+     - 0.96 um / 1.24 um
+     - 1 x 0.50 um
+     - 16
+     - 7.68 um
    * - adamp_x4
      - 8
-     - 0.5 um / 1.0 um
+     - 0.96 um / 1.24 um
      - 2 x 0.50 um
      - 27
      - 12.96 um
+   * - adamp_x8
+     - 16
+     - 0.96 um / 1.24 um
+     - 4 x 0.50 um
+     - 48
+     - 23.04 um
 
 The clamp widths come from the sizing runs in ``doc/sizing.rst``. A clamp
 finger is at least 0.30 um wide so that a straight diffusion can carry its
-contact.
+contact. On the new T-gates the sizing sweep (``python -m otadi.study.sizing
+--out /tmp/fingers-sizing --jobs 2`` at commit 14bb0a8) picks 2 x 0.45 um for
+adamp_x4 and 3 x 0.6 um for adamp_x8, 0.4 mV and 2.6 mV inside the limit of
+108 mV at slow, and fails on the difference from the design. With 2 x 0.45 um
+the extracted adamp_x4 leaves 10.16% of VDD on its undriven rail at slow in
+signoff's bounce_x4 bench, against 9.35% with 2 x 0.50 um (``signoff sim
+signoff/otadi.toml bounce_x4 --corner slow,typ`` on the same commit, the clamp
+changed only in the working tree for the first figure), so the clamps stay.
+
+Finger heights
+~~~~~~~~~~~~~~
+
+The family's finger heights were chosen by the energy per bit of driver and
+splitter together. ``python -m otadi.study.fingers`` draws candidates of
+adamp_x4 at 2 pF and of adamp_x1 at 0.5 pF with drawable nFET and pFET fingers,
+at the width of the first drawing or less. It runs signoff's drc, lvs, lef,
+abutment and original checks on each candidate from a configuration in the run
+folder that includes the library's limits, and extracts each with ``signoff
+extract``. On each extracted netlist, at typ and slow, it takes the VA energy
+of one cycle at a 100 ns full trapezoid ramp at the rated load with the
+sweep's runs, which also give R and C, the input capacitance of A and A_N with
+VA low, and the energy per bit at activity 0.5 of the candidate with split_x1
+from the noise comparison's bench with sg13g2_dfrbpq_1 edges. The choice is the
+candidate with the lowest sum of split_x1's VDD energy and the VA energy per
+bit at typ among those no wider than the first drawing.
+
+The figures below come from ``python -m otadi.study.fingers --out
+/tmp/hf-fingers --jobs 2`` at commit ed9f203, which wrote ``fingers.csv`` and
+``fingers.txt`` into the run folder. All 13 candidates passed the drawn
+checks. The run took 951 s of wall time and 1607 CPU-s with two processes at
+a time, of which the drawn checks took 291 s and the noise bench 590 s.
+Energies are in fJ, and the losses of the power-clock generator are excluded.
+
+======== =========== ======= ======== ====== ======= ========= ========= ======= ======= =====
+Cell     nFET / pFET Fingers Width    Corner R*C     VA energy C(A) /    VDD a   VA a    Total
+         finger                                      per cycle C(A_N) fF bit     bit     a bit
+======== =========== ======= ======== ====== ======= ========= ========= ======= ======= =====
+adamp_x4 0.50 / 1.00 8       12.96 um typ    1.18 ns 67.34     16.3/15.9 16.95   67.37   84.32
+adamp_x4 0.50 / 1.00 8       12.96 um slow   2.17 ns 99.16     15.9/15.4 14.04   99.21   113.3
+adamp_x4 0.65 / 1.00 8       12.96 um typ    1.03 ns 58.87     17.9/17.5 18.11   58.91   77.01
+adamp_x4 0.65 / 1.00 8       12.96 um slow   1.88 ns 86.08     17.4/16.9 14.93   86.11   101.0
+adamp_x4 0.74 / 1.12 8       12.96 um typ    0.91 ns 52.03     19.7/19.2 19.33   52.09   71.42
+adamp_x4 0.74 / 1.12 8       12.96 um slow   1.65 ns 75.70     19.1/18.6 15.95   75.78   91.73
+adamp_x4 0.65 / 1.24 8       12.96 um typ    0.92 ns 52.68     19.3/18.8 19.09   52.72   71.81
+adamp_x4 0.65 / 1.24 8       12.96 um slow   1.68 ns 76.89     18.8/18.3 15.83   77.00   92.84
+adamp_x4 0.96 / 1.24 8       12.96 um typ    0.76 ns 43.54     22.6/22.0 21.43   43.63   65.05
+adamp_x4 0.96 / 1.24 8       12.96 um slow   1.37 ns 62.82     21.9/21.3 17.62   62.88   80.50
+adamp_x4 0.65 / 1.24 6       11.04 um typ    1.22 ns 69.51     15.5/15.0 16.31   69.54   85.85
+adamp_x4 0.65 / 1.24 6       11.04 um slow   2.22 ns 101.3     15.1/14.6 13.51   101.4   114.9
+adamp_x4 0.74 / 1.12 6       11.04 um typ    1.20 ns 68.65     15.7/15.2 16.49   68.69   85.18
+adamp_x4 0.74 / 1.12 6       11.04 um slow   2.19 ns 99.68     15.3/14.8 13.59   99.75   113.3
+adamp_x4 0.96 / 1.24 6       11.04 um typ    1.01 ns 57.39     17.9/17.4 18.08   57.42   75.49
+adamp_x4 0.96 / 1.24 6       11.04 um slow   1.81 ns 82.69     17.4/16.8 14.86   82.75   97.61
+adamp_x1 0.50 / 1.00 2       5.76 um  typ    1.16 ns 16.61     5.9/5.4   9.37    16.60   25.98
+adamp_x1 0.50 / 1.00 2       5.76 um  slow   2.16 ns 24.63     5.8/5.3   7.76    24.64   32.40
+adamp_x1 0.65 / 1.00 2       5.76 um  typ    1.02 ns 14.49     6.3/5.8   9.66    14.50   24.15
+adamp_x1 0.65 / 1.00 2       5.76 um  slow   1.87 ns 21.36     6.2/5.7   7.98    21.37   29.35
+adamp_x1 0.74 / 1.12 2       5.76 um  typ    0.90 ns 12.79     6.8/6.3   10.00   12.79   22.79
+adamp_x1 0.74 / 1.12 2       5.76 um  slow   1.64 ns 18.77     6.6/6.1   8.26    18.78   27.04
+adamp_x1 0.65 / 1.24 2       5.76 um  typ    0.91 ns 12.94     6.7/6.2   9.93    12.95   22.88
+adamp_x1 0.65 / 1.24 2       5.76 um  slow   1.66 ns 19.09     6.6/6.0   8.23    19.09   27.32
+adamp_x1 0.96 / 1.24 2       5.76 um  typ    0.75 ns 10.66     7.6/7.0   10.56   10.67   21.23
+adamp_x1 0.96 / 1.24 2       5.76 um  slow   1.35 ns 15.55     7.4/6.8   8.71    15.55   24.26
+======== =========== ======= ======== ====== ======= ========= ========= ======= ======= =====
+
+The tallest pair, 0.96 um and 1.24 um, gives the lowest energy per bit for
+both drives at the first width. For adamp_x4 it takes 65.05 fJ a bit at typ
+and 80.50 fJ at slow, against 84.32 fJ and 113.3 fJ with the first fingers.
+Its gates add 6.2 fF to each input, which costs split_x1 4.5 fJ a bit at typ,
+while the VA energy falls by 23.7 fJ. With six fingers the cell is four sites
+narrower, but every six-finger candidate takes more energy than the tallest
+eight-finger one. The family is drawn with the tallest pair and two fingers per
+T-gate per unit of drive, so the cell widths do not change. The kit's
+sg13g2_buf_8 pair, 0.74 um and 1.12 um, can be drawn too and lies between.
 
 ao21_x1 layout
 --------------
 
-ao21_x1 has three units, for A1, A2 and B. Its T-gates are those of one
-adamp_x1 path, two fingers of 0.5 um and 1.0 um, and a T-gate in a series pair
-has four. Its clamps are single fingers of 0.30 um, and a clamp in a series
+ao21_x1 has three units, for A1, A2 and B. Its T-gates are those of the first
+adamp_x1 drawing, two fingers of 0.5 um and 1.0 um, and a T-gate in a series
+pair has four. Its clamps are single fingers of 0.30 um, and a clamp in a series
 pair is 0.60 um wide.
 
 .. list-table::
@@ -245,11 +355,21 @@ equivalent and is 10.9 um2.
      - sg13g2_buf_2
      - 9.1 um2
      - 2.4
+   * - adamp_x2
+     - 29.0 um2
+     - sg13g2_buf_4
+     - 14.5 um2
+     - 2.0
    * - adamp_x4
      - 49.0 um2
      - sg13g2_buf_8
      - 23.6 um2
      - 2.1
+   * - adamp_x8
+     - 87.1 um2
+     - sg13g2_buf_16
+     - 45.4 um2
+     - 1.9
    * - ao21_x1
      - 92.5 um2
      - two sg13g2_a21o_1
@@ -262,9 +382,9 @@ equivalent and is 10.9 um2.
      - 1.3
 
 Most of the difference is the dual-rail output and the T-gate of each rail.
-The nFET fingers are 0.5 um in a diffusion row that could hold 0.65 um (rule
-NW.d keeps N+ Activ 0.31 um from the NWell), and each gate channel takes about
-1.7 um. ao21_x1 pays for the series pairs, whose T-gates are doubled, and for
-three channels. Its T-gates are sized for the resistance of one adamp_x1 path,
-which is far more than one adamp_x4 input needs, so a smaller logic unit is
-the first place to look for area.
+The T-gates of the amplifiers use the tallest fingers the row holds, and each
+gate channel takes about 1.7 um. ao21_x1 pays for the series pairs, whose
+T-gates are doubled, and for three channels. Its T-gates are sized for the
+resistance of one adamp_x1 path of the first drawing, which is far more than
+one adamp_x4 input needs, so a smaller logic unit is the first place to look
+for area.
