@@ -64,6 +64,13 @@ of the sign-off, and signoff's rows hold them.
      - adamp_x4's sweeps plus split_x1's energy per bit into
        ``build/study/conventional.csv`` (section Conventional and two-stage
        rows).
+   * - ``python -m otadi.study.fingers --out DIR``
+     - The finger study of the amplifier family into ``DIR/fingers.csv`` and
+       ``DIR/fingers.txt``. It draws, checks and extracts its own candidates
+       and split_x1 and runs the noise bench on each candidate's netlist
+       (Cells and row template, section Finger heights). ``--jobs`` sets the
+       signoff and ngspice processes at once and ``--drive`` limits it to
+       drive 1 or 4.
 
 A sweep writes ``CELL_CORNER_LOADpF.csv`` with the energy of each point through
 VA, VDD and the data inputs, ``CELL_CORNER_LOADpF.fit.csv`` with the model and
