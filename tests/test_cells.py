@@ -47,7 +47,7 @@ def test_unknown_pin():
 
 def test_core_set():
     assert resolve(["core"]) == CORE
-    assert set(CORE) == {"adamp_x1", "adamp_x4", "split_x1", "vatap", "ao21_x1"}
+    assert set(CORE) == {"adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8", "split_x1", "vatap", "ao21_x1"}
 
 
 @pytest.mark.parametrize("name", PLANNED)

@@ -45,7 +45,7 @@ def run(folders, *extra):
 
 @pytest.mark.parametrize("cell, extra, words", [
     ("nokit_x1", [], "cell nokit_x1: unknown cell"),
-    ("adamp_x2", [], "cell adamp_x2: cell 'adamp_x2' is in the plan but not drawn yet"),
+    ("adamp2_x8", [], "cell adamp2_x8: cell 'adamp2_x8' is in the plan but not drawn yet"),
     ("split_x1", [], "cell split_x1: no power-clock pin"),
     ("vatap", [], "cell vatap: no output to load"),
     ("adamp_x1", ["--load", "2q"], "--load 2q: not a number"),

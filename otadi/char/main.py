@@ -169,7 +169,7 @@ def write(outputs, out: Path):
 def main(argv=None):
     parser = Parser(prog="otadi char", description=__doc__)
     parser.add_argument("--corner", action="append", required=True, help="typ or slow, repeatable")
-    parser.add_argument("--cell", action="append", help="a cell of the core set (default: all five)")
+    parser.add_argument("--cell", action="append", help="a cell of the core set (default: all of them)")
     parser.add_argument("--build", default="build", help="folder with gds/, lef/ and extracted/")
     parser.add_argument("--out", default="lib", help="folder for the Liberty files")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),

@@ -20,7 +20,7 @@ The project needs these tools on the machine. They are not installed by the proj
 | ngspice, Magic, Netgen, KLayout, Icarus Verilog | simulation, extraction, views |
 | OpenROAD, Yosys and OpenROAD-flow-scripts in `$FLOW_HOME` | the bus8 block |
 
-`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make block` places and routes the bus8 block of `tests/cases/bus8.v` into `build/block/` (`doc/block.rst`), which signoff's routed check judges. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `make study` extracts the cells of the energy study and runs the study and the supply-noise comparison into `build/study/` (`doc/study.rst`). `make char` extracts the five cells and characterises them at typ and slow into `build/lib/`, and `make lib` copies the result to `lib/`. `.ci/run` installs what is missing, builds, runs `make strip`, `make study`, `make block`, `make char`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
+`make signoff` builds and runs `signoff run signoff/otadi.toml`. `make block` places and routes the bus8 block of `tests/cases/bus8.v` into `build/block/` (`doc/block.rst`), which signoff's routed check judges. `make strip` extracts the power-clocked cells with `signoff extract` and runs the strip-current and fast-corner bounce benches. `make study` extracts the cells of the energy study and runs the study and the supply-noise comparison into `build/study/` (`doc/study.rst`). `make char` extracts the seven cells and characterises them at typ and slow into `build/lib/`, and `make lib` copies the result to `lib/`. `.ci/run` installs what is missing, builds, runs `make strip`, `make study`, `make block`, `make char`, the tests and the whole sign-off, prints `signoff/pending` and the wall time of each stage.
 
 | Command | What it does |
 |---|---|
