@@ -13,7 +13,7 @@ BEFORE = ROOT / "tests" / "cases" / "block" / "otadi_before_access.lef"
 FAKE = ROOT / "tests" / "cases" / "fake_openroad.py"
 
 
-@pytest.mark.parametrize("cell", ["adamp_x4", "ao21_x1"])
+@pytest.mark.parametrize("cell", ["adamp_x2", "adamp_x4", "adamp_x8", "ao21_x1"])
 def test_every_copy_has_access(cell):
     assert access.run(LEF, cell) == []
 

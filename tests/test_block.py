@@ -16,7 +16,7 @@ BUS8 = CASES / "bus8.v"
 FAILING = CASES / "block" / "failing" / "config.mk"
 STRIP = CASES / "block" / "strip.json"
 REFUSED = CASES / "block" / "refused"
-VIEWS = ("odb", "gds", "v", "report", "png", "json")
+VIEWS = ("odb", "gds", "v", "sdc", "report", "png", "json")
 
 
 @pytest.fixture

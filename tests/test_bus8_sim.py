@@ -241,8 +241,8 @@ def test_missing_kit_fails(tmp_path, monkeypatch):
 
 def test_unknown_cell_fails(tmp_path):
     design = tmp_path / "bus8.v"
-    design.write_text(DESIGN.read_text().replace("adamp_x1 drv7", "adamp_x2 drv7"))
-    with pytest.raises(RuntimeError, match="(?s)iverilog failed.*adamp_x2"):
+    design.write_text(DESIGN.read_text().replace("adamp_x1 drv7", "adamp_x3 drv7"))
+    with pytest.raises(RuntimeError, match="(?s)iverilog failed.*adamp_x3"):
         simulate(design, tmp_path)
 
 

@@ -16,6 +16,8 @@ from otadi.cells.vatap import array as vatap_array
 CASES = Path(__file__).parent / "cases" / "block"
 BUILD = CASES / "build.py"
 BUS8 = Path(__file__).parent / "cases" / "bus8.v"
+BUS8_SDC = Path(__file__).parent.parent / "flow" / "bus8" / "constraint.sdc"
+SDC = CASES / "row_end.sdc"
 
 # RMS VA current per cell in the strip figures of the cases
 X4 = 0.1975e-3
@@ -41,9 +43,23 @@ def names_of(dump):
     return {entry["name"]: entry["master"] for entry in dump["instances"]}
 
 
-def check(dump, names=None, loaded=None):
+def rated_loads(dump):
+    """Each output port of the dump at the rated load of the otadi cell that drives it."""
+    block = final.Block(dump)
+    loads = {}
+    for port in dump["ports"]:
+        for name, pin in block.pins.get(port["net"], []) if port["direction"] == "OUTPUT" else []:
+            description = block.descriptions.get(block.instances[name]["master"])
+            if description is not None and pin in description.outputs:
+                loads[port["name"]] = description.rated_load_pf
+    return loads
+
+
+def check(dump, names=None, loaded=None, loads=None):
+    """The checks with the case's ports at their drivers' rated loads, unless loads are given."""
     names = names_of(case(dump["block"])) if names is None else names
-    return final.check(dump, names, final.setting(loaded or figures()))
+    loads = rated_loads(case(dump["block"])) if loads is None else loads
+    return final.check(dump, names, final.setting(loaded or figures()), loads)
 
 
 def of(result, prefix):
@@ -208,8 +224,9 @@ def test_otadi_instance_missing_or_swapped_fails():
 def test_instances_of_bus8_by_the_netlist_reader():
     names = final.instances(BUS8)
     assert len(names) == 58
-    assert (names["drv0"], names["drv6"], names["sel3"], names["tap_vp3"], names["reg_tst"]) == (
-        "adamp_x4", "adamp_x1", "ao21_x1", "vatap", "sg13g2_dfrbpq_1")
+    assert [names[f"drv{bit}"] for bit in range(8)] == [
+        "adamp_x8", "adamp_x8", "adamp_x4", "adamp_x4", "adamp_x2", "adamp_x2", "adamp_x1", "adamp_x1"]
+    assert (names["sel3"], names["tap_vp3"], names["reg_tst"]) == ("ao21_x1", "vatap", "sg13g2_dfrbpq_1")
 
 
 def test_unreadable_netlist_fails(tmp_path):
@@ -510,13 +527,13 @@ def test_strip_figures_take_the_larger_waveform():
 def test_missing_strip_figures_fail(tmp_path):
     (tmp_path / "x.odb").write_bytes(b"\0")
     with pytest.raises(FinalError, match="run make strip"):
-        final.run(tmp_path / "x.odb", BUS8, tmp_path / "strip.json", openroad=str(fake(tmp_path, "ok")))
+        final.run(tmp_path / "x.odb", BUS8, tmp_path / "strip.json", SDC, openroad=str(fake(tmp_path, "ok")))
 
 
 def test_main_writes_the_result(tmp_path, capsys):
     (tmp_path / "x.odb").write_bytes(b"\0")
     arguments = ["--database", str(tmp_path / "x.odb"), "--verilog", str(CASES / "row_end.v"),
-                 "--strip", str(CASES / "strip.json"), "--out", str(tmp_path / "out"),
+                 "--strip", str(CASES / "strip.json"), "--sdc", str(SDC), "--out", str(tmp_path / "out"),
                  "--openroad", str(fake(tmp_path, "ok"))]
     assert final.main(arguments) == 0
     summary = json.loads((tmp_path / "out" / "final.json").read_text())
@@ -527,8 +544,99 @@ def test_main_writes_the_result(tmp_path, capsys):
 def test_main_fails_on_a_failing_openroad(tmp_path, capsys):
     (tmp_path / "x.odb").write_bytes(b"\0")
     assert final.main(["--database", str(tmp_path / "x.odb"), "--verilog", str(CASES / "row_end.v"),
-                       "--strip", str(CASES / "strip.json"), "--openroad", str(fake(tmp_path, "fail"))]) == 1
+                       "--strip", str(CASES / "strip.json"), "--sdc", str(SDC),
+                       "--openroad", str(fake(tmp_path, "fail"))]) == 1
     assert "final: " in capsys.readouterr().err
+
+
+# 8. Loads on the output ports
+
+def sdc(tmp_path, text):
+    path = tmp_path / "final.sdc"
+    path.write_text(text)
+    return path
+
+
+def test_row_end_loads_at_the_rating_pass():
+    result = check(case("row_end"), loads=final.read_loads(SDC))
+    assert of(result, "loads") == []
+    assert len(result.figures["loads"]) == 10
+    assert result.figures["loads"]["y_n[4]"] == {"driver": "drv4", "master": "adamp_x4", "load_pF": 2.0,
+                                                 "rated_pF": 2.0}
+
+
+def test_load_just_above_the_rating_fails():
+    loads = {**rated_loads(case("row_end")), "y[2]": 2.001}
+    assert of(check(case("row_end"), loads=loads), "loads") == [
+        "loads: output y[2] carries 2.001 pF, above the 2 pF that drv2 (adamp_x4) is rated for"]
+
+
+def test_missing_load_fails():
+    loads = rated_loads(case("row_end"))
+    del loads["y_n[0]"]
+    assert of(check(case("row_end"), loads=loads), "loads") == ["loads: output y_n[0] has no stated load"]
+
+
+def test_load_on_a_name_that_is_no_output_fails():
+    loads = {**rated_loads(case("row_end")), "y[7]": 0.5, "clk": 0.5}
+    assert of(check(case("row_end"), loads=loads), "loads") == [
+        "loads: a load is stated on clk, which is not an output port of the block",
+        "loads: a load is stated on y[7], which is not an output port of the block"]
+
+
+def test_output_of_a_cell_without_a_rating_fails():
+    dump = case("row_end")
+    instance(dump, "sel0")["pins"]["Y"] = "y[0]"
+    instance(dump, "drv0")["pins"]["Y"] = None
+    assert of(check(dump), "loads") == ["loads: output y[0] is driven by sel0 (ao21_x1), which has no rated load"]
+
+
+def test_bus8_states_each_rail_at_the_rating_of_its_driver():
+    """flow/bus8/constraint.sdc and the drives of tests/cases/bus8.v agree, 0.5 pF to 4 pF."""
+    from otadi.block import netlist
+    from otadi import cells
+    block = netlist.read(BUS8)
+    rated = {}
+    for instance in block.instances.values():
+        for pin in instance.cell.outputs:
+            if instance.pins[pin] in block.outputs.values():
+                rated[instance.pins[pin]] = cells.cell(instance.cell.name).rated_load_pf
+    assert len(rated) == 16 and sorted(set(rated.values())) == [0.5, 1.0, 2.0, 4.0]
+    assert final.read_loads(BUS8_SDC) == rated
+
+
+@pytest.mark.parametrize("text, loads", [
+    ("set_load 4.0 [get_ports {y[0] y_n[0]}]\n", {"y[0]": 4.0, "y_n[0]": 4.0}),
+    ("set_load -pin_load 4.0000 [get_ports {y[0]}]\n", {"y[0]": 4.0}),
+    ("set_load 0.5 [get_ports y0]  \n# set_load 9 [get_ports y0]\n", {"y0": 0.5}),
+    ("set_load 4.0 [get_ports {y[0]}]\nset_load 2.0 [get_ports {y[0]}]\n", {"y[0]": 2.0}),
+    ("set_load 2.0 [get_ports {y[0]}]\nset_load 4.0 [get_ports {y[0]}]\n", {"y[0]": 4.0}),
+], ids=["list", "write_sdc form", "comment", "larger first", "smaller first"])
+def test_loads_are_read_the_later_statement_replacing(tmp_path, text, loads):
+    assert final.read_loads(sdc(tmp_path, text)) == loads
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no set_load states a port load"),
+    ("create_clock -period 10 [get_ports clk]\n", "no set_load states a port load"),
+    ("set_load 4.0 y[0]\n", "final.sdc:1: a set_load this check cannot read"),
+    ("set_load 4.0 [get_pins {drv0/Y}]\n", "a set_load this check cannot read"),
+    ("set_load 4.0 [get_ports {y[0]} \\\n", "a set_load this check cannot read"),
+    ("set_load four [get_ports {y[0]}]\n", "load 'four' is not a capacitance"),
+    ("set_load 0 [get_ports {y[0]}]\n", "load '0' is not a capacitance"),
+    ("set_load -1.0 [get_ports {y[0]}]\n", "load '-1.0' is not a capacitance"),
+    ("set_load nan [get_ports {y[0]}]\n", "load 'nan' is not a capacitance"),
+], ids=["empty", "no load", "no port query", "pin query", "continued line", "word", "zero", "negative", "nan"])
+def test_garbled_loads_fail(tmp_path, text, message):
+    with pytest.raises(FinalError, match=message):
+        final.read_loads(sdc(tmp_path, text))
+
+
+def test_missing_sdc_fails_before_the_dump(tmp_path):
+    (tmp_path / "x.odb").write_bytes(b"\0")
+    with pytest.raises(FinalError, match="none.sdc: No such file"):
+        final.run(tmp_path / "x.odb", BUS8, CASES / "strip.json", tmp_path / "none.sdc",
+                  openroad=str(fake(tmp_path, "fail")))
 
 
 # Dump and its runner
@@ -637,7 +745,7 @@ def test_truncated_database_fails(tmp_path):
 
 def test_run_on_a_real_database(tmp_path):
     path = build(tmp_path, "row_end")
-    result = final.run(path, CASES / "row_end.v", CASES / "strip.json", tmp_path / "dump.json")
+    result = final.run(path, CASES / "row_end.v", CASES / "strip.json", SDC, tmp_path / "dump.json")
     assert result.faults == []
     assert result.figures["piece"]["current_mA"] == pytest.approx(5 * X4 * 1e3)
     assert (tmp_path / "dump.json").is_file()

@@ -1,4 +1,4 @@
-# bus8 on ihp-sg13g2 with the otadi central cells
+# bus8 on ihp-sg13g2 with the otadi cells
 # otadi block sets OTADI_ROOT, OTADI_BUILD and VERILOG_FILES.
 export DESIGN_NAME = bus8
 export DESIGN_NICKNAME = bus8
@@ -12,7 +12,7 @@ export ADDITIONAL_LEFS = $(OTADI_BUILD)/lef/otadi.lef
 export ADDITIONAL_TYP_LIBS = $(OTADI_ROOT)/lib/otadi_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(OTADI_ROOT)/lib/otadi_slow_1p08V_125C.lib
 export ADDITIONAL_GDS = $(wildcard $(OTADI_BUILD)/gds/*.gds)
-export OTADI_CELLS = adamp_x1 adamp_x4 ao21_x1 split_x1 vatap
+export OTADI_CELLS = adamp_x1 adamp_x2 adamp_x4 adamp_x8 ao21_x1 split_x1 vatap
 export DONT_USE_CELLS += $(OTADI_CELLS)
 
 # The library replaces buffering on its nets and ports.

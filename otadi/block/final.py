@@ -1,7 +1,8 @@
-"""Checks of the routed block's final database: ports, inserted cells, power-clock wiring and VA current."""
+"""Checks of the routed block's final database: ports, inserted cells, power-clock wiring, VA current and port loads."""
 
 import argparse
 import json
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -540,10 +541,78 @@ def check_straps(block, solved):
     return faults, worst
 
 
+# 8. Loads on the output ports
+
+LOAD = re.compile(r"set_load\s+(?:-pin_load\s+)?(?P<value>\S+)\s+"
+                  r"\[get_ports\s+(?:\{(?P<names>[^{}]*)\}|(?P<name>[^\s{}\]]+))\s*\]")
+
+# A load at most this much above a rating is taken as equal to it.
+LOAD_TOLERANCE = 1e-9
+
+
+def read_loads(path):
+    """Load in pF on each port from the set_load statements of an SDC file.
+
+    A later statement on a port replaces an earlier one, as in SDC. The library's
+    capacitance unit, pF in the kit's and otadi's Liberty, is the SDC's.
+    """
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise FinalError(f"{path}: {error.strerror}; the flow writes the final SDC") from None
+    loads = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        statement = line.strip()
+        if not re.match(r"set_load\b", statement):
+            continue
+        match = LOAD.fullmatch(statement)
+        if not match:
+            raise FinalError(f"{path}:{number}: a set_load this check cannot read: {statement}")
+        try:
+            value = network.number(f"{path}:{number}: load", float(match["value"]), 0.0, False)
+        except (ValueError, network.NetworkError):
+            raise FinalError(f"{path}:{number}: load {match['value']!r} is not a capacitance above 0") from None
+        for name in (match["names"] or match["name"]).split():
+            loads[name] = value
+    if not loads:
+        raise FinalError(f"{path}: no set_load states a port load")
+    return loads
+
+
+def check_loads(block, loads):
+    """Faults and, per output port, its stated load against the rated load of its otadi driver."""
+    faults, found = [], {}
+    outputs = [port for port in block.dump["ports"] if port["direction"] == "OUTPUT"]
+    for port in outputs:
+        name = port["name"]
+        if name not in loads:
+            faults.append(f"loads: output {name} has no stated load")
+            continue
+        for instance, pin in block.pins.get(port["net"], []) if port["net"] else []:
+            use = block.use(instance, pin)
+            master = block.instances[instance]["master"]
+            description = block.descriptions.get(master)
+            if use["direction"] not in DRIVING or use["use"] in POWER \
+                    or description is None or pin not in description.outputs:
+                continue
+            rated = description.rated_load_pf
+            if not rated > 0:
+                faults.append(f"loads: output {name} is driven by {instance} ({master}), which has no rated load")
+                continue
+            if loads[name] > rated * (1 + LOAD_TOLERANCE):
+                faults.append(f"loads: output {name} carries {loads[name]:g} pF, above the {rated:g} pF "
+                              f"that {instance} ({master}) is rated for")
+            found[name] = {"driver": instance, "master": master, "load_pF": loads[name], "rated_pF": rated}
+    names = {port["name"] for port in outputs}
+    for name in sorted(set(loads) - names):
+        faults.append(f"loads: a load is stated on {name}, which is not an output port of the block")
+    return faults, found
+
+
 # All checks
 
-def check(dump, names, setting, source="the netlist"):
-    """Faults and figures of a dump, the netlist's instances (name to cell) and the strip setting."""
+def check(dump, names, setting, loads, source="the netlist"):
+    """Faults and figures of a dump, the netlist's instances (name to cell), the strip setting and the port loads."""
     block = Block(dump)
     result = Result()
     result.faults += check_ports(block)
@@ -559,7 +628,9 @@ def check(dump, names, setting, source="the netlist"):
     for name, worst in (("piece", piece), ("via", via), ("strap", strap)):
         if worst is None:
             result.faults.append(f"figures: no {name} current was computed")
-    result.figures = {"piece": piece, "via": via, "strap": strap}
+    found, stated = check_loads(block, loads)
+    result.faults += found
+    result.figures = {"piece": piece, "via": via, "strap": strap, "loads": stated}
     return result
 
 
@@ -573,13 +644,14 @@ def instances(verilog):
     return {name: instance.cell.name for name, instance in read.instances.items()}
 
 
-def run(odb, verilog, figures, out=None, openroad="openroad"):
+def run(odb, verilog, figures, sdc, out=None, openroad="openroad"):
     """Dumps the database (to out when given) and checks it; unreadable inputs raise FinalError."""
+    loads = read_loads(sdc)
     try:
         dump = database.dump(odb, out, openroad)
     except database.DatabaseError as error:
         raise FinalError(str(error)) from None
-    return check(dump, instances(verilog), read_setting(figures), Path(verilog).name)
+    return check(dump, instances(verilog), read_setting(figures), loads, Path(verilog).name)
 
 
 def report(result):
@@ -599,6 +671,13 @@ def report(result):
         lines.append(f"worst strap segment: {strap['current_mA']:.4f} mA of {strap['limit_mA']:.4g} mA, "
                      f"{strap['net']} at x {um(strap['x_um'])} um from y {um(strap['from_um'])} to "
                      f"{um(strap['to_um'])} um, {um(strap['width_um'])} um wide")
+    if figures.get("loads"):
+        for rated in sorted({entry["rated_pF"] for entry in figures["loads"].values()}, reverse=True):
+            ports = [name for name, entry in figures["loads"].items() if entry["rated_pF"] == rated]
+            loads = sorted({entry["load_pF"] for name, entry in figures["loads"].items() if name in ports})
+            masters = sorted({figures["loads"][name]["master"] for name in ports})
+            lines.append(f"port loads: {len(ports)} outputs of {', '.join(masters)} rated {rated:g} pF, "
+                         f"stated {' and '.join(f'{load:g}' for load in loads)} pF")
     return lines
 
 
@@ -607,12 +686,13 @@ def main(argv=None):
     parser.add_argument("--database", default="build/block/bus8.odb", help="final OpenROAD database")
     parser.add_argument("--verilog", default="tests/cases/bus8.v", help="the block's netlist")
     parser.add_argument("--strip", default="build/strip/strip.json", help="figures of make strip")
+    parser.add_argument("--sdc", default="build/block/bus8.sdc", help="the flow's final SDC with the port loads")
     parser.add_argument("--out", help="folder for the dump and the result")
     parser.add_argument("--openroad", default="openroad", help="OpenROAD executable")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out) if arguments.out else None
     try:
-        result = run(arguments.database, arguments.verilog, arguments.strip,
+        result = run(arguments.database, arguments.verilog, arguments.strip, arguments.sdc,
                      out / "database.json" if out else None, arguments.openroad)
     except FinalError as error:
         print(f"final: {error}", file=sys.stderr)

@@ -83,8 +83,8 @@ def run(flow: Flow, stages=STAGES, progress=print) -> dict[str, float]:
 
 
 def final(flow: Flow) -> dict[str, Path]:
-    """The final database, layout and netlist, which must all exist."""
-    files = {kind: flow.results / f"6_final.{kind}" for kind in ("odb", "gds", "v")}
+    """The final database, layout, netlist and constraints, which must all exist."""
+    files = {kind: flow.results / f"6_final.{kind}" for kind in ("odb", "gds", "v", "sdc")}
     for kind, path in files.items():
         if not path.is_file() or path.stat().st_size == 0:
             raise FlowError(f"flow stage finish left no {path.name}")

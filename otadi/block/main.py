@@ -9,7 +9,7 @@ from ..arguments import Parser, Refused, writable
 from . import flow as flows
 from .flow import ROOT, FlowError
 
-FINAL = ("odb", "gds", "v")
+FINAL = ("odb", "gds", "v", "sdc")
 
 
 def parser() -> Parser:
@@ -123,7 +123,7 @@ def main(argv=None) -> int:
     # Final-database checks
     from .final import report, run as final_run
     try:
-        result = final_run(files["odb"], flow.verilog, arguments.strip, out / "work" / "database.json")
+        result = final_run(files["odb"], flow.verilog, arguments.strip, files["sdc"], out / "work" / "database.json")
     except FinalError as error:
         print(f"otadi block: final: {error}", file=sys.stderr)
         return 1

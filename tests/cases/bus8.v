@@ -1,5 +1,8 @@
-// bus8: an 8-bit registered bus on the otadi central cells.
+// bus8: an 8-bit registered bus on the otadi cells.
 // Each bit drives y = (q & en) | (tst & q_next) on VP and a dual-rail line on VA.
+// Each rail of a line is rated for the load of its bit: 4 pF on bits 0 and 1 (adamp_x8),
+// 2 pF on bits 2 and 3 (adamp_x4), 1 pF on bits 4 and 5 (adamp_x2) and 0.5 pF on bits 6
+// and 7 (adamp_x1). flow/bus8/constraint.sdc states the same loads on the ports.
 module bus8 (clk, rst_n, d, en, tst, VA, VP, y, y_n);
   input clk;
   input rst_n;
@@ -69,12 +72,12 @@ module bus8 (clk, rst_n, d, en, tst, VA, VP, y, y_n);
   ao21_x1 sel7 (.A1(q_t[7]), .A1_N(q_f[7]), .A2(en_t[1]), .A2_N(en_f[1]), .B(b_t[7]), .B_N(b_f[7]), .Y(s_t[7]), .Y_N(s_f[7]), .VA(VP));
 
   // Line drivers on VA
-  adamp_x4 drv0 (.A(s_t[0]), .A_N(s_f[0]), .Y(y[0]), .Y_N(y_n[0]), .VA(VA));
-  adamp_x4 drv1 (.A(s_t[1]), .A_N(s_f[1]), .Y(y[1]), .Y_N(y_n[1]), .VA(VA));
+  adamp_x8 drv0 (.A(s_t[0]), .A_N(s_f[0]), .Y(y[0]), .Y_N(y_n[0]), .VA(VA));
+  adamp_x8 drv1 (.A(s_t[1]), .A_N(s_f[1]), .Y(y[1]), .Y_N(y_n[1]), .VA(VA));
   adamp_x4 drv2 (.A(s_t[2]), .A_N(s_f[2]), .Y(y[2]), .Y_N(y_n[2]), .VA(VA));
   adamp_x4 drv3 (.A(s_t[3]), .A_N(s_f[3]), .Y(y[3]), .Y_N(y_n[3]), .VA(VA));
-  adamp_x4 drv4 (.A(s_t[4]), .A_N(s_f[4]), .Y(y[4]), .Y_N(y_n[4]), .VA(VA));
-  adamp_x4 drv5 (.A(s_t[5]), .A_N(s_f[5]), .Y(y[5]), .Y_N(y_n[5]), .VA(VA));
+  adamp_x2 drv4 (.A(s_t[4]), .A_N(s_f[4]), .Y(y[4]), .Y_N(y_n[4]), .VA(VA));
+  adamp_x2 drv5 (.A(s_t[5]), .A_N(s_f[5]), .Y(y[5]), .Y_N(y_n[5]), .VA(VA));
   adamp_x1 drv6 (.A(s_t[6]), .A_N(s_f[6]), .Y(y[6]), .Y_N(y_n[6]), .VA(VA));
   adamp_x1 drv7 (.A(s_t[7]), .A_N(s_f[7]), .Y(y[7]), .Y_N(y_n[7]), .VA(VA));
 

@@ -14,7 +14,7 @@ module bus8_tb;
   parameter real CLOCK = VP_FALL + 2.0 * FULL_RAMP;
   parameter real PERIOD = 160.0;
   // Outputs are taken as settled this long after a VA edge, above the longest path delay
-  // of the otadi models (3.66 ns). Any later change of an output is reported.
+  // of the otadi models (3.67 ns). Any later change of an output is reported.
   parameter real SETTLE = 5.0;
   // Each window is sampled this long before its closing edge.
   parameter real SAMPLE = 1.0;
