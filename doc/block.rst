@@ -4,9 +4,9 @@ The bus8 block
 Design
 ------
 
-bus8 shows that the central cells route in a real block. It is an 8-bit
+bus8 shows that the otadi cells route in a real block. It is an 8-bit
 registered bus built from sg13g2_stdcell flip-flops and and2 gates and the
-otadi central cells, placed and routed by OpenROAD-flow-scripts on the
+otadi cells, placed and routed by OpenROAD-flow-scripts on the
 ihp-sg13g2 platform with the otadi LEF, Liberty and GDS added. The netlist is
 ``tests/cases/bus8.v``, the flow's design configuration and hooks are in
 ``flow/bus8/``, and ``otadi block --verilog tests/cases/bus8.v`` runs
@@ -33,7 +33,7 @@ Each bit registers its data and drives one dual-rail line.
      - eight ao21_x1, Y = (q[i] & en) | b[i]
      - VP
    * - Line drivers
-     - six adamp_x4 and two adamp_x1, on bits 0 to 5 and 6 to 7
+     - two each of adamp_x8, adamp_x4, adamp_x2 and adamp_x1
      - VA
    * - Taps
      - six vatap, one in each band row
@@ -58,6 +58,38 @@ Each bit registers its data and drives one dual-rail line.
      - output
      - the sixteen line rails, each driven by an adamp output
 
+Each line is meant for a load of its own, and each bit has the
+drive whose rated load is that load. The load is stated per rail in the
+comments of ``bus8.v`` and with ``set_load`` on the output ports in
+``flow/bus8/constraint.sdc``.
+
+.. list-table:: Line drivers and loads
+   :header-rows: 1
+
+   * - Bits
+     - Driver
+     - Load on each rail
+   * - 0 and 1
+     - adamp_x8
+     - 4 pF
+   * - 2 and 3
+     - adamp_x4
+     - 2 pF
+   * - 4 and 5
+     - adamp_x2
+     - 1 pF
+   * - 6 and 7
+     - adamp_x1
+     - 0.5 pF
+
+The cells' benches put 30% of such a load between the two rails of a pair.
+SDC has no way to state that coupling, so the ports carry the whole load to
+ground. The select gates of bits 0 and 1 drive adamp_x8's inputs, 32 fF per
+rail at typ in its Liberty. That is about twice the adamp_x4 input for which
+the bounce and strip benches of ao21_x1 are set, 26 fF per rail with wire and
+coupling, and ao21_x1's Liberty allows 52 fF. No bench runs ao21_x1 at the
+adamp_x8 load.
+
 The power-clock generator of the block is described in
 ``flow/bus8/sources.toml``: linear ramps of 12 ns transition (20 ns full), a
 period of 160 ns and a low window of 20 ns. ``otadi block`` checks it against
@@ -75,8 +107,10 @@ placed in a band row and no otadi cell of one band in the other.
 A floorplan hook (``flow/bus8/floorplan.tcl``) runs before the power grid. It
 marks VA and VP special, fences the bands, places one vatap FIXED in every band
 row and puts the VA and VP pins on Metal4 at the south edge under the strap
-columns. The VA vataps stand at site 57 and the VP vataps at site 64, which
-leaves room on both sides of each vatap for two adamp_x4 or one ao21_x1. With
+columns. The VA vataps stand at site 57 and the VP vataps at site 64. Each VA
+row has 57 sites left of its vatap, room for two adamp_x4, and 72 to its right,
+room for an adamp_x8 and an adamp_x2. Each VP row has room for one ao21_x1 on
+either side of its vatap. With
 the VP vataps at site 68 the kit's DRC found four places where the VP strap
 came closer than the 0.21 um of rule M4.b to the Metal4 of the via stacks
 under a TopMetal1 stripe, which the router's own check had not flagged.
@@ -121,7 +155,11 @@ The flow needed these settings beyond the platform's defaults.
    * - ``DIE_AREA``, ``CORE_AREA`` and an own ``PDN_TCL``
      - the platform's grid needs a core of about 54 um or more
    * - ``PLACE_DENSITY = 0.80``
-     - the VA band is about 73% full, and global placement diverged at 0.60
+     - global placement diverged at 0.60; the VA band is 80.7% full, and the
+       placer raises its target to 0.84 by itself (GPL-0302)
+   * - ``set_load`` on every output port (``flow/bus8/constraint.sdc``)
+     - states the load each rail is meant for, which the final checks hold
+       to its driver's rated load
    * - ``GPL_TIMING_DRIVEN = 0``, ``OR_SEED = 1``
      - a fixed placement from run to run
 
@@ -159,7 +197,8 @@ split over one OpenROAD process per core that the probe may use, since
 Each process places its copies where they stand in the whole set. After the change
 adamp_x1, adamp_x4 and ao21_x1 gave no pin without an access point and no
 instance without an access pattern. signoff's drc, lvs, abutment and original
-checks passed on the changed cells.
+checks passed on the changed cells. adamp_x2 and adamp_x8, drawn by the same
+generator, give none either in ``tests/test_access.py``.
 
 Checks
 ------
@@ -168,9 +207,9 @@ Checks
 the power-clock phases (``otadi/block/phase.py``, ``tests/test_phase.py``) or
 when the generator description breaks the order or the margins
 (``otadi/block/sources.py``, ``tests/test_sources.py``). After the flow it
-checks the final database (``otadi/block/final.py``, ``tests/test_final.py``)
-and publishes ``build/block/bus8.odb``, ``bus8.gds``, ``bus8.v`` and
-``bus8.report`` only when every check passes. A run that is refused before
+checks the final database and the flow's final SDC (``otadi/block/final.py``,
+``tests/test_final.py``) and publishes ``build/block/bus8.odb``, ``bus8.gds``,
+``bus8.v``, ``bus8.sdc`` and ``bus8.report`` only when every check passes. A run that is refused before
 placement keeps the final views of an earlier run. Those views are removed only
 when the first flow stage starts, after the arguments, the netlist, the
 generator description, the strip figures, ``FLOW_HOME`` and make have been
@@ -197,6 +236,9 @@ checked. A run that fails after that leaves no final views.
      - 0.4 mA
    * - Each strap segment, for the vataps beyond it from its pin
      - 2 mA per um of width
+   * - Every output port has a load stated by ``set_load`` in the final SDC,
+       at most the rated load of the otadi cell that drives it
+     - all sixteen
 
 The per-cell RMS currents come from ``make strip`` on the extracted cells.
 ``signoff run signoff/otadi.toml`` then runs its routed check, the kit's DRC
@@ -205,57 +247,93 @@ and LVS on ``build/block/bus8.gds`` against ``build/block/bus8.odb``.
 Results
 -------
 
-The figures below come from one run of ``make block JOBS=4`` on the cells of
-this change and from ``signoff run signoff/otadi.toml --only routed`` on its
-output. OpenROAD was run with ``OR_SEED = 1``. The run took 3 min 43 s on a
-machine that was characterising at the same time, 135 s of it in routing.
-In the CI run of commit 9ce17e2 on 8 cores the block stage gave the same
-figures in 145 s, against the architecture's budget of 8 minutes.
+The figures below come from a run of ``make block JOBS=2`` at commit 2758300,
+after ``make char JOBS=2`` and ``make strip`` at the same commit, and from
+``signoff run signoff/otadi.toml --only routed -j 2`` on its output. OpenROAD
+was run with ``OR_SEED = 1``, and a second run of the same commit gave the same
+figures. The column before this change comes from the same ``otadi block``
+command on a worktree of commit 50735ee, whose netlist has six adamp_x4 and two
+adamp_x1 on the lines, with the build and the strip figures of commit 2758300,
+which are the same for the cells it uses. signoff was not run on it.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
+     - Commit 50735ee
+     - Commit 2758300
      - Limit
    * - Core area
+     - the same
      - 3429.2 um2 in 14 rows
      -
    * - Utilisation of the VA band, vataps included
      - 73.3%
+     - 80.7%
      - at least 60%
    * - Utilisation of the VP band
+     - the same
      - 80.0%
      -
    * - Utilisation of the other rows
+     - the same
      - 45.1%
+     -
+   * - Placed cells, three clock buffers included, and fill cells
+     - 61 and 399
+     - 61 and 391
      -
    * - Wirelength
      - 1823 um
+     - 2078 um
      -
    * - Violations left by the detailed router
+     - the same
      - 0
      - 0
    * - KLayout DRC of the block's GDS (signoff, routed)
+     - not run
      - 0
      - 0
    * - LVS of the block (signoff, routed)
+     - not run
      - 680 devices match
      - all
-   * - Largest strip piece, row 0 from x = 24.24 um to 33.60 um
-     - 0.395 mA
+   * - Largest strip piece, in row 0
+     - 0.395 mA, x = 24.24 um to 33.60 um
+     - 0.444 mA, x = 33.60 um to 37.92 um
      - 1 mA
-   * - Worst Via3, tap_va1 with 0.395 mA on each side on six cuts
-     - 0.133 mA per cut
+   * - Worst Via3 on six cuts, with the current on the vatap's left and right
+     - 0.133 mA per cut, tap_va1, 0.395 mA and 0.395 mA
+     - 0.133 mA per cut, tap_va0, 0.346 mA and 0.444 mA
      - 0.4 mA
    * - Worst strap segment, VA from its pin to the first vatap
      - 1.284 mA
+     - 1.480 mA
      - 4.68 mA on 2.34 um
+   * - Output ports at a stated load within their driver's rating
+     - not checked
+     - 16
+     - all sixteen
+   * - Wall time of the block stage
+     - 3 min 26 s
+     - 4 min 37 s and 5 min 56 s
+     - 6 min on 2 cores
+   * - Wall time of routing
+     - 152 s
+     - 221 s and 279 s
+     -
 
-The largest piece carries two adamp_x4 at 0.1975 mA each from ``make strip``,
-and the VA strap's first segment carries all six adamp_x4 and both adamp_x1
-at 0.0496 mA each, so both figures agree with a sum by hand. The picture
-``build/block/bus8.png`` is drawn from the GDS by KLayout and is not committed.
+The largest piece feeds an adamp_x8 and an adamp_x1 at 0.3943 mA and
+0.0495 mA from ``make strip``, and the VA strap's first segment carries two
+of each drive, with 0.1975 mA for adamp_x4 and 0.0989 mA for adamp_x2, so both
+figures agree with a sum by hand. The picture ``build/block/bus8.png`` is
+drawn from the GDS by KLayout and is not committed.
+
+The three runs shared the machine with other runs, with a load average of 8.5
+on 6 cores during the second run of commit 2758300, so their wall times differ
+by more than the change. The limit on wall time is the architecture's budget
+for the stage.
 
 The gate-level simulation (``tests/test_bus8_sim.py``) runs bus8.v with the
 otadi Verilog model and the kit's cell models in Icarus Verilog through two
