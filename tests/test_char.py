@@ -35,7 +35,8 @@ loader = importlib.util.spec_from_file_location("fake_ngspice", FAKE)
 fake = importlib.util.module_from_spec(loader)
 loader.loader.exec_module(fake)
 
-SIZES = {"adamp_x1": (5.76, 3.78), "adamp_x4": (12.96, 3.78), "split_x1": (4.32, 3.78),
+SIZES = {"adamp_x1": (5.76, 3.78), "adamp_x2": (7.68, 3.78), "adamp_x4": (12.96, 3.78),
+         "adamp_x8": (23.04, 3.78), "split_x1": (4.32, 3.78),
          "vatap": (2.88, 3.78), "ao21_x1": (24.48, 3.78)}
 TYPICAL = "otadi_typ_1p20V_25C"
 
