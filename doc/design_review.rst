@@ -870,7 +870,7 @@ requirements, the plan, the project and signoff's help. The reviewer ran short
 ngspice cases on the extracted cells. The findings are those of "Design review
 of the architecture", section Review of the plan for characterisation cost,
 the study and the drive family. The characterisation work covers H1 and H2,
-the study H3 and H4, and the drive family H5, which is not built.
+the study H3 and H4, and the drive family H5.
 
 .. list-table::
    :header-rows: 1
@@ -945,5 +945,12 @@ the study H3 and H4, and the drive family H5, which is not built.
      - minor
      - Candidates bounded by the template and the generator, figures only
        for drawable pairs.
-     - The drive family's finger study.
-     - No. The drive family is not built; ``signoff/pending`` holds the row.
+     - The finger study ``python -m otadi.study.fingers`` (``doc/cells.rst``,
+       section Finger heights).
+     - Yes. The kit's DRC bounds the fingers more tightly than the review's
+       estimate. A pFET gate must stay 0.30 um inside the row's pSD (pSD.i),
+       so the pFET reaches 1.24 um and not 1.32 um. The nFET can grow down
+       to 0.96 um, where its gate keeps 0.30 um from the substrate tie's pSD
+       (pSD.j), once its gate bar is thinned. Thirteen candidates passed
+       signoff's drawn checks, and the tallest pair, 0.96/1.24 um, took the
+       least energy per bit of driver and splitter at the first cell widths.
