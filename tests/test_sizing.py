@@ -211,27 +211,24 @@ def bounce_results(name, bounce_of):
 
 
 @pytest.mark.parametrize("name", sizing.SIZED_CELLS)
-def test_report_fails_when_sweep_differs_from_design(name):
+def test_report_fails_when_design_lies_below_the_pick(name):
     design = sizing.design_clamp(sizing.description(name))
     widest = sizing.candidates(name)[-1]
     assert design.width < widest.width
     results = bounce_results(name, lambda clamp: 0.05 if clamp.width >= widest.width else 0.2)
     _, failures = sizing.report(results, list(CORNERS))
-    assert failures == [f"{name}: sweep chose {widest}, the design has {design}"]
+    assert failures == [f"{name}: the design's {design} lies below the sweep's pick {widest}"]
 
 
-@pytest.mark.parametrize("name, text", [
-    ("adamp_x1", "adamp_x1 clamp: 1 x 0.3 um (0.30 um), as in the design"),
-    ("adamp_x2", "adamp_x2 clamp: 1 x 0.5 um (0.50 um), as in the design"),
-    ("adamp_x4", "adamp_x4 clamp: 2 x 0.5 um (1.00 um), as in the design"),
-    ("adamp_x8", "adamp_x8 clamp: 4 x 0.5 um (2.00 um), as in the design"),
-])
-def test_report_passes_when_sweep_picks_design(name, text):
+@pytest.mark.parametrize("name", sizing.SIZED_CELLS)
+def test_report_without_extracted_step_takes_the_pick_as_lower_bound(name):
     design = sizing.design_clamp(sizing.description(name))
-    results = bounce_results(name, lambda clamp: 0.05 if clamp.width >= design.width else 0.2)
+    narrowest = sizing.candidates(name)[0]
+    results = bounce_results(name, lambda clamp: 0.05)
     report, failures = sizing.report(results, list(CORNERS))
     assert failures == []
-    assert text in report
+    assert (f"{name} clamp: the sweep picks {narrowest} as the lower bound, the design's {design} lies at or "
+            f"above it, and --extracted makes the choice") in report
 
 
 @pytest.mark.parametrize("reverse", [False, True])
@@ -261,9 +258,9 @@ def test_report_checks_bounce_against_hand_figure(ratio, fails):
     assert any("not within 1.25 of the hand figure" in failure for failure in failures) == fails
 
 
-@pytest.mark.parametrize("name, load, fails", [("adamp_x1", 0.5e-12, False), ("adamp_x2", 1e-12, True),
-                                              ("adamp_x4", 2e-12, True), ("adamp_x8", 4e-12, True)])
-def test_listed_bounce_miss_is_reported_not_failed(name, load, fails):
+@pytest.mark.parametrize("name, load", [("adamp_x1", 0.5e-12), ("adamp_x2", 1e-12), ("adamp_x4", 2e-12),
+                                        ("adamp_x8", 4e-12)])
+def test_hand_bounce_miss_fails_every_cell(name, load):
     corner = CORNERS["slow"]
     design = sizing.design_clamp(sizing.description(name))
     expected = sizing.bounce_by_hand(1000.0, load, corner.vdd, sizing.BOUNCE_RAMP)
@@ -272,8 +269,188 @@ def test_listed_bounce_miss_is_reported_not_failed(name, load, fails):
         Run("bounce", name, corner, design): {"bounce": 1.3 * expected, "driven": corner.vdd},
     }
     text, failures = sizing.report(results, ["slow"])
-    assert any("hand figure" in failure for failure in failures) == fails
-    assert ("listed miss" in text) != fails
+    assert any(f"{name} slow" in failure and "hand figure" in failure for failure in failures)
+    assert "listed miss" not in text
+
+
+# Extracted step
+
+X4 = [Clamp(2, 0.45), Clamp(2, 0.5), Clamp(2, 0.6), Clamp(2, 0.74)]
+
+
+def extracted(*entries):
+    return {clamp: {"slow": slow, "typ": typ} for clamp, slow, typ in entries}
+
+
+@pytest.mark.parametrize("slow, chosen", [(10.0, Clamp(2, 0.45)), (10.0001, Clamp(2, 0.5))])
+def test_extracted_choice_just_past_the_limit(slow, chosen):
+    figures = extracted((Clamp(2, 0.45), slow, 6.5), (Clamp(2, 0.5), 9.35, 6.0), (Clamp(2, 0.6), 8.1, 5.2),
+                        (Clamp(2, 0.74), 6.9, 4.4))
+    assert sizing.choose_extracted(Clamp(2, 0.45), X4, figures) == chosen
+
+
+def test_extracted_choice_just_past_the_limit_at_typ():
+    figures = extracted((Clamp(2, 0.45), 9.9, 10.0001), (Clamp(2, 0.5), 9.35, 6.0), (Clamp(2, 0.6), 8.1, 5.2),
+                        (Clamp(2, 0.74), 6.9, 4.4))
+    assert sizing.choose_extracted(Clamp(2, 0.45), X4, figures) == Clamp(2, 0.5)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_extracted_choice_in_either_order(reverse):
+    # The colleague's signoff figures at slow: 10.16% with 2 x 0.45 um, 9.35% with 2 x 0.5 um
+    entries = [(Clamp(2, 0.45), 10.16, 6.6), (Clamp(2, 0.5), 9.35, 6.1), (Clamp(2, 0.6), 8.2, 5.3),
+               (Clamp(2, 0.74), 7.0, 4.5)]
+    swept = list(X4)
+    if reverse:
+        entries.reverse()
+        swept.reverse()
+    assert sizing.choose_extracted(Clamp(2, 0.45), swept, extracted(*entries)) == Clamp(2, 0.5)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_extracted_choice_of_unequal_corners_in_either_order(reverse):
+    first, second = (Clamp(2, 0.45), 9.0, 10.2), (Clamp(2, 0.5), 10.2, 9.0)
+    rest = [(Clamp(2, 0.6), 8.0, 5.0), (Clamp(2, 0.74), 7.0, 4.0)]
+    entries = [second, first] + rest if reverse else [first, second] + rest
+    assert sizing.choose_extracted(Clamp(2, 0.45), X4, extracted(*entries)) == Clamp(2, 0.6)
+
+
+def test_extracted_choice_skips_a_pass_below_a_failing_wider_clamp():
+    figures = extracted((Clamp(2, 0.45), 9.0, 6.0), (Clamp(2, 0.5), 10.1, 6.0), (Clamp(2, 0.6), 8.0, 5.0),
+                        (Clamp(2, 0.74), 7.0, 4.0))
+    assert sizing.choose_extracted(Clamp(2, 0.45), X4, figures) == Clamp(2, 0.6)
+
+
+def test_extracted_choice_starts_at_the_pick():
+    figures = extracted((Clamp(2, 0.5), 9.0, 6.0), (Clamp(2, 0.6), 8.0, 5.0), (Clamp(2, 0.74), 7.0, 4.0))
+    assert sizing.choose_extracted(Clamp(2, 0.5), X4, figures) == Clamp(2, 0.5)
+
+
+def test_extracted_choice_none_when_widest_fails():
+    figures = extracted((Clamp(2, 0.45), 9.0, 6.0), (Clamp(2, 0.5), 9.0, 6.0), (Clamp(2, 0.6), 8.0, 5.0),
+                        (Clamp(2, 0.74), 10.5, 4.0))
+    assert sizing.choose_extracted(Clamp(2, 0.45), X4, figures) is None
+
+
+@pytest.mark.parametrize("figures, words", [
+    (extracted((Clamp(2, 0.5), 9.0, 6.0), (Clamp(2, 0.74), 7.0, 4.0)), "2 x 0.6 um has no extracted figure at slow"),
+    ({**extracted((Clamp(2, 0.5), 9.0, 6.0), (Clamp(2, 0.74), 7.0, 4.0)), Clamp(2, 0.6): {"slow": 8.0}},
+     "2 x 0.6 um has no extracted figure at typ"),
+    (extracted((Clamp(2, 0.5), 9.0, 6.0), (Clamp(2, 0.6), "8.0x", 5.0), (Clamp(2, 0.74), 7.0, 4.0)),
+     "extracted figure '8.0x' is not a number"),
+    (extracted((Clamp(2, 0.5), 9.0, 6.0), (Clamp(2, 0.6), 8.0, math.nan), (Clamp(2, 0.74), 7.0, 4.0)),
+     "extracted figure nan is not a number"),
+])
+def test_extracted_choice_refuses_a_missing_or_garbled_figure(figures, words):
+    with pytest.raises(SizingError, match=words):
+        sizing.choose_extracted(Clamp(2, 0.5), X4, figures)
+
+
+def extracted_results(name, pick, slow_of, driven=100.0):
+    return {sizing.Variant(name, clamp): {corner: {"undriven_pct": slow_of(clamp) * (0.65 if corner == "typ" else 1),
+                                                   "driven_pct": driven} for corner in sizing.EXTRACTED_CORNERS}
+            for clamp in sizing.upward(name, pick)}
+
+
+def test_report_with_extracted_step_keeps_the_design_above_the_pick():
+    name, design, pick = "adamp_x4", Clamp(2, 0.5), Clamp(2, 0.45)
+    results = bounce_results(name, lambda clamp: 0.05 if clamp.width >= pick.width else 0.2)
+    figures = extracted_results(name, pick, lambda clamp: 10.16 if clamp == pick else 9.35)
+    text, failures = sizing.report(results, list(CORNERS), figures)
+    assert failures == []
+    assert "adamp_x4 clamp: 2 x 0.5 um (1.00 um), the sweep's pick 2 x 0.45 um and the extracted step" in text
+
+
+def test_report_with_extracted_step_fails_when_the_choice_differs_from_the_design():
+    name, pick = "adamp_x4", Clamp(2, 0.45)
+    results = bounce_results(name, lambda clamp: 0.05 if clamp.width >= pick.width else 0.2)
+    figures = extracted_results(name, pick, lambda clamp: 9.9)
+    _, failures = sizing.report(results, list(CORNERS), figures)
+    assert failures == ["adamp_x4: the extracted step chose 2 x 0.45 um above the sweep's pick 2 x 0.45 um, "
+                        "the design has 2 x 0.5 um"]
+
+
+def test_report_with_extracted_step_fails_on_a_missing_variant():
+    name, pick = "adamp_x4", Clamp(2, 0.45)
+    results = bounce_results(name, lambda clamp: 0.05 if clamp.width >= pick.width else 0.2)
+    figures = extracted_results(name, pick, lambda clamp: 9.0)
+    del figures[sizing.Variant(name, Clamp(2, 0.6))]
+    _, failures = sizing.report(results, list(CORNERS), figures)
+    assert failures == ["adamp_x4: clamp not chosen, 2 x 0.6 um has no extracted figure at slow"]
+
+
+def test_report_with_extracted_step_fails_when_the_driven_rail_stays_low():
+    name, pick = "adamp_x4", Clamp(2, 0.45)
+    results = bounce_results(name, lambda clamp: 0.05 if clamp.width >= pick.width else 0.2)
+    figures = extracted_results(name, pick, lambda clamp: 10.16 if clamp == pick else 9.35, driven=89.9)
+    _, failures = sizing.report(results, list(CORNERS), figures)
+    assert "adamp_x4-clamp2x0.5 slow: driven rail at 89.9% of VDD, below 90%" in failures
+
+
+def test_upward_starts_at_the_pick():
+    assert sizing.upward("adamp_x4", Clamp(2, 0.45)) == X4
+    with pytest.raises(SizingError, match="not a candidate"):
+        sizing.upward("adamp_x4", Clamp(3, 0.45))
+
+
+def test_variant_draws_the_candidate_clamp_under_the_cell_name():
+    variant = sizing.Variant("adamp_x8", Clamp(3, 0.6))
+    assert variant.name == "adamp_x8-clamp3x0.6"
+    cell = variant.describe()
+    assert cell.name == "adamp_x8"
+    assert {(device.fingers, device.width) for device in sizing.devices(cell, sizing.CLAMP_DEVICES)} == {(3, 0.6)}
+
+
+def fake_checks(monkeypatch, ports="A A_N Y Y_N VA VDD VSS"):
+    from otadi.study import fingers
+
+    def extract(name, folder, cell, target):
+        target.mkdir(parents=True, exist_ok=True)
+        (target / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n.ends\n")
+        return target / f"{cell}.spice"
+    monkeypatch.setattr(fingers, "checked", lambda variant, folder: 100.0)
+    monkeypatch.setattr(fingers, "extract", extract)
+
+
+def test_extracted_runs_draw_extract_and_read_both_corners(tmp_path, monkeypatch):
+    fake_checks(monkeypatch)
+    command = stub(tmp_path, "echo 'undriven_pct = 9.35'; echo 'driven_pct = 100'")
+    variants = [sizing.Variant("adamp_x1", Clamp(1, 0.3)), sizing.Variant("adamp_x1", Clamp(1, 0.35))]
+    results, failures = sizing.run_extracted(variants, tmp_path / "out", 2, command)
+    assert failures == []
+    assert results == {variant: {corner: {"undriven_pct": 9.35, "driven_pct": 100.0}
+                                 for corner in sizing.EXTRACTED_CORNERS} for variant in variants}
+    deck = (tmp_path / "out" / "extracted" / "adamp_x1-clamp1x0.35" / "bounce" / "bounce_adamp_x1_slow"
+            / "deck.cir").read_text()
+    assert ".lib cornerMOSlv.lib mos_ss" in deck and "Xdut a a_n y y_n va vdd 0 adamp_x1" in deck
+    spice_text = (tmp_path / "out" / "extracted" / "adamp_x1-clamp1x0.35" / "spice" / "adamp_x1.spice").read_text()
+    assert "w=0.35u" in spice_text
+
+
+@pytest.mark.parametrize("body, words", [
+    ("echo 'driven_pct = 100'", "missing output undriven_pct"),
+    ("echo 'undriven_pct = 9.3x'; echo 'driven_pct = 100'", "is not a number"),
+])
+def test_extracted_run_with_missing_or_garbled_figure_fails(tmp_path, monkeypatch, body, words):
+    fake_checks(monkeypatch)
+    variant = sizing.Variant("adamp_x1", Clamp(1, 0.3))
+    results, failures = sizing.run_extracted([variant], tmp_path / "out", 1, stub(tmp_path, body))
+    assert results == {}
+    assert len(failures) == 1 and failures[0].startswith("adamp_x1-clamp1x0.3: ") and words in failures[0]
+
+
+def test_extracted_run_with_wrong_ports_fails(tmp_path, monkeypatch):
+    fake_checks(monkeypatch, ports="A A_N Y VA VDD VSS")
+    variant = sizing.Variant("adamp_x1", Clamp(1, 0.3))
+    results, failures = sizing.run_extracted([variant], tmp_path / "out", 1, stub(tmp_path, "exit 0"))
+    assert results == {} and "ports" in failures[0]
+
+
+def test_extracted_needs_both_sweep_corners(capsys):
+    with pytest.raises(SystemExit) as stop:
+        sizing.main(["--extracted", "--corner", "slow"])
+    assert stop.value.code == 2
+    assert "--extracted needs the sweep at slow and fast" in capsys.readouterr().err
 
 
 # Second-simulation limits

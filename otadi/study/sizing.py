@@ -1,4 +1,4 @@
-"""Schematic-level sizing benches for the T-gates and clamps of the adamp family."""
+"""Sizing benches for the T-gates and clamps of the adamp family, at schematic level and on extracted clamp variants."""
 
 from __future__ import annotations
 
@@ -99,10 +99,11 @@ SMALL_STEP_FACTOR = 1.1
 ENERGY_FACTOR = 1.1
 BOUNCE_FACTOR = 1.25
 
-# Hand-figure misses that stay listed rather than failing the run (signoff/pending).
-# Y lags VA by its R C in mid-swing and catches up near the top at up to twice
-# VDD / T, which the hand bounce figure leaves out.
-BOUNCE_LISTED_MISSES = {("adamp_x1", "slow")}
+# The extracted step runs the signoff bounce decks at the corners of signoff's spec rows.
+EXTRACTED_CORNERS = ("slow", "typ")
+UNDRIVEN_MAX_PCT = 100 * BOUNCE_LIMIT
+DRIVEN_MIN_PCT = 90.0
+EXTRACTED = "extracted"
 
 OUTPUTS = {
     "tgate_dc": ("r_avg", "r_peak", "vc_peak", "r_mid"),
@@ -168,9 +169,36 @@ def tgate(cell: Cell) -> Cell:
     )
 
 
+def order(clamp: Clamp) -> tuple[float, int]:
+    return clamp.width, clamp.fingers
+
+
 def candidates(name: str) -> list[Clamp]:
     swept = set(CLAMP_CANDIDATES[name]) | {design_clamp(description(name))}
-    return sorted(swept, key=lambda clamp: (clamp.width, clamp.fingers))
+    return sorted(swept, key=order)
+
+
+def upward(name: str, pick: Clamp) -> list[Clamp]:
+    """The candidates from the schematic pick upwards in the sweep's order."""
+    swept = candidates(name)
+    if pick not in swept:
+        raise SizingError(f"{name}: {pick} is not a candidate")
+    return swept[swept.index(pick):]
+
+
+@dataclasses.dataclass(frozen=True)
+class Variant:
+    """The drawn cell with another clamp, under the cell's own name."""
+
+    cell: str
+    clamp: Clamp
+
+    @property
+    def name(self) -> str:
+        return f"{self.cell}-clamp{self.clamp.fingers}x{self.clamp.finger_width:g}"
+
+    def describe(self) -> Cell:
+        return with_clamp(description(self.cell), self.clamp)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -287,6 +315,61 @@ def run_all(runs: list[Run], out: Path, jobs: int) -> tuple[dict[Run, dict[str, 
     return results, failures
 
 
+def picks(results: dict[Run, dict[str, float]]) -> dict[str, Clamp]:
+    """The schematic pick of each cell whose sweep has one."""
+    found = {}
+    for name in SIZED_CELLS:
+        pick = choose_clamp(schematic_sweep(results, name))
+        if pick is not None:
+            found[name] = pick
+    return found
+
+
+def run_variant(variant: Variant, folder: Path, command: str = "ngspice") -> dict[str, dict[str, float]]:
+    """signoff's drawn checks, signoff extract and the bounce deck at each extracted corner, on one drawn variant."""
+    from . import fingers, strip
+    fingers.checked(variant, folder)
+    netlists = folder / "netlist"
+    fingers.extract(variant.name, folder, variant.cell, netlists)
+    figures = {}
+    for run in strip.bounce_runs([variant.cell], netlists, list(EXTRACTED_CORNERS)):
+        figures[run.info["corner"]] = strip.simulate(run, folder / "bounce", command)
+    return figures
+
+
+def run_extracted(variants: list[Variant], out: Path, jobs: int,
+                  command: str = "ngspice") -> tuple[dict[Variant, dict], list[str]]:
+    # fingers reaches otadi.study.quiet, which imports this module
+    from . import fingers, strip
+
+    results, failures = {}, []
+    folders = {variant: out / EXTRACTED / variant.name for variant in variants}
+
+    # Every variant drawn before any check
+    drawn = []
+    for variant in variants:
+        try:
+            fingers.draw(variant.name, folders[variant], lambda name, variant=variant: variant.describe(),
+                         [variant.cell])
+            drawn.append(variant)
+        except fingers.FingerError as error:
+            failures.append(str(error))
+            print(f"FAILED {error}", file=sys.stderr, flush=True)
+
+    # Checks, extraction and bounce, one variant a worker
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {pool.submit(run_variant, variant, folders[variant], command): variant for variant in drawn}
+        for future in concurrent.futures.as_completed(futures):
+            variant = futures[future]
+            try:
+                results[variant] = future.result()
+                print(f"done {variant.name} extracted", file=sys.stderr, flush=True)
+            except (fingers.FingerError, strip.StripError, ngspice.NgspiceError) as error:
+                failures.append(f"{variant.name}: {error}")
+                print(f"FAILED {variant.name}: {error}", file=sys.stderr, flush=True)
+    return results, failures
+
+
 # Checks
 
 def bounce_passes(bounce: float, vdd: float) -> bool:
@@ -317,6 +400,37 @@ def choose_clamp(sweep: dict[Clamp, dict[str, tuple[float, float]]], corners=BOU
     return chosen
 
 
+def extracted_figure(figures: dict, clamp: Clamp, corner: str) -> float:
+    value = figures.get(clamp, {}).get(corner)
+    if value is None:
+        raise SizingError(f"{clamp} has no extracted figure at {corner}")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{clamp} at {corner}: extracted figure {value!r} is not a number")
+    return float(value)
+
+
+def choose_extracted(pick: Clamp, swept: list[Clamp], figures: dict[Clamp, dict[str, float]],
+                     corners=EXTRACTED_CORNERS) -> Clamp | None:
+    """Smallest clamp from the schematic pick upwards from which every wider candidate
+    keeps the extracted undriven rail within the limit at every corner.
+
+    figures maps each clamp to {corner: undriven rail in % of VDD}. Every candidate from
+    the pick upwards needs a figure at every corner, or the choice is refused.
+    """
+    ordered = sorted(swept, key=order)
+    if pick not in ordered:
+        raise SizingError(f"the pick {pick} is not a candidate")
+    above = ordered[ordered.index(pick):]
+    passes = {clamp: all(extracted_figure(figures, clamp, corner) <= UNDRIVEN_MAX_PCT for corner in corners)
+              for clamp in above}
+    chosen = None
+    for clamp in reversed(above):
+        if not passes[clamp]:
+            break
+        chosen = clamp
+    return chosen
+
+
 def energy_by_hand(r_avg: float, load: float, vdd: float, ramp: float) -> float:
     # Constant current C V / T through R(v) on both ramps, valid while R C << T.
     return 2 * load**2 * vdd**2 * r_avg / ramp
@@ -339,7 +453,70 @@ def table(title: str, header: list[str], rows: list[list[str]]) -> str:
     return "\n".join(lines) + "\n"
 
 
-def report(results: dict[Run, dict[str, float]], corners: list[str]) -> tuple[str, list[str]]:
+def schematic_sweep(results: dict[Run, dict[str, float]], name: str) -> dict[Clamp, dict[str, tuple[float, float]]]:
+    sweep = {}
+    for clamp in candidates(name):
+        for corner in BOUNCE_CORNERS:
+            result = results.get(Run("bounce", name, CORNERS[corner], clamp))
+            if result:
+                sweep.setdefault(clamp, {})[corner] = (result["bounce"], CORNERS[corner].vdd)
+    return sweep
+
+
+def extracted_report(name: str, pick: Clamp, sweep: dict, extracted: dict, design: Clamp) -> tuple[list[str], list[str]]:
+    """The extracted step of one cell: its table, its choice against the design."""
+    text, failures = [], []
+    above = upward(name, pick)
+    undriven = {}
+    rows = []
+    for clamp in above:
+        figures = extracted.get(Variant(name, clamp), {})
+        row = [str(clamp), f"{clamp.width:.2f}"]
+        row += [f"{sweep[clamp][corner][0] * 1e3:.1f}" if corner in sweep.get(clamp, {}) else "not run"
+                for corner in BOUNCE_CORNERS]
+        for corner in EXTRACTED_CORNERS:
+            values = figures.get(corner)
+            if values is None:
+                row.append("not run")
+                continue
+            undriven.setdefault(clamp, {})[corner] = values.get("undriven_pct")
+            try:
+                row.append(f"{values['undriven_pct']:.2f} "
+                           f"{'pass' if values['undriven_pct'] <= UNDRIVEN_MAX_PCT else 'FAIL'}")
+            except (KeyError, TypeError, ValueError):
+                row.append("garbled")
+            driven = values.get("driven_pct")
+            if not isinstance(driven, (int, float)) or not driven >= DRIVEN_MIN_PCT:
+                failures.append(f"{Variant(name, clamp).name} {corner}: driven rail at {driven!r}% of VDD, "
+                                f"below {DRIVEN_MIN_PCT:g}%")
+        rows.append(row)
+    text.append(table(f"Undriven rail of {name} with the clamp from the sweep's pick upwards, extracted, "
+                      f"signoff bounce deck",
+                      ["clamp", "width um"] + [f"schematic {c} mV" for c in BOUNCE_CORNERS]
+                      + [f"extracted {c} % of VDD" for c in EXTRACTED_CORNERS], rows))
+    try:
+        chosen = choose_extracted(pick, candidates(name), undriven)
+    except SizingError as error:
+        failures.append(f"{name}: clamp not chosen, {error}")
+        text.append(f"{name} clamp: not chosen, {error}\n")
+        return text, failures
+    if chosen is None:
+        failures.append(f"{name}: no clamp from the sweep's pick {pick} upwards keeps the extracted undriven rail "
+                        f"within {UNDRIVEN_MAX_PCT:g}% of VDD")
+        text.append(f"{name} clamp: none from {pick} upwards passes extracted\n")
+    elif chosen != design:
+        failures.append(f"{name}: the extracted step chose {chosen} above the sweep's pick {pick}, "
+                        f"the design has {design}")
+        text.append(f"{name} clamp: {chosen} chosen, differs from the design's {design}\n")
+    else:
+        text.append(f"{name} clamp: {chosen} ({chosen.width:.2f} um), the sweep's pick {pick} and the extracted "
+                    f"step, as in the design\n")
+    return text, failures
+
+
+def report(results: dict[Run, dict[str, float]], corners: list[str],
+           extracted: dict | None = None) -> tuple[str, list[str]]:
+    """extracted maps each Variant to {corner: {"undriven_pct", "driven_pct"}}, or is None without that step."""
     text, failures = [], []
     described = {name: description(name) for name in SIZED_CELLS}
     loads = {name: rated_load(cell) for name, cell in described.items()}
@@ -390,16 +567,11 @@ def report(results: dict[Run, dict[str, float]], corners: list[str]) -> tuple[st
                            "tau small ns", "R mid C ns", "ratio", "check"], rows))
 
     for name in SIZED_CELLS:
-        sweep = {}
-        for clamp in candidates(name):
-            for corner in BOUNCE_CORNERS:
-                result = get("bounce", name, corner, clamp)
-                if result:
-                    sweep.setdefault(clamp, {})[corner] = (result["bounce"], CORNERS[corner].vdd)
+        sweep = schematic_sweep(results, name)
         if not sweep:
             continue
         rows = []
-        for clamp in sorted(sweep, key=lambda clamp: (clamp.width, clamp.fingers)):
+        for clamp in sorted(sweep, key=order):
             row = [str(clamp), f"{clamp.width:.2f}"]
             for corner in BOUNCE_CORNERS:
                 if corner in sweep[clamp]:
@@ -414,15 +586,22 @@ def report(results: dict[Run, dict[str, float]], corners: list[str]) -> tuple[st
         if not all(corner in corners for corner in BOUNCE_CORNERS):
             text.append(f"{name} clamp not chosen, the choice needs both slow and fast\n")
             continue
-        chosen = choose_clamp(sweep)
-        if chosen is None:
+        pick = choose_clamp(sweep)
+        if pick is None:
             failures.append(f"{name}: no clamp candidate keeps the bounce within {BOUNCE_LIMIT:.0%} of VDD")
             text.append(f"{name} clamp: none passes\n")
-        elif chosen != designs[name]:
-            failures.append(f"{name}: sweep chose {chosen}, the design has {designs[name]}")
-            text.append(f"{name} clamp: {chosen} chosen, differs from the design's {designs[name]}\n")
-        else:
-            text.append(f"{name} clamp: {chosen} ({chosen.width:.2f} um), as in the design\n")
+            continue
+        if extracted is None:
+            if designs[name] in upward(name, pick):
+                text.append(f"{name} clamp: the sweep picks {pick} as the lower bound, the design's "
+                            f"{designs[name]} lies at or above it, and --extracted makes the choice\n")
+            else:
+                failures.append(f"{name}: the design's {designs[name]} lies below the sweep's pick {pick}")
+                text.append(f"{name} clamp: the design's {designs[name]} lies below the sweep's pick {pick}\n")
+            continue
+        text_lines, cell_failures = extracted_report(name, pick, sweep, extracted, designs[name])
+        text += text_lines
+        failures += cell_failures
 
     rows = []
     for name in SIZED_CELLS:
@@ -434,12 +613,11 @@ def report(results: dict[Run, dict[str, float]], corners: list[str]) -> tuple[st
             vdd = CORNERS[corner].vdd
             expected = bounce_by_hand(clamp_dc["r_clamp"], loads[name], vdd, BOUNCE_RAMP)
             ok = within_factor(bounce["bounce"], expected, BOUNCE_FACTOR)
-            listed = not ok and (name, corner) in BOUNCE_LISTED_MISSES
             rows.append([name, corner, str(designs[name]), f"{clamp_dc['r_clamp']:.0f}",
                          f"{bounce['bounce'] * 1e3:.1f}", f"{expected * 1e3:.1f}",
                          f"{bounce['bounce'] / expected:.2f}",
-                         "pass" if ok else "listed miss" if listed else "FAIL"])
-            if not ok and not listed:
+                         "pass" if ok else "FAIL"])
+            if not ok:
                 failures.append(f"{name} {corner}: bounce {bounce['bounce']:.3g} V is not within "
                                 f"{BOUNCE_FACTOR} of the hand figure {expected:.3g} V")
     if rows:
@@ -474,9 +652,14 @@ def main(argv: list[str] | None = None) -> int:
                         help="corner to run, repeatable (default: all)")
     parser.add_argument("--out", type=Path, default=default_out, help=f"run folder (default {default_out})")
     parser.add_argument("--jobs", type=int, default=JOBS_MAX, choices=range(1, JOBS_MAX + 1),
-                        help=f"ngspice processes at once (default {JOBS_MAX})")
+                        help=f"ngspice and signoff processes at once (default {JOBS_MAX})")
+    parser.add_argument("--extracted", action="store_true",
+                        help="draw, check and extract each clamp from the sweep's pick upwards and run the "
+                             "signoff bounce deck on it at slow and typ, which makes the choice")
     args = parser.parse_args(argv)
     corners = [name for name in CORNERS if name in (args.corner or CORNERS)]
+    if args.extracted and not all(corner in corners for corner in BOUNCE_CORNERS):
+        parser.error(f"--extracted needs the sweep at {' and '.join(BOUNCE_CORNERS)}")
 
     start = time.monotonic()
     try:
@@ -486,9 +669,19 @@ def main(argv: list[str] | None = None) -> int:
         print(f"error: {error}", file=sys.stderr)
         return 1
     results, failures = run_all(runs, args.out, args.jobs)
-    text, check_failures = report(results, corners)
+    print(f"{len(results)} of {len(runs)} schematic runs parsed in {time.monotonic() - start:.1f} s",
+          file=sys.stderr, flush=True)
+
+    extracted = None
+    if args.extracted:
+        variants = [Variant(name, clamp) for name, pick in picks(results).items() for clamp in upward(name, pick)]
+        extracted, extracted_failures = run_extracted(variants, args.out, args.jobs)
+        failures += extracted_failures
+    text, check_failures = report(results, corners, extracted)
     print(text)
-    print(f"{len(results)} of {len(runs)} runs parsed in {time.monotonic() - start:.1f} s, folders under {args.out}")
+    print(f"{len(results)} of {len(runs)} runs parsed"
+          + (f", {len(extracted)} extracted variants run" if extracted is not None else "")
+          + f" in {time.monotonic() - start:.1f} s, folders under {args.out}")
     for failure in failures + check_failures:
         print(f"FAIL {failure}")
     return 1 if failures or check_failures else 0
