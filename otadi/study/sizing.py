@@ -66,10 +66,12 @@ CORNERS = {
     "fast": Corner("fast", "mos_ff", 1.32, -40.0),
 }
 
-# The design's own clamp is swept as well, whether listed here or not.
+# The design's own clamp is swept as well, whether listed here or not. adamp_x2 has no
+# two-finger candidate, since the generator draws 2 x 0.30 um and 2 x 0.40 um there with
+# Metal1 below the M1.d area rule.
 CLAMP_CANDIDATES = {
     "adamp_x1": [Clamp(1, w) for w in (0.3, 0.35, 0.4, 0.5, 0.6, 0.74)],
-    "adamp_x2": [Clamp(1, w) for w in (0.3, 0.4, 0.5, 0.6, 0.74)] + [Clamp(2, w) for w in (0.3, 0.4)],
+    "adamp_x2": [Clamp(1, w) for w in (0.3, 0.4, 0.5, 0.6, 0.74)],
     "adamp_x4": [Clamp(1, w) for w in (0.3, 0.5, 0.74)]
     + [Clamp(2, w) for w in (0.3, 0.4, 0.45, 0.5, 0.6, 0.74)],
     "adamp_x8": [Clamp(2, w) for w in (0.5, 0.74)] + [Clamp(3, w) for w in (0.5, 0.6, 0.74)]
