@@ -48,7 +48,7 @@ study: setup
 	$(PYTHON) -m otadi.study.conventional --out build/study
 
 sizing: setup
-	$(PYTHON) -m otadi.study.sizing --out build/sizing
+	$(PYTHON) -m otadi.study.sizing --extracted --out build/sizing $(if $(JOBS),--jobs $(JOBS))
 
 quiet: setup
 	$(PYTHON) -m otadi.study.quiet --out build/quiet

@@ -162,16 +162,14 @@ runs up to the pFET bar. Y and Y_N each take a Metal2 track along their half.
      - 48
      - 23.04 um
 
-The clamp widths come from the sizing runs in ``doc/sizing.rst``. A clamp
-finger is at least 0.30 um wide so that a straight diffusion can carry its
-contact. On the new T-gates the sizing sweep (``python -m otadi.study.sizing
---out /tmp/fingers-sizing --jobs 2`` at commit 14bb0a8) picks 2 x 0.45 um for
-adamp_x4 and 3 x 0.6 um for adamp_x8, 0.4 mV and 2.6 mV inside the limit of
-108 mV at slow, and fails on the difference from the design. With 2 x 0.45 um
-the extracted adamp_x4 leaves 10.16% of VDD on its undriven rail at slow in
-signoff's bounce_x4 bench, against 9.35% with 2 x 0.50 um (``signoff sim
-signoff/otadi.toml bounce_x4 --corner slow,typ`` on the same commit, the clamp
-changed only in the working tree for the first figure), so the clamps stay.
+The clamp widths come from the sizing runs (Sizing of the adamp family,
+section Clamp width). A clamp finger is at least 0.30 um wide so that a
+straight diffusion can carry its contact. The schematic sweep gives a lower
+bound, and the clamp is the smallest candidate from the sweep's pick upwards
+that keeps the undriven rail of the extracted cell within 10% of VDD at slow
+and typ. On the finger study's T-gates the sweep picks 2 x 0.45 um for
+adamp_x4 and 3 x 0.6 um for adamp_x8, whose extracted cells leave 10.16% and
+10.08% of VDD at slow, so the clamps stay at 2 x 0.50 um and 4 x 0.50 um.
 
 Finger heights
 ~~~~~~~~~~~~~~

@@ -66,14 +66,16 @@ Findings of the first review
        about 1 um for adamp_x4.
      - A specification bench with the coupled-pair load at slow and fast,
        undriven rail at most 10% of VDD, and a sweep that takes a coupled load.
-     - Yes. The schematic bounce bench of ``python -m otadi.study.sizing`` picks
-       the clamp widths at slow and fast, and lvs compares the drawn clamps
-       with the schematic. The specification rows ``bounce_x1_undriven``,
+     - Yes. The schematic bounce bench of ``python -m otadi.study.sizing``
+       gives a lower bound of the clamp widths at slow and fast, its
+       ``--extracted`` step chooses them on drawn, checked and extracted
+       clamp variants at slow and typ, and lvs compares the drawn clamps with
+       the schematic. The specification rows ``bounce_x1_undriven``,
        ``bounce_x4_undriven`` and ``bounce_ao21_undriven`` of ``signoff run``
        hold the benches on the extracted cells at typ and slow, the corners of
        the locked specification. ``make strip`` runs the same decks on the
        same netlists at fast 1.32 V and fast 1.65 V with the project's own
-       runner, where adamp_x4 reached 4.5% and 3.3%. ``otadi sweep`` takes
+       runner, where adamp_x4 reached 4.2% and 3.2%. ``otadi sweep`` takes
        a coupled load with ``--coupling``, and the study sweeps adamp_x4 with
        30% of its 2 pF between the rails at typ and slow, held by the rows
        ``study_adamp_x4_coupled_*`` (``doc/study.rst``).

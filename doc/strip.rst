@@ -15,7 +15,8 @@ from it, and the bounce of the extracted cells at the fast corners, which the
 sign-off corners do not cover (findings S4, C4, R6, R2, D4, E1, E2 and E5 of
 the design review).
 
-Every figure below was made by one run of ``make strip`` at commit 5cdfdcd,
+Every figure below was made by one run of ``make strip`` at commit b3086d4,
+after ``make build``,
 which runs ``signoff extract signoff/otadi.toml adamp_x1 adamp_x2 adamp_x4
 adamp_x8 ao21_x1`` and then ``python -m otadi.study.strip --out build/strip
 --cell adamp_x1 --cell adamp_x2 --cell adamp_x4 --cell adamp_x8 --cell
@@ -25,8 +26,9 @@ project's ngspice runner with one thread each, two at a time. The runner
 prints the tables below and writes them into ``build/strip/strip.json``, with
 its faults and a pass flag. It exits non-zero when a run fails, a measured
 value is missing or garbled, or a limit below is missed. Pinned to two cores
-(``taskset -c 4,5``) on a machine with other work running, the target took
-70 s.
+(``taskset -c 4,5 make strip``) on a machine with other work running, the
+target took 136 s. It failed on the load of ao21_x1 (see below), after every
+run had given its figures.
 
 Strip bench
 -----------
@@ -65,9 +67,13 @@ specification benches adds 20 um of Metal2 (1.48 fF) and couples 30% of the
 whole rail to the other rail, which makes 25.4 fF at typ. The runner measures
 the input of the extracted adamp_x4 at each corner it uses, as the charge into
 A over a 10 ns ramp of A with VA and A_N at 0, which is the state while a
-leading stage drives it. It gave 16.26 fF at fast_1p65 and 16.19 fF at fast.
-With the wire and the coupled share that is at most 25.34 fF, and the runner
-fails if a corner's rail comes to more than 26 fF.
+leading stage drives it, and fails if a corner's rail comes to more than
+26 fF. With the first T-gates the input was 16.26 fF at fast_1p65. With the
+finger study's T-gates it is 22.90 fF at fast_1p65 and 22.70 fF at fast, so
+with the wire and the coupled share the rail comes to 34.83 fF, and the runner
+fails. The 26 fF of ao21_x1, its strip bench and the coupled share of its
+bounce deck are therefore below the load of an adamp_x4 input, and the strip
+and bounce figures of ao21_x1 below are those of the old load.
 
 The ramps are set by their 20 to 80% transition of 10 ns, the rated minimum.
 The full ramp is 1/0.6 = 1.667 times the transition for a linear ramp and
@@ -89,25 +95,25 @@ Every run measured a VA transition of 10.002 ns on the linear ramps and
      - Sine, 24.42 ns, peak
      - Sine RMS
    * - adamp_x1
-     - 0.0538 mA
-     - 0.0495 mA
-     - 0.0548 mA
-     - 0.0381 mA
+     - 0.0529 mA
+     - 0.0501 mA
+     - 0.0567 mA
+     - 0.0384 mA
    * - adamp_x2
-     - 0.1074 mA
-     - 0.0989 mA
-     - 0.1093 mA
-     - 0.0762 mA
+     - 0.1057 mA
+     - 0.1000 mA
+     - 0.1133 mA
+     - 0.0767 mA
    * - adamp_x4
-     - 0.2147 mA
-     - 0.1975 mA
-     - 0.2184 mA
-     - 0.1522 mA
+     - 0.2111 mA
+     - 0.1998 mA
+     - 0.2264 mA
+     - 0.1533 mA
    * - adamp_x8
-     - 0.4291 mA
-     - 0.3943 mA
-     - 0.4364 mA
-     - 0.3043 mA
+     - 0.4220 mA
+     - 0.3988 mA
+     - 0.4524 mA
+     - 0.3064 mA
    * - ao21_x1
      - 0.0078 mA
      - 0.0076 mA
@@ -142,24 +148,24 @@ left out, since its own charge is most of its current.
      - Ratio
    * - adamp_x1
      - 0.0495 mA
-     - 1.001
+     - 1.013
      - 0.0375 mA
-     - 1.016
+     - 1.024
    * - adamp_x2
      - 0.0990 mA
-     - 0.999
+     - 1.011
      - 0.0750 mA
-     - 1.015
+     - 1.022
    * - adamp_x4
      - 0.1980 mA
-     - 0.998
+     - 1.009
      - 0.1501 mA
-     - 1.014
+     - 1.021
    * - adamp_x8
      - 0.3959 mA
-     - 0.996
+     - 1.007
      - 0.3002 mA
-     - 1.014
+     - 1.021
 
 Strip rule and Via3 count
 -------------------------
@@ -198,16 +204,16 @@ cell's fixed parts do not.
      - Current per um
    * - adamp_x1
      - 5.76 um
-     - 8.60 uA
+     - 8.70 uA
    * - adamp_x2
      - 7.68 um
-     - 12.88 uA
+     - 13.02 uA
    * - adamp_x4
      - 12.96 um
-     - 15.24 uA
+     - 15.42 uA
    * - adamp_x8
      - 23.04 um
-     - 17.11 uA
+     - 17.31 uA
    * - ao21_x1
      - 24.48 um
      - 0.31 uA
@@ -234,34 +240,35 @@ be derived again with it.
      - adamp_x8 between two vataps
      - Worst piece, worst placement
    * - Ideal vataps, 2 x 1 mA / rho_max
-     - 116.9 um
+     - 115.5 um
      - 8
      - 4
-     - 1.196 mA
+     - 1.198 mA
    * - Network
-     - 94.6 um
-     - 7
+     - 93.4 um
+     - 6
      - 3
-     - 0.999 mA
+     - 1.000 mA
 
 The counts are those that fit in the pitch beside one 2.88 um vatap. At
-116.9 um the worst piece lies beside a vatap whose stretch on its other side
+115.5 um the worst piece lies beside a vatap whose stretch on its other side
 is empty. That vatap then also draws on the vatap beyond the empty stretch,
-and its loaded side takes 1.196 mA. Shortening the end stretches alone does
-not help. With the other stretches at 116.9 um, an end stretch of 93.9 um holds
+and its loaded side takes 1.198 mA. Shortening the end stretches alone does
+not help. With the other stretches at 115.5 um, an end stretch of 92.6 um holds
 the piece next to the end vatap to 1 mA, while the pieces beside empty
-stretches stay at 1.196 mA. The rule is therefore that evenly spaced vataps
-stand at most 94.6 um apart, the first and the last at the ends of the row.
-Before adamp_x8 was drawn, adamp_x4 set rho_max and the pitch was 108.5 um.
-At 94.6 um the piece next to an end vatap carries at most 0.963 mA, less than
+stretches stay at 1.198 mA. The rule is therefore that evenly spaced vataps
+stand at most 93.4 um apart, the first and the last at the ends of the row.
+With the first T-gates adamp_x8 set a pitch of 94.6 um, and before adamp_x8
+was drawn adamp_x4 set one of 108.5 um.
+At 93.4 um the piece next to an end vatap carries at most 0.963 mA, less than
 the pieces beside empty stretches, so the end stretches need no shorter pitch
-of their own. With the other stretches at 94.6 um an end stretch of up to
-99.6 um keeps its end piece within 1 mA. Unevenly spaced vataps are checked
+of their own. With the other stretches at 93.4 um an end stretch of up to
+98.4 um keeps its end piece within 1 mA. Unevenly spaced vataps are checked
 with ``worst_placement`` on their own positions, since a short stretch beside
 a long one strengthens the vatap between them. Cells beyond a row's last
 vatap all draw through the piece next to it, whose RMS currents must add up
-to at most 1 mA (finding D4). Of one cell alone that is 20 adamp_x1,
-10 adamp_x2, 5 adamp_x4 (0.988 mA) or 2 adamp_x8 (0.789 mA).
+to at most 1 mA (finding D4). Of one cell alone that is 19 adamp_x1,
+9 adamp_x2, 5 adamp_x4 (0.999 mA) or 2 adamp_x8 (0.798 mA).
 
 The tests hold the reviewer's cases with the reviewer's values, a strip of
 88 mohm per square and vataps of 4 ohm. For the first row below, whose
@@ -385,27 +392,29 @@ fast only by default, and ``--corner`` sets the corners of every cell.
      - fast, 1.32 V
      - fast_1p65
    * - adamp_x1
-     - 3.57%
-     - 2.54%
-   * - adamp_x2
-     - 4.41%
-     - 3.21%
-   * - adamp_x4
-     - 4.51%
      - 3.31%
+     - 2.47%
+   * - adamp_x2
+     - 4.13%
+     - 3.13%
+   * - adamp_x4
+     - 4.22%
+     - 3.22%
    * - adamp_x8
-     - 4.65%
-     - 3.46%
+     - 4.36%
+     - 3.37%
    * - ao21_x1
      - 0.22%
      - not run
 
-The driven rail reached 100.00% of VDD in every run.
+The driven rail reached 100.00% of VDD in every run. The ao21_x1 row is that
+of its bounce deck, whose coupled share was set for the first adamp_x4 input.
 
 Two comparisons hold these figures. With ``--case bounce --corner typ --corner
 slow`` for the four amplifiers on the same extraction, the runner gave the
 figures of ``signoff sim signoff/otadi.toml bounce_x1 bounce_x2 bounce_x4
-bounce_x8`` to every printed digit.
+bounce_x8 -j 1`` (commit 1c87c29, after ``make build``) to every printed
+digit.
 
 .. list-table:: Undriven rail in the sign-off's bounce rows, extracted cells, in % of VDD
    :header-rows: 1
@@ -414,23 +423,23 @@ bounce_x8`` to every printed digit.
      - typ
      - slow
    * - adamp_x1
-     - 5.25795
-     - 8.6197
+     - 4.8014
+     - 8.06851
    * - adamp_x2
-     - 6.29957
-     - 9.81929
+     - 5.7892
+     - 9.27669
    * - adamp_x4
-     - 6.39499
-     - 9.88394
+     - 5.8829
+     - 9.34564
    * - adamp_x8
-     - 6.52325
-     - 9.95544
+     - 6.0124
+     - 9.42685
 
 At fast, the schematic-level bench of ``python -m otadi.study.sizing``, which
-ramps VA the same way, gave 45.8 mV for adamp_x1 and 55.8 mV for adamp_x2,
+ramps VA the same way, gave 42.4 mV for adamp_x1 and 52.0 mV for adamp_x2,
 adamp_x4 and adamp_x8 (Sizing of the adamp family, section Clamp width). The
-extracted cells give 47.1 mV, 58.3 mV, 59.6 mV and 61.4 mV, 1.03, 1.04, 1.07
-and 1.10 times those. The layout adds more to the larger cells.
+extracted cells give 43.7 mV, 54.5 mV, 55.7 mV and 57.6 mV, 1.03, 1.05, 1.07
+and 1.11 times those. The layout adds more to the larger cells.
 
 What was not run
 ----------------

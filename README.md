@@ -102,7 +102,7 @@ c4m-flexcell draws the transistors, gate poly, input contacts, source contacts a
 | Peak VDD current and dI/dt of split_x1 with adamp_x1 or adamp_x4 against the comparison buffer from kit flip-flop edges, at typ and slow | `signoff run` (spec rows noise_*), from `make study` |
 | The energy integral against C V^2, the slope fit against synthetic data, the FFT against a trapezoid's harmonics, dI/dt against a known ramp | `tests/test_sweep.py`, `tests/test_study_fit.py`, `tests/test_study_noise.py` |
 | Strip current of the extracted cells at fast 1.65 V, the vatap Via3 count and drivers per strip piece, bounce at fast | `make strip` (`doc/strip.rst`), in CI |
-| T-gate resistance, undriven-rail bounce and energy at schematic level | `make sizing` (`doc/sizing.rst`), not in CI |
+| T-gate resistance, undriven-rail bounce and energy at schematic level, and the clamp choice on extracted clamp variants | `make sizing` (`doc/sizing.rst`), not in CI |
 | split_x1 sizing for the quietest supply current that settles in time, at schematic level | `make quiet` (`doc/cells.rst`), not in CI |
 | Power-up and strip-current cases of the second review | `make review` (`doc/power_clock.rst`), not in CI |
 | VA current of the extracted adamp_x4 with VA 0.1 V above VDD, at typ and slow | `signoff run` (spec rows powerup_*) |
