@@ -439,6 +439,18 @@ def test_extracted_run_with_missing_or_garbled_figure_fails(tmp_path, monkeypatc
     assert len(failures) == 1 and failures[0].startswith("adamp_x1-clamp1x0.3: ") and words in failures[0]
 
 
+def test_extracted_run_with_failed_checks_names_the_variant_once(tmp_path, monkeypatch):
+    from otadi.study import fingers
+
+    def checked(variant, folder):
+        raise fingers.FingerError(f"{variant.name}: drawn checks: drc failed, see {folder}")
+    monkeypatch.setattr(fingers, "checked", checked)
+    variant = sizing.Variant("adamp_x2", Clamp(2, 0.3))
+    results, failures = sizing.run_extracted([variant], tmp_path / "out", 1, stub(tmp_path, "exit 0"))
+    assert results == {}
+    assert len(failures) == 1 and failures[0].startswith("adamp_x2-clamp2x0.3: drawn checks: drc failed")
+
+
 def test_extracted_run_with_wrong_ports_fails(tmp_path, monkeypatch):
     fake_checks(monkeypatch, ports="A A_N Y VA VDD VSS")
     variant = sizing.Variant("adamp_x1", Clamp(1, 0.3))

@@ -330,6 +330,7 @@ def picks(results: dict[Run, dict[str, float]]) -> dict[str, Clamp]:
 def run_variant(variant: Variant, folder: Path, command: str = "ngspice") -> dict[str, dict[str, float]]:
     """signoff's drawn checks, signoff extract and the bounce deck at each extracted corner, on one drawn variant."""
     from . import fingers, strip
+
     fingers.checked(variant, folder)
     netlists = folder / "netlist"
     fingers.extract(variant.name, folder, variant.cell, netlists)
@@ -367,8 +368,9 @@ def run_extracted(variants: list[Variant], out: Path, jobs: int,
                 results[variant] = future.result()
                 print(f"done {variant.name} extracted", file=sys.stderr, flush=True)
             except (fingers.FingerError, strip.StripError, ngspice.NgspiceError) as error:
-                failures.append(f"{variant.name}: {error}")
-                print(f"FAILED {variant.name}: {error}", file=sys.stderr, flush=True)
+                text = str(error) if str(error).startswith(f"{variant.name}:") else f"{variant.name}: {error}"
+                failures.append(text)
+                print(f"FAILED {text}", file=sys.stderr, flush=True)
     return results, failures
 
 
