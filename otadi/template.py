@@ -1,8 +1,15 @@
 """Row template of otadi cells, in um."""
+import json
+import os
 from dataclasses import dataclass
+from pathlib import Path
 
 
 class UnknownKit(ValueError):
+    pass
+
+
+class KitError(ValueError):
     pass
 
 
@@ -34,6 +41,7 @@ class RowTemplate:
     tie_contact_pitch: float
     tie_contact_first: float
     stdcell_gds: str
+    tech_parameters: str
 
     def width(self, sites: int) -> float:
         return round(sites * self.site_width, 3)
@@ -41,6 +49,29 @@ class RowTemplate:
     def sites_for(self, width: float) -> int:
         sites = int(width / self.site_width - 1e-9) + 1
         return sites if round(sites * self.site_width, 3) >= width else sites + 1
+
+    def minimum(self, kind: str, dimension: str = "W") -> float:
+        """The kit's smallest finger width (W) or length (L) in um for kind nmos or pmos, from its PCell parameters."""
+        root = os.environ.get("PDK_ROOT")
+        if not root:
+            raise KitError("PDK_ROOT is not set, so the kit's minimum finger cannot be read")
+        path = Path(root) / self.tech_parameters
+        key = f"{kind}_min{dimension}"
+        try:
+            text = json.loads(path.read_text())["techParams"][key]
+        except OSError:
+            raise KitError(f"{path}: no kit parameter file") from None
+        except (ValueError, KeyError, TypeError):
+            raise KitError(f"{path}: no techParams {key}") from None
+        if not isinstance(text, str) or not text.endswith("u"):
+            raise KitError(f"{path}: {key} is {text!r}, not a length in um")
+        try:
+            value = float(text[:-1])
+        except ValueError:
+            raise KitError(f"{path}: {key} is {text!r}, not a length in um") from None
+        if not 0 < value < 10:
+            raise KitError(f"{path}: {key} is {text!r}")
+        return value
 
     @property
     def track(self) -> tuple[float, float]:
@@ -68,6 +99,7 @@ TEMPLATES = {
         tie_contact_pitch=0.48,
         tie_contact_first=0.16,
         stdcell_gds="ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds",
+        tech_parameters="ihp-sg13g2/libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json",
     ),
 }
 

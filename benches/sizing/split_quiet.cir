@@ -14,7 +14,7 @@ Vwell vdd_well 0 {{vdd}}
 Vin in 0 pwl(0 0 {{t_rise}} 0 {{t_rise_end}} {{vdd}} {{t_fall}} {{vdd}} {{t_fall_end}} 0 {{t_stop}} 0)
 Xdrive a in vdd_drive 0 sg13g2_buf_1
 
-* Candidate splitter, 20 um of Metal2 per rail, adamp_x4 inputs with VA low
+* Candidate splitter, 20 um of Metal2 per rail, the load's inputs with VA low
 Xsplit a y y_n vdd_split 0 {{subckt}}
 Rwire_y1 y y_mid {{wire_half_r}}
 Cwire_y y_mid 0 {{wire_c}}
@@ -22,7 +22,9 @@ Rwire_y2 y_mid y_far {{wire_half_r}}
 Rwire_n1 y_n y_n_mid {{wire_half_r}}
 Cwire_n y_n_mid 0 {{wire_c}}
 Rwire_n2 y_n_mid y_n_far {{wire_half_r}}
-Xload y_far y_n_far out out_n 0 vdd_well 0 adamp_x4
+Vcharge_y y_far y_load 0
+Vcharge_y_n y_n_far y_n_load 0
+Xload y_load y_n_load out out_n 0 vdd_well 0 {{load_cell}}
 Cout out 0 {{rated_load}}
 Cout_n out_n 0 {{rated_load}}
 
@@ -54,7 +56,7 @@ meas tran a_fall_20 when v(a)=$&v_20 fall=1
 let edge_rise = a_rise_80 - a_rise_20
 let edge_fall = a_fall_20 - a_fall_80
 
-* Settling at the adamp_x4 inputs: the last entry into the band, and the level at the window's end
+* Settling at the load's inputs: the last entry into the band, and the level at the window's end
 meas tran y_in_rise when v(y_far)=$&v_high rise=last from={{t_rise}} to={{t_fall}}
 meas tran y_n_in_fall when v(y_n_far)=$&v_low fall=last from={{t_rise}} to={{t_fall}}
 meas tran y_in_fall when v(y_far)=$&v_low fall=last from={{t_fall}} to={{t_stop}}
@@ -69,6 +71,10 @@ let settle_y_fall = y_in_fall - a_fall
 let settle_y_n_rise = y_n_in_rise - a_fall
 let out_of_band = (y_end_high lt v_high) + (y_n_end_low gt v_low) + (y_end_low gt v_low) + (y_n_end_high lt v_high)
 
+* Charge into each input rail of the load while it rises
+meas tran charge_y integ i(vcharge_y) from={{t_rise}} to={{t_fall}}
+meas tran charge_y_n integ i(vcharge_y_n) from={{t_fall}} to={{t_stop}}
+
 echo "edge_rise = $&edge_rise"
 echo "edge_fall = $&edge_fall"
 echo "settle_y_rise = $&settle_y_rise"
@@ -76,6 +82,8 @@ echo "settle_y_n_fall = $&settle_y_n_fall"
 echo "settle_y_fall = $&settle_y_fall"
 echo "settle_y_n_rise = $&settle_y_n_rise"
 echo "out_of_band = $&out_of_band"
+echo "charge_y = $&charge_y"
+echo "charge_y_n = $&charge_y_n"
 
 * Peak current and dI/dt of each supply on the fixed grid, in a new plot
 linearize i(vsplit) i(vbuffer) i(vramp)

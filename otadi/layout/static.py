@@ -1,46 +1,40 @@
-"""Static cells: c4m-flexcell inverters in the row template, joined and furnished by the shared Canvas."""
-from dataclasses import dataclass
+"""Static cells: inverters in diffusion strings, drawn by PDKMaster in the row template."""
+from dataclasses import dataclass, field
 
 from ..circuit import Cell, Device
-from ..template import RowTemplate
+from ..template import KitError, RowTemplate
 from .plan import StaticPlan
 from .row import Canvas, Fallback, LayoutError
 
-# The narrowest finger that flexcell's ActiveColumnsCell draws at the row height;
-# a narrower one has no room for its source/drain contact row.
-FINGER_MIN = 0.40
+# Along x, in um
+PAD = 0.30
+CONTACT_GATE = 0.11
+# A pad taller than its finger jogs. The kit's transistor PCell then keeps the
+# contact Cnt.c + Gat.d = 0.14 um from the gate, so that the jog clears the
+# gate by Gat.d; at Cnt.f's 0.11 um it would come 0.04 um from it.
+JOG_GATE = 0.14
+ACTIVE_SPACE = 0.21
+EDGE = 0.15
 
-# flexcell puts its transistors' supply contacts under its own rails. Rails of
-# 0.72 um put its nFET gates 0.30 um clear of the substrate tie's pSD and its
-# pFET gates 0.30 um inside the pFET pSD (pSD.j, pSD.i); the rails themselves
-# are left out.
-CANVAS_RAIL = 0.72
+# Along y, in um. The nFET channel starts 0.31 um above the substrate tie's pSD
+# (pSD.j) and the pFET channel ends 0.31 um inside the pFET pSD (pSD.i).
+N_BOTTOM = 0.49
+P_TOP = 3.29
+N_WIDEST = 0.74
+P_WIDEST = 1.20
+GATE_Y = 1.75
+POLY_HALF = 0.15
 
-# Metal1 bridge between facing pin columns of neighbouring inverters
-BRIDGE = (1.68, 1.92)
+# Metal1 and contacts
+COLUMN = 0.21
 CONTACT_HALF = 0.08
-CONTACT_M1 = 0.05
+CONTACT_PITCH = 0.34
+CONTACT_ACTIVE = 0.07
+METAL_END = 0.05
+METAL_SPACE = 0.18
+BRIDGE_HALF = 0.13
 
-LEFT_OUT_MASKS = ("NWell", "pSD", "nSD")
-INPUT, OUTPUT = "i", "nq"
-
-FALLBACKS = (
-    ("rails", "flexcell's StdCellCanvas draws its Metal1 rails inside the boundary (y 0 to 0.72 um and 3.06 to "
-              "3.78 um), where the kit's straddle the edge, so Canvas draws the template rails and a strap from "
-              "each supply contact to them"),
-    ("ties", "flexcell draws its tie rows inside the cell under its own rails, which are left out; Canvas draws "
-             "the template's substrate and NWell tie strips"),
-    ("well", "flexcell's NWell overhangs the boundary by 0.31 um and ends at y 4.09 um, the template's by 0.24 um "
-             "at y 4.17 um; Canvas draws the template NWell"),
-    ("implants", "flexcell's pSD runs from y -0.075 to 0.585 um over its own tie row and from 1.75 to 3.59 um "
-                 "over the pFETs, 0.075 um past the sides, where the template's runs from -0.18 to 0.18 um and from "
-                 "1.76 to 3.60 um as the kit's; Canvas draws the template pSD"),
-    ("drain contacts", "on a finger narrower than 0.73 um flexcell puts the drain contact beyond the finger, "
-                       "clear of its own rails, and its Activ jog comes 0.04 um from the gate poly (Gat.d, 0.07 um); "
-                       "Canvas draws the drain contacts inside the fingers and joins them to flexcell's pin column"),
-    ("joining", "the flexcell factory makes each inverter a cell of its own and joins no cells in a row; Canvas "
-                "places them side by side and bridges facing pin columns on Metal1"),
-)
+KINDS = {"nmos": "nFET", "pmos": "pFET"}
 
 
 @dataclass
@@ -58,19 +52,59 @@ class Inverter:
         return self.nfet.drain
 
     @property
-    def left(self) -> str:
-        return self.output if self.flipped else self.input
+    def length(self) -> float:
+        return self.nfet.length
+
+
+@dataclass
+class Pad:
+    """A source or drain column: one Activ pad in each row, its left edge at x."""
+
+    net: str | None
+    n_height: float = 0.0
+    p_height: float = 0.0
+    x: float = 0.0
 
     @property
-    def right(self) -> str:
-        return self.input if self.flipped else self.output
+    def supply(self) -> bool:
+        return self.net is None
+
+    @property
+    def centre(self) -> float:
+        return round(self.x + PAD / 2, 3)
 
 
-def inverters(cell: Cell) -> list[Inverter]:
-    """The plan's inverters from left to right, checked against the circuit description."""
+@dataclass
+class Gate:
+    inverter: Inverter
+    left: Pad
+    right: Pad
+    x: float = 0.0
+
+    @property
+    def supply(self) -> Pad:
+        return self.right if self.inverter.flipped else self.left
+
+
+@dataclass
+class Arrangement:
+    """Pads and gates along x from a zero origin, and the width they need."""
+
+    chain: list[Inverter]
+    pads: list[Pad] = field(default_factory=list)
+    gates: list[Gate] = field(default_factory=list)
+    width: float = 0.0
+
+
+def inverters(cell: Cell, row: RowTemplate) -> list[Inverter]:
+    """The plan's inverters from left to right, checked against the circuit description and the kit."""
     plan = cell.plan
     if not isinstance(plan, StaticPlan) or not plan.options:
         raise LayoutError(f"{cell.name}: no static plan with inverters")
+    try:
+        minimum = {(kind, dimension): row.minimum(kind, dimension) for kind in KINDS for dimension in "WL"}
+    except KitError as error:
+        raise LayoutError(f"{cell.name}: {error}") from None
     placed, chain = set(), []
     for entry in plan.options:
         if len(entry) != 3:
@@ -80,186 +114,252 @@ def inverters(cell: Cell) -> list[Inverter]:
             nfet, pfet = (cell.device(name) for name in names)
         except KeyError:
             raise LayoutError(f"{cell.name}: plan entry {entry} names a device the circuit does not have") from None
-        for device in (nfet, pfet):
+        if (nfet.kind, pfet.kind) != ("nmos", "pmos"):
+            raise LayoutError(f"{cell.name}: plan entry {entry} must be an nFET, then a pFET")
+        for device, widest in ((nfet, N_WIDEST), (pfet, P_WIDEST)):
             if device.name in placed:
                 raise LayoutError(f"{cell.name}: plan places device {device.name} twice")
             placed.add(device.name)
             if device.fingers != 1:
                 raise LayoutError(f"{cell.name}: {device.name} has {device.fingers} fingers; an inverter takes one")
-            if device.width < FINGER_MIN - 1e-9:
+            least = minimum[(device.kind, "W")]
+            if device.width < least - 1e-9:
                 raise LayoutError(f"{cell.name}: {device.name} is {device.width:g} um wide, "
-                                  f"flexcell draws {FINGER_MIN:g} um and wider")
-        if (nfet.kind, pfet.kind) != ("nmos", "pmos"):
-            raise LayoutError(f"{cell.name}: plan entry {entry} must be an nFET, then a pFET")
+                                  f"below the kit's minimum of {least:g} um")
+            if device.width > widest + 1e-9:
+                raise LayoutError(f"{cell.name}: {device.name} is {device.width:g} um wide, "
+                                  f"the {KINDS[device.kind]} row holds {widest:g} um")
+            least = minimum[(device.kind, "L")]
+            if device.length < least - 1e-9:
+                raise LayoutError(f"{cell.name}: {device.name} is {device.length:g} um long, "
+                                  f"below the kit's minimum of {least:g} um")
         if nfet.length != pfet.length:
-            raise LayoutError(f"{cell.name}: {nfet.name} and {pfet.name} differ in length; flexcell draws one per inverter")
+            raise LayoutError(f"{cell.name}: {nfet.name} and {pfet.name} differ in length; an inverter has one gate")
         if (nfet.gate, nfet.drain) != (pfet.gate, pfet.drain) or (nfet.source, pfet.source) != ("VSS", "VDD"):
             raise LayoutError(f"{cell.name}: {nfet.name} and {pfet.name} are not one inverter between VSS and VDD")
         chain.append(Inverter(nfet, pfet, bool(flipped)))
     missing = [device.name for device in cell.devices if device.name not in placed]
     if missing:
         raise LayoutError(f"{cell.name}: plan places no inverter for device {missing[0]}")
-
-    # Every net with two pin columns must face itself across one junction
-    columns: dict[str, int] = {}
-    for inverter in chain:
-        for net in (inverter.input, inverter.output):
-            columns[net] = columns.get(net, 0) + 1
-    bridged = {left.right for left, right in zip(chain, chain[1:]) if left.right == right.left}
-    for net, count in columns.items():
-        if count > 2 or (count == 2 and net not in bridged):
-            raise LayoutError(f"{cell.name}: net {net} has pin columns that do not face each other")
-    for pin in (*cell.inputs, *cell.outputs):
-        if pin not in columns:
+    inputs = {inverter.input for inverter in chain}
+    outputs = {inverter.output for inverter in chain}
+    for pin in cell.inputs:
+        if pin not in inputs:
             raise LayoutError(f"{cell.name}: pin {pin} is on no inverter of the plan")
+    for pin in cell.outputs:
+        if pin not in outputs:
+            raise LayoutError(f"{cell.name}: pin {pin} is on no inverter of the plan")
+    stray = sorted(inputs - outputs - set(cell.inputs))
+    if stray:
+        raise LayoutError(f"{cell.name}: gate net {stray[0]} is neither an input pin nor an inverter's output")
     return chain
 
 
-def flexcell_inverter(inverter: Inverter, row: RowTemplate):
-    """flexcell's own inverter, on a StdCellCanvas set to the row template."""
-    from c4m.flexcell import factory
-    from pdkmaster.design import library
+def arrange(cell: Cell, row: RowTemplate) -> Arrangement:
+    """Pads and gates of the plan along x; two neighbours share a supply pad where their sources face."""
+    found = Arrangement(inverters(cell, row))
+    previous = None
+    for inverter in found.chain:
+        shared = previous is not None and previous.flipped and not inverter.flipped
+        supply = found.pads[-1] if shared else Pad(None)
+        drain = Pad(inverter.output)
+        left, right = (drain, supply) if inverter.flipped else (supply, drain)
+        if not shared:
+            found.pads.append(left)
+        found.pads.append(right)
+        found.gates.append(Gate(inverter, left, right))
+        previous = inverter
+    for gate in found.gates:
+        for pad in (gate.left, gate.right):
+            pad.n_height = max(pad.n_height, PAD, gate.inverter.nfet.width)
+            pad.p_height = max(pad.p_height, PAD, gate.inverter.pfet.width)
 
-    from .row import technology
-
-    pdk = technology()
-    prims = pdk.tech.primitives
-    canvas = factory.StdCellCanvas(
-        tech=pdk.tech,
-        nmos=prims["sg13g2_lv_nmos"], nmos_min_w=inverter.nfet.width,
-        pmos=prims["sg13g2_lv_pmos"], pmos_min_w=inverter.pfet.width,
-        l=inverter.nfet.length,
-        cell_height=row.height, cell_horplacement_grid=row.site_width,
-        m1_vssrail_width=CANVAS_RAIL, m1_vddrail_width=CANVAS_RAIL,
-        well_edge_height=row.nwell[0],
-    )
-    lib = library.RoutingGaugeLibrary(name=f"flexcell_{inverter.nfet.name}", tech=pdk.tech,
-                                      routinggauge=canvas.routinggauge)
-    cells = factory.StdCellFactory(lib=lib, cktfab=pdk.cktfab, layoutfab=pdk.layoutfab, canvas=canvas)
-    try:
-        return cells.inv(drive=0)
-    except ValueError as error:
-        raise LayoutError(f"flexcell cannot draw inverter {inverter.nfet.name}/{inverter.pfet.name}: {error}") from None
-
-
-def _pieces(layout):
-    for sublayout in layout._sublayouts:
-        net = getattr(sublayout, "net", None)
-        for maskshape in sublayout.polygons:
-            for piece in maskshape.shape.pointsshapes:
-                yield (None if net is None else net.name), maskshape.mask, piece
-
-
-def _transfer(canvas: Canvas, inverter: Inverter, drawn, x: float) -> None:
-    """Copies flexcell's devices and their wiring into the canvas at x, less the steps that Canvas draws."""
-    from pdkmaster.technology import geometry as geo
-
-    width, cell = drawn.width, canvas.cell
-    ties = {(mask.name, piece) for lay in (drawn.vsstap_lay, drawn.vddtap_lay) for _, mask, piece in _pieces(lay)}
-    nets = {"vss": "VSS", "vdd": "VDD", INPUT: inverter.input, OUTPUT: inverter.output}
-    pieces = []
-    for net, mask, piece in _pieces(drawn.layout):
-        if mask.name in LEFT_OUT_MASKS or (mask.name, piece) in ties:
-            continue
-        if net not in nets:
-            raise LayoutError(f"{cell.name}: flexcell inverter has {mask.name} on an unexpected net {net}")
-        bounds = piece.bounds
-        if net in ("vss", "vdd") and mask.name in ("Metal1", "Metal1.pin") and bounds.left <= 0 and bounds.right >= width:
-            continue
-        pieces.append((net, mask, piece))
-
-    def span(net):
-        found = [piece.bounds for name, mask, piece in pieces if name == net and mask.name == "Activ"]
-        if not found:
-            raise LayoutError(f"{cell.name}: flexcell inverter has no source on {net}")
-        return min(b.bottom for b in found), max(b.top for b in found)
-
-    def place(mask, piece, net):
-        shape = geo.MaskShape(mask=mask, shape=piece)
-        if inverter.flipped:
-            shape = shape.rotated(rotation=geo.Rotation.MY).moved(dxy=geo.Point(x=width, y=0.0))
-        shape = shape.moved(dxy=geo.Point(x=x, y=0.0))
-        canvas.layouter.layout.add_shape(shape=shape, net=canvas.net(net))
-        return shape.shape.bounds
-
-    def local(value):
-        return round(x + (width - value if inverter.flipped else value), 3)
-
-    # Devices, gate, input pad, source contacts and the output pin column
-    n_span, p_span = span("vss"), span("vdd")
-    column, contact_x = None, None
-    for net, mask, piece in pieces:
-        bounds = piece.bounds
-        if net == OUTPUT and mask.name == "Cont":
-            contact_x = (bounds.left + bounds.right) / 2
-            continue
-        if net == OUTPUT and mask.name == "Activ" and not (
-                n_span[0] <= bounds.bottom and bounds.top <= n_span[1]
-                or p_span[0] <= bounds.bottom and bounds.top <= p_span[1]):
-            continue
-        if net == OUTPUT and mask.name in ("Metal1", "Metal1.pin"):
-            if mask.name == "Metal1.pin":
-                column = bounds
-            continue
-        if mask.name == "Metal1.pin" and (net in ("vss", "vdd") or nets[net] not in cell.ports):
-            continue
-        placed = place(mask, piece, nets[net])
-
-        # Straps from the source contacts to the template rails
-        if net == "vss" and mask.name == "Metal1":
-            canvas.wire("VSS", "Metal1", placed.left, 0.0, placed.right, placed.top)
-        elif net == "vdd" and mask.name == "Metal1":
-            canvas.wire("VDD", "Metal1", placed.left, placed.bottom, placed.right, canvas.row.height)
-    if column is None or contact_x is None:
-        raise LayoutError(f"{cell.name}: flexcell inverter has no output column with drain contacts")
-
-    # Drain contacts inside the fingers, and the output column down and up to them
-    prims, output = canvas.prims, inverter.output
-    n_y, p_y = (n_span[0] + n_span[1]) / 2, (p_span[0] + p_span[1]) / 2
-    canvas.via(output, "Cont", local(contact_x), n_y, bottom=prims["Activ"], top_enclosure="tall")
-    canvas.via(output, "Cont", local(contact_x), p_y, bottom=prims["Activ"], bottom_implant=prims["pSD"],
-               bottom_well=prims["NWell"], well_net=canvas.net("VDD"), top_enclosure="tall")
-    left, right = sorted((local(column.left), local(column.right)))
-    reach = CONTACT_HALF + CONTACT_M1
-    canvas.wire(output, "Metal1", left, n_y - reach, right, p_y + reach)
-    if output in cell.ports:
-        canvas.wire(output, "Metal1", left, column.bottom, right, column.top, pin=True)
+    # Positions, left to right
+    x = EDGE
+    for index, pad in enumerate(found.pads):
+        gate = next((gate for gate in found.gates if gate.right is pad), None)
+        if gate is not None:
+            x = round(x + _space(gate, gate.left), 3)
+            gate.x = x
+            x = round(x + gate.inverter.length + _space(gate, pad), 3)
+        elif index:
+            x = round(x + ACTIVE_SPACE, 3)
+        pad.x = x
+        x = round(x + PAD, 3)
+    found.width = round(x + EDGE, 3)
+    return found
 
 
-def _pin_column(canvas: Canvas, drawn, net: str, x: float, flipped: bool):
-    """x range of an inverter's Metal1 pin column on net i or nq."""
-    for name, mask, piece in _pieces(drawn.layout):
-        if name == net and mask.name == "Metal1.pin":
-            left, right = piece.bounds.left, piece.bounds.right
-            if flipped:
-                left, right = drawn.width - right, drawn.width - left
-            return round(x + left, 3), round(x + right, 3)
-    raise LayoutError(f"{canvas.cell.name}: flexcell inverter has no pin column on {net}")
+def _space(gate: Gate, pad: Pad) -> float:
+    """Pad edge to gate: wider where the pad is taller than the finger in either row."""
+    jogs = pad.n_height > gate.inverter.nfet.width + 1e-9 or pad.p_height > gate.inverter.pfet.width + 1e-9
+    return round((JOG_GATE if jogs else CONTACT_GATE) - CONTACT_ACTIVE, 3)
+
+
+def sites(cell: Cell, row: RowTemplate) -> int:
+    """Sites that the plan's inverters need."""
+    return row.sites_for(arrange(cell, row).width)
+
+
+def _contacts(height: float) -> int:
+    return max(1, int((height - 2 * CONTACT_ACTIVE + CONTACT_PITCH - 2 * CONTACT_HALF) / CONTACT_PITCH + 1e-9))
+
+
+def fallbacks(cell: Cell, found: Arrangement) -> list[Fallback]:
+    narrow = [device for inverter in found.chain for device in (inverter.nfet, inverter.pfet)
+              if device.width < FLEXCELL_FINGER - 1e-9]
+    devices = ("c4m-flexcell's inverter gives each inverter a supply column of its own (it makes each a cell), so "
+               "PDKMaster's MOSFET layout draws the gates and channels in diffusion strings where two inverters "
+               "share one supply column")
+    if narrow:
+        devices = (f"c4m-flexcell's inverter draws no finger narrower than {FLEXCELL_FINGER:g} um in the row "
+                   f"(it stops with 'Not enough height for fitting one row'), and {narrow[0].name} is "
+                   f"{narrow[0].width:g} um wide; " + devices.replace("c4m-flexcell's inverter gives", "it also gives"))
+    rows = [
+        ("devices", devices),
+        ("contacts", "PDKMaster's transistor string keeps every contact 0.11 um from the gate (Cnt.f), where the "
+                     "Activ widened to 0.30 um around the contact of a narrower finger comes 0.04 um from the gate "
+                     "(Gat.d, 0.07 um); Canvas draws each source and drain pad and keeps it 0.14 um from a narrower "
+                     "finger's gate, as the kit's transistor PCell does"),
+        ("gates", "flexcell puts one input contact on each inverter's gate; Canvas joins two gates of one net with a "
+                  "poly bar under a single contact over their shared supply column, and puts every other gate's "
+                  "contact over its own supply column"),
+        ("joining", "flexcell joins no inverters in a row; Canvas bridges an inverter's drain column to the gate "
+                    "contact that it drives on Metal1"),
+    ]
+    return [Fallback(cell.name, step, reason) for step, reason in rows + list(CANVAS)]
+
+
+# The narrowest finger that c4m-flexcell's inverter draws at the row height,
+# and the row furniture of flexcell's StdCellCanvas that the shared Canvas
+# draws in its place for every static cell.
+FLEXCELL_FINGER = 0.40
+CANVAS = (
+    ("rails", "flexcell's StdCellCanvas draws its Metal1 rails inside the boundary (y 0 to 0.72 um and 3.06 to "
+              "3.78 um), where the kit's straddle the edge, so Canvas draws the template rails and a strap from "
+              "each supply contact to them"),
+    ("ties", "flexcell draws its tie rows inside the cell under its own rails; Canvas draws the template's "
+             "substrate and NWell tie strips"),
+    ("well", "flexcell's NWell overhangs the boundary by 0.31 um and ends at y 4.09 um, the template's by 0.24 um "
+             "at y 4.17 um; Canvas draws the template NWell"),
+    ("implants", "flexcell's pSD runs from y -0.075 to 0.585 um over its own tie row and from 1.75 to 3.59 um "
+                 "over the pFETs, 0.075 um past the sides, where the template's runs from -0.18 to 0.18 um and from "
+                 "1.76 to 3.60 um as the kit's; Canvas draws the template pSD"),
+)
 
 
 def build(cell: Cell, row: RowTemplate):
-    chain = inverters(cell)
-    drawn = [flexcell_inverter(inverter, row) for inverter in chain]
-    needed = round(sum(inverter_cell.width for inverter_cell in drawn), 3)
-    sites = cell.plan.sites
-    if row.width(sites) < needed - 1e-9:
-        raise LayoutError(f"{cell.name}: the inverters need {row.sites_for(needed)} sites, the plan gives {sites}")
+    found = arrange(cell, row)
+    width = row.width(cell.plan.sites)
+    if width < found.width - 1e-9:
+        raise LayoutError(f"{cell.name}: the inverters need {row.sites_for(found.width)} sites, "
+                          f"the plan gives {cell.plan.sites}")
+    shift = round(int((width - found.width) / 2 / 0.01 + 1e-9) * 0.01, 3)
+    for item in (*found.pads, *found.gates):
+        item.x = round(item.x + shift, 3)
 
-    canvas = Canvas(cell, row.width(sites), row)
-    x, columns = 0.0, []
-    for inverter, flexcell in zip(chain, drawn):
-        _transfer(canvas, inverter, flexcell, x)
-        left_net, right_net = (OUTPUT, INPUT) if inverter.flipped else (INPUT, OUTPUT)
-        columns.append((_pin_column(canvas, flexcell, left_net, x, inverter.flipped),
-                        _pin_column(canvas, flexcell, right_net, x, inverter.flipped)))
-        x = round(x + flexcell.width, 3)
-
-    # Metal1 bridges across the junctions whose facing columns share a net
-    for index, (left, right) in enumerate(zip(chain, chain[1:])):
-        if left.right == right.left:
-            start, end = columns[index][1][0], columns[index + 1][0][1]
-            canvas.wire(left.right, "Metal1", start, BRIDGE[0], end, BRIDGE[1])
-
+    n_widest = max(inverter.nfet.width for inverter in found.chain)
+    p_widest = max(inverter.pfet.width for inverter in found.chain)
+    n_centre = round(N_BOTTOM + n_widest / 2, 3)
+    p_centre = round(P_TOP - p_widest / 2, 3)
+    canvas = Canvas(cell, width, row)
+    _transistors(canvas, found, n_centre, p_centre)
+    columns = _pads(canvas, found, n_centre, p_centre)
+    _gates(canvas, found, columns)
     canvas.rails()
-    layout, top, fallbacks = canvas.export()
-    return layout, top, [Fallback(cell.name, step, reason) for step, reason in FALLBACKS] + fallbacks
+    layout, top, exported = canvas.export()
+    return layout, top, fallbacks(cell, found) + exported
+
+
+def _transistors(canvas: Canvas, found: Arrangement, n_centre: float, p_centre: float) -> None:
+    """Each finger from PDKMaster's MOSFET layout, and the gate poly between the rows."""
+    from pdkmaster.technology import geometry as geo
+
+    prims = canvas.prims
+    for gate in found.gates:
+        inverter, length = gate.inverter, gate.inverter.length
+        middle = round(gate.x + length / 2, 3)
+        for device, centre, supply in ((inverter.nfet, n_centre, "VSS"), (inverter.pfet, p_centre, "VDD")):
+            prim = prims["sg13g2_lv_nmos" if device.kind == "nmos" else "sg13g2_lv_pmos"]
+            inst = canvas.circuit.instantiate(prim, name=device.name, w=device.width, l=length)
+            left = supply if gate.left.supply else gate.left.net
+            right = supply if gate.right.supply else gate.right.net
+            canvas.net(left).childports += inst.ports["sourcedrain1"]
+            canvas.net(right).childports += inst.ports["sourcedrain2"]
+            canvas.net(device.gate).childports += inst.ports["gate"]
+            canvas.net(device.bulk).childports += inst.ports["bulk"]
+            canvas.layouter.place(inst, origin=geo.Point(x=middle, y=centre))
+        canvas.wire(inverter.input, "GatPoly", gate.x, n_centre, gate.x + length, p_centre)
+
+
+def _pads(canvas: Canvas, found: Arrangement, n_centre: float, p_centre: float) -> dict:
+    """Source and drain pads with their contacts, supply straps and drain columns.
+
+    Returns the x range of Metal1 that each column holds between the rows, by pad."""
+    prims = canvas.prims
+    active, psd, nwell = prims["Activ"], prims["pSD"], prims["NWell"]
+    half = COLUMN / 2
+    columns = {}
+    for pad in found.pads:
+        x = pad.centre
+        spans = []
+        for height, centre, supply in ((pad.n_height, n_centre, "VSS"), (pad.p_height, p_centre, "VDD")):
+            net = supply if pad.supply else pad.net
+            canvas.wire(net, "Activ", pad.x, centre - height / 2, pad.x + PAD, centre + height / 2)
+            count = _contacts(height)
+            first = centre - (count - 1) * CONTACT_PITCH / 2
+            params = {"bottom": active, "top_enclosure": "tall"}
+            if supply == "VDD":
+                params.update(bottom_implant=psd, bottom_well=nwell, well_net=canvas.net("VDD"))
+            for index in range(count):
+                canvas.via(net, "Cont", x, first + index * CONTACT_PITCH, **params)
+            spans.append((round(first - CONTACT_HALF - METAL_END, 3),
+                          round(first + (count - 1) * CONTACT_PITCH + CONTACT_HALF + METAL_END, 3)))
+        (n_bottom, n_top), (p_bottom, p_top) = spans
+        if pad.supply:
+            canvas.wire("VSS", "Metal1", x - half, 0.0, x + half, n_top)
+            canvas.wire("VDD", "Metal1", x - half, p_bottom, x + half, canvas.row.height)
+            columns[id(pad)] = (n_top + METAL_SPACE, p_bottom - METAL_SPACE)
+        else:
+            pin = pad.net in canvas.cell.ports
+            canvas.wire(pad.net, "Metal1", x - half, n_bottom, x + half, p_top, pin=pin)
+    return columns
+
+
+def _gates(canvas: Canvas, found: Arrangement, columns: dict) -> None:
+    """One contact for each gate net over a supply column, its pin or its Metal1 bridge from a drain column."""
+    cell, half = canvas.cell, COLUMN / 2
+    contacts: dict[str, tuple[Pad, list[Gate]]] = {}
+    for gate in found.gates:
+        net, supply = gate.inverter.input, gate.supply
+        if net in contacts and contacts[net][0] is not supply:
+            raise LayoutError(f"{cell.name}: the gates on {net} do not share a supply column, so they need "
+                              f"two contacts")
+        for other, (pad, _) in contacts.items():
+            if pad is supply and other != net:
+                raise LayoutError(f"{cell.name}: gates on {other} and {net} share a supply column, "
+                                  f"which holds one contact")
+        contacts.setdefault(net, (supply, []))[1].append(gate)
+
+    occupied = [pad.centre for pad in found.pads if not pad.supply] + [pad.centre for pad, _ in contacts.values()]
+    drains = {pad.net: pad for pad in found.pads if not pad.supply}
+    poly = canvas.prims["GatPoly"]
+    for net, (pad, gates) in contacts.items():
+        x = pad.centre
+        left = min([gate.x for gate in gates] + [x - POLY_HALF])
+        right = max([gate.x + gate.inverter.length for gate in gates] + [x + POLY_HALF])
+        canvas.wire(net, "GatPoly", left, GATE_Y - POLY_HALF, right, GATE_Y + POLY_HALF)
+        canvas.via(net, "Cont", x, GATE_Y, bottom=poly, top_enclosure="tall")
+        if net in cell.inputs:
+            bottom, top = columns[id(pad)]
+            if bottom > GATE_Y - BRIDGE_HALF or top < GATE_Y + BRIDGE_HALF:
+                raise LayoutError(f"{cell.name}: no room for the pin of {net} between the supply straps")
+            canvas.wire(net, "Metal1", x - half, bottom, x + half, top, pin=True)
+            continue
+        source = drains[net].centre
+        low, high = sorted((source, x))
+        if any(low + 1e-9 < other < high - 1e-9 for other in occupied):
+            raise LayoutError(f"{cell.name}: net {net} cannot reach its gate contact on Metal1 past another column")
+        far = x + BRIDGE_HALF if x > source else x - BRIDGE_HALF
+        canvas.wire(net, "Metal1", min(source - half, far), GATE_Y - BRIDGE_HALF, max(source + half, far),
+                    GATE_Y + BRIDGE_HALF)

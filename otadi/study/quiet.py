@@ -5,6 +5,7 @@ from __future__ import annotations
 import argparse
 import concurrent.futures
 import dataclasses
+import functools
 import getpass
 import itertools
 import sys
@@ -14,7 +15,9 @@ from pathlib import Path
 
 from .. import cells, ngspice
 from ..circuit import Cell
+from ..layout import LayoutError, static
 from ..schematic import spice
+from ..template import KitError, template
 from .sizing import CORNERS, Corner, table
 
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "sizing" / "split_quiet.cir"
@@ -23,19 +26,23 @@ NETLIST = "cell.spice"
 JOBS_MAX = 2
 
 SPLIT = "split_x1"
-LOAD_CELL = "adamp_x4"
+# The largest input load that split_x1 is rated for, read from its description at
+# run time. Settling is held again with every gate of the load this many times as
+# wide, the margin for taller T-gate fingers in the drive family.
+LOAD_CELL = "adamp_x8"
+LOAD_MARGIN = 1.3
 
 # Stages in signal order: Y_N from A, the inner node from A, Y from the inner node.
 # The nFET and pFET of a stage share one width and one length.
 STAGES = (("MN1", "MP1"), ("MN2", "MP2"), ("MN3", "MP3"))
 
-# The narrowest finger that c4m-flexcell's ActiveColumnsCell draws in the row
-# template; a narrower one needs a source/drain contact wider than its channel.
-DRAWN_WIDTH_MIN = 0.40
-SWEPT_WIDTHS = (0.40,)
-SWEPT_LENGTHS = (0.13, 0.2, 0.3, 0.5, 0.7, 1.0)
-# Uniform narrower fingers, run to state what the drawn minimum costs.
-REFERENCE_WIDTHS = (0.15, 0.30)
+# Every stage takes the kit's minimum width (read from the kit) with the fine
+# lengths, or one of the wider widths with the coarse ones.
+FINE_LENGTHS = (0.13, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.8, 1.0)
+WIDER = (0.2, 0.3, 0.4)
+COARSE_LENGTHS = (0.13, 0.2, 0.3, 0.5, 0.7, 1.0, 1.4)
+# The sizing that c4m-flexcell drew before the generator drew narrower fingers
+PREVIOUS = ((0.40, 0.30), (0.40, 0.20), (0.40, 0.20))
 
 SWEEP_CORNER = "slow"
 REPORT_CORNERS = ("typ", "slow")
@@ -64,7 +71,7 @@ RAMP_CURRENT = 100e-6
 RAMP_TOLERANCE = 0.02
 
 SETTLES = ("settle_y_rise", "settle_y_n_fall", "settle_y_fall", "settle_y_n_rise")
-OUTPUTS = ("edge_rise", "edge_fall", *SETTLES, "out_of_band", "split_peak", "split_didt",
+OUTPUTS = ("edge_rise", "edge_fall", *SETTLES, "out_of_band", "charge_y", "charge_y_n", "split_peak", "split_didt",
            "buffer_peak", "buffer_didt", "ramp_peak", "ramp_didt")
 
 
@@ -87,7 +94,14 @@ class Candidate:
 
     @property
     def drawn(self) -> bool:
-        return all(stage.width >= DRAWN_WIDTH_MIN - 1e-9 for stage in self.stages)
+        return sites(self) is not None
+
+    @property
+    def sites(self) -> int:
+        found = sites(self)
+        if found is None:
+            raise QuietError(f"the layout generator cannot draw {self}")
+        return found
 
     @property
     def gate_area(self) -> float:
@@ -99,6 +113,23 @@ class Candidate:
 
     def __str__(self) -> str:
         return "  ".join(str(stage) for stage in self.stages)
+
+
+@functools.lru_cache(maxsize=None)
+def sites(candidate: Candidate) -> int | None:
+    """Sites of the cell that the layout generator draws for a candidate, None where it refuses one."""
+    try:
+        return static.sites(with_candidate(description(), candidate), template())
+    except LayoutError:
+        return None
+
+
+def minimum_width() -> float:
+    """The kit's smallest finger, the larger of the nFET's and the pFET's."""
+    try:
+        return max(template().minimum(kind) for kind in ("nmos", "pmos"))
+    except KitError as error:
+        raise QuietError(str(error)) from None
 
 
 # Circuit description
@@ -138,18 +169,30 @@ def with_candidate(cell: Cell, candidate: Candidate) -> Cell:
     return dataclasses.replace(cell, devices=devices)
 
 
+def uniform(width: float, lengths) -> Candidate:
+    return Candidate(tuple(Stage(width, length) for length in lengths))
+
+
 def candidates() -> list[Candidate]:
-    swept = [
-        Candidate(tuple(Stage(width, length) for length in lengths))
-        for width in SWEPT_WIDTHS
-        for lengths in itertools.product(SWEPT_LENGTHS, repeat=len(STAGES))
-    ]
-    reference = [
-        Candidate((Stage(width, length),) * len(STAGES))
-        for width in REFERENCE_WIDTHS for length in SWEPT_LENGTHS
-    ]
-    designed = design(description())
-    return swept + reference + ([designed] if designed not in swept + reference else [])
+    least = minimum_width()
+    found = [uniform(least, lengths) for lengths in itertools.product(FINE_LENGTHS, repeat=len(STAGES))]
+    found += [uniform(width, lengths) for width in WIDER if width > least
+              for lengths in itertools.product(COARSE_LENGTHS, repeat=len(STAGES))]
+    extra = [design(description()), previous()]
+    return found + [candidate for candidate in dict.fromkeys(extra) if candidate not in found]
+
+
+def previous() -> Candidate:
+    return Candidate(tuple(Stage(width, length) for width, length in PREVIOUS))
+
+
+def load_cell(margin: float = 1.0) -> Cell:
+    """The load's description, every gate widened by margin."""
+    cell = cells.cell(LOAD_CELL)
+    if margin == 1.0:
+        return cell
+    devices = tuple(dataclasses.replace(device, width=round(device.width * margin, 4)) for device in cell.devices)
+    return dataclasses.replace(cell, devices=devices)
 
 
 # Runs
@@ -158,13 +201,14 @@ def candidates() -> list[Candidate]:
 class Run:
     candidate: Candidate
     corner: Corner
+    margin: float = 1.0
 
     @property
     def name(self) -> str:
-        return f"split_quiet-{self.corner.name}-{self.candidate.tag}"
+        return f"split_quiet-{self.corner.name}-{self.candidate.tag}" + ("-margin" if self.margin != 1.0 else "")
 
     def netlist(self) -> str:
-        return spice(with_candidate(description(), self.candidate)) + spice(cells.cell(LOAD_CELL))
+        return spice(with_candidate(description(), self.candidate)) + spice(load_cell(self.margin))
 
     def values(self, kit: Path) -> dict[str, str]:
         corner = self.corner
@@ -182,6 +226,7 @@ class Run:
             "t_stop": t_fall + WINDOW,
             "wire_half_r": METAL2_OHM_PER_UM * WIRE_LENGTH / 2,
             "wire_c": METAL2_F_PER_UM * WIRE_LENGTH,
+            "load_cell": LOAD_CELL,
             "rated_load": cells.cell(LOAD_CELL).rated_load_pf * 1e-12,
             "buffer_load": BUFFER_LOAD,
             "grid": GRID,
@@ -247,33 +292,62 @@ def ramp_error(values: dict[str, float]) -> float:
                abs(values["ramp_didt"] / (RAMP_CURRENT / RAMP_TIME) - 1))
 
 
-def choose(results: dict[Candidate, dict[str, float]], limit: float = SETTLE_LIMIT) -> Candidate | None:
-    """The drawn candidate that settles with the smallest larger ratio to the buffer.
+def input_capacitance(values: dict[str, float], vdd: float) -> float:
+    """The larger charge into a load rail over its swing, in F."""
+    charge = max(values["charge_y"], values["charge_y_n"])
+    if not charge > 0:
+        raise QuietError(f"the load's inputs took a charge of {charge:g} C")
+    return charge / vdd
+
+
+def eligible(results: dict[Candidate, dict[str, float]], margins: dict[Candidate, dict[str, float]],
+             limit: float = SETTLE_LIMIT) -> list[Candidate]:
+    """Drawn candidates that settle with the rated load and with the margin load."""
+    return [candidate for candidate, values in results.items()
+            if candidate.drawn and settles(values, limit) and candidate in margins
+            and settles(margins[candidate], limit)]
+
+
+def choose(results: dict[Candidate, dict[str, float]], margins: dict[Candidate, dict[str, float]],
+           limit: float = SETTLE_LIMIT) -> Candidate | None:
+    """The eligible candidate with the smallest larger ratio to the buffer at the rated load.
 
     Scores within SCORE_SPREAD of the best count as equal, and of those the
-    smallest gate area is taken.
+    fewest sites, then the smallest gate area, are taken.
     """
-    eligible = [candidate for candidate, values in results.items() if candidate.drawn and settles(values, limit)]
-    if not eligible:
+    found = eligible(results, margins, limit)
+    if not found:
         return None
-    best = min(score(results[candidate]) for candidate in eligible)
-    equal = [candidate for candidate in eligible if score(results[candidate]) <= best * (1 + SCORE_SPREAD)]
-    return min(equal, key=lambda candidate: (candidate.gate_area, score(results[candidate]), candidate.tag))
+    best = min(score(results[candidate]) for candidate in found)
+    equal = [candidate for candidate in found if score(results[candidate]) <= best * (1 + SCORE_SPREAD)]
+    return min(equal, key=lambda candidate: (candidate.sites, candidate.gate_area, score(results[candidate]),
+                                             candidate.tag))
 
 
 # Report
 
-def row(candidate: Candidate, corner: str, values: dict[str, float]) -> list[str]:
+def row(candidate: Candidate, corner: str, values: dict[str, float], margin: dict[str, float] | None) -> list[str]:
     peak_ratio, didt_ratio = ratios(values)
-    worst = settle(values)
-    return [str(candidate), corner, "out of band" if worst == float("inf") else f"{worst * 1e9:.2f}",
+
+    def shown(found):
+        if found is None:
+            return "not run"
+        worst = settle(found)
+        return "out of band" if worst == float("inf") else f"{worst * 1e9:.2f}"
+
+    return [str(candidate), corner, shown(values), shown(margin),
             f"{values['split_peak'] * 1e6:.1f}", f"{values['split_didt']:.3g}",
             f"{values['buffer_peak'] * 1e3:.2f}", f"{values['buffer_didt']:.3g}",
-            f"{peak_ratio:.4f}", f"{didt_ratio:.4f}"]
+            f"{peak_ratio:.4f}", f"{didt_ratio:.4f}", str(sites(candidate) or "no")]
 
 
-HEADER = ["stages W/L um (Y_N, inner, Y)", "corner", "settle ns", "peak uA", "dI/dt A/s",
-          "buf_8 peak mA", "buf_8 dI/dt A/s", "peak ratio", "dI/dt ratio"]
+HEADER = ["stages W/L um (Y_N, inner, Y)", "corner", "settle ns", f"at {LOAD_MARGIN:g}x ns", "peak uA",
+          "dI/dt A/s", "buf_8 peak mA", "buf_8 dI/dt A/s", "peak ratio", "dI/dt ratio", "sites"]
+
+
+def split(results: dict[Run, dict[str, float]], corner: str, margin: float) -> dict[Candidate, dict[str, float]]:
+    return {run.candidate: values for run, values in results.items()
+            if run.corner.name == corner and run.margin == margin}
 
 
 def report(results: dict[Run, dict[str, float]]) -> tuple[str, list[str]]:
@@ -282,19 +356,19 @@ def report(results: dict[Run, dict[str, float]]) -> tuple[str, list[str]]:
         if ramp_error(values) > RAMP_TOLERANCE:
             failures.append(f"{run.name}: the known ramp reads {ramp_error(values):.1%} off")
 
-    sweep = {run.candidate: values for run, values in results.items() if run.corner.name == SWEEP_CORNER}
-    ranked = sorted((c for c in sweep if c.drawn and settles(sweep[c])), key=lambda c: score(sweep[c]))
-    text.append(table(f"Best drawn candidates at {SWEEP_CORNER} (fingers of {DRAWN_WIDTH_MIN:g} um and wider); scores "
-                      f"within {SCORE_SPREAD:.0%} of the best count as equal and the smallest gate is chosen",
-                      HEADER, [row(c, SWEEP_CORNER, sweep[c]) for c in ranked[:8]]))
-    reference = sorted((c for c in sweep if not c.drawn), key=lambda c: (c.stages[0].width, c.stages[0].length))
-    if reference:
-        text.append(table(f"Uniform narrower fingers at {SWEEP_CORNER}, not drawn",
-                          HEADER, [row(c, SWEEP_CORNER, sweep[c]) for c in reference]))
-    failing = sum(1 for values in sweep.values() if not settles(values))
-    text.append(f"{len(sweep)} candidates at {SWEEP_CORNER}, {failing} miss the {SETTLE_LIMIT * 1e9:g} ns settle limit\n")
+    sweep, margins = split(results, SWEEP_CORNER, 1.0), split(results, SWEEP_CORNER, LOAD_MARGIN)
+    ranked = sorted(eligible(sweep, margins), key=lambda c: score(sweep[c]))
+    text.append(table(f"Best candidates at {SWEEP_CORNER} that settle with the rated load and with every gate of "
+                      f"{LOAD_CELL} {LOAD_MARGIN:g} times as wide; scores within {SCORE_SPREAD:.0%} of the best count "
+                      f"as equal, and the fewest sites, then the smallest gate, are chosen",
+                      HEADER, [row(c, SWEEP_CORNER, sweep[c], margins.get(c)) for c in ranked[:10]]))
+    missed = sum(1 for values in sweep.values() if not settles(values))
+    missed_margin = sum(1 for values in margins.values() if not settles(values))
+    text.append(f"{len(sweep)} candidates at {SWEEP_CORNER}: {missed} miss the {SETTLE_LIMIT * 1e9:g} ns settle limit "
+                f"with the rated load, and of the {len(margins)} others run with the {LOAD_MARGIN:g}x load "
+                f"{missed_margin} miss it there\n")
 
-    chosen = choose(sweep)
+    chosen = choose(sweep, margins)
     designed = design(description())
     if chosen is None:
         failures.append(f"no drawn candidate settles within {SETTLE_LIMIT * 1e9:g} ns at {SWEEP_CORNER}")
@@ -302,16 +376,25 @@ def report(results: dict[Run, dict[str, float]]) -> tuple[str, list[str]]:
         failures.append(f"the sweep chose {chosen}, the design has {designed}")
     text.append(f"chosen: {chosen}; design in otadi/cells/split.py: {designed}\n")
 
-    rows = []
-    for corner in REPORT_CORNERS:
-        values = results.get(Run(designed, CORNERS[corner]))
-        if values is None:
-            failures.append(f"the design has no run at {corner}")
-            continue
-        rows.append(row(designed, corner, values))
-        if not settles(values):
-            failures.append(f"the design does not settle within {SETTLE_LIMIT * 1e9:g} ns at {corner}")
-    text.append(table("The design against sg13g2_buf_8 at 2 pF", HEADER, rows))
+    rows, loads = [], []
+    for candidate, name in {designed: "design", previous(): "previous"}.items():
+        for corner in REPORT_CORNERS:
+            values = results.get(Run(candidate, CORNERS[corner]))
+            margin = results.get(Run(candidate, CORNERS[corner], LOAD_MARGIN))
+            if values is None or (name == "design" and margin is None):
+                failures.append(f"the {name} sizing has no run at {corner}")
+                continue
+            rows.append(row(candidate, corner, values, margin))
+            if name == "design" and not (settles(values) and settles(margin)):
+                failures.append(f"the design does not settle within {SETTLE_LIMIT * 1e9:g} ns at {corner}")
+            if name == "design":
+                vdd = CORNERS[corner].vdd
+                loads.append(f"{corner} {input_capacitance(values, vdd) * 1e15:.1f} fF, "
+                             f"{LOAD_MARGIN:g}x {input_capacitance(margin, vdd) * 1e15:.1f} fF")
+    text.append(table(f"The design and the previous 0.40 um sizing with {LOAD_CELL}, against sg13g2_buf_8 at 2 pF",
+                      HEADER, rows))
+    text.append(f"Input capacitance of {LOAD_CELL}, the larger charge into an input rail over its swing over VDD, "
+                f"with the design: " + ", ".join(loads))
     edges = [f"{corner} {values['edge_rise'] * 1e12:.0f} / {values['edge_fall'] * 1e12:.0f} ps"
              for corner in REPORT_CORNERS if (values := results.get(Run(designed, CORNERS[corner])))]
     text.append("Input edge at A (20 to 80%, rise / fall): " + ", ".join(edges) + "\n")
@@ -319,10 +402,21 @@ def report(results: dict[Run, dict[str, float]]) -> tuple[str, list[str]]:
 
 
 def plan() -> list[Run]:
+    """Every candidate at the sweep corner with the rated load, and the design and the previous sizing at the others."""
     runs = [Run(candidate, CORNERS[SWEEP_CORNER]) for candidate in candidates()]
-    designed = design(description())
-    runs += [Run(designed, CORNERS[corner]) for corner in REPORT_CORNERS if corner != SWEEP_CORNER]
-    return runs
+    runs += [Run(candidate, CORNERS[corner]) for candidate in (design(description()), previous())
+             for corner in REPORT_CORNERS if corner != SWEEP_CORNER]
+    return list(dict.fromkeys(runs))
+
+
+def margin_plan(results: dict[Run, dict[str, float]]) -> list[Run]:
+    """The margin load for every candidate that settles with the rated load, and for the design at every corner.
+
+    A candidate that misses the limit with the rated load misses it with a larger one too."""
+    runs = [Run(run.candidate, run.corner, LOAD_MARGIN) for run, values in results.items()
+            if run.corner.name == SWEEP_CORNER and run.margin == 1.0 and settles(values)]
+    runs += [Run(design(description()), CORNERS[corner], LOAD_MARGIN) for corner in REPORT_CORNERS]
+    return list(dict.fromkeys(runs))
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -342,11 +436,19 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     results, failures = run_all(runs, args.out, args.jobs)
     try:
+        more = margin_plan(results)
+    except QuietError as error:
+        more, failures = [], failures + [str(error)]
+    found, more_failures = run_all(more, args.out, args.jobs)
+    results.update(found)
+    failures += more_failures
+    try:
         text, check_failures = report(results)
     except QuietError as error:
         text, check_failures = "", [str(error)]
     print(text)
-    print(f"{len(results)} of {len(runs)} runs parsed in {time.monotonic() - start:.1f} s, folders under {args.out}")
+    print(f"{len(results)} of {len(runs) + len(more)} runs parsed in {time.monotonic() - start:.1f} s, "
+          f"folders under {args.out}")
     for failure in failures + check_failures:
         print(f"FAIL {failure}")
     return 1 if failures or check_failures else 0
