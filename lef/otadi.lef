@@ -380,7 +380,7 @@ MACRO split_x1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN split_x1 0 0 ;
-  SIZE 4.32 BY 3.78 ;
+  SIZE 3.36 BY 3.78 ;
   SYMMETRY X Y ;
   SITE CoreSite ;
   PIN A
@@ -388,7 +388,7 @@ MACRO split_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        POLYGON 1.08 0.94 1.08 2.84 1.29 2.84 1.29 1.92 1.59 1.92 1.59 2.84 1.8 2.84 1.8 0.94 1.59 0.94 1.59 1.68 1.29 1.68 1.29 0.94 ;
+        RECT 0.995 0.875 1.205 2.905 ;
     END
   END A
   PIN Y
@@ -396,7 +396,7 @@ MACRO split_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 3.61 0.56 3.82 3.22 ;
+        RECT 2.835 0.435 3.045 3.345 ;
     END
   END Y
   PIN Y_N
@@ -404,7 +404,7 @@ MACRO split_x1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.4 0.56 0.61 3.22 ;
+        RECT 0.305 0.435 0.515 3.345 ;
     END
   END Y_N
   PIN VDD
@@ -413,7 +413,7 @@ MACRO split_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 1.055 3.06 1.055 3.56 0 3.56 0 4 4.32 4 4.32 3.56 3.265 3.56 3.265 3.06 3.005 3.06 3.005 3.56 1.825 3.56 1.825 3.06 1.565 3.06 1.565 3.56 1.315 3.56 1.315 3.06 ;
+        POLYGON 0.995 3.085 0.995 3.56 0 3.56 0 4 3.36 4 3.36 3.56 2.405 3.56 2.405 3.085 2.195 3.085 2.195 3.56 1.205 3.56 1.205 3.085 ;
     END
   END VDD
   PIN VSS
@@ -422,12 +422,12 @@ MACRO split_x1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        POLYGON 0 -0.22 0 0.22 1.055 0.22 1.055 0.72 1.315 0.72 1.315 0.22 1.565 0.22 1.565 0.72 1.825 0.72 1.825 0.22 3.005 0.22 3.005 0.72 3.265 0.72 3.265 0.22 4.32 0.22 4.32 -0.22 ;
+        POLYGON 0 -0.22 0 0.22 0.995 0.22 0.995 0.695 1.205 0.695 1.205 0.22 2.195 0.22 2.195 0.695 2.405 0.695 2.405 0.22 3.36 0.22 3.36 -0.22 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      POLYGON 2.17 0.56 2.17 3.22 2.38 3.22 2.38 1.92 3.03 1.92 3.03 2.84 3.24 2.84 3.24 0.94 3.03 0.94 3.03 1.68 2.38 1.68 2.38 0.56 ;
+      POLYGON 1.685 0.435 1.685 3.345 1.895 3.345 1.895 1.88 2.43 1.88 2.43 1.62 1.895 1.62 1.895 0.435 ;
   END
 END split_x1
 

@@ -58,10 +58,14 @@ class RowTemplate:
         path = Path(root) / self.tech_parameters
         key = f"{kind}_min{dimension}"
         try:
-            text = json.loads(path.read_text())["techParams"][key]
+            parameters = json.loads(path.read_text())
         except OSError:
             raise KitError(f"{path}: no kit parameter file") from None
-        except (ValueError, KeyError, TypeError):
+        except ValueError:
+            raise KitError(f"{path}: not a JSON file") from None
+        try:
+            text = parameters["techParams"][key]
+        except (KeyError, TypeError):
             raise KitError(f"{path}: no techParams {key}") from None
         if not isinstance(text, str) or not text.endswith("u"):
             raise KitError(f"{path}: {key} is {text!r}, not a length in um")

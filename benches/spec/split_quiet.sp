@@ -1,4 +1,5 @@
-* Supply current of split_x1 driving adamp_x4's inputs, against sg13g2_buf_8 at 2 pF from the same edge
+* Supply current of split_x1 driving adamp_x8's inputs, the largest load it is rated for, against
+* sg13g2_buf_8 at 2 pF from the same edge
 
 * Separate supplies so that each cell's current is measured apart
 Vdrive vdd_drive 0 {vdd}
@@ -20,10 +21,10 @@ Rwire_n1 y_n y_n_mid 25.3519
 Cwire_n y_n_mid 0 3.38242f
 Rwire_n2 y_n_mid y_n_far 25.3519
 
-* adamp_x4 with VA low and its rated load
-Xload y_far y_n_far out out_n 0 vdd_well 0 adamp_x4
-Cout out 0 2p
-Cout_n out_n 0 2p
+* adamp_x8 with VA low and its rated load
+Xload y_far y_n_far out out_n 0 vdd_well 0 adamp_x8
+Cout out 0 4p
+Cout_n out_n 0 4p
 
 * Comparison buffer on the same edge
 Xbuffer z a vdd_buffer 0 sg13g2_buf_8
@@ -46,7 +47,7 @@ let v_mid = 0.5 * level
 meas tran a_rise when v(a)=$&v_mid rise=1
 meas tran a_fall when v(a)=$&v_mid fall=1
 
-* Settling at the adamp_x4 inputs: the last entry into the 10% band, and the level at the window's end
+* Settling at the adamp_x8 inputs: the last entry into the 10% band, and the level at the window's end
 meas tran y_in_rise when v(y_far)=$&v_high rise=last from=1n to=21n
 meas tran y_n_in_fall when v(y_n_far)=$&v_low fall=last from=1n to=21n
 meas tran y_in_fall when v(y_far)=$&v_low fall=last from=21n to=41n

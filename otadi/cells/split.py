@@ -4,9 +4,9 @@ from ..layout.plan import StaticPlan
 
 # Width and length of each stage from the quiet sizing (python -m otadi.study.quiet).
 STAGES = {
-    "1": (0.40, 0.30),
-    "2": (0.40, 0.20),
-    "3": (0.40, 0.20),
+    "1": (0.15, 0.25),
+    "2": (0.15, 0.25),
+    "3": (0.15, 0.20),
 }
 
 
@@ -20,9 +20,10 @@ def _inverter(stage: str, gate: str, output: str) -> tuple[Device, Device]:
 
 DEVICES = (*_inverter("1", "A", "Y_N"), *_inverter("2", "A", "AN"), *_inverter("3", "AN", "Y"))
 
-# Inverters from left to right as (nFET, pFET, flipped): the two on A face each
-# other, and the inner node AN faces the input of the third.
-PLAN = StaticPlan(sites=9, options=(("MN1", "MP1", True), ("MN2", "MP2", False), ("MN3", "MP3", False)))
+# Inverters from left to right as (nFET, pFET, flipped), a flipped one with its
+# output on the left: the two on A share their supply column, and the third
+# follows with its own.
+PLAN = StaticPlan(sites=7, options=(("MN1", "MP1", True), ("MN2", "MP2", False), ("MN3", "MP3", False)))
 
 
 def split() -> Cell:

@@ -51,6 +51,8 @@ SETTLE_LIMIT = 8e-9
 # The best candidates lie within a few percent of each other, which is less
 # than the spread between the corners, so such scores count as equal.
 SCORE_SPREAD = 0.05
+# Margin-load runs a batch, for each ngspice process
+MARGIN_BATCH = 4
 RAIL_SHARE = 0.10
 GRID = 10e-12
 INPUT_RAMP = 50e-12
@@ -365,8 +367,9 @@ def report(results: dict[Run, dict[str, float]]) -> tuple[str, list[str]]:
     missed = sum(1 for values in sweep.values() if not settles(values))
     missed_margin = sum(1 for values in margins.values() if not settles(values))
     text.append(f"{len(sweep)} candidates at {SWEEP_CORNER}: {missed} miss the {SETTLE_LIMIT * 1e9:g} ns settle limit "
-                f"with the rated load, and of the {len(margins)} others run with the {LOAD_MARGIN:g}x load "
-                f"{missed_margin} miss it there\n")
+                f"with the rated load. The {LOAD_MARGIN:g}x load ran on the {len(margins)} best of the others, "
+                f"down to {SCORE_SPREAD:.0%} over the best that settles with it, and {missed_margin} of them miss "
+                f"the limit there\n")
 
     chosen = choose(sweep, margins)
     designed = design(description())
@@ -409,14 +412,33 @@ def plan() -> list[Run]:
     return list(dict.fromkeys(runs))
 
 
-def margin_plan(results: dict[Run, dict[str, float]]) -> list[Run]:
-    """The margin load for every candidate that settles with the rated load, and for the design at every corner.
+def margin_needed(sweep: dict[Candidate, dict[str, float]], tried: set[Candidate],
+                  margins: dict[Candidate, dict[str, float]]) -> list[Candidate]:
+    """Candidates still to run with the margin load, best score first.
 
-    A candidate that misses the limit with the rated load misses it with a larger one too."""
-    runs = [Run(run.candidate, run.corner, LOAD_MARGIN) for run, values in results.items()
-            if run.corner.name == SWEEP_CORNER and run.margin == 1.0 and settles(values)]
-    runs += [Run(design(description()), CORNERS[corner], LOAD_MARGIN) for corner in REPORT_CORNERS]
-    return list(dict.fromkeys(runs))
+    Every drawn candidate that settles with the rated load needs that run while
+    none has settled with the margin load, and afterwards those that score
+    within SCORE_SPREAD of the best one that has. A candidate that misses the
+    limit with the rated load misses it with a larger one too."""
+    ranked = sorted((c for c, values in sweep.items() if c.drawn and settles(values)),
+                    key=lambda c: (score(sweep[c]), c.tag))
+    best = next((score(sweep[c]) for c in ranked if c in margins and settles(margins[c])), None)
+    return [c for c in ranked if c not in tried and (best is None or score(sweep[c]) <= best * (1 + SCORE_SPREAD))]
+
+
+def margin_runs(results: dict[Run, dict[str, float]], out: Path, jobs: int) -> tuple[dict, list[str], int]:
+    """Margin-load runs at the sweep corner in batches, best candidates first, and the design's at every corner."""
+    corner = CORNERS[SWEEP_CORNER]
+    sweep, tried, found, failures = split(results, SWEEP_CORNER, 1.0), set(), {}, []
+    while batch := margin_needed(sweep, tried, split(found, SWEEP_CORNER, LOAD_MARGIN))[:MARGIN_BATCH * jobs]:
+        tried.update(batch)
+        more, missed = run_all([Run(candidate, corner, LOAD_MARGIN) for candidate in batch], out, jobs)
+        found.update(more)
+        failures += missed
+    designed = [Run(design(description()), CORNERS[name], LOAD_MARGIN) for name in REPORT_CORNERS]
+    more, missed = run_all([run for run in designed if run not in found], out, jobs)
+    found.update(more)
+    return found, failures + missed, len(tried) + len(designed)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -436,10 +458,9 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     results, failures = run_all(runs, args.out, args.jobs)
     try:
-        more = margin_plan(results)
+        found, more_failures, more = margin_runs(results, args.out, args.jobs)
     except QuietError as error:
-        more, failures = [], failures + [str(error)]
-    found, more_failures = run_all(more, args.out, args.jobs)
+        found, more_failures, more = {}, [str(error)], 0
     results.update(found)
     failures += more_failures
     try:
@@ -447,7 +468,7 @@ def main(argv: list[str] | None = None) -> int:
     except QuietError as error:
         text, check_failures = "", [str(error)]
     print(text)
-    print(f"{len(results)} of {len(runs) + len(more)} runs parsed in {time.monotonic() - start:.1f} s, "
+    print(f"{len(results)} of {len(runs) + more} runs parsed in {time.monotonic() - start:.1f} s, "
           f"folders under {args.out}")
     for failure in failures + check_failures:
         print(f"FAIL {failure}")
