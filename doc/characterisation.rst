@@ -158,12 +158,17 @@ references gave 0.015 and 0.025 fJ, and ``tests/test_hand.py`` found the
 negative sum in the Liberty at typ, so the arcs keep a forty-eighth of every
 ramp.
 
-The data arcs only time edges and take reltol 1e-4 with trtol 0.1 and the
-searches' largest step, a ten times looser local error. A first try at trtol
-0.3 as well put ao21_x1's B to Y_N delay at slow, 5 ns and 1 fF at -70.4 ps,
-where signoff's arcs check ran -65.4 ps and allows 3.27 ps. At that setting the
-capacitance runs put A_N of adamp_x4 11% away from the finer reference, so the
-capacitance runs keep the tight setting.
+The data arcs only time edges and take trtol 0.1 and the searches' largest
+step. They first took reltol 1e-4, a ten times looser local error. With the
+family of four, ``make char`` at commit 440867e put adamp_x2's A_N to Y_N
+rise at typ, a 50 ns slew and 500 fF at -37.69 ps. signoff's deck for that
+point, run again with a 20 ps largest step, gives -35.05 ps, 7.5% away. With
+the data arcs' settings the same deck gives -39.64 ps at reltol 1e-4 and
+-36.59 ps at 1e-5. The capacitance runs had already shown
+A_N of adamp_x4 11% from the finer reference at the looser setting, so every
+kind of run now takes reltol 1e-5. A first try at trtol 0.3 put ao21_x1's B to
+Y_N delay at slow, 5 ns and 1 fF at -70.4 ps, where signoff's arcs check ran
+-65.4 ps and allows 3.27 ps.
 
 ``python -m otadi.char.accuracy`` runs the checks below on the extracted cells
 and ``tests/test_char_accuracy.py`` holds them. The references take both the

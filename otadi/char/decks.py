@@ -57,10 +57,10 @@ ENERGY = Solver("trap", 1e-5, 0.1, 48, 5.0)
 # the shared baseline run at 10 ns, where that step is coarsest.
 SEARCH = Solver("trap", 1e-5, 0.1, 48, 50.0)
 
-# Data arcs only time edges, and otadi.char.accuracy holds them within the arcs
-# check's tolerance with a ten times looser local error. A pin's charge came out
-# 11% off on adamp_x4's A_N that way, so capacitance runs take the energy setting.
-TIMING = Solver("trap", 1e-4, 0.1, 48, 50.0)
+# Data arcs only time edges. A ten times looser local error put adamp_x2's
+# A_N-to-Y_N rise at a 50 ns slew and 500 fF 7.5% from a run at a 20 ps step,
+# and a pin's charge 11% off on adamp_x4's A_N, so every kind takes 1e-5.
+TIMING = Solver("trap", 1e-5, 0.1, 48, 50.0)
 
 SOLVERS = {VA_ARCS: ENERGY, STATIC_ARCS: ENERGY, CAPACITANCE: ENERGY, SEARCHES: SEARCH,
            MODEL_CHECKS: SEARCH, DATA_ARCS: TIMING, LEAKAGE: TIMING, SWEEP: ENERGY, OPERATING: TIMING}
