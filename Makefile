@@ -4,7 +4,7 @@ PYTHON ?= $(VENV)/bin/python
 BOOTSTRAP ?= $(shell command -v python3.11 || command -v python3)
 SET ?= core
 STRIP_CELLS ?= adamp_x1 adamp_x4 ao21_x1
-STUDY_CELLS ?= adamp_x1 adamp_x4 ao21_x1 split_x1
+STUDY_CELLS ?= adamp_x1 adamp_x2 adamp_x4 adamp_x8 ao21_x1 split_x1
 
 .PHONY: setup build views char lib block test strip study sizing quiet review signoff clean
 
@@ -43,8 +43,8 @@ strip: setup
 
 study: setup
 	PATH=$(abspath $(VENV))/bin:$$PATH signoff extract signoff/otadi.toml $(STUDY_CELLS)
-	$(PYTHON) -m otadi.study.energy --out build/study
-	$(PYTHON) -m otadi.study.noise --out build/study
+	$(PYTHON) -m otadi.study.energy --out build/study $(if $(JOBS),--jobs $(JOBS))
+	$(PYTHON) -m otadi.study.noise --out build/study $(if $(JOBS),--jobs $(JOBS))
 	$(PYTHON) -m otadi.study.conventional --out build/study
 
 sizing: setup

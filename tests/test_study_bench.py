@@ -18,7 +18,7 @@ RAMPS = (10.0, 20.0, 40.0)
 def slopes(overrides=None):
     rows = [SLOPE_HEADER]
     for corner in ("typ", "slow"):
-        for cell, cases in study.SWEEPS.items():
+        for cell, cases in study.RECHECKS.items():
             for load, coupling in cases:
                 for wave in study.WAVES:
                     row = {"cell": cell, "corner": corner, "wave": wave, "load_pf": f"{load:g}",
@@ -48,17 +48,17 @@ def folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "slow")
     monkeypatch.setenv("SIGNOFF_VDD", "1.08")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    for cell in study.SWEEPS:
+    for cell in study.RECHECKS:
         (tmp_path / f"{cell}.spice").write_text(f".subckt {cell} A A_N Y Y_N VA VDD VSS\n.ends\n")
     (tmp_path / "slopes.csv").write_text(slopes())
     (tmp_path / "noise.csv").write_text(noise())
-    for cell, cases in study.SWEEPS.items():
+    for cell, cases in study.RECHECKS.items():
         for load, coupling in cases:
             (tmp_path / f"{study.stem(cell, 'slow', load, coupling)}.csv").write_text(
                 sweep_table(cell, "slow", load, coupling))
     reruns = {}
     monkeypatch.setattr(study, "rerun", lambda cell, corner, load, coupling, full, netlist, work:
-                        reruns.get(coupling, 1.0) * 100 / full)
+                        reruns.get((load, coupling), 1.0) * 100 / full)
     return tmp_path, reruns
 
 
@@ -91,9 +91,34 @@ def test_logic_cell_has_no_noise_rows(folder, capsys, monkeypatch):
 @pytest.mark.parametrize("first, second", [(1.02, 0.995), (0.995, 1.02)])
 def test_recheck_takes_the_worst_case(folder, capsys, monkeypatch, first, second):
     _, reruns = folder
-    reruns.update({0.0: first, 0.3: second})
+    reruns.update({(2.0, 0.0): first, (2.0, 0.3): second})
     assert bench(folder, "adamp_x4", monkeypatch) == 0
     assert printed(capsys)["recheck_pct"] == "2.0000"
+
+
+@pytest.mark.parametrize("family, rated", [(1.03, 0.99), (0.99, 1.03)])
+def test_recheck_covers_the_family_sweep(folder, capsys, monkeypatch, family, rated):
+    _, reruns = folder
+    reruns.update({(0.5, 0.0): family, (2.0, 0.0): rated})
+    assert bench(folder, "adamp_x4", monkeypatch) == 0
+    assert printed(capsys)["recheck_pct"] == "3.0000"
+
+
+@pytest.mark.parametrize("cell", ["adamp_x2", "adamp_x8"])
+def test_new_drive_prints_its_recheck_and_noise(folder, capsys, monkeypatch, cell):
+    _, reruns = folder
+    reruns.update({(2.0, 0.0): 1.004})
+    assert bench(folder, cell, monkeypatch) == 0
+    assert printed(capsys) == {"peak_ratio": "0.05", "didt_ratio": "0.08", "recheck_pct": "0.4000"}
+
+
+def test_slope_row_of_the_rated_load_is_read(folder, capsys, monkeypatch):
+    path, _ = folder
+    # adamp_x4 has rows at 0.5 pF and 2 pF; only the rated load's is a slope row
+    (path / "slopes.csv").write_text(slopes({("adamp_x4", "slow", "sine", 0.0): {"measured": "-0.93"}}).replace(
+        "adamp_x4,slow,sine,0.5,0,10,200,7,-0.93", "adamp_x4,slow,sine,0.5,0,10,200,7,-0.5"))
+    assert bench(folder, "adamp_x4", monkeypatch) == 0
+    assert printed(capsys)["adamp_x4_sine_slope_miss"] == "0.0400"
 
 
 def test_only_this_corner_is_read(folder, capsys, monkeypatch):

@@ -326,7 +326,8 @@ def waveforms(run, vdd=1.2, wrong=None):
     if wrong:
         levels[wrong] = vdd - levels[wrong]
     waves = {"time": times, **{f"v({name})": value for name, value in levels.items()}}
-    waves["i(votadi)"] = numpy.full_like(times, -2e-6)
+    waves["i(vsplit)"] = numpy.full_like(times, -1.5e-6)
+    waves["i(vdriver)"] = numpy.full_like(times, -0.5e-6)
     waves["i(vbuffer)"] = numpy.full_like(times, -1e-6)
     waves["i(vva)"] = numpy.full_like(times, -1e-6)
     waves["v(va)"] = numpy.full_like(times, 0.5)
@@ -340,6 +341,7 @@ def test_cycles_are_cut_after_the_lead_in():
     assert len(found.otadi) == 1 and found.otadi[0].size == noise.SAMPLES
     assert found.otadi[0] == pytest.approx(2e-6)
     assert found.otadi_energy[0] == pytest.approx(1.2 * 2e-6 * noise.CYCLE)
+    assert found.split_energy[0] == pytest.approx(1.2 * 1.5e-6 * noise.CYCLE)
     assert found.va_energy[0] == pytest.approx(0.5 * 1e-6 * noise.CYCLE)
     assert found.points == 100 and found.seconds == 2.0
 
@@ -371,10 +373,12 @@ def pair_results(driver="adamp_x4", corner="typ", otadi=40e-6, buffer=1.8e-3):
         toggles = pair[0] != pair[1]
         energies = {"otadi": 30e-15 if toggles else 0.1e-15, "va": 67e-15 + pair[1] * 1e-15,
                     "buffer": (2900e-15 if pair == (0, 1) else 40e-15) if toggles else 0.2e-15}
+        # split_x1 alone: 24 fJ a toggle and 0.1 fJ or 0.3 fJ in a cycle without one
+        split = 24e-15 if toggles else (0.1e-15 if pair == (0, 0) else 0.3e-15)
         results[Run(driver, corner, pair)] = Cycles(
             [otadi * shape * toggles], [buffer * shape * toggles * (1 if pair == (0, 1) else -0.2)],
             [numpy.zeros(noise.SAMPLES)], [energies["otadi"]], [energies["va"]], [energies["buffer"]],
-            noise.RAMP_CURRENT, RAMP_SLOPE * 1.001, 4000, 8.0)
+            noise.RAMP_CURRENT, RAMP_SLOPE * 1.001, 4000, 8.0, [split])
     return results
 
 
@@ -394,6 +398,15 @@ def test_figures_of_stand_in_pairs():
     assert found.buffer_toggle == pytest.approx((2900e-15 + 40e-15) / 2)
     assert found.va_toggle == pytest.approx(67.5e-15)
     assert found.ramp_error == pytest.approx(0.001)
+    assert found.split_random == pytest.approx((32 * 24e-15 + 16 * 0.1e-15 + 16 * 0.3e-15) / 64)
+    assert found.split_idle == pytest.approx(0.2e-15 / noise.CYCLE)
+
+
+def test_figures_without_split_x1_apart_fail():
+    results = pair_results()
+    results[Run("adamp_x4", "typ", (1, 1))].split_energy.clear()
+    with pytest.raises(NoiseError, match="noise-adamp_x4-typ-11: no kept cycle of split_energy"):
+        noise.figures("adamp_x4", "typ", results)
 
 
 def test_figures_without_one_pair_run_fail():
@@ -504,6 +517,27 @@ def test_pair_deck_fills_the_bench():
     assert "2.16e-07 0" in va and "3.16e-07 1.08" in va and "4.16e-07 0" in va
 
 
+@pytest.mark.parametrize("driver, buffer, load", [("adamp_x1", "sg13g2_buf_2", "5e-13"),
+                                                  ("adamp_x2", "sg13g2_buf_4", "1e-12"),
+                                                  ("adamp_x4", "sg13g2_buf_8", "2e-12"),
+                                                  ("adamp_x8", "sg13g2_buf_16", "4e-12")])
+def test_each_drive_against_its_buffer_at_its_rated_load(driver, buffer, load):
+    text = ngspice.render(noise.BENCH.read_text(), noise.values(Run(driver, "typ", (0, 1)), ngspice.kit()))
+    assert f"Xbuffer z q_buffer vdd_buffer 0 {buffer}" in text and f"Xdriver y_far y_n_far out out_n va " \
+        f"vdd_driver 0 {driver}" in text and "Xsplit q_otadi y y_n vdd_split 0 split_x1" in text
+    assert f"Cout out 0 {load}" in text and f"Cz z 0 {load}" in text
+
+
+def test_description_and_kit_disagreeing_on_the_buffer_stops(monkeypatch):
+    monkeypatch.setattr(noise, "buffer_for", lambda load: "sg13g2_buf_4" if load == 2.0 else "sg13g2_buf_8")
+    with pytest.raises(NoiseError, match="adamp_x4: the description's comparison buffer sg13g2_buf_8 is not "
+                                         "sg13g2_buf_4, the smallest kit buffer for 2 pF"):
+        noise.comparison("adamp_x4")
+    with pytest.raises(NoiseError, match="adamp_x2: the description's comparison buffer sg13g2_buf_4 is not "
+                                         "sg13g2_buf_8"):
+        noise.comparison("adamp_x2")
+
+
 def test_direct_deck_takes_the_fine_step_throughout():
     bits = noise.pattern()
     run = noise.direct_run(bits)
@@ -541,7 +575,7 @@ def test_extracted_netlist_with_other_ports_fails(tmp_path):
 
 @pytest.mark.parametrize("argv, words", [
     (["--jobs", "0"], "--jobs 0"),
-    (["--driver", "adamp_x8"], "invalid choice"),
+    (["--driver", "adamp_x3"], "invalid choice"),
     (["--corner", "fast"], "invalid choice"),
     (["--direct", "--driver", "adamp_x1"], "takes no --driver"),
     (["--bogus"], "unrecognized"),
@@ -565,7 +599,7 @@ def test_missing_netlist_stops_and_writes_no_csv(tmp_path, capsys):
     folder = stand_ins(tmp_path, ("split_x1", "adamp_x1"))
     assert noise.main(["--out", str(out), "--extracted", str(folder)]) == 1
     error = capsys.readouterr().err
-    assert "adamp_x4.spice: no extracted netlist" in error and len(error.strip().splitlines()) == 1
+    assert "adamp_x2.spice: no extracted netlist" in error and len(error.strip().splitlines()) == 1
     assert not (out / "noise.csv").exists()
 
 

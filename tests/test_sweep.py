@@ -45,7 +45,7 @@ def run(folders, *extra):
 
 @pytest.mark.parametrize("cell, extra, words", [
     ("nokit_x1", [], "cell nokit_x1: unknown cell"),
-    ("adamp_x2", [], "cell adamp_x2: cell 'adamp_x2' is in the plan but not drawn yet"),
+    ("adamp2_x8", [], "cell adamp2_x8: cell 'adamp2_x8' is in the plan but not drawn yet"),
     ("split_x1", [], "cell split_x1: no power-clock pin"),
     ("vatap", [], "cell vatap: no output to load"),
     ("adamp_x1", ["--load", "2q"], "--load 2q: not a number"),
@@ -132,6 +132,37 @@ def test_bad_point_stops_with_one_line_naming_it(folders, capsys, monkeypatch, f
     assert len(error) == 1 and error[0].startswith(f"otadi sweep: {words}")
     if fault == "negative":
         assert error[0].endswith("is not positive")
+    assert not out.exists() or not any(out.iterdir())
+
+
+@pytest.mark.parametrize("error, finer", [(0.2, 2), (0.8, 4)])
+def test_wave_that_misses_the_step_check_runs_again_finer(folders, capsys, monkeypatch, error, finer):
+    # With 0.2 the base run is 18% off its 4 times finer reference and 5% at twice the step; with 0.8 it needs 4 times
+    monkeypatch.setenv("FAKE_SWEEP", "coarse")
+    monkeypatch.setenv("FAKE_SWEEP_MATCH", "sine")
+    monkeypatch.setenv("FAKE_SWEEP_ERROR", str(error))
+    build, out, _ = folders
+    assert run(folders) == 0
+    printed = capsys.readouterr().out
+    assert "so the sine sweep runs again at 2 times finer" in printed
+    assert ("so the sine sweep runs again at 4 times finer" in printed) is (finer == 4)
+    fits = {row["wave"]: row for row in csv.DictReader((out / "adamp_x1_typ_1pF.fit.csv").read_text().splitlines())}
+    assert fits["sine"]["finer"] == str(finer) and fits["trapezoid"]["finer"] == "1"
+    rows = list(csv.DictReader((out / "adamp_x1_typ_1pF.csv").read_text().splitlines()))
+    for row in rows:
+        right = 2 * 1e-12 * 1.2 ** 2 * 1e-9 / (float(row["ramp_ns"]) * 1e-9) * 1e15
+        shift = 1 + error / finer ** 2 if row["wave"] == "sine" else 1
+        assert float(row["va_fj"]) == pytest.approx(right * shift, rel=1e-5)
+
+
+def test_wave_that_misses_the_step_check_at_four_times_finer_stops(folders, capsys, monkeypatch):
+    monkeypatch.setenv("FAKE_SWEEP", "coarse")
+    monkeypatch.setenv("FAKE_SWEEP_MATCH", "sine")
+    monkeypatch.setenv("FAKE_SWEEP_ERROR", "4")
+    build, out, _ = folders
+    assert run(folders) == 1
+    error = capsys.readouterr().err.strip().splitlines()
+    assert len(error) == 1 and "sine, T = " in error[0] and "at 4 times finer is not within 5%" in error[0]
     assert not out.exists() or not any(out.iterdir())
 
 

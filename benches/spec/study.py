@@ -15,15 +15,27 @@ sys.path.insert(0, str(ROOT))
 from otadi.cells import cell as described  # noqa: E402
 from otadi.char import CORNERS, CharError  # noqa: E402
 from otadi.char.runner import Group, Workers, single  # noqa: E402
-from otadi.study import sweep  # noqa: E402
+from otadi.study import energy, sweep  # noqa: E402
+from otadi.study.noise import DRIVERS  # noqa: E402
 
-# The study's cases, each at both waves, as otadi.study.energy runs them
+# The ideal row's cases with slope rows, each at both waves
 SWEEPS = {"adamp_x1": ((0.5, 0.0),), "adamp_x4": ((2.0, 0.0), (2.0, 0.3)), "ao21_x1": ((0.026, 0.0),)}
 WAVES = ("sine", "trapezoid")
 RECHECKED = "trapezoid"
-DRIVERS = ("adamp_x1", "adamp_x4")
-SLOPE_COLUMNS = ("cell", "corner", "wave", "coupling", "first_ns", "last_ns", "points", "measured", "expected")
+SLOPE_COLUMNS = ("cell", "corner", "wave", "load_pf", "coupling", "first_ns", "last_ns", "points", "measured",
+                 "expected")
 NOISE_COLUMNS = ("driver", "corner", "peak_ratio", "didt_ratio")
+
+
+def rechecked() -> dict:
+    """Every sweep of otadi.study.energy by cell, as (load, coupling)."""
+    found = {}
+    for case in energy.cases():
+        found.setdefault(case.cell, []).append((case.load, case.coupling))
+    return {cell: tuple(sweeps) for cell, sweeps in found.items()}
+
+
+RECHECKS = rechecked()
 
 
 class BenchError(Exception):
@@ -79,10 +91,11 @@ def stem(cell: str, corner: str, load: float, coupling: float) -> str:
 def slope_lines(folder: Path, cell: str, corner: str) -> list[str]:
     table = rows(folder / "slopes.csv", SLOPE_COLUMNS)
     lines = []
-    for _, coupling in SWEEPS[cell]:
+    for load, coupling in SWEEPS.get(cell, ()):
         for wave in WAVES:
             name = name_of(cell, coupling, wave)
-            row = one(table, name, cell=cell, corner=corner, wave=wave, coupling=f"{coupling:g}")
+            row = one(table, name, cell=cell, corner=corner, wave=wave, load_pf=f"{load:g}",
+                      coupling=f"{coupling:g}")
             count = int(figure(row["points"], f"{name} points"))
             if count >= 2:
                 first = figure(row["first_ns"], f"{name} first_ns")
@@ -127,19 +140,19 @@ def rerun(cell: str, corner_name: str, load: float, coupling: float, full: float
 
 def recheck_lines(folder: Path, cell: str, corner: str, netlist: str, work: Path) -> list[str]:
     worst = 0.0
-    for load, coupling in SWEEPS[cell]:
-        full, energy = tabled(folder, cell, corner, load, coupling)
+    for load, coupling in RECHECKS[cell]:
+        full, tabled_energy = tabled(folder, cell, corner, load, coupling)
         again = rerun(cell, corner, load, coupling, full, netlist, work / stem(cell, corner, load, coupling))
-        if not energy > 0:
-            raise BenchError(f"{cell} at {corner}: the table's energy {energy:g} fJ is not positive")
-        worst = max(worst, 100 * abs(again / energy - 1))
+        if not tabled_energy > 0:
+            raise BenchError(f"{cell} at {corner}: the table's energy {tabled_energy:g} fJ is not positive")
+        worst = max(worst, 100 * abs(again / tabled_energy - 1))
     return [f"recheck_pct = {worst:.4f}"]
 
 
 def main(argv=None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2 or argv[0] not in SWEEPS:
-        print(f"usage: study.py {{{','.join(SWEEPS)}}} STUDY_FOLDER", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in RECHECKS:
+        print(f"usage: study.py {{{','.join(RECHECKS)}}} STUDY_FOLDER", file=sys.stderr)
         return 2
     cell, folder = argv[0], Path(argv[1])
     try:

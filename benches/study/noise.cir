@@ -6,9 +6,10 @@
 .temp {{temperature}}
 .option method={{method}} reltol={{reltol}} trtol={{trtol}}
 
-* Separate supplies: the flip-flops are not measured
+* Separate supplies: the flip-flops are not measured, and the otadi side is split_x1's and the driver's together
 Vflop vdd_flop 0 {{vdd}}
-Votadi vdd_otadi 0 {{vdd}}
+Vsplit vdd_split 0 {{vdd}}
+Vdriver vdd_driver 0 {{vdd}}
 Vbuffer vdd_buffer 0 {{vdd}}
 
 * Ideal clock, reset released before the first edge, one data line for both flip-flops
@@ -19,7 +20,7 @@ Xflop_otadi q_otadi clock data reset_b vdd_flop 0 sg13g2_dfrbpq_1
 Xflop_buffer q_buffer clock data reset_b vdd_flop 0 sg13g2_dfrbpq_1
 
 * 20 um of Metal2 per rail between split_x1 and the driver
-Xsplit q_otadi y y_n vdd_otadi 0 split_x1
+Xsplit q_otadi y y_n vdd_split 0 split_x1
 Rwire_y1 y y_mid {{wire_half_r}}
 Cwire_y y_mid 0 {{wire_c}}
 Rwire_y2 y_mid y_far {{wire_half_r}}
@@ -29,7 +30,7 @@ Rwire_n2 y_n_mid y_n_far {{wire_half_r}}
 
 * The driver on the power-clock, its rated load on each rail
 Vva va 0 pwl({{va}})
-Xdriver y_far y_n_far out out_n va vdd_otadi 0 {{driver}}
+Xdriver y_far y_n_far out out_n va vdd_driver 0 {{driver}}
 Cout out 0 {{load}}
 Cout_n out_n 0 {{load}}
 
@@ -49,7 +50,7 @@ set num_threads=1
 set filetype=binary
 tran {{step}} {{stop}} 0 {{largest_step}}
 rusage accept
-write waves.raw i(votadi) i(vbuffer) i(vva) v(va) i(vramp) v(q_otadi) v(q_buffer) v(out) v(out_n) v(z)
+write waves.raw i(vsplit) i(vdriver) i(vbuffer) i(vva) v(va) i(vramp) v(q_otadi) v(q_buffer) v(out) v(out_n) v(z)
 let points = length(time)
 echo "points = $&points"
 .endc

@@ -1,9 +1,10 @@
-"""The energy study's ideal row on the extracted central cells at typ and slow."""
+"""The energy study's sweeps on the extracted cells at typ and slow: the ideal row and the drive family."""
 
 import argparse
 import os
 import sys
 import time
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import cells
@@ -19,15 +20,50 @@ RAMPS = (0.5, 1000.0)
 POINTS = 17
 SLOPES = "slopes.csv"
 
+# The drive family for the conventional row at 0.5 pF, and at 2 pF for the envelope that is
+# reported and not fitted. Both take ramps of the ideal row's grid, at 0.5 pF every other one
+# below 10 ns, where no point of the row is fitted, and at 2 pF every fourth one.
+FAMILY = ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8")
+FAMILY_LOADS = (0.5, 2.0)
+THINNED_BELOW = 10.0
+
+
+@dataclass(frozen=True)
+class Case:
+    """One sweep of the study at each corner, the load in pF and the ramps in ns."""
+
+    cell: str
+    load: float
+    coupling: float
+    ramps: tuple
+
+
+def family_ramps(load: float) -> tuple:
+    grid = sweep.spaced(*RAMPS, POINTS)
+    if load == FAMILY_LOADS[0]:
+        return tuple(full for index, full in enumerate(grid) if full >= THINNED_BELOW or index % 2 == 0)
+    return grid[::4]
+
+
+def cases() -> tuple[Case, ...]:
+    """The ideal row's cases, then the family's sweeps that the ideal row does not already make."""
+    found = {}
+    for name, coupling in CASES:
+        load = round(rated_load(cells.cell(name)) * 1e12, 6)
+        found.setdefault((name, load, coupling), Case(name, load, coupling, sweep.spaced(*RAMPS, POINTS)))
+    for load in FAMILY_LOADS:
+        for name in FAMILY:
+            found.setdefault((name, load, 0.0), Case(name, load, 0.0, family_ramps(load)))
+    return tuple(found.values())
+
 
 def plans(extracted: Path, corner_names) -> list:
     found = []
     for corner_name in corner_names:
         corner = CORNERS[corner_name]
-        for name, coupling in CASES:
-            cell = cells.cell(name)
-            found.append(sweep.Plan(cell, corner, round(rated_load(cell) * 1e12, 6), coupling, sweep.WAVES,
-                                    sweep.spaced(*RAMPS, POINTS), netlist(extracted, name, corner_name)))
+        for case in cases():
+            found.append(sweep.Plan(cells.cell(case.cell), corner, case.load, case.coupling, sweep.WAVES,
+                                    case.ramps, netlist(extracted, case.cell, corner_name)))
     return found
 
 

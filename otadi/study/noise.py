@@ -1,4 +1,4 @@
-"""Supply noise of split_x1 with an adamp driver against the comparison buffer over a pseudo-random pattern."""
+"""Supply noise of split_x1 with each adamp driver against its comparison buffer over a pseudo-random pattern."""
 
 from __future__ import annotations
 
@@ -31,7 +31,7 @@ CSV = "noise.csv"
 REPORT = "noise.txt"
 DIRECT_REPORT = "noise_direct.txt"
 SPLIT = "split_x1"
-DRIVERS = ("adamp_x1", "adamp_x4")
+DRIVERS = ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8")
 REPORT_CORNERS = ("typ", "slow")
 
 # One VA cycle: the low window where the data change, then two full ramps
@@ -66,7 +66,7 @@ DIRECT_CORNER = "typ"
 DIRECT_BITS = 8
 DIRECT_TOLERANCE = 0.02
 
-VECTORS = ("i(votadi)", "i(vbuffer)", "i(vva)", "v(va)", "i(vramp)", "v(q_otadi)", "v(q_buffer)",
+VECTORS = ("i(vsplit)", "i(vdriver)", "i(vbuffer)", "i(vva)", "v(va)", "i(vramp)", "v(q_otadi)", "v(q_buffer)",
            "v(out)", "v(out_n)", "v(z)")
 EXCLUDED = "The losses of the power-clock generator are excluded."
 
@@ -299,7 +299,7 @@ def values(run: Run, kit: Path) -> dict[str, str]:
     load = cells.cell(run.driver).rated_load_pf
     return {
         "driver": run.driver,
-        "buffer": comparison(load),
+        "buffer": comparison(run.driver),
         "models": corner.models,
         "stdcells": str(kit / STDCELLS),
         "temperature": f"{corner.temperature:g}",
@@ -322,11 +322,17 @@ def values(run: Run, kit: Path) -> dict[str, str]:
     }
 
 
-def comparison(load_pf: float) -> str:
+def comparison(driver: str) -> str:
+    """The buffer that the driver's description names, which must be the one buffer_for picks for its rated load."""
+    cell = cells.cell(driver)
     try:
-        return buffer_for(load_pf)
+        picked = buffer_for(cell.rated_load_pf)
     except (ComparisonError, LibertyError) as error:
         raise NoiseError(str(error)) from None
+    if cell.comparison != picked:
+        raise NoiseError(f"{driver}: the description's comparison buffer {cell.comparison} is not {picked}, "
+                         f"the smallest kit buffer for {cell.rated_load_pf:g} pF")
+    return picked
 
 
 def extracted(name: str, folder: Path) -> str:
@@ -356,6 +362,7 @@ class Cycles:
     ramp_slope: float
     points: int
     seconds: float
+    split_energy: list = dataclasses.field(default_factory=list)
 
     @property
     def ramp_error(self) -> float:
@@ -391,8 +398,10 @@ def cycles(run: Run, waves: dict, points: int, seconds: float) -> Cycles:
         raise NoiseError(f"no vector {missing[0]} in the waveforms")
     times = waves["time"]
     vdd = CORNERS[run.corner].vdd
-    supply = {"otadi": -waves["i(votadi)"], "buffer": -waves["i(vbuffer)"], "va": -waves["i(vva)"]}
-    kept = {name: [] for name in ("otadi", "buffer", "va", "otadi_energy", "va_energy", "buffer_energy")}
+    split = -waves["i(vsplit)"]
+    supply = {"otadi": split - waves["i(vdriver)"], "buffer": -waves["i(vbuffer)"], "va": -waves["i(vva)"]}
+    kept = {name: [] for name in ("otadi", "buffer", "va", "otadi_energy", "va_energy", "buffer_energy",
+                                  "split_energy")}
     ramp = None
     for cycle in range(1, len(run.bits)):
         start = cycle * CYCLE
@@ -400,6 +409,7 @@ def cycles(run: Run, waves: dict, points: int, seconds: float) -> Cycles:
         for name, current in supply.items():
             kept[name].append(resample(times, current, start, SAMPLES))
         kept["otadi_energy"].append(vdd * energy(times, supply["otadi"], start, start + CYCLE))
+        kept["split_energy"].append(vdd * energy(times, split, start, start + CYCLE))
         kept["buffer_energy"].append(vdd * energy(times, supply["buffer"], start, start + CYCLE))
         kept["va_energy"].append(energy(times, waves["v(va)"] * supply["va"], start, start + CYCLE))
         if cycle == len(run.bits) - 1:
@@ -463,6 +473,8 @@ class Figures:
     otadi_bands: tuple
     buffer_bands: tuple
     ramp_error: float
+    split_random: float
+    split_idle: float
 
     @property
     def peak_ratio(self) -> float:
@@ -483,7 +495,10 @@ def side(results: dict, driver: str, corner: str, name: str) -> dict:
     for run in pair_runs(driver, corner):
         if run not in results:
             raise NoiseError(f"{run.name}: no result")
-        found[run.bits] = getattr(results[run], name)[0]
+        kept = getattr(results[run], name)
+        if not kept:
+            raise NoiseError(f"{run.name}: no kept cycle of {name}")
+        found[run.bits] = kept[0]
     return found
 
 
@@ -495,7 +510,7 @@ def figures(driver: str, corner: str, results: dict, bits=None) -> tuple[Figures
     for name, samples in currents.items():
         if not peak(samples) > 0:
             raise NoiseError(f"{driver} at {corner}: the {name} side draws no current")
-    energies = {name: side(results, driver, corner, f"{name}_energy") for name in ("otadi", "va", "buffer")}
+    energies = {name: side(results, driver, corner, f"{name}_energy") for name in ("otadi", "va", "buffer", "split")}
     random = {name: float(numpy.mean([energies[name][pair] for pair in pairs_of(bits)])) for name in energies}
     toggle = {name: float(numpy.mean([energies[name][pair] for pair in TOGGLES])) for name in energies}
     bands = {}
@@ -503,13 +518,19 @@ def figures(driver: str, corner: str, results: dict, bits=None) -> tuple[Figures
         frequencies, phasors = spectrum(samples)
         bands[name] = tuple(band_peaks(frequencies, numpy.abs(phasors)))
     load = cells.cell(driver).rated_load_pf
-    found = Figures(driver, comparison(load), corner, load, activity(bits),
+    found = Figures(driver, comparison(driver), corner, load, activity(bits),
                     peak(currents["otadi"]), peak(currents["buffer"]),
                     slope_peak(currents["otadi"]), slope_peak(currents["buffer"]),
                     random["otadi"], random["va"], random["buffer"], toggle["otadi"], toggle["va"], toggle["buffer"],
                     bands["otadi"], bands["buffer"],
-                    max(results[run].ramp_error for run in pair_runs(driver, corner)))
+                    max(results[run].ramp_error for run in pair_runs(driver, corner)),
+                    random["split"], idle(energies["split"]))
     return found, currents
+
+
+def idle(energies: dict) -> float:
+    """Mean power over the cycles in which the bit does not change."""
+    return float(numpy.mean([energies[pair] for pair in PAIRS if pair not in TOGGLES])) / CYCLE
 
 
 def ramp_faults(results: dict) -> list[str]:
@@ -545,7 +566,8 @@ COLUMNS = ("driver", "buffer", "corner", "load_pf", "activity", "otadi_peak_ua",
            "otadi_didt_a_per_s", "buffer_didt_a_per_s", "didt_ratio",
            "otadi_vdd_energy_bit_fj_activity_0.5", "otadi_va_energy_bit_fj_activity_0.5",
            "buffer_energy_bit_fj_activity_0.5", "otadi_vdd_energy_bit_fj_activity_1",
-           "otadi_va_energy_bit_fj_activity_1", "buffer_energy_bit_fj_activity_1", "ramp_error_pct")
+           "otadi_va_energy_bit_fj_activity_1", "buffer_energy_bit_fj_activity_1", "ramp_error_pct",
+           "split_vdd_energy_bit_fj_activity_0.5", "split_idle_nw")
 
 
 def csv_row(found: Figures) -> list[str]:
@@ -554,7 +576,7 @@ def csv_row(found: Figures) -> list[str]:
                found.otadi_slope, found.buffer_slope, found.slope_ratio,
                *(value * 1e15 for value in (found.otadi_random, found.va_random, found.buffer_random,
                                             found.otadi_toggle, found.va_toggle, found.buffer_toggle)),
-               found.ramp_error * 100)
+               found.ramp_error * 100, found.split_random * 1e15, found.split_idle * 1e9)
     return [found.driver, found.buffer, found.corner, *(repr(float(value)) for value in numbers)]
 
 
@@ -598,13 +620,14 @@ def report(rows: list[Figures], results: dict, bits, command: str, seconds: floa
                    [[found.driver, found.buffer, found.corner, f"{found.otadi_peak * 1e6:.2f}",
                      f"{found.buffer_peak * 1e6:.1f}", f"{found.peak_ratio:.4f}", f"{found.otadi_slope:.4g}",
                      f"{found.buffer_slope:.4g}", f"{found.slope_ratio:.4f}"] for found in rows])
-    lines += ["", "Energy per bit in fJ, the otadi side's VDD with its VA energy beside it"]
+    lines += ["", "Energy per bit in fJ, the otadi side's VDD with its VA energy beside it, and split_x1's own VDD"]
     lines += table(["driver", "corner", "VDD at 0.5", "VA at 0.5", "buffer at 0.5", "VDD at 1", "VA at 1",
-                    "buffer at 1"],
+                    "buffer at 1", "split_x1 at 0.5", "split_x1 idle nW"],
                    [[found.driver, found.corner,
                      *(f"{value * 1e15:.2f}" for value in (found.otadi_random, found.va_random, found.buffer_random,
                                                             found.otadi_toggle, found.va_toggle,
-                                                            found.buffer_toggle))] for found in rows])
+                                                            found.buffer_toggle, found.split_random)),
+                     f"{found.split_idle * 1e9:.3g}"] for found in rows])
     lines += ["", "Largest VDD current harmonic in uA per band"]
     lines += table(["driver", "corner", "side", *(f"{low / 1e9:g} to {high / 1e9:g} GHz" for low, high in BANDS)],
                    [[found.driver, found.corner, name,
@@ -733,7 +756,7 @@ def prepare(drivers, extracted_folder: Path):
     for name in (SPLIT, *drivers):
         extracted(name, extracted_folder)
     for name in drivers:
-        comparison(cells.cell(name).rated_load_pf)
+        comparison(name)
 
 
 def main(argv: list[str] | None = None, command: str = "ngspice") -> int:
@@ -757,8 +780,8 @@ def main(argv: list[str] | None = None, command: str = "ngspice") -> int:
         corners = list(dict.fromkeys(arguments.corner or REPORT_CORNERS))
         prepare(drivers, extracted_folder)
         groups = {(driver, corner): pair_runs(driver, corner) for driver in drivers for corner in corners}
-        # The slow corner and the larger driver take longest, so they start first
-        runs = [run for key in sorted(groups, key=lambda key: (key[1] != "slow", key[0] != "adamp_x4"))
+        # The slow corner and the larger drivers take longest, so they start first
+        runs = [run for key in sorted(groups, key=lambda key: (key[1] != "slow", -cells.cell(key[0]).drive))
                 for run in groups[key]]
 
         def progress(run, results):

@@ -50,13 +50,18 @@ FINER = (4.0, 16.0)
 COARSE_LIMIT = 0.05
 REFERENCE_LIMIT = 0.02
 
+# A wave that misses that check runs again with every step halved, at most
+# twice. A driver far larger than its load has a cycle energy of 1 fJ against
+# arcs of C V^2 / 2, and on the sine's 64 corners the sum needs a finer step.
+REFINEMENTS = 2
+
 # Driven state per cell where the first legal state with Y high is not the one wanted
 STATES = {"ao21_x1": {"A1": True, "A1_N": False, "A2": True, "A2_N": False, "B": False, "B_N": True}}
 
 GROUP_RUNS = 6
 FIT_HEADER = ("cell", "corner", "wave", "load_pf", "coupling", "resistance_ohm", "capacitance_ff", "tau_ns",
               "leakage_low_nw", "leakage_high_nw", "first_ns", "last_ns", "points", "measured", "expected",
-              "paper", "model_ratio", "miss")
+              "paper", "model_ratio", "miss", "finer")
 
 
 class SweepError(Exception):
@@ -100,6 +105,7 @@ class Result:
     va_leakage_high: float = 0.0
     references: list = field(default_factory=list)
     fits: dict = field(default_factory=dict)
+    bases: dict = field(default_factory=dict)
 
 
 # Arguments
@@ -301,7 +307,7 @@ def mean_resistance(plan: Plan, answers: list[tuple[Run, dict]]) -> float:
 # The sweep
 
 def sweep(plans: list[Plan], workers: Workers, log=print) -> list[Result]:
-    """Operating points first, then the charge, energy and reference runs of every plan."""
+    """Operating points first, then the charge, the checked ramps with their references and the other ramps."""
     results = [Result(plan) for plan in plans]
 
     # Leakage and resistance
@@ -330,33 +336,72 @@ def sweep(plans: list[Plan], workers: Workers, log=print) -> list[Result]:
             return values
         return logged
 
-    # Charge, energy and references
-    groups = []
-    for number, (plan, result) in enumerate(zip(plans, results)):
-        keyed = [((number, "charge", None, None, 1.0), charge_run(plan, result.resistance))]
-        keyed += [((number, "energy", wave, full, 1.0), energy_run(plan, wave, full))
-                  for wave in plan.waves for full in plan.ramps]
-        groups += batches(plan, keyed, progress)
-        for factor in FINER:
-            groups += batches(plan, [((number, "reference", wave, full, factor), energy_run(plan, wave, full, factor))
-                                     for wave in plan.waves for full in checked(plan.ramps)])
-    groups.sort(key=lambda group: -sum(run.stop / run.step for _, run in group.keys))
+    # Each wave runs its checked ramps and their references first. A wave that passes the
+    # step check then runs its other ramps, and one that misses it starts again finer.
+    pending = {(number, wave): ("check", 1.0) for number, plan in enumerate(plans) for wave in plan.waves}
+    first = True
+    while pending:
+        groups = []
+        for number, plan in enumerate(plans):
+            keyed = [((number, "charge", None, None, 1.0), charge_run(plan, results[number].resistance))] \
+                if first else []
+            done = {(wave, full, factor) for wave, full, factor, _ in results[number].references}
+            for (which, wave), (phase, base) in pending.items():
+                if which != number:
+                    continue
+                ramps = checked(plan.ramps) if phase == "check" else rest(plan.ramps)
+                keyed += [((number, "energy", wave, full, base), energy_run(plan, wave, full, base)) for full in ramps]
+                if phase == "check":
+                    keyed += [((number, "reference", wave, full, base * factor),
+                               energy_run(plan, wave, full, base * factor))
+                              for factor in FINER for full in ramps if (wave, full, base * factor) not in done]
+            for factor in sorted({key[4] for key, _ in keyed}):
+                groups += batches(plan, [(key, run) for key, run in keyed if key[4] == factor], progress)
+        groups.sort(key=lambda group: -sum(run.stop / run.step for _, run in group.keys))
 
-    for group, values in zip(groups, workers.map(groups)):
-        for ((number, what, wave, full, factor), run), answer in zip(group.keys, values):
+        for group, values in zip(groups, workers.map(groups)):
+            for ((number, what, wave, full, factor), run), answer in zip(group.keys, values):
+                result = results[number]
+                if what == "charge":
+                    charge = value(answer, "charge", run.label) * 1e-12
+                    held = value(answer, "held_ns", run.label) * 1e-9
+                    result.capacitance = (charge - result.va_leakage_high * held) / result.plan.corner.vdd
+                elif what == "energy":
+                    result.points[wave, full] = energies(answer, run.label)
+                else:
+                    result.references.append((wave, full, factor, sum(energies(answer, run.label))))
+
+        # The other ramps, or the checked ones again finer
+        following = {}
+        for (number, wave), (phase, base) in pending.items():
+            if phase == "rest":
+                continue
             result = results[number]
-            if what == "charge":
-                charge = value(answer, "charge", run.label) * 1e-12
-                held = value(answer, "held_ns", run.label) * 1e-9
-                result.capacitance = (charge - result.va_leakage_high * held) / result.plan.corner.vdd
-            elif what == "energy":
-                result.points[wave, full] = energies(answer, run.label)
-            else:
-                result.references.append((wave, full, factor, sum(energies(answer, run.label))))
+            result.bases[wave] = base
+            positive(result, wave, checked(result.plan.ramps))
+            fault = reference_fault(result, wave)
+            if not fault:
+                if rest(result.plan.ramps):
+                    following[number, wave] = ("rest", base)
+                continue
+            if base >= 2 ** REFINEMENTS:
+                raise SweepError(fault)
+            log(f"sweep {fault}, so the {wave} sweep runs again at {2 * base:g} times finer")
+            following[number, wave] = ("check", 2 * base)
+        pending, first = following, False
+
     for result in results:
         result.fits = fits(result)
         check_references(result)
     return results
+
+
+def positive(result: Result, wave: str, ramps):
+    """A point that is not positive stops before any step check, as it stops the fit."""
+    for full in ramps:
+        total = sum(result.points[wave, full])
+        if not (math.isfinite(total) and total > 0):
+            raise SweepError(f"{result.plan.label(wave)}, T = {full:g} ns: energy {total:g} fJ is not positive")
 
 
 def checked(ramps: tuple) -> tuple:
@@ -364,21 +409,36 @@ def checked(ramps: tuple) -> tuple:
     return tuple(dict.fromkeys((ramps[len(ramps) // 2], ramps[-1])))
 
 
+def rest(ramps: tuple) -> tuple:
+    """The ramps that are not checked."""
+    return tuple(full for full in ramps if full not in checked(ramps))
+
+
 def check_references(result: Result):
     """The energy sum within 5% of a four times finer run that is within 2% of a sixteen times finer one."""
+    for wave in result.plan.waves:
+        fault = reference_fault(result, wave)
+        if fault:
+            raise SweepError(fault)
+
+
+def reference_fault(result: Result, wave: str) -> str:
+    """What the step check of one wave finds at the wave's base step, or nothing."""
     plan = result.plan
+    base = result.bases.get(wave, 1.0)
     found = {(wave, full, factor): total for wave, full, factor, total in result.references}
-    for wave in plan.waves:
-        for full in checked(plan.ramps):
-            coarse = sum(result.points[wave, full])
-            fine, finest = found[wave, full, FINER[0]], found[wave, full, FINER[1]]
-            label = plan.label(f"{wave}, T = {full:g} ns")
-            if not fine > 0 or abs(finest / fine - 1) > REFERENCE_LIMIT:
-                raise SweepError(f"{label}: the {FINER[0]:g} times finer energy {fine:.5g} fJ is not within "
-                                 f"{REFERENCE_LIMIT:.0%} of the {FINER[1]:g} times finer {finest:.5g} fJ")
-            if abs(coarse / fine - 1) > COARSE_LIMIT:
-                raise SweepError(f"{label}: energy {coarse:.5g} fJ is not within {COARSE_LIMIT:.0%} of "
-                                 f"{fine:.5g} fJ at a {FINER[0]:g} times finer step")
+    at_base = f" at {base:g} times finer" if base != 1.0 else ""
+    for full in checked(plan.ramps):
+        coarse = sum(result.points[wave, full])
+        fine, finest = found[wave, full, base * FINER[0]], found[wave, full, base * FINER[1]]
+        label = plan.label(f"{wave}, T = {full:g} ns")
+        if not fine > 0 or abs(finest / fine - 1) > REFERENCE_LIMIT:
+            return (f"{label}: the {base * FINER[0]:g} times finer energy {fine:.5g} fJ is not within "
+                    f"{REFERENCE_LIMIT:.0%} of the {base * FINER[1]:g} times finer {finest:.5g} fJ")
+        if abs(coarse / fine - 1) > COARSE_LIMIT:
+            return (f"{label}: energy {coarse:.5g} fJ{at_base} is not within {COARSE_LIMIT:.0%} of "
+                    f"{fine:.5g} fJ at a {base * FINER[0]:g} times finer step")
+    return ""
 
 
 def model(result: Result, wave: str) -> fit.Model:
@@ -441,7 +501,7 @@ def fit_rows(result: Result) -> list[list[str]]:
                      f"{result.leakage_high * 1e9:.5g}", optional(found.first, 1e9, ".5g"),
                      optional(found.last, 1e9, ".5g"), str(found.count), optional(found.measured, 1, ".4f"),
                      optional(found.expected, 1, ".4f"), f"{found.paper:g}", optional(ratio, 1, ".4f"),
-                     found.miss])
+                     found.miss, f"{result.bases.get(wave, 1.0):g}"])
     return rows
 
 
@@ -513,6 +573,8 @@ def summary(result: Result) -> list[str]:
              f"R*C {result.resistance * result.capacitance * 1e9:.4g} ns, leakage {result.leakage_low * 1e9:.4g} nW "
              f"with VA low and {result.leakage_high * 1e9:.4g} nW with VA high"]
     for wave, found in result.fits.items():
+        if result.bases.get(wave, 1.0) != 1.0:
+            lines.append(f"sweep {plan.label(wave)}: every point at a step {result.bases[wave]:g} times finer")
         if found.measured is not None:
             ratio = model_ratio(result, wave)
             lines.append(f"sweep {plan.label(wave)}: slope {found.measured:.3f} from {found.first * 1e9:.4g} ns "

@@ -6,8 +6,9 @@ from VDD and none from the inputs. Operating points print 1 nW of leakage and
 0.1 nA through VA.
 
 FAKE_SWEEP picks a fault for the runs whose comment line FAKE_SWEEP_MATCH (a
-regular expression) finds: silent (no values for the run) or negative (the VA
-energy is -1 pJ)."""
+regular expression) finds: silent (no values for the run), negative (the VA
+energy is -1 pJ) or coarse (the VA energy is 1 + FAKE_SWEEP_ERROR / N^2 times
+the right one, N the run's step refinement)."""
 
 import os
 import re
@@ -20,6 +21,7 @@ ECHO = re.compile(r'^echo "(\w+) = \$&\w+"$')
 LOAD = re.compile(r"^alter @c(y|ky_y_n)\[capacitance\] = (\S+)$")
 SUPPLY = re.compile(r"^VVDD VDD 0 (\S+)$")
 RAMP = re.compile(r"T = ([0-9.e+-]+) ns")
+FINER = re.compile(r", ([0-9.e+-]+) times finer")
 RESISTANCE = 1000.0
 
 
@@ -72,6 +74,10 @@ def main():
                 for name, value in values(label, names, loads, vdd).items():
                     if picked and fault == "negative" and name == "va_energy":
                         value = -1.0
+                    if picked and fault == "coarse" and name == "va_energy":
+                        finer = FINER.search(label)
+                        refinement = float(finer.group(1)) if finer else 1.0
+                        value *= 1 + float(os.environ["FAKE_SWEEP_ERROR"]) / refinement ** 2
                     print(f"{name} = {value:.9g}")
             print(f"otadi end {END.match(line).group(1)}")
         elif line == 'echo "otadi batch finished"':
