@@ -8,9 +8,9 @@ The study measures what the library is for. A driver takes the energy for its
 output swing from the ramped power-clock VA, so its energy per cycle should fall
 as the ramp gets longer, and the supply-current spikes that a static buffer
 puts on VDD should be gone. The study runs on the netlists that ``signoff
-extract`` writes for the central cells and compares them with our own
-equations and with the kit's comparison buffer (otadi architecture, section
-Energy study). The losses of the power-clock generator are excluded from every
+extract`` writes for the drive family, ao21_x1 and split_x1, and compares them
+with our own equations and with the kit's comparison buffers (otadi
+architecture, section Energy study). The losses of the power-clock generator are excluded from every
 figure here.
 
 .. list-table:: Parts of the study
@@ -25,19 +25,25 @@ figure here.
        between the rails (finding R2), at typ and slow, with sine and
        trapezoid VA. The slope of each sweep is held against the slope of our
        equations.
-   * - Conventional and two-stage rows
-     - Not fitted yet. The conventional row needs the drive family and the
-       two-stage row needs adamp2_x8. What the central cells give is reported.
+   * - Conventional row
+     - The lowest energy over adamp_x1, adamp_x2, adamp_x4 and adamp_x8 at
+       each T, VA energy plus split_x1's VDD energy, fitted at 0.5 pF where
+       the family brackets the optimum size, and reported at 2 pF.
+   * - Two-stage row
+     - Not run yet. It needs adamp2_x8.
    * - Supply noise
      - Peak VDD current, peak dI/dt, the VDD current spectrum and the energy
-       per bit of split_x1 with adamp_x1 or adamp_x4, against the buffer that
-       ``otadi.comparison.buffer_for`` picks for the rated load.
+       per bit of split_x1 with each drive of the family at its rated load,
+       against the buffer that its description names and
+       ``otadi.comparison.buffer_for`` picks for that load.
 
 Running the study
 -----------------
 
-``make study`` extracts adamp_x1, adamp_x4, ao21_x1 and split_x1 with ``signoff
-extract`` and runs the sweeps and the noise comparison into ``build/study/``.
+``make study`` extracts adamp_x1, adamp_x2, adamp_x4, adamp_x8, ao21_x1 and
+split_x1 with ``signoff extract`` and runs the sweeps, the noise comparison and
+the conventional row into ``build/study/``. ``make study JOBS=N`` runs N ngspice
+processes at once, and without it every core the process may use.
 CI runs it after ``make strip``. The specification benches of section
 Specification rows print the figures that ``make study`` wrote at each corner
 of the sign-off, and signoff's rows hold them.
@@ -56,14 +62,14 @@ of the sign-off, and signoff's rows hold them.
        ``--out`` and ``--jobs``. It extracts the cell first unless
        ``--no-extract`` is given.
    * - ``python -m otadi.study.energy``
-     - The ideal row, every sweep of the table below in one worker pool,
-       and ``build/study/slopes.csv``.
+     - The sweeps of the ideal row and of the drive family in one worker
+       pool, and ``build/study/slopes.csv`` with the fit of every sweep.
    * - ``python -m otadi.study.noise``
      - The supply-noise comparison into ``build/study/noise.csv``.
    * - ``python -m otadi.study.conventional``
-     - adamp_x4's sweeps plus split_x1's energy per bit into
-       ``build/study/conventional.csv`` (section Conventional and two-stage
-       rows).
+     - The conventional row from the family's sweeps, ``slopes.csv`` and
+       ``noise.csv`` into ``build/study/conventional.csv`` and
+       ``build/study/conventional.fit.csv`` (section Conventional row).
 
 A sweep writes ``CELL_CORNER_LOADpF.csv`` with the energy of each point through
 VA, VDD and the data inputs, ``CELL_CORNER_LOADpF.fit.csv`` with the model and
@@ -98,6 +104,17 @@ runs its middle and its longest ramp again at a four and a sixteen times finer
 step and trtol. The sweep stops unless the energy sum is within 5% of the four
 times finer run and that run within 2% of the sixteen times finer one, the
 rule of finding H1.
+
+A driver much larger than its load dissipates about 1 fJ a cycle at long ramps,
+against arcs of :math:`C V^2 / 2` of several hundred fJ, and on the 64 corners
+of the sine wave that sum needs a finer step than the characteriser's. A wave
+therefore runs its two checked ramps and their references first. If the check
+holds, the wave runs its other ramps at the same step. If it misses, the wave
+starts again with every step and trtol halved, and the check is made against
+runs four and sixteen times finer than the new step. After two halvings a miss
+stops the sweep. The column ``finer`` of the fit table gives the factor by which
+each wave's step is finer than the characteriser's. A point whose energy is not
+positive stops the sweep before any wave runs again.
 
 Each sweep also takes the model values of our equations from the same netlist.
 R is the mean of the T-gate's DC resistance at twelve levels evenly spaced
@@ -522,39 +539,264 @@ middle of the swing, where the T-gate's resistance is highest, and our R is
 the mean over the swing. The coupled share of the load charges through the
 clamp of the undriven rail as well, which the model leaves out.
 
-Conventional and two-stage rows
--------------------------------
+Conventional row
+----------------
 
-The conventional row takes the lowest energy over the drive family at each T,
-VA energy plus the splitter's VDD energy, and is fitted on that envelope at
-0.5 pF. It needs adamp_x2 and adamp_x8, and the two-stage row needs
-adamp2_x8, so both stay in ``signoff/pending``. ``python -m
-otadi.study.conventional`` writes what the central cells give into
-``build/study/conventional.csv``, which is adamp_x4's cycle energy at 2 pF plus
-split_x1's VDD energy per bit at activity 0.5 from section Supply noise.
+A driver whose inputs come from a static gate pays twice. Its T-gates dissipate
+less on VA the wider they are, while the gate that switches their inputs takes
+more from VDD the wider they are. At each ramp time there is therefore a best
+size, and the paper's analysis gives an energy at that size that falls as
+:math:`T^{-1/2}`. The conventional row measures this on the drive family.
 
-.. list-table:: adamp_x4 with split_x1, fixed sizes, over the ideal row's window
+What is counted
+~~~~~~~~~~~~~~~
+
+For each drive and full ramp T the row adds the drive's cycle energy from its
+sweep at 0.5 pF, taken over VA, VDD and the inputs as in the ideal row, and
+split_x1's own VDD energy per bit beside that drive. The row's energy at T is
+the lowest of the four sums, and the drive that gives it is the lowest member.
+The family is swept at 0.5 pF on the ideal row's ramps, but on every other one
+below 10 ns, where no point of the row is fitted, and at 2 pF on every fourth
+one, to keep the study within its time (section Time).
+
+split_x1's energy comes from the noise bench of section Supply noise and not
+from a charge run of its own. The splitter switches while VA is low and both
+output rails of the driver are at 0, so its energy depends on the driver's input
+and not on T or on the load, and the noise bench already measures it with the
+kit flip-flop's edges, the wires and the extracted cells. split_x1 has a
+measured VDD source of its own in that bench, so the driver's VDD current, which
+the sweep counts, is not counted twice. The bench gives the energy per bit at
+activity 0.5 over its 208 ns cycle. split_x1's mean VDD power over the cycles
+in which the bit does not change, its idle power, is taken as leakage and
+scaled to the sweep's cycle of :math:`2T` plus the 8 ns low window.
+
+The row is fitted over the points at which
+
+* the lowest member is adamp_x2 or adamp_x4, so that the family brackets the
+  optimum size,
+* T is at least 10 R*C of the lowest member at that corner, and
+* the row's energy less leakage is at least ten times the leakage of the
+  lowest member and split_x1, the drive's leakage term of section Leakage
+  and split_x1's idle power over the cycle.
+
+The window starts at the first such point and ends before the first point that
+fails. A window that spans less than a decade or holds fewer than three points
+is a miss, as in section Fitted windows, and so is a measured slope more than
+0.05 from the expected one. The envelope at 2 pF is reported with its lowest
+members and not fitted.
+
+Expected slope
+~~~~~~~~~~~~~~
+
+The expected slope is the least-squares slope of the row that our equations
+give at the same ramps. For each drive the model of section Equations takes R,
+C and the leakage powers from that drive's sweep at the corner, split_x1's
+energy is added as above, and the lowest of the four is taken at each T. The
+model picks its own lowest member, which may differ from the measured one.
+
+A continuous family shows where the paper's slope comes from and why ours is
+shallower. Let a drive d divide adamp_x1's adiabatic energy :math:`E_1` by d,
+and let split_x1 take :math:`a + b d`. The best size is then
+:math:`\sqrt{E_1 / b}` and the energy at it is
+
+.. math::
+
+   E^* = a + 2 \sqrt{b E_1} .
+
+With :math:`E_1` proportional to :math:`1/T` its local slope is
+:math:`-\tfrac{1}{2} (1 - a / E^*)`. The paper's :math:`-1/2` is the case
+:math:`a = 0`, in which the splitter's energy is all in the driver's input. Our
+split_x1 has a fixed part :math:`a` in its own nodes and the wires. The column
+``continuous`` of the fit table is the slope of :math:`E^*` over the window,
+with :math:`a` and :math:`b` fitted to the four drives at each T and
+:math:`E_1` from adamp_x1's model. It leaves out the drives' own output
+capacitance and their leakage. The discrete family of four sizes, a factor of
+2 apart, follows :math:`E^*` in steps.
+
+A family of sizes a factor of 2 apart brackets the optimum over about 16 times
+in T. Far above R*C adamp_x1 and adamp_x2 cost the same where
+:math:`E_1 / 2 = b`, and adamp_x4 and adamp_x8 where :math:`E_1 / 8 = 4 b`. On
+the study's grid of ramps, a factor of 1.61 apart, such a window holds five or
+six points, which span 6.7 or 10.75 times, so a window of a decade is not
+assured even where nothing else bounds it.
+
+Results
+~~~~~~~
+
+Every figure of this section comes from ``make study JOBS=2`` on commit
+91490ce, which wrote ``build/study/conventional.csv`` and
+``build/study/conventional.fit.csv``.
+
+.. list-table:: split_x1's own VDD energy beside each drive, from the noise bench
    :header-rows: 1
 
    * - Corner
-     - split_x1 a bit
-     - Slope, trapezoid
-     - Slope, sine
-     - Paper, over the family
-   * - typ
+     - adamp_x1
+     - adamp_x2
+     - adamp_x4
+     - adamp_x8
+     - Fixed part a
+     - Per drive b
+   * - typ, energy per bit at 0.5
+     - 9.37 fJ
+     - 11.83 fJ
      - 16.95 fJ
-     - -0.757
-     - -0.748
+     - 27.15 fJ
+     - 6.79 fJ
+     - 2.55 fJ
+   * - typ, idle power
+     - 0.106 nW
+     - 0.120 nW
+     - 0.147 nW
+     - 0.200 nW
+     -
+     -
+   * - slow, energy per bit at 0.5
+     - 7.64 fJ
+     - 9.57 fJ
+     - 13.58 fJ
+     - 21.57 fJ
+     - 5.62 fJ
+     - 1.99 fJ
+   * - slow, idle power
+     - 0.768 nW
+     - 0.771 nW
+     - 0.776 nW
+     - 0.787 nW
+     -
+     -
+
+.. list-table:: Conventional row at 0.5 pF
+   :header-rows: 1
+
+   * - Corner
+     - Wave
+     - Window
+     - Points
+     - Measured
+     - Expected
+     - Continuous sizes
+     - Paper
+   * - typ
+     - trapezoid
+     - 22.4 to 240.5 ns
+     - 6
+     - -0.359
+     - -0.369
+     - -0.336
+     - -0.5
+   * - typ
+     - sine
+     - 36.0 to 386.7 ns
+     - 6
+     - -0.342
+     - -0.341
+     - -0.327
      - -0.5
    * - slow
-     - 14.04 fJ
-     - -0.833
-     - -0.813
+     - trapezoid
+     - 57.8 to 240.5 ns
+     - 4
+     - -0.326
+     - -0.328
+     - -0.329
+     - -0.5
+   * - slow
+     - sine
+     - 57.8 to 240.5 ns
+     - 4
+     - -0.350
+     - -0.347
+     - -0.346
      - -0.5
 
-With fixed sizes the splitter's energy does not fall with T, so the sum
-flattens toward a slope of 0 at long ramps. The paper's -1/2 holds only for
-the lowest energy over the sizes at each T, which the family will give.
+At typ both windows span 10.75 times in T and the measured slope lies within
+0.010 of the expected one. At slow the measured slopes lie within 0.003 of the
+expected ones, but leakage ends both windows at 386.7 ns. There adamp_x2's
+leakage of 1.7 nW with VA low and 2.1 nW with VA high and split_x1's idle power
+take 2.1 fJ of a cycle with the trapezoid wave, against 12.8 fJ of adiabatic and
+switching energy. The slow windows span 4.16 times in T and are listed misses.
+The paper's :math:`-1/2` is not reached because split_x1's fixed part is a fifth
+to nearly a half of the row's energy over the typ windows.
+
+.. list-table:: Lowest member at 0.5 pF and the row's energy with the trapezoid wave
+   :header-rows: 1
+
+   * - T
+     - typ
+     - slow
+   * - 13.9 ns
+     - adamp_x8, 43.67 fJ
+     - adamp_x8, 45.79 fJ
+   * - 22.4 ns
+     - adamp_x4, 36.34 fJ
+     - adamp_x8, 36.85 fJ
+   * - 36.0 ns
+     - adamp_x4, 29.03 fJ
+     - adamp_x8, 31.29 fJ
+   * - 57.8 ns
+     - adamp_x4, 24.48 fJ
+     - adamp_x4, 24.99 fJ
+   * - 93.0 ns
+     - adamp_x2, 20.92 fJ
+     - adamp_x4, 20.97 fJ
+   * - 149.5 ns
+     - adamp_x2, 17.52 fJ
+     - adamp_x2, 18.43 fJ
+   * - 240.5 ns
+     - adamp_x2, 15.42 fJ
+     - adamp_x2, 15.58 fJ
+   * - 386.7 ns
+     - adamp_x1, 13.76 fJ
+     - adamp_x2, 14.13 fJ
+   * - 621.9 ns
+     - adamp_x1, 12.20 fJ
+     - adamp_x1, 13.14 fJ
+   * - 1000 ns
+     - adamp_x1, 11.29 fJ
+     - adamp_x1, 12.61 fJ
+
+With the sine wave most crossings lie one ramp of the grid later. adamp_x4 is
+lowest from 36.0 ns to 93.0 ns at typ and from 57.8 ns to 149.5 ns at slow, and
+adamp_x2 from 149.5 ns to 386.7 ns at typ and from 240.5 ns to 621.9 ns at slow.
+At the shortest ramps, 0.5 ns at typ and up to 1.3 ns at slow, adamp_x1 is
+lowest with either wave. There the rails cannot follow VA, and the smallest
+cell with the cheapest input costs least.
+
+At 2 pF the family is swept at every fourth ramp of the grid. adamp_x8 is the
+lowest member from 22.4 ns to 149.5 ns and adamp_x4 at 1000 ns, at both corners
+and with both waves, so the optimum size lies at adamp_x8 or above over most of
+the rated range, as the otadi architecture states in its section Energy study.
+
+.. list-table:: Envelope at 2 pF, reported and not fitted
+   :header-rows: 1
+
+   * - T
+     - typ, trapezoid
+     - typ, sine
+     - slow, trapezoid
+     - slow, sine
+   * - 22.4 ns
+     - adamp_x8, 180.9 fJ
+     - adamp_x8, 238.1 fJ
+     - adamp_x8, 239.5 fJ
+     - adamp_x8, 314.0 fJ
+   * - 149.5 ns
+     - adamp_x8, 50.5 fJ
+     - adamp_x8, 59.7 fJ
+     - adamp_x8, 57.3 fJ
+     - adamp_x8, 71.9 fJ
+   * - 1000 ns
+     - adamp_x4, 24.2 fJ
+     - adamp_x4, 27.4 fJ
+     - adamp_x4, 29.4 fJ
+     - adamp_x4, 34.5 fJ
+
+Two-stage row
+-------------
+
+The two-stage row needs adamp2_x8 and a family of stage sizes at schematic
+level. It is not run and stays in ``signoff/pending``.
 
 Supply noise against the comparison buffer
 ------------------------------------------
@@ -575,7 +817,8 @@ Y_N of split_x1 reach A and A_N of the driver through 20 um of Metal2 each,
 modelled as in the split_quiet specification bench. Y and Y_N of the driver
 each carry the rated load. VA comes from an ideal trapezoid source with 100 ns
 full ramps back to back and a low window of 8 ns, so a cycle takes 208 ns.
-split_x1 and the driver share one measured VDD source. On the buffer side a
+split_x1 and the driver each have a measured VDD source, and the otadi side's
+current is the sum of the two. On the buffer side a
 second flip-flop with the same D drives the comparison buffer, which carries
 the rated load and has a measured VDD source of its own. The flip-flops are
 clocked 1 ns into the low window, so that split_x1 settles before VA rises.
@@ -591,12 +834,19 @@ cells are included from the kit's stdcell SPICE netlist at run time.
    * - adamp_x1
      - 0.5 pF
      - sg13g2_buf_2
+   * - adamp_x2
+     - 1 pF
+     - sg13g2_buf_4
    * - adamp_x4
      - 2 pF
      - sg13g2_buf_8
+   * - adamp_x8
+     - 4 pF
+     - sg13g2_buf_16
 
-The buffer is the smallest kit buffer whose max_capacitance covers the rated
-load, as ``otadi.comparison.buffer_for`` picks it.
+The buffer is the one that the driver's description names. The bench stops
+unless it is also the smallest kit buffer whose max_capacitance covers the
+rated load, as ``otadi.comparison.buffer_for`` picks it.
 
 The data are one periodic pattern of 64 bits, in which bit 0 is preceded by
 bit 63. numpy's PCG64 generator with seed 0 chooses which 32 of the 64 bit
@@ -644,12 +894,12 @@ currents.
 Results
 ~~~~~~~
 
-The tables of this part come from the CI run of ``make study`` named in
-section Ideal row, which ran ``python -m otadi.study.noise --out build/study``
-on the netlists of ``signoff extract``. A run of ``python -m otadi.study.noise
---out build/study --extracted build/extracted --jobs 3`` on the bench code of
-commit 732ffc0 gave the same figures. The runner writes them into ``build/study/noise.txt`` and
-``build/study/noise.csv``.
+The tables of this part come from ``make study JOBS=2`` on commit 91490ce, which
+ran ``python -m otadi.study.noise --out build/study --jobs 2`` on the netlists
+of ``signoff extract`` and wrote ``build/study/noise.txt`` and
+``build/study/noise.csv``. The figures of adamp_x1 and adamp_x4 equal those of
+the CI run named in section Ideal row, which measured split_x1 and the driver on
+one VDD source, apart from one band of adamp_x4 at slow in the fourth digit.
 
 .. list-table:: Peak VDD current and dI/dt on the 10 ps grid
    :header-rows: 1
@@ -678,6 +928,22 @@ commit 732ffc0 gave the same figures. The runner writes them into ``build/study/
      - 1.245e6 A/s
      - 6.133e6 A/s
      - 0.2030
+   * - adamp_x2
+     - typ
+     - 80.31 uA
+     - 928.5 uA
+     - 0.0865
+     - 3.405e6 A/s
+     - 2.413e7 A/s
+     - 0.1411
+   * - adamp_x2
+     - slow
+     - 46.37 uA
+     - 531.5 uA
+     - 0.0872
+     - 1.229e6 A/s
+     - 9.032e6 A/s
+     - 0.1361
    * - adamp_x4
      - typ
      - 80.19 uA
@@ -694,11 +960,29 @@ commit 732ffc0 gave the same figures. The runner writes them into ``build/study/
      - 1.221e6 A/s
      - 2.205e7 A/s
      - 0.0554
+   * - adamp_x8
+     - typ
+     - 80.08 uA
+     - 3709.8 uA
+     - 0.0216
+     - 3.38e6 A/s
+     - 9.221e7 A/s
+     - 0.0367
+   * - adamp_x8
+     - slow
+     - 46.11 uA
+     - 2124.8 uA
+     - 0.0217
+     - 1.211e6 A/s
+     - 3.698e7 A/s
+     - 0.0327
 
-The specification limit for each ratio is 0.1. adamp_x4 meets it at both
-corners, and adamp_x1 misses it for both ratios at both corners. The otadi
-side draws the same peak within 0.1% with either driver, so split_x1 sets it,
-while sg13g2_buf_2 draws about a quarter of the peak of sg13g2_buf_8.
+The specification limit for each ratio is 0.1. adamp_x4 and adamp_x8 meet it
+at both corners for both ratios, and adamp_x2 meets it for the peak. adamp_x2
+misses it for dI/dt, with 0.141 at typ and 0.136 at slow, and adamp_x1 misses
+it for both ratios at both corners. The otadi side draws the same peak within
+0.7% with every driver, so split_x1 sets it, while the buffer's peak doubles
+with each step of drive.
 
 .. list-table:: Energy per bit in fJ
    :header-rows: 1
@@ -711,6 +995,7 @@ while sg13g2_buf_2 draws about a quarter of the peak of sg13g2_buf_8.
      - otadi VDD at 1
      - VA at 1
      - Buffer at 1
+     - split_x1 alone at 0.5
    * - adamp_x1
      - typ
      - 9.37
@@ -719,6 +1004,7 @@ while sg13g2_buf_2 draws about a quarter of the peak of sg13g2_buf_8.
      - 18.72
      - 16.60
      - 369.82
+     - 9.37
    * - adamp_x1
      - slow
      - 7.76
@@ -727,6 +1013,25 @@ while sg13g2_buf_2 draws about a quarter of the peak of sg13g2_buf_8.
      - 15.25
      - 24.64
      - 299.44
+     - 7.64
+   * - adamp_x2
+     - typ
+     - 11.83
+     - 33.36
+     - 368.82
+     - 23.64
+     - 33.36
+     - 737.58
+     - 11.83
+   * - adamp_x2
+     - slow
+     - 9.80
+     - 49.36
+     - 298.74
+     - 19.22
+     - 49.36
+     - 597.14
+     - 9.57
    * - adamp_x4
      - typ
      - 16.95
@@ -735,6 +1040,7 @@ while sg13g2_buf_2 draws about a quarter of the peak of sg13g2_buf_8.
      - 33.87
      - 67.37
      - 1474.21
+     - 16.95
    * - adamp_x4
      - slow
      - 14.04
@@ -743,10 +1049,31 @@ while sg13g2_buf_2 draws about a quarter of the peak of sg13g2_buf_8.
      - 27.46
      - 99.21
      - 1193.55
+     - 13.58
+   * - adamp_x8
+     - typ
+     - 27.15
+     - 137.54
+     - 1473.28
+     - 54.27
+     - 137.54
+     - 2946.30
+     - 27.15
+   * - adamp_x8
+     - slow
+     - 22.51
+     - 200.66
+     - 1193.34
+     - 43.92
+     - 200.66
+     - 2385.32
+     - 21.57
 
 split_x1 switches only when the bit changes, so the otadi side's VDD energy
 doubles from activity 0.5 to 1. The driver charges one rail in every cycle,
-so its VA energy does not depend on the activity.
+so its VA energy does not depend on the activity. The otadi side's VDD energy
+less split_x1's is the driver's own VDD current over the cycle, up to 0.94 fJ
+a bit for adamp_x8 at slow.
 
 .. list-table:: Largest harmonic of the VDD current in each band, in uA
    :header-rows: 1
@@ -781,6 +1108,30 @@ so its VA energy does not depend on the activity.
      - 1.328
      - 1.129
      - 0.1017
+   * - adamp_x2
+     - typ
+     - otadi
+     - 0.1067
+     - 0.0946
+     - 0.06009
+   * - adamp_x2
+     - typ
+     - buffer
+     - 2.95
+     - 2.748
+     - 0.3573
+   * - adamp_x2
+     - slow
+     - otadi
+     - 0.09474
+     - 0.08327
+     - 0.03342
+   * - adamp_x2
+     - slow
+     - buffer
+     - 2.647
+     - 2.252
+     - 0.1983
    * - adamp_x4
      - typ
      - otadi
@@ -798,20 +1149,42 @@ so its VA energy does not depend on the activity.
      - otadi
      - 0.1431
      - 0.1171
-     - 0.02654
+     - 0.02655
    * - adamp_x4
      - slow
      - buffer
      - 5.292
      - 4.504
      - 0.404
+   * - adamp_x8
+     - typ
+     - otadi
+     - 0.2703
+     - 0.2116
+     - 0.04509
+   * - adamp_x8
+     - typ
+     - buffer
+     - 11.79
+     - 10.98
+     - 1.43
+   * - adamp_x8
+     - slow
+     - otadi
+     - 0.2396
+     - 0.1784
+     - 0.0263
+   * - adamp_x8
+     - slow
+     - buffer
+     - 10.58
+     - 9.002
+     - 0.7976
 
-The known ramp read within 0.001% in every run. The 16 runs took 4,468 to
-5,146 accepted time points each, 76,131 in all, and 6.0 to 12.9 s wall each.
-Three at a time on a machine with other work running, they took 147.1 CPU-s in
-ngspice and 62.5 s wall. The same command pinned to two cores (``taskset -c
-0,1``, without ``--jobs``, which then defaults to two) gave the same figures
-with 122.1 CPU-s in ngspice and 70.2 s wall.
+The known ramp read within 0.001% in every run. The 32 runs took 4,468 to
+5,258 accepted time points each and 8.1 to 23.9 s wall each, those of
+adamp_x8 the longest. Two at a time on a machine with other work running, they
+took 403.7 CPU-s in ngspice and 244.9 s wall.
 
 Direct check
 ~~~~~~~~~~~~
@@ -905,11 +1278,12 @@ compared once with a hand calculation or a second simulation.
 Specification rows
 ------------------
 
-The benches ``study_adamp_x1``, ``study_adamp_x4`` and ``study_ao21_x1`` of
-``signoff/otadi.toml`` run ``benches/spec/study.py`` for their cell at each
-corner. Each prints the figures that ``make study`` wrote, after it has run the
-middle trapezoid point of each of the cell's sweeps again on signoff's own
-netlist. That run must agree with the table within 1%, so the tables are shown
+The benches ``study_adamp_x1``, ``study_adamp_x2``, ``study_adamp_x4``,
+``study_adamp_x8`` and ``study_ao21_x1`` of ``signoff/otadi.toml`` run
+``benches/spec/study.py`` for their cell at each corner. Each prints the figures
+that ``make study`` wrote, after it has run the middle trapezoid point of each
+of the cell's sweeps again on signoff's own netlist, those of the drive family
+included. That run must agree with the table within 1%, so the tables are shown
 to be of the circuit that signoff judges.
 
 .. list-table::
@@ -935,8 +1309,11 @@ to be of the circuit that signoff judges.
      - Peak VDD dI/dt on the 10 ps grid, otadi side over the buffer
      - at most 0.1
 
-The slope limit is the specification's tolerance on the study's slopes. The
-paper's slope of -1 is reported beside each row and not held. The noise limit
+The slope and window rows are those of the ideal row's cases, and adamp_x2 and
+adamp_x8 have the recheck and noise rows only. The conventional row of section
+Conventional row has no row in ``signoff/otadi.toml``. The slope limit is the
+specification's tolerance on the study's slopes. The paper's slope of -1 is
+reported beside each row and not held. The noise limit
 is the one that the split_quiet bench holds for a single edge, a tenth of the
 comparison buffer's peak.
 

@@ -101,6 +101,8 @@ def test_two_picofarads_reported_and_not_fitted(tmp_path, capsys):
             assert row["fitted"] == "no, reported"
             assert row["measured"] == row["expected"] == row["first_ns"] == row["miss"] == ""
             assert row["lowest"].startswith("adamp_x8 0.5 to ")
+    regions = {row["region"] for row in read(tmp_path / conventional.TABLE) if row["load_pf"] == "2"}
+    assert "window" not in regions and "not fitted" in regions
     assert capsys.readouterr().out.count("2 pF: reported, not fitted") == 4
 
 

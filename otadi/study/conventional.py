@@ -42,6 +42,7 @@ BELOW = "below 10 R*C"
 LEAKAGE = "leakage-bound"
 PAST = "past the window"
 WINDOW = "window"
+NOT_FITTED = "not fitted"
 
 
 class ConventionalError(Exception):
@@ -248,7 +249,9 @@ def envelope(points: dict, model: dict, splitter: dict, label: str, fitted: bool
             reasons.append(BELOW)
         if not unleaked(model[lowest], splitter[lowest], ramp):
             reasons.append(LEAKAGE)
-        if not reasons and not ended:
+        if not fitted:
+            region = ", ".join(reasons) or NOT_FITTED
+        elif not reasons and not ended:
             started, region = True, WINDOW
         else:
             ended = ended or started

@@ -21,8 +21,10 @@ POINTS = 17
 SLOPES = "slopes.csv"
 
 # The drive family for the conventional row at 0.5 pF, and at 2 pF for the envelope that is
-# reported and not fitted. Both take ramps of the ideal row's grid, at 0.5 pF every other one
-# below 10 ns, where no point of the row is fitted, and at 2 pF every fourth one.
+# reported and not fitted. Both take the ramps of the ideal row's grid but the longest, at 0.5 pF
+# every other one below 10 ns, where no point of the row is fitted, and at 2 pF every third one.
+# The longest ramp adds no point to the row, and its finer references of oversized drivers with
+# the sine wave cost more than the rest of their sweep.
 FAMILY = ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8")
 FAMILY_LOADS = (0.5, 2.0)
 THINNED_BELOW = 10.0
@@ -39,10 +41,10 @@ class Case:
 
 
 def family_ramps(load: float) -> tuple:
-    grid = sweep.spaced(*RAMPS, POINTS)
+    grid = sweep.spaced(*RAMPS, POINTS)[:-1]
     if load == FAMILY_LOADS[0]:
         return tuple(full for index, full in enumerate(grid) if full >= THINNED_BELOW or index % 2 == 0)
-    return grid[::4]
+    return grid[::3]
 
 
 def cases() -> tuple[Case, ...]:

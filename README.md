@@ -98,9 +98,10 @@ c4m-flexcell draws the transistors, gate poly, input contacts, source contacts a
 | split_x1 settling time and supply current against sg13g2_buf_8 | `signoff run` (spec rows split_*) |
 | vatap isolation, capacitance, Via3 count and resistance | `signoff run` (spec rows vatap_*) |
 | Planted faults (clamp open, ao21 inputs swapped, vatap short and missing Via3) | `signoff run` (faults) |
-| Energy per cycle against ramp time, the slope against our equations' within 0.05 and a window of at least a decade, for adamp_x1, adamp_x4 and ao21_x1 at typ and slow, with one point of each sweep run again on signoff's netlist | `signoff run` (spec rows study_*), from `make study` |
-| Peak VDD current and dI/dt of split_x1 with adamp_x1 or adamp_x4 against the comparison buffer from kit flip-flop edges, at typ and slow | `signoff run` (spec rows noise_*), from `make study` |
-| The energy integral against C V^2, the slope fit against synthetic data, the FFT against a trapezoid's harmonics, dI/dt against a known ramp | `tests/test_sweep.py`, `tests/test_study_fit.py`, `tests/test_study_noise.py` |
+| Energy per cycle against ramp time, the slope against our equations' within 0.05 and a window of at least a decade, for adamp_x1, adamp_x4 and ao21_x1 at typ and slow, with one point of each sweep of these cells and of adamp_x2 and adamp_x8 run again on signoff's netlist | `signoff run` (spec rows study_*), from `make study` |
+| Peak VDD current and dI/dt of split_x1 with each of adamp_x1, adamp_x2, adamp_x4 and adamp_x8 against its comparison buffer from kit flip-flop edges, at typ and slow | `signoff run` (spec rows noise_*), from `make study` |
+| The conventional row, the lowest energy over the drive family at 0.5 pF with split_x1's energy, against the slope of our equations | `make study` (`doc/study.rst`), not held by signoff |
+| The energy integral against C V^2, the slope fit against synthetic data, the FFT against a trapezoid's harmonics, dI/dt against a known ramp, the conventional row's envelope and window | `tests/test_sweep.py`, `tests/test_study_fit.py`, `tests/test_study_noise.py`, `tests/test_conventional.py` |
 | Strip current of the extracted cells at fast 1.65 V, the vatap Via3 count and drivers per strip piece, bounce at fast | `make strip` (`doc/strip.rst`), in CI |
 | T-gate resistance, undriven-rail bounce and energy at schematic level | `make sizing` (`doc/sizing.rst`), not in CI |
 | split_x1 sizing for the quietest supply current that settles in time, at schematic level | `make quiet` (`doc/cells.rst`), not in CI |
