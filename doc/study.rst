@@ -555,9 +555,12 @@ For each drive and full ramp T the row adds the drive's cycle energy from its
 sweep at 0.5 pF, taken over VA, VDD and the inputs as in the ideal row, and
 split_x1's own VDD energy per bit beside that drive. The row's energy at T is
 the lowest of the four sums, and the drive that gives it is the lowest member.
-The family is swept at 0.5 pF on the ideal row's ramps, but on every other one
-below 10 ns, where no point of the row is fitted, and at 2 pF on every fourth
-one, to keep the study within its time (section Time).
+The family is swept on the ideal row's ramps up to 621.9 ns, at 0.5 pF on every
+other one below 10 ns, where no point of the row is fitted, and at 2 pF on
+every third one, to keep the study within its time (section Time). The
+longest ramp, 1 us, would add no point to the row, and for the drives much
+larger than their load its finer references with the sine wave cost more than
+the rest of their sweep.
 
 split_x1's energy comes from the noise bench of section Supply noise and not
 from a charge run of its own. The splitter switches while VA is low and both
@@ -624,7 +627,7 @@ Results
 ~~~~~~~
 
 Every figure of this section comes from ``make study JOBS=2`` on commit
-91490ce, which wrote ``build/study/conventional.csv`` and
+18ef427, which wrote ``build/study/conventional.csv`` and
 ``build/study/conventional.fit.csv``.
 
 .. list-table:: split_x1's own VDD energy beside each drive, from the noise bench
@@ -643,7 +646,7 @@ Every figure of this section comes from ``make study JOBS=2`` on commit
      - 16.95 fJ
      - 27.15 fJ
      - 6.79 fJ
-     - 2.55 fJ
+     - 2.54 fJ
    * - typ, idle power
      - 0.106 nW
      - 0.120 nW
@@ -689,7 +692,7 @@ Every figure of this section comes from ``make study JOBS=2`` on commit
      - sine
      - 36.0 to 386.7 ns
      - 6
-     - -0.342
+     - -0.340
      - -0.341
      - -0.327
      - -0.5
@@ -706,13 +709,13 @@ Every figure of this section comes from ``make study JOBS=2`` on commit
      - 57.8 to 240.5 ns
      - 4
      - -0.350
-     - -0.347
+     - -0.346
      - -0.346
      - -0.5
 
 At typ both windows span 10.75 times in T and the measured slope lies within
-0.010 of the expected one. At slow the measured slopes lie within 0.003 of the
-expected ones, but leakage ends both windows at 386.7 ns. There adamp_x2's
+0.010 of the expected one. At slow the measured slopes differ from the expected
+ones by 0.003, but leakage ends both windows at 386.7 ns. There adamp_x2's
 leakage of 1.7 nW with VA low and 2.1 nW with VA high and split_x1's idle power
 take 2.1 fJ of a cycle with the trapezoid wave, against 12.8 fJ of adiabatic and
 switching energy. The slow windows span 4.16 times in T and are listed misses.
@@ -752,9 +755,6 @@ to nearly a half of the row's energy over the typ windows.
    * - 621.9 ns
      - adamp_x1, 12.20 fJ
      - adamp_x1, 13.14 fJ
-   * - 1000 ns
-     - adamp_x1, 11.29 fJ
-     - adamp_x1, 12.61 fJ
 
 With the sine wave most crossings lie one ramp of the grid later. adamp_x4 is
 lowest from 36.0 ns to 93.0 ns at typ and from 57.8 ns to 149.5 ns at slow, and
@@ -763,10 +763,11 @@ At the shortest ramps, 0.5 ns at typ and up to 1.3 ns at slow, adamp_x1 is
 lowest with either wave. There the rails cannot follow VA, and the smallest
 cell with the cheapest input costs least.
 
-At 2 pF the family is swept at every fourth ramp of the grid. adamp_x8 is the
-lowest member from 22.4 ns to 149.5 ns and adamp_x4 at 1000 ns, at both corners
-and with both waves, so the optimum size lies at adamp_x8 or above over most of
-the rated range, as the otadi architecture states in its section Energy study.
+At 2 pF adamp_x8 is the lowest member from 8.6 ns to 149.5 ns, and adamp_x4 at
+621.9 ns apart from the sine wave at slow, where adamp_x8 stays lowest. The
+optimum size therefore lies at adamp_x8 or above over most of the rated range,
+as the otadi architecture states in its section Energy study. Below 10 R*C, at
+0.5 ns and 2.1 ns, adamp_x1 is lowest.
 
 .. list-table:: Envelope at 2 pF, reported and not fitted
    :header-rows: 1
@@ -776,21 +777,26 @@ the rated range, as the otadi architecture states in its section Energy study.
      - typ, sine
      - slow, trapezoid
      - slow, sine
-   * - 22.4 ns
-     - adamp_x8, 180.9 fJ
-     - adamp_x8, 238.1 fJ
-     - adamp_x8, 239.5 fJ
-     - adamp_x8, 314.0 fJ
+   * - 8.6 ns
+     - adamp_x8, 407.0 fJ
+     - adamp_x8, 527.6 fJ
+     - adamp_x8, 523.6 fJ
+     - adamp_x8, 650.0 fJ
+   * - 36.0 ns
+     - adamp_x8, 123.4 fJ
+     - adamp_x8, 160.5 fJ
+     - adamp_x8, 161.0 fJ
+     - adamp_x8, 213.0 fJ
    * - 149.5 ns
      - adamp_x8, 50.5 fJ
-     - adamp_x8, 59.7 fJ
+     - adamp_x8, 59.8 fJ
      - adamp_x8, 57.3 fJ
      - adamp_x8, 71.9 fJ
-   * - 1000 ns
-     - adamp_x4, 24.2 fJ
-     - adamp_x4, 27.4 fJ
-     - adamp_x4, 29.4 fJ
-     - adamp_x4, 34.5 fJ
+   * - 621.9 ns
+     - adamp_x4, 28.1 fJ
+     - adamp_x4, 32.8 fJ
+     - adamp_x4, 33.3 fJ
+     - adamp_x8, 40.6 fJ
 
 Two-stage row
 -------------
@@ -894,7 +900,7 @@ currents.
 Results
 ~~~~~~~
 
-The tables of this part come from ``make study JOBS=2`` on commit 91490ce, which
+The tables of this part come from ``make study JOBS=2`` on commit 18ef427, which
 ran ``python -m otadi.study.noise --out build/study --jobs 2`` on the netlists
 of ``signoff extract`` and wrote ``build/study/noise.txt`` and
 ``build/study/noise.csv``. The figures of adamp_x1 and adamp_x4 equal those of
@@ -1182,9 +1188,9 @@ a bit for adamp_x8 at slow.
      - 0.7976
 
 The known ramp read within 0.001% in every run. The 32 runs took 4,468 to
-5,258 accepted time points each and 8.1 to 23.9 s wall each, those of
+5,258 accepted time points each and 5.2 to 17.6 s wall each, those of
 adamp_x8 the longest. Two at a time on a machine with other work running, they
-took 403.7 CPU-s in ngspice and 244.9 s wall.
+took 303.1 CPU-s in ngspice and 177.1 s wall.
 
 Direct check
 ~~~~~~~~~~~~
@@ -1283,7 +1289,7 @@ The benches ``study_adamp_x1``, ``study_adamp_x2``, ``study_adamp_x4``,
 ``benches/spec/study.py`` for their cell at each corner. Each prints the figures
 that ``make study`` wrote, after it has run the middle trapezoid point of each
 of the cell's sweeps again on signoff's own netlist, those of the drive family
-included. That run must agree with the table within 1%, so the tables are shown
+included, at the step that the sweep's trapezoid wave took. That run must agree with the table within 1%, so the tables are shown
 to be of the circuit that signoff judges.
 
 .. list-table::
@@ -1320,10 +1326,22 @@ comparison buffer's peak.
 Time
 ----
 
-The ``make study`` stage of the CI run named above took 86 s on six cores,
-and together with ``make strip`` 120 s, within the architecture's 4 minutes on
-8 cores for the strip and study benches. In a clean clone of commit 7622260
-pinned to 2 cores the study took 214 s and the two stages 247 s, against
-10 minutes (``doc/characterisation.rst``, section In CI). The sweeps made 344 transient runs in
-64 ngspice processes with 322,783 accepted time points, and 208 operating
-points. The noise bench made 16 runs.
+The ``make study`` stage of the CI run named in section Ideal row took 86 s on
+six cores, and together with ``make strip`` 120 s, within the architecture's 4
+minutes on 8 cores for the strip and study benches. In a clean clone of commit
+7622260 pinned to 2 cores the study of the central cells took 214 s and the two
+stages 247 s, against 10 minutes (``doc/characterisation.rst``, section In CI).
+Its sweeps made 344 transient runs in 64 ngspice processes with 322,783
+accepted time points, and 208 operating points. The noise bench made 16 runs.
+
+With the drive family, ``make study JOBS=2`` on commit 18ef427 took 521 s wall
+and 990 CPU-s on a machine with other work running. Its sweeps made 692
+transient runs in 142 ngspice processes with 693,724 accepted time points, and
+520 operating points, and the noise bench made 32 runs. On the same machine
+with other work running, the commands of ``make study`` for the central cells
+at commit 50735ee, each with ``--jobs 2``, took 251 s wall and 446 CPU-s. The
+family thus takes 2.2 times the CPU time of the central cells' study, which
+scales the 214 s of the pinned run to about 475 s, and about 510 s with ``make
+strip``, within the 10 minutes on 2 cores. The sine sweeps of adamp_x4 and
+adamp_x8 at 0.5 pF and typ ran again with every step halved (section
+Sweep bench).

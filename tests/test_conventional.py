@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from otadi.char import CORNERS
-from otadi.study import conventional, fit, sweep
+from otadi.study import conventional, energy, fit, sweep
 from otadi.study.energy import FAMILY, FAMILY_LOADS
 
 RAMPS = sweep.spaced(0.5, 1000.0, 17)
@@ -276,3 +276,22 @@ def test_old_tables_do_not_stand_for_a_failed_run(tmp_path, capsys):
     (tmp_path / "noise.csv").unlink()
     assert conventional.main(["--out", str(tmp_path)]) == 1
     assert not (tmp_path / conventional.TABLE).exists() and not (tmp_path / conventional.FITS).exists()
+
+
+# The family's sweeps
+
+def test_family_sweeps_share_the_ideal_grid():
+    grid = sweep.spaced(*energy.RAMPS, energy.POINTS)
+    found = {(case.cell, case.load, case.coupling): case.ramps for case in energy.cases()}
+    assert len(found) == len(energy.cases())
+    for load in FAMILY_LOADS:
+        shared = set(grid)
+        for name in FAMILY:
+            ramps = found[name, load, 0.0]
+            assert set(ramps) <= set(grid)
+            shared &= set(ramps)
+        # The row is fitted where every drive has a point, from 10 ns up
+        if load == 0.5:
+            assert sorted(shared) == [full for full in found["adamp_x2", 0.5, 0.0]]
+            assert {full for full in grid if 10.0 <= full < grid[-1]} <= shared
+        assert len(shared) >= 5

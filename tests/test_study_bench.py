@@ -11,7 +11,7 @@ SPEC = importlib.util.spec_from_file_location("study_bench", BENCH)
 study = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(study)
 
-SLOPE_HEADER = "cell,corner,wave,load_pf,coupling,first_ns,last_ns,points,measured,expected,miss"
+SLOPE_HEADER = "cell,corner,wave,load_pf,coupling,first_ns,last_ns,points,measured,expected,miss,finer"
 RAMPS = (10.0, 20.0, 40.0)
 
 
@@ -23,7 +23,7 @@ def slopes(overrides=None):
                 for wave in study.WAVES:
                     row = {"cell": cell, "corner": corner, "wave": wave, "load_pf": f"{load:g}",
                            "coupling": f"{coupling:g}", "first_ns": "10", "last_ns": "200", "points": "7",
-                           "measured": "-0.95", "expected": "-0.97", "miss": ""}
+                           "measured": "-0.95", "expected": "-0.97", "miss": "", "finer": "1"}
                     row.update((overrides or {}).get((cell, corner, wave, coupling), {}))
                     rows.append(",".join(row[column] for column in SLOPE_HEADER.split(",")))
     return "\n".join(rows) + "\n"
@@ -57,8 +57,9 @@ def folder(tmp_path, monkeypatch):
             (tmp_path / f"{study.stem(cell, 'slow', load, coupling)}.csv").write_text(
                 sweep_table(cell, "slow", load, coupling))
     reruns = {}
-    monkeypatch.setattr(study, "rerun", lambda cell, corner, load, coupling, full, netlist, work:
-                        reruns.get((load, coupling), 1.0) * 100 / full)
+    # A point rerun at another step than the sweep's reads 10% off
+    monkeypatch.setattr(study, "rerun", lambda cell, corner, load, coupling, full, finer, netlist, work:
+                        reruns.get((load, coupling), 1.0) * 100 / full * (1 + 0.1 * (finer != reruns.get("finer", 1))))
     return tmp_path, reruns
 
 
@@ -110,6 +111,22 @@ def test_new_drive_prints_its_recheck_and_noise(folder, capsys, monkeypatch, cel
     reruns.update({(2.0, 0.0): 1.004})
     assert bench(folder, cell, monkeypatch) == 0
     assert printed(capsys) == {"peak_ratio": "0.05", "didt_ratio": "0.08", "recheck_pct": "0.4000"}
+
+
+def test_recheck_runs_at_the_step_of_the_sweep(folder, capsys, monkeypatch):
+    path, reruns = folder
+    reruns["finer"] = 2
+    (path / "slopes.csv").write_text(slopes({("adamp_x8", "slow", "trapezoid", 0.0): {"finer": "2"}}))
+    assert bench(folder, "adamp_x8", monkeypatch) == 0
+    assert printed(capsys)["recheck_pct"] == "0.0000"
+
+
+@pytest.mark.parametrize("finer", ["", "0.5", "x"])
+def test_recheck_without_a_step_fails(folder, capsys, monkeypatch, finer):
+    path, _ = folder
+    (path / "slopes.csv").write_text(slopes({("adamp_x8", "slow", "trapezoid", 0.0): {"finer": finer}}))
+    assert bench(folder, "adamp_x8", monkeypatch) == 1
+    assert capsys.readouterr().err.startswith("study: ")
 
 
 def test_slope_row_of_the_rated_load_is_read(folder, capsys, monkeypatch):

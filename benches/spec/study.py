@@ -128,11 +128,22 @@ def tabled(folder: Path, cell: str, corner: str, load: float, coupling: float) -
     return figure(middle["ramp_ns"], f"{path} ramp_ns"), figure(middle["energy_fj"], f"{path} energy_fj")
 
 
-def rerun(cell: str, corner_name: str, load: float, coupling: float, full: float, netlist: str,
+def refinement(folder: Path, cell: str, corner: str, load: float, coupling: float) -> float:
+    """How much finer than the characteriser's the step of the sweep's trapezoid wave was."""
+    table = rows(folder / "slopes.csv", ("cell", "corner", "wave", "load_pf", "coupling", "finer"))
+    name = f"{stem(cell, corner, load, coupling)} {RECHECKED}"
+    row = one(table, name, cell=cell, corner=corner, wave=RECHECKED, load_pf=f"{load:g}", coupling=f"{coupling:g}")
+    finer = figure(row["finer"], f"{name} finer")
+    if finer < 1:
+        raise BenchError(f"{name}: finer {finer:g} is below 1")
+    return finer
+
+
+def rerun(cell: str, corner_name: str, load: float, coupling: float, full: float, finer: float, netlist: str,
           folder: Path) -> float:
-    """The cycle energy in fJ of one trapezoid point on the given netlist."""
+    """The cycle energy in fJ of one trapezoid point on the given netlist at the sweep's step."""
     plan = sweep.Plan(described(cell), CORNERS[corner_name], load, coupling, (RECHECKED,), (full,), netlist)
-    run = sweep.energy_run(plan, RECHECKED, full)
+    run = sweep.energy_run(plan, RECHECKED, full, finer)
     workers = Workers(folder, 1)
     ((values,),) = workers.map([Group(plan.setting, run.kind, [single(run)], [None])])
     return sum(sweep.energies(values, run.label))
@@ -142,7 +153,8 @@ def recheck_lines(folder: Path, cell: str, corner: str, netlist: str, work: Path
     worst = 0.0
     for load, coupling in RECHECKS[cell]:
         full, tabled_energy = tabled(folder, cell, corner, load, coupling)
-        again = rerun(cell, corner, load, coupling, full, netlist, work / stem(cell, corner, load, coupling))
+        finer = refinement(folder, cell, corner, load, coupling)
+        again = rerun(cell, corner, load, coupling, full, finer, netlist, work / stem(cell, corner, load, coupling))
         if not tabled_energy > 0:
             raise BenchError(f"{cell} at {corner}: the table's energy {tabled_energy:g} fJ is not positive")
         worst = max(worst, 100 * abs(again / tabled_energy - 1))
