@@ -85,10 +85,11 @@ comments of ``bus8.v`` and with ``set_load`` on the output ports in
 The cells' benches put 30% of such a load between the two rails of a pair.
 SDC has no way to state that coupling, so the ports carry the whole load to
 ground. The select gates of bits 0 and 1 drive adamp_x8's inputs, 32 fF per
-rail at typ in its Liberty. That is about twice the adamp_x4 input for which
-the bounce and strip benches of ao21_x1 are set, 26 fF per rail with wire and
-coupling, and ao21_x1's Liberty allows 52 fF. No bench runs ao21_x1 at the
-adamp_x8 load.
+rail at typ in its Liberty, which was characterised before the family's T-gates
+were redrawn. The bounce and strip benches of ao21_x1 are set for one adamp_x4
+input, 35 fF per rail with wire and coupling. ao21_x1's committed Liberty,
+characterised at the earlier rating of 26 fF, allows 52 fF. No bench runs
+ao21_x1 at the adamp_x8 load.
 
 The power-clock generator of the block is described in
 ``flow/bus8/sources.toml``: linear ramps of 12 ns transition (20 ns full), a

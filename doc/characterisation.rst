@@ -108,7 +108,7 @@ Grids
      - input transition 0.0186, 0.174, 0.6408, 1.263, 2.5074 ns
      - load 0.001, 0.01, 0.02, 0.04, 0.08 pF
 
-The rated loads are 0.5 pF for adamp_x1, 2 pF for adamp_x4 and 26 fF for
+The rated loads are 0.5 pF for adamp_x1, 2 pF for adamp_x4 and 35 fF for
 ao21_x1, one adamp_x4 input with its wire (``doc/strip.rst``). The smallest
 load is 1 fF, as in the kit, so that signoff's capacitance of VA, which it
 takes at the smallest load, is the cell's own.

@@ -330,7 +330,9 @@ Every figure of this section and of section Supply noise comes from the
 empty HOME on six cores. Its tables ``build/study/slopes.csv`` and
 ``build/study/noise.csv`` equal those of an earlier run of ``make study`` on
 the same netlists. The sweeps run from 0.5 ns to 1 us with 17 points, log
-spaced.
+spaced. The ao21_x1 rows are at 26 fF, its rated load before the family's
+T-gates were redrawn. Its rated load is now 35 fF, at which the study has not
+been run.
 
 .. list-table:: Ideal row, energy over VA, VDD and the inputs against the full ramp T
    :header-rows: 1

@@ -41,7 +41,7 @@ def test_other_values_within_the_arcs_tolerance(measured):
 
 
 def test_energy_sum_where_it_is_smallest_against_the_arcs(tmp_path):
-    """ao21_x1 at slow, 100 ns and 26 fF, where the sum is a quarter of a percent of either arc."""
+    """ao21_x1 at slow, 100 ns and 35 fF, where the sum is a quarter of a percent of either arc."""
     assert accuracy.sum_misses(*accuracy.sums(accuracy.LONG_POINT, BUILD, tmp_path)) == []
 
 

@@ -503,9 +503,9 @@ def test_ao21_load_is_the_rail_of_its_bounce_deck():
     text = strip.BOUNCE_DECKS["ao21_x1"][0].read_text()
     assert re.search(r"^Cy y 0 1\.48f$", text, re.MULTILINE)
     pair = float(re.search(r"^Cy_pair y y_n ([\d.]+)f$", text, re.MULTILINE).group(1))
-    input_at_typ = 16.3
-    assert pair == pytest.approx(strip.COUPLED_SHARE * strip.rail_of(input_at_typ * 1e-15) * 1e15, abs=0.05)
-    assert strip.rail_of(input_at_typ * 1e-15) <= strip.AO21_LOAD
+    largest_input = 22.90
+    assert pair == pytest.approx(strip.COUPLED_SHARE * strip.rail_of(largest_input * 1e-15) * 1e15, abs=0.005)
+    assert strip.rail_of(largest_input * 1e-15) <= strip.AO21_LOAD
 
 
 AMPLIFIERS = [name for name in strip.BOUNCE_DECKS if name.startswith("adamp_")]
@@ -715,12 +715,12 @@ def test_garbled_tap_limit_fails(text):
 def test_input_past_the_ao21_load_fails(folder):
     runs = strip.input_runs(folder, ["fast", "fast_1p65"])
     swing = {"fast": 1.32, "fast_1p65": 1.65}
-    results = {run.name: {"charge": 16.71e-15 * swing[run.info["corner"]]} for run in runs}
+    results = {run.name: {"charge": 23.01e-15 * swing[run.info["corner"]]} for run in runs}
     figures, faults = strip.input_figures(runs, results)
-    assert faults == [] and figures["fast"] == pytest.approx(16.71)
-    results[runs[1].name]["charge"] = 16.73e-15 * 1.65
+    assert faults == [] and figures["fast"] == pytest.approx(23.01)
+    results[runs[1].name]["charge"] = 23.03e-15 * 1.65
     figures, faults = strip.input_figures(runs, results)
-    assert len(faults) == 1 and "16.73 fF makes a rail of 26.01 fF" in faults[0]
+    assert len(faults) == 1 and "23.03 fF makes a rail of 35.01 fF" in faults[0]
     results[runs[1].name]["charge"] = 0.0
     assert len(strip.input_figures(runs, results)[1]) == 1
 

@@ -26,15 +26,16 @@ Xdut a1 a1_n a2 a2_n b b_n y y_n va vdd 0 ao21_x1
 
 * Rated load: one adamp_x4 with its power-clock at 0 and its own rated load,
 * and 20 um x 0.20 um of Metal2 per rail at the kit's 18.18 aF/um2 and 34.80 aF/um, 1.48 fF.
-* The coupling is 30% of the whole rail: adamp_x4's input, 16.3 fF at typ, and the wire
-* make 17.8 fF to ground, so 7.6 fF lies between Y and Y_N.
+* The coupling is 30% of the whole rail: adamp_x4's input, 22.90 fF at fast_1p65, the
+* largest of the corners measured, and the wire make 24.38 fF to ground, so 10.45 fF
+* lies between Y and Y_N.
 Xload y y_n z z_n 0 vdd 0 adamp_x4
 Cz z 0 1.4p
 Cz_n z_n 0 1.4p
 Cz_pair z z_n 0.6p
 Cy y 0 1.48f
 Cy_n y_n 0 1.48f
-Cy_pair y y_n 7.6f
+Cy_pair y y_n 10.45f
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ from otadi.char.runner import Group, Workers, single  # noqa: E402
 from otadi.study import sweep  # noqa: E402
 
 # The study's cases, each at both waves, as otadi.study.energy runs them
-SWEEPS = {"adamp_x1": ((0.5, 0.0),), "adamp_x4": ((2.0, 0.0), (2.0, 0.3)), "ao21_x1": ((0.026, 0.0),)}
+SWEEPS = {"adamp_x1": ((0.5, 0.0),), "adamp_x4": ((2.0, 0.0), (2.0, 0.3)), "ao21_x1": ((0.035, 0.0),)}
 WAVES = ("sine", "trapezoid")
 RECHECKED = "trapezoid"
 DRIVERS = ("adamp_x1", "adamp_x4")

@@ -49,7 +49,7 @@ class Point:
 POINTS = {
     "adamp_x4": Point("adamp_x4", "typ", "Y", (("A", True), ("A_N", False)), 100.0, 2.0, 0.02, ("A", "A_N")),
     "ao21_x1": Point("ao21_x1", "slow", "Y", (("A1", True), ("A1_N", False), ("A2", True), ("A2_N", False),
-                                              ("B", False), ("B_N", True)), 10.0, 0.026, 0.02, ("A1", "A1_N"),
+                                              ("B", False), ("B_N", True)), 10.0, 0.035, 0.02, ("A1", "A1_N"),
                      # The delay of -70 ps that signoff's arcs check found 3.5 ps off at trtol 0.3
                      (("B", "B_N"), "Y_N", (("A1", True), ("A1_N", False), ("A2", False), ("A2_N", True)),
                       5.0, 0.001)),

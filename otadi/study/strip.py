@@ -52,9 +52,10 @@ BOUNCE_DECKS = {
 }
 
 # ao21_x1's rated load per rail is that of its bounce deck: one adamp_x4's A or
-# A_N, 20 um of Metal2 and 30% of the whole rail coupled to the other rail,
-# 25.4 fF at typ, rounded up. Every run's input bench is held to it.
-AO21_LOAD = 26e-15
+# A_N, 20 um of Metal2 and 30% of the whole rail coupled to the other rail. The
+# largest rail of the corners measured, 34.83 fF at fast_1p65, is rounded up.
+# Every run's input bench is held to it.
+AO21_LOAD = 35e-15
 WIRE = 1.48e-15
 COUPLED_SHARE = 0.3
 
