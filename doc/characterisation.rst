@@ -109,7 +109,8 @@ Grids
      - load 0.001, 0.01, 0.02, 0.04, 0.08 pF
 
 The rated loads are 0.5 pF for adamp_x1, 2 pF for adamp_x4 and 35 fF for
-ao21_x1, one adamp_x4 input with its wire (``doc/strip.rst``). The smallest
+ao21_x1, one adamp_x4 input with its wire and coupling (Strip current and
+fast-corner bounce, section Strip bench). The smallest
 load is 1 fF, as in the kit, so that signoff's capacitance of VA, which it
 takes at the smallest load, is the cell's own.
 
@@ -189,15 +190,15 @@ ao21_x1 the B to Y_N arc above, must lie within the arcs check's tolerance,
      - 40.590 fJ (0.17%)
      - 40.570 fJ (0.05%)
      - setup, 76.45 ns against 76.25 ns (0.26%)
-   * - ao21_x1, slow, 10 ns, 26 fF
-     - 1.215 fJ
-     - 1.228 fJ (1.10%)
-     - 1.226 fJ (0.12%)
-     - hold, 8.552 ns against 8.477 ns (0.89%)
-   * - ao21_x1, slow, 100 ns, 26 fF
-     - 0.1107 fJ
-     - 0.1135 fJ (2.5%)
-     - 0.1118 fJ (1.5%)
+   * - ao21_x1, slow, 10 ns, 35 fF
+     - 1.727 fJ
+     - 1.737 fJ (0.56%)
+     - 1.736 fJ (0.05%)
+     - hold, 8.786 ns against 8.666 ns (1.39%)
+   * - ao21_x1, slow, 100 ns, 35 fF
+     - 0.1668 fJ
+     - 0.1623 fJ (2.8%)
+     - 0.1620 fJ (0.2%)
      - not run
 
 .. list-table:: Cycle energy of the search baseline against finer references
@@ -216,15 +217,18 @@ ao21_x1 the B to Y_N arc above, must lie within the arcs check's tolerance,
      - 63.382 fJ (0.12%)
      - 63.379 fJ (0.01%)
    * - ao21_x1, slow, 10 ns VA, setup
-     - 14.227 fJ
-     - 14.215 fJ (0.09%)
-     - 14.209 fJ (0.04%)
+     - 14.679 fJ
+     - 14.728 fJ (0.33%)
+     - 14.720 fJ (0.05%)
    * - ao21_x1, slow, 10 ns VA, hold
-     - 12.653 fJ
-     - 12.633 fJ (0.17%)
-     - 12.629 fJ (0.02%)
+     - 13.116 fJ
+     - 13.143 fJ (0.21%)
+     - 13.140 fJ (0.02%)
 
-At slow and 100 ns ao21_x1's sum is 0.11 fJ, a quarter of a percent of either
+The adamp_x4 rows are those of an earlier run of the command. The ao21_x1 rows
+come from its two points alone at the rated load of 35 fF, run at commit
+d6d8026 through the functions of ``otadi.char.accuracy`` that the command calls.
+At slow and 100 ns ao21_x1's sum is 0.17 fJ, a third of a percent of either
 arc, the smallest share of all three points. The 10 ns point of ao21_x1 is the
 one where the largest step is coarsest against the ramp.
 

@@ -895,7 +895,7 @@ the study H3 and H4, and the drive family H5.
        sum, within 5% of a four times finer step that agrees within 2% with a
        sixteen times finer one, with a test at that point.
      - ``tests/test_char_accuracy.py`` and ``python -m otadi.char.accuracy``
-       at adamp_x4, typ, 100 ns, 2 pF and at ao21_x1, slow, 10 ns, 26 fF,
+       at adamp_x4, typ, 100 ns, 2 pF and at ao21_x1, slow, 10 ns, 35 fF,
        with cases just past each limit (``doc/characterisation.rst``,
        section Batches and the time step).
      - Yes. At ao21_x1, slow, 100 ns the sum is 0.11 fJ and the three steps

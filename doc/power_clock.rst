@@ -244,7 +244,7 @@ transition lies outside 10 to 200 ns. Linear ramps, 16.67 ns full, draw the
 larger RMS current of the two shapes. The document "Strip current and
 fast-corner bounce" gives both shapes and the hand check.
 
-.. list-table:: VA current per cell, extracted, 16.67 ns full linear ramps back to back, fast 1.65 V (``make strip``)
+.. list-table:: VA current per cell, extracted, 16.67 ns full linear ramps back to back, fast 1.65 V (``make strip``, commit d6d8026)
    :header-rows: 1
 
    * - Cell
@@ -253,16 +253,16 @@ fast-corner bounce" gives both shapes and the hand check.
      - RMS
    * - adamp_x1
      - 0.5 pF
-     - 0.054 mA
+     - 0.053 mA
      - 0.050 mA
    * - adamp_x4
      - 2 pF
-     - 0.215 mA
-     - 0.198 mA
+     - 0.211 mA
+     - 0.200 mA
    * - ao21_x1
-     - 26 fF
-     - 0.007 mA
-     - 0.007 mA
+     - 35 fF
+     - 0.009 mA
+     - 0.009 mA
 
 The piece next to a vatap at a row's end carries the whole end of the row
 (finding D4), so with 1 mA per piece it feeds at most five adamp_x4 or two
@@ -270,7 +270,7 @@ adamp_x8 at that ramp. Between vataps the strip, the Via3 arrays and the strap f
 network, and a vatap with a lighter stretch beside it feeds more than its
 share of the other (finding E1). Since the vataps are placed before the cells,
 the rule holds for any placement of the band's cells (finding E2). Evenly
-spaced vataps then stand at most 94.6 um apart, a pitch that adamp_x8 sets. A vatap takes six Via3,
+spaced vataps then stand at most 93.4 um apart, a pitch that adamp_x8 sets. A vatap takes six Via3,
 because the cuts of a row do not share the current equally and five would put
 0.40 mA on the outer ones with 1 mA from each side (finding E5). The strip
 document gives the network, the worst placement and the ladder of cuts.

@@ -15,7 +15,7 @@ from it, and the bounce of the extracted cells at the fast corners, which the
 sign-off corners do not cover (findings S4, C4, R6, R2, D4, E1, E2 and E5 of
 the design review).
 
-Every figure below was made by one run of ``make strip`` at commit b3086d4,
+Every figure below was made by one run of ``make strip`` at commit d6d8026,
 after ``make build``,
 which runs ``signoff extract signoff/otadi.toml adamp_x1 adamp_x2 adamp_x4
 adamp_x8 ao21_x1`` and then ``python -m otadi.study.strip --out build/strip
@@ -27,8 +27,7 @@ prints the tables below and writes them into ``build/strip/strip.json``, with
 its faults and a pass flag. It exits non-zero when a run fails, a measured
 value is missing or garbled, or a limit below is missed. Pinned to two cores
 (``taskset -c 4,5 make strip``) on a machine with other work running, the
-target took 136 s. It failed on the load of ao21_x1 (see below), after every
-run had given its figures.
+target took 81 s and passed.
 
 Strip bench
 -----------
@@ -59,21 +58,22 @@ architecture sets the strip rule.
      - 4 pF
      - rated load of the circuit description
    * - ao21_x1
-     - 26 fF
+     - 35 fF
      - the whole rail of its bounce deck, rounded up (see below)
 
 The rated load of ao21_x1 is one adamp_x4's A or A_N. Its bounce deck in the
 specification benches adds 20 um of Metal2 (1.48 fF) and couples 30% of the
-whole rail to the other rail, which makes 25.4 fF at typ. The runner measures
-the input of the extracted adamp_x4 at each corner it uses, as the charge into
-A over a 10 ns ramp of A with VA and A_N at 0, which is the state while a
-leading stage drives it, and fails if a corner's rail comes to more than
-26 fF. With the first T-gates the input was 16.26 fF at fast_1p65. With the
-finger study's T-gates it is 22.90 fF at fast_1p65 and 22.70 fF at fast, so
-with the wire and the coupled share the rail comes to 34.83 fF, and the runner
-fails. The 26 fF of ao21_x1, its strip bench and the coupled share of its
-bounce deck are therefore below the load of an adamp_x4 input, and the strip
-and bounce figures of ao21_x1 below are those of the old load.
+whole rail to the other rail. The runner measures the input of the extracted
+adamp_x4 at each corner it uses, as the charge into A over a 10 ns ramp of A
+with VA and A_N at 0, which is the state while a leading stage drives it. The
+input is 22.90 fF at fast_1p65 and 22.70 fF at fast, so with the wire and the
+coupled share the rail comes to at most 34.83 fF. The rated load is that rail
+rounded up, 35 fF, and the runner fails if a corner's rail comes to more. The
+bounce deck puts 10.45 fF between Y and Y_N, 30% of the rail at fast_1p65.
+The same input bench, run alone at typ and slow on the same extraction, gave
+21.91 fF and 22.08 fF, so at the sign-off corners the deck's coupled share is
+slightly above 30%. With the first T-gates the input was 16.26 fF at
+fast_1p65, and ao21_x1 was rated for 26 fF.
 
 The ramps are set by their 20 to 80% transition of 10 ns, the rated minimum.
 The full ramp is 1/0.6 = 1.667 times the transition for a linear ramp and
@@ -115,10 +115,10 @@ Every run measured a VA transition of 10.002 ns on the linear ramps and
      - 0.4524 mA
      - 0.3064 mA
    * - ao21_x1
-     - 0.0078 mA
-     - 0.0076 mA
-     - 0.0084 mA
-     - 0.0058 mA
+     - 0.0087 mA
+     - 0.0085 mA
+     - 0.0093 mA
+     - 0.0065 mA
 
 At the same transition a linear ramp is shorter than a sine ramp, so it draws
 the larger RMS current. The strip rule below takes the linear figure, which
@@ -216,7 +216,7 @@ cell's fixed parts do not.
      - 17.31 uA
    * - ao21_x1
      - 24.48 um
-     - 0.31 uA
+     - 0.35 uA
 
 adamp_x8 therefore sets rho_max, 12% above adamp_x4, which set it before
 adamp_x8 was drawn.
@@ -404,11 +404,14 @@ fast only by default, and ``--corner`` sets the corners of every cell.
      - 4.36%
      - 3.37%
    * - ao21_x1
-     - 0.22%
+     - 0.25%
      - not run
 
 The driven rail reached 100.00% of VDD in every run. The ao21_x1 row is that
-of its bounce deck, whose coupled share was set for the first adamp_x4 input.
+of its bounce deck with the coupled share above. At the sign-off corners the
+same deck gave 0.33% at typ and 0.56% at slow in ``signoff sim
+signoff/otadi.toml bounce_ao21 cascade -j 1`` (commit d6d8026, after ``make
+build``).
 
 Two comparisons hold these figures. With ``--case bounce --corner typ --corner
 slow`` for the four amplifiers on the same extraction, the runner gave the

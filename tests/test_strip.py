@@ -462,7 +462,7 @@ def test_strip_runs_hold_inputs_for_one_driven_rail(folder):
     text = runs["strip_ao21_x1_sine_Y_N"]
     for pin in ("A1", "A2", "B"):
         assert f"V{pin} {pin} 0 0\n" in text and f"V{pin}_N {pin}_N 0 1.65" in text
-    assert "CDRIVEN Y_N 0 2.6e-14" in text
+    assert "CDRIVEN Y_N 0 3.5e-14" in text
 
 
 def test_strip_runs_are_back_to_back_at_the_rated_transition(folder):

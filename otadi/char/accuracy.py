@@ -55,7 +55,7 @@ POINTS = {
                       5.0, 0.001)),
 }
 
-# At slow and 100 ns ao21_x1's rise plus fall is 0.11 fJ, a quarter of a percent of
+# At slow and 100 ns ao21_x1's rise plus fall is 0.17 fJ, a third of a percent of
 # either arc, the smallest share of any point checked.
 LONG_POINT = replace(POINTS["ao21_x1"], transition=100.0, data_arc=())
 
