@@ -19,7 +19,7 @@ from otadi.study import energy, sweep  # noqa: E402
 from otadi.study.noise import DRIVERS  # noqa: E402
 
 # The ideal row's cases with slope rows, each at both waves
-SWEEPS = {"adamp_x1": ((0.5, 0.0),), "adamp_x4": ((2.0, 0.0), (2.0, 0.3)), "ao21_x1": ((0.026, 0.0),)}
+SWEEPS = {"adamp_x1": ((0.5, 0.0),), "adamp_x4": ((2.0, 0.0), (2.0, 0.3)), "ao21_x1": ((0.035, 0.0),)}
 WAVES = ("sine", "trapezoid")
 RECHECKED = "trapezoid"
 SLOPE_COLUMNS = ("cell", "corner", "wave", "load_pf", "coupling", "first_ns", "last_ns", "points", "measured",
