@@ -36,11 +36,11 @@ The project needs these tools on the machine. They are not installed by the proj
 
 ## Cells
 
-The central cells are drawn. The power-clocked cells take the energy for their outputs from VA, whose pin is the Metal3 centre track of the row template. split_x1 is static and turns a single-rail signal into a dual-rail pair. vatap sits under a power-clock strap and feeds the track.
+The central cells and the amplifier family adamp_x1, adamp_x2, adamp_x4 and adamp_x8 are drawn. The power-clocked cells take the energy for their outputs from VA, whose pin is the Metal3 centre track of the row template. split_x1 is static and turns a single-rail signal into a dual-rail pair. vatap sits under a power-clock strap and feeds the track.
 
 | Cell | Function | Phase of its data pins |
 |---|---|---|
-| adamp_x1, adamp_x4 | Y = VA & A, Y_N = VA & A_N | the stage on VA |
+| adamp_x1, adamp_x2, adamp_x4, adamp_x8 | Y = VA & A, Y_N = VA & A_N | the stage on VA |
 | ao21_x1 | Y = VA & ((A1 & A2) \| B), Y_N = VA & !((A1 & A2) \| B) | the stage on its pin VA, which a block puts on the VP or the VA net |
 | split_x1 | Y = A, Y_N = !A, from VDD | static |
 | vatap | no logic, VA on Metal3 and Metal4 | none |
@@ -54,10 +54,12 @@ The central cells are drawn. The power-clocked cells take the energy for their o
 
 | Cell | Devices | Rated load | Size | Area | Kit equivalent | Its area | Ratio |
 |---|---|---|---|---|---|---|---|
-| adamp_x1 | T-gates 2 x 0.5 um / 2 x 1.0 um, clamps 1 x 0.30 um | 0.5 pF | 5.76 x 3.78 um | 21.8 um2 | sg13g2_buf_2 | 9.1 um2 | 2.4 |
-| adamp_x4 | T-gates 8 x 0.5 um / 8 x 1.0 um, clamps 2 x 0.50 um | 2 pF | 12.96 x 3.78 um | 49.0 um2 | sg13g2_buf_8 | 23.6 um2 | 2.1 |
-| ao21_x1 | six T-gates, six clamps, series devices doubled | one adamp_x4 input | 24.48 x 3.78 um | 92.5 um2 | two sg13g2_a21o_1 | 25.4 um2 | 3.6 |
-| split_x1 | three inverters | one adamp_x4 input | 4.32 x 3.78 um | 16.3 um2 | sg13g2_buf_1 and sg13g2_inv_1 | 12.7 um2 | 1.29 |
+| adamp_x1 | T-gates 2 x 0.96 um / 2 x 1.24 um, clamps 1 x 0.30 um | 0.5 pF | 5.76 x 3.78 um | 21.8 um2 | sg13g2_buf_2 | 9.1 um2 | 2.4 |
+| adamp_x2 | T-gates 4 x 0.96 um / 4 x 1.24 um, clamps 1 x 0.50 um | 1 pF | 7.68 x 3.78 um | 29.0 um2 | sg13g2_buf_4 | 14.5 um2 | 2.0 |
+| adamp_x4 | T-gates 8 x 0.96 um / 8 x 1.24 um, clamps 2 x 0.50 um | 2 pF | 12.96 x 3.78 um | 49.0 um2 | sg13g2_buf_8 | 23.6 um2 | 2.1 |
+| adamp_x8 | T-gates 16 x 0.96 um / 16 x 1.24 um, clamps 4 x 0.50 um | 4 pF | 23.04 x 3.78 um | 87.1 um2 | sg13g2_buf_16 | 45.4 um2 | 1.9 |
+| ao21_x1 | six T-gates, six clamps, series devices doubled | one adamp_x4 input, 35 fF a rail | 24.48 x 3.78 um | 92.5 um2 | two sg13g2_a21o_1 | 25.4 um2 | 3.6 |
+| split_x1 | three inverters with 0.15 um fingers | one adamp_x8 input | 3.36 x 3.78 um | 12.7 um2 | sg13g2_buf_1 and sg13g2_inv_1 | 12.7 um2 | 1.0 |
 | vatap | six Via3, Metal4 pad 2.34 um | none | 2.88 x 3.78 um | 10.9 um2 | none | | |
 
 The areas are the lvs figure CELL.area_um2 of `signoff run signoff/otadi.toml`. The kit's sizes are read from its LEF. The layouts and the row template are described in `doc/cells.rst`, the sizing runs in `doc/sizing.rst`, the strip current in `doc/strip.rst`, and the rules that a block must keep for the power-clocks in `doc/power_clock.rst`.
