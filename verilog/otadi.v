@@ -12,14 +12,14 @@ module adamp_x1 (A, A_N, VA, Y, Y_N);
   assign Y_N = illegal ? 1'bx : (VA & A_N);
 
   specify
-    (VA => Y) = (2.14362, 2.15123);
-    (A => Y) = (0.847391, 3.0127);
-    (VA => Y_N) = (2.14314, 2.15069);
-    (A_N => Y_N) = (0.848, 3.0179);
-    $setup(A, posedge VA, 9.89481);
-    $hold(negedge VA, A, 11.2772);
-    $setup(A_N, posedge VA, 9.89481);
-    $hold(negedge VA, A_N, 11.2772);
+    (VA => Y) = (1.43014, 1.50441);
+    (A => Y) = (0.685177, 3.01757);
+    (VA => Y_N) = (1.42976, 1.50408);
+    (A_N => Y_N) = (0.685578, 3.02349);
+    $setup(A, posedge VA, 9.68485);
+    $hold(negedge VA, A, 10.4118);
+    $setup(A_N, posedge VA, 9.68485);
+    $hold(negedge VA, A_N, 10.4118);
   endspecify
 endmodule
 
@@ -32,6 +32,17 @@ module adamp_x2 (A, A_N, VA, Y, Y_N);
   wire illegal = VA & (~(A ^ A_N));
   assign Y = illegal ? 1'bx : (VA & A);
   assign Y_N = illegal ? 1'bx : (VA & A_N);
+
+  specify
+    (VA => Y) = (1.43475, 1.50808);
+    (A => Y) = (0.690195, 3.62435);
+    (VA => Y_N) = (1.43457, 1.50789);
+    (A_N => Y_N) = (0.690466, 3.63012);
+    $setup(A, posedge VA, 9.69672);
+    $hold(negedge VA, A, 10.4337);
+    $setup(A_N, posedge VA, 9.69672);
+    $hold(negedge VA, A_N, 10.4337);
+  endspecify
 endmodule
 
 // adamp_x4: adiabatic amplifier, T-gates 7.68 um / 9.92 um
@@ -45,14 +56,14 @@ module adamp_x4 (A, A_N, VA, Y, Y_N);
   assign Y_N = illegal ? 1'bx : (VA & A_N);
 
   specify
-    (VA => Y) = (2.15676, 2.16397);
-    (A => Y) = (0.86025, 3.65195);
-    (VA => Y_N) = (2.15628, 2.16403);
-    (A_N => Y_N) = (0.860726, 3.65713);
-    $setup(A, posedge VA, 9.89644);
-    $hold(negedge VA, A, 11.273);
-    $setup(A_N, posedge VA, 9.89644);
-    $hold(negedge VA, A_N, 11.273);
+    (VA => Y) = (1.44449, 1.51707);
+    (A => Y) = (0.699786, 3.65667);
+    (VA => Y_N) = (1.44442, 1.51638);
+    (A_N => Y_N) = (0.700038, 3.66164);
+    $setup(A, posedge VA, 9.68353);
+    $hold(negedge VA, A, 10.4238);
+    $setup(A_N, posedge VA, 9.68353);
+    $hold(negedge VA, A_N, 10.4238);
   endspecify
 endmodule
 
@@ -65,6 +76,17 @@ module adamp_x8 (A, A_N, VA, Y, Y_N);
   wire illegal = VA & (~(A ^ A_N));
   assign Y = illegal ? 1'bx : (VA & A);
   assign Y_N = illegal ? 1'bx : (VA & A_N);
+
+  specify
+    (VA => Y) = (1.46685, 1.536);
+    (A => Y) = (0.719865, 3.66679);
+    (VA => Y_N) = (1.46629, 1.5361);
+    (A_N => Y_N) = (0.720185, 3.67342);
+    $setup(A, posedge VA, 9.65032);
+    $hold(negedge VA, A, 10.4013);
+    $setup(A_N, posedge VA, 9.65032);
+    $hold(negedge VA, A_N, 10.4013);
+  endspecify
 endmodule
 
 // split_x1: splitter, a static dual-rail source sized for quiet edges
@@ -75,8 +97,8 @@ module split_x1 (A, Y, Y_N);
   assign Y_N = ~A;
 
   specify
-    (A => Y) = (0.394345, 0.39587);
-    (A => Y_N) = (0.64423, 0.316333);
+    (A => Y) = (0.647135, 0.57515);
+    (A => Y_N) = (0.92312, 0.472493);
   endspecify
 endmodule
 
@@ -96,25 +118,25 @@ module ao21_x1 (A1, A1_N, A2, A2_N, B, B_N, VA, Y, Y_N);
   assign Y_N = illegal ? 1'bx : (VA & ~((A1 & A2) | B));
 
   specify
-    (VA => Y) = (0.28375, 0.29766);
-    (A1 => Y) = (0.200119, 0.51854);
-    (A2 => Y) = (0.193144, 0.46405);
-    (B => Y) = (0.265851, 0.51364);
-    (VA => Y_N) = (0.25881, 0.25913);
-    (A1 => Y_N) = (0.21183, 0.529126);
-    (A2 => Y_N) = (0.21802, 0.530873);
-    (B => Y_N) = (0.19855, 0.463903);
-    $setup(A1, posedge VA, 8.42704);
-    $hold(negedge VA, A1, 8.43266);
-    $setup(A1_N, posedge VA, 8.42704);
-    $hold(negedge VA, A1_N, 8.43266);
-    $setup(A2, posedge VA, 8.41983);
-    $hold(negedge VA, A2, 8.23925);
-    $setup(A2_N, posedge VA, 8.41983);
-    $hold(negedge VA, A2_N, 8.23925);
-    $setup(B, posedge VA, 8.17108);
-    $hold(negedge VA, B, 8.64507);
-    $setup(B_N, posedge VA, 8.17108);
-    $hold(negedge VA, B_N, 8.64507);
+    (VA => Y) = (0.33187, 0.34423);
+    (A1 => Y) = (0.219422, 0.5669);
+    (A2 => Y) = (0.218915, 0.51174);
+    (B => Y) = (0.286581, 0.56086);
+    (VA => Y_N) = (0.30748, 0.307);
+    (A1 => Y_N) = (0.2306, 0.577858);
+    (A2 => Y_N) = (0.23629, 0.58003);
+    (B => Y_N) = (0.22448, 0.514285);
+    $setup(A1, posedge VA, 8.39127);
+    $hold(negedge VA, A1, 8.39944);
+    $setup(A1_N, posedge VA, 8.39127);
+    $hold(negedge VA, A1_N, 8.39944);
+    $setup(A2, posedge VA, 8.45731);
+    $hold(negedge VA, A2, 8.44439);
+    $setup(A2_N, posedge VA, 8.45731);
+    $hold(negedge VA, A2_N, 8.44439);
+    $setup(B, posedge VA, 8.27557);
+    $hold(negedge VA, B, 8.79565);
+    $setup(B_N, posedge VA, 8.27557);
+    $hold(negedge VA, B_N, 8.79565);
   endspecify
 endmodule
