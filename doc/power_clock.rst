@@ -159,12 +159,12 @@ VP's lowest allowed level with B high, and its Y stood at VP's level to within
 0.01%. The limit keeps the energy that the margin costs small. For each 100 ns
 that VA stands at its high level, the VA current may add at most a tenth of
 adamp_x4's VA energy per cycle at 2 pF and 100 ns transition in the Liberty
-views, 36.96 fJ at typ and 57.41 fJ at slow. This gives 28 nA at typ, with VA
-at 1.30 V, and 48 nA at slow, with VA at 1.18 V. The planted fault
-``tests/faults/powerup_va_over.patch`` raises VA by one step of 0.05 V, and
-each row must then fail.
+views, the rise plus the fall of its VA arcs, 26.26 fJ at typ and 38.15 fJ at
+slow. This gives 20 nA at typ, with VA at 1.30 V, and 32 nA at slow, with VA
+at 1.18 V. The planted fault ``tests/faults/powerup_va_over.patch`` raises VA
+by one step of 0.05 V, and each row must then fail.
 
-.. list-table:: adamp_x4 extracted, VA current with Y driven (``signoff run signoff/otadi.toml --only spec`` and ``--only faults``)
+.. list-table:: adamp_x4 extracted, VA current with Y driven (``signoff run signoff/otadi.toml`` at commit d556775)
    :header-rows: 1
 
    * - Corner
@@ -173,18 +173,22 @@ each row must then fail.
      - Limit
      - VA at VDD + 0.15 V (fault)
    * - typ
-     - 7.70 nA
-     - 7.70 nA
-     - 28 nA
-     - 35.7 nA
+     - 9.44 nA
+     - 9.44 nA
+     - 20 nA
+     - 43.8 nA
    * - slow
-     - 32.4 nA
-     - 32.4 nA
-     - 48 nA
-     - 115 nA
+     - 41.0 nA
+     - 41.0 nA
+     - 32 nA
+     - not counted, the row fails without the fault
 
-A second run of the schematic bench agreed with the extracted cells to within
-0.5% at both corners. The budget is taken at the 100 ns transition of finding
+At slow the rows miss. The finger study's taller T-gates lowered the VA
+energy per cycle, which sets the limit, and their larger pFET junctions draw
+more current from VA above VDD. Both rows and their faults stand in
+``signoff/pending``. On the first drawing of adamp_x4 a second run of the
+schematic bench agreed with the extracted cell to within 0.5% at both corners,
+and that comparison was not repeated. The budget is taken at the 100 ns transition of finding
 C5. At the longest rated transition, 200 ns, a cycle loses less energy, and at
 slow the margin's current then costs 14% of it for each 100 ns that VA is high.
 
