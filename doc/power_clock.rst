@@ -189,8 +189,9 @@ more current from VA above VDD. Both rows and their faults stand in
 ``signoff/pending``. On the first drawing of adamp_x4 a second run of the
 schematic bench agreed with the extracted cell to within 0.5% at both corners,
 and that comparison was not repeated. The budget is taken at the 100 ns transition of finding
-C5. At the longest rated transition, 200 ns, a cycle loses less energy, and at
-slow the margin's current then costs 14% of it for each 100 ns that VA is high.
+C5. At the longest rated transition, 200 ns, a cycle loses less energy. On the
+first drawing the margin's current at slow then cost 14% of it for each 100 ns
+that VA is high, and that figure was not taken again.
 
 A block states its power-clock generator as a description of ideal sources,
 for bus8 ``flow/bus8/sources.toml``. It gives VDD's level and ramps, the ramp
