@@ -633,11 +633,11 @@ The VA-arc energy of adamp_x4 is compared with 2 (R C / T) C V^2 in
 1.67 times the table's transition for the straight ramps of the tables. C is
 the load plus the VA pin capacitance, which holds the driven rail's own
 wiring and junctions. R is the average T-gate resistance of "Sizing of
-adamp_x1 and adamp_x4", section T-gate resistance, 561 ohm at typ and
-1052 ohm at slow. The sum of the rise and fall arcs is compared, since each
+the adamp family", section T-gate resistance, 356 ohm at typ and 652 ohm at
+slow. The sum of the rise and fall arcs is compared, since each
 alone carries about plus or minus C V^2 / 2, and the limit is 25%.
 
-.. list-table:: adamp_x4, VA to Y at 2 pF, committed Liberty files (``python -m otadi.study.hand``)
+.. list-table:: adamp_x4, VA to Y at 2 pF, committed Liberty files of commit d556775 (``python -m otadi.study.hand``)
    :header-rows: 1
 
    * - Corner
@@ -649,48 +649,48 @@ alone carries about plus or minus C V^2 / 2, and the limit is 25%.
      - Ratio
    * - typ
      - 10 ns
-     - 2.157 ns
-     - 2.164 ns
-     - 385.1 fJ
-     - 399.7 fJ
-     - 0.963
+     - 1.444 ns
+     - 1.517 ns
+     - 254.8 fJ
+     - 256.9 fJ
+     - 0.992
    * - typ
      - 50 ns
-     - 2.739 ns
-     - 2.698 ns
-     - 80.8 fJ
-     - 79.9 fJ
-     - 1.011
+     - 1.657 ns
+     - 1.734 ns
+     - 52.3 fJ
+     - 51.4 fJ
+     - 1.019
    * - typ
      - 200 ns
-     - 2.817 ns
-     - 2.798 ns
-     - 20.4 fJ
-     - 20.0 fJ
-     - 1.018
+     - 1.705 ns
+     - 1.734 ns
+     - 13.2 fJ
+     - 12.8 fJ
+     - 1.031
    * - slow
      - 10 ns
-     - 3.363 ns
-     - 3.411 ns
-     - 514.2 fJ
-     - 607.4 fJ
-     - 0.847
+     - 2.457 ns
+     - 2.486 ns
+     - 344.6 fJ
+     - 381.2 fJ
+     - 0.904
    * - slow
      - 50 ns
-     - 5.422 ns
-     - 5.306 ns
-     - 118.7 fJ
-     - 121.5 fJ
-     - 0.977
+     - 3.401 ns
+     - 3.545 ns
+     - 75.5 fJ
+     - 76.2 fJ
+     - 0.990
    * - slow
      - 200 ns
-     - 6.155 ns
-     - 5.995 ns
-     - 30.3 fJ
-     - 30.4 fJ
-     - 0.997
+     - 3.691 ns
+     - 3.775 ns
+     - 19.3 fJ
+     - 19.1 fJ
+     - 1.013
 
-With the bisecting characteriser's gear integration at a two-hundredth of the
+On the first drawing of the cells, with the bisecting characteriser's gear integration at a two-hundredth of the
 ramp the 200 ns sums were 17.3 fJ at typ and 27.5 fJ at slow, 0.865 and 0.906
 of the hand figure.
 

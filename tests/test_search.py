@@ -347,7 +347,7 @@ def shifted(points, by):
 
 def test_every_power_clocked_cell_at_typ_and_slow():
     assert {(setting.cell.name, setting.corner.name) for setting in SETTINGS} == {
-        (name, corner) for name in ("adamp_x1", "adamp_x4", "ao21_x1") for corner in ("typ", "slow")}
+        (name, corner) for name in ("adamp_x1", "adamp_x2", "adamp_x4", "adamp_x8", "ao21_x1") for corner in ("typ", "slow")}
 
 
 @pytest.mark.parametrize("setting", SETTINGS, ids=lambda setting: f"{setting.cell.name}-{setting.corner.name}")

@@ -20,8 +20,8 @@ TRANSITIONS = (10.0, 50.0, 200.0)
 # Average T-gate resistance in ohm over the swing, from "Sizing of the adamp
 # family", section T-gate resistance.
 RESISTANCE = {
-    (CELL, "typ"): 561.0,
-    (CELL, "slow"): 1052.0,
+    (CELL, "typ"): 356.0,
+    (CELL, "slow"): 652.0,
 }
 
 # Full ramp per 20 to 80% transition, and the dissipation of a ramp of that
