@@ -167,6 +167,18 @@ def read(path: Path) -> Group:
         raise LibertyError(f"{path}: {error}") from None
 
 
+# Thresholds that signoff's arcs check reads from a library, and its bar for a delay
+THRESHOLDS = (("input_threshold_pct_rise", 50), ("output_threshold_pct_rise", 50),
+              ("slew_lower_threshold_pct_rise", 20), ("slew_upper_threshold_pct_rise", 80),
+              ("slew_derate_from_library", 1))
+DELAY_LIMIT = 0.05
+
+
+def delay_within(measured: float, table: float, limit: float = DELAY_LIMIT) -> bool:
+    """A table delay within a share of the simulated figure's magnitude."""
+    return abs(table - measured) <= limit * abs(measured)
+
+
 def grid_entry(library: Group, cell: str, pin: str, related: str, table: str,
                first: float, second: float) -> float:
     """One entry of a two-index timing table, at a point of its grid and never between."""

@@ -41,8 +41,7 @@ def table_delay(path: Path) -> float:
 
 
 def within(measured: float, table: float) -> bool:
-    """signoff's bar for a delay: 5% of the simulated figure's magnitude."""
-    return abs(table - measured) <= LIMIT * abs(measured)
+    return liberty.delay_within(measured, table, LIMIT)
 
 
 @pytest.fixture(scope="module")
@@ -61,9 +60,7 @@ def test_liberty_is_the_bench_corner_and_thresholds():
     library = liberty.read(LIB)
     assert library.number("nom_voltage") == VDD
     assert library.number("nom_temperature") == TEMPERATURE
-    for name, value in (("input_threshold_pct_rise", 50), ("output_threshold_pct_rise", 50),
-                        ("slew_lower_threshold_pct_rise", 20), ("slew_upper_threshold_pct_rise", 80),
-                        ("slew_derate_from_library", 1)):
+    for name, value in liberty.THRESHOLDS:
         assert library.number(name) == value, name
 
 
