@@ -132,6 +132,14 @@ the charge that VA delivers over a 10 ns rise and a hold of at least 50 ns and
 powers with VA held low and held high come from operating points in the driven
 state, summed over VA, VDD and the inputs.
 
+No check holds the shape of the sine wave. The step check compares runs of the
+same wave with each other, the slope cannot tell the two waves apart (section
+Fitted windows), and no test reads the points that the sweep draws. A trial
+with the raised cosine drawn in 256 segments a ramp gave energies about 14 times
+lower than the 64 segments that the code draws, and nothing in the study would
+have stopped it. Only the ratio of the measured energy to the equations' in the
+sweep's fit table shows the level of the wave, and no limit holds it.
+
 Equations
 ---------
 
@@ -342,14 +350,10 @@ of the data.
 Ideal row
 ---------
 
-Every figure of this section and of section Supply noise comes from the
-``make study`` stage of one CI run on a clean clone of commit 4830203, with an
-empty HOME on six cores. Its tables ``build/study/slopes.csv`` and
-``build/study/noise.csv`` equal those of an earlier run of ``make study`` on
-the same netlists. The sweeps run from 0.5 ns to 1 us with 17 points, log
-spaced. The ao21_x1 rows are at 26 fF, its rated load before the family's
-T-gates were redrawn. Its rated load is now 35 fF, at which the study has not
-been run.
+Every figure of this section and of sections Conventional row and Supply noise
+comes from ``make study JOBS=3`` at commit d556775, after ``make strip``, on
+the cells as redrawn with the finger heights of Cells and row template, section
+Finger heights. The sweeps run from 0.5 ns to 1 us with 17 points, log spaced.
 
 .. list-table:: Ideal row, energy over VA, VDD and the inputs against the full ramp T
    :header-rows: 1
@@ -367,186 +371,186 @@ been run.
    * - adamp_x1, 0.5 pF
      - typ
      - trapezoid
-     - 1.16 ns
-     - 13.9 to 621.9 ns
+     - 0.747 ns
+     - 8.65 to 386.7 ns
      - 9
-     - -0.981
+     - -0.978
      - -0.972
-     - -0.010
+     - -0.006
      - 0.95
    * - adamp_x1, 0.5 pF
      - typ
      - sine
-     - 1.16 ns
-     - 13.9 to 1000 ns
+     - 0.747 ns
+     - 8.65 to 621.9 ns
      - 10
-     - -0.961
-     - -0.976
-     - +0.015
-     - 1.11
-   * - adamp_x1, 0.5 pF
-     - slow
-     - trapezoid
-     - 2.16 ns
-     - 22.4 to 240.5 ns
-     - 6
-     - -0.941
-     - -0.947
-     - +0.005
-     - 0.95
-   * - adamp_x1, 0.5 pF
-     - slow
-     - sine
-     - 2.16 ns
-     - 22.4 to 386.7 ns
-     - 7
-     - -0.907
-     - -0.953
-     - +0.046
-     - 1.11
-   * - adamp_x4, 2 pF
-     - typ
-     - trapezoid
-     - 1.18 ns
-     - 13.9 to 621.9 ns
-     - 9
-     - -0.981
-     - -0.971
-     - -0.010
-     - 0.95
-   * - adamp_x4, 2 pF
-     - typ
-     - sine
-     - 1.18 ns
-     - 13.9 to 1000 ns
-     - 10
-     - -0.959
-     - -0.975
-     - +0.016
-     - 1.11
-   * - adamp_x4, 2 pF
-     - slow
-     - trapezoid
-     - 2.17 ns
-     - 22.4 to 240.5 ns
-     - 6
-     - -0.941
-     - -0.947
-     - +0.005
-     - 0.96
-   * - adamp_x4, 2 pF
-     - slow
-     - sine
-     - 2.17 ns
-     - 22.4 to 386.7 ns
-     - 7
-     - -0.907
-     - -0.953
-     - +0.046
-     - 1.11
-   * - adamp_x4, 2 pF, 30% coupled
-     - typ
-     - trapezoid
-     - 1.18 ns
-     - 13.9 to 621.9 ns
-     - 9
-     - -0.974
-     - -0.971
-     - -0.003
+     - -0.960
+     - -0.977
+     - +0.017
      - 1.10
-   * - adamp_x4, 2 pF, 30% coupled
-     - typ
-     - sine
-     - 1.18 ns
-     - 13.9 to 1000 ns
-     - 10
-     - -0.964
-     - -0.975
-     - +0.011
-     - 1.22
-   * - adamp_x4, 2 pF, 30% coupled
+   * - adamp_x1, 0.5 pF
      - slow
      - trapezoid
-     - 2.17 ns
-     - 22.4 to 240.5 ns
-     - 6
-     - -0.932
-     - -0.947
-     - +0.014
-     - 1.07
-   * - adamp_x4, 2 pF, 30% coupled
-     - slow
-     - sine
-     - 2.17 ns
-     - 22.4 to 386.7 ns
+     - 1.35 ns
+     - 13.9 to 240.5 ns
      - 7
-     - -0.907
-     - -0.953
-     - +0.046
-     - 1.20
-   * - ao21_x1, 26 fF
-     - typ
-     - trapezoid
-     - 0.168 ns
-     - 2.08 to 57.83 ns
-     - 8
-     - -0.974
-     - -0.956
-     - -0.019
-     - 0.36
-   * - ao21_x1, 26 fF
-     - typ
-     - sine
-     - 0.168 ns
-     - 2.08 to 57.83 ns
-     - 8
      - -0.942
-     - -0.969
-     - +0.027
-     - 0.42
-   * - ao21_x1, 26 fF
-     - slow
-     - trapezoid
-     - 0.314 ns
-     - 3.34 to 13.9 ns
-     - 4
-     - -0.908
-     - -0.920
-     - +0.012
-     - 0.38
-   * - ao21_x1, 26 fF
+     - -0.942
+     - +0.001
+     - 0.94
+   * - adamp_x1, 0.5 pF
      - slow
      - sine
-     - 0.314 ns
-     - 3.34 to 22.36 ns
-     - 5
-     - -0.863
-     - -0.927
-     - +0.064
-     - 0.40
+     - 1.35 ns
+     - 13.9 to 240.5 ns
+     - 7
+     - -0.910
+     - -0.957
+     - +0.047
+     - 1.09
+   * - adamp_x4, 2 pF
+     - typ
+     - trapezoid
+     - 0.764 ns
+     - 8.65 to 386.7 ns
+     - 9
+     - -0.977
+     - -0.971
+     - -0.006
+     - 0.95
+   * - adamp_x4, 2 pF
+     - typ
+     - sine
+     - 0.764 ns
+     - 8.65 to 621.9 ns
+     - 10
+     - -0.962
+     - -0.977
+     - +0.014
+     - 1.09
+   * - adamp_x4, 2 pF
+     - slow
+     - trapezoid
+     - 1.37 ns
+     - 13.9 to 240.5 ns
+     - 7
+     - -0.941
+     - -0.942
+     - +0.001
+     - 0.94
+   * - adamp_x4, 2 pF
+     - slow
+     - sine
+     - 1.37 ns
+     - 13.9 to 240.5 ns
+     - 7
+     - -0.911
+     - -0.957
+     - +0.046
+     - 1.09
+   * - adamp_x4, 2 pF, 30% coupled
+     - typ
+     - trapezoid
+     - 0.764 ns
+     - 8.65 to 386.7 ns
+     - 9
+     - -0.961
+     - -0.971
+     - +0.010
+     - 1.15
+   * - adamp_x4, 2 pF, 30% coupled
+     - typ
+     - sine
+     - 0.764 ns
+     - 8.65 to 621.9 ns
+     - 10
+     - -0.957
+     - -0.977
+     - +0.020
+     - 1.27
+   * - adamp_x4, 2 pF, 30% coupled
+     - slow
+     - trapezoid
+     - 1.37 ns
+     - 13.9 to 240.5 ns
+     - 7
+     - -0.924
+     - -0.942
+     - +0.018
+     - 1.12
+   * - adamp_x4, 2 pF, 30% coupled
+     - slow
+     - sine
+     - 1.37 ns
+     - 13.9 to 240.5 ns
+     - 7
+     - -0.901
+     - -0.957
+     - +0.056
+     - 1.24
+   * - ao21_x1, 35 fF
+     - typ
+     - trapezoid
+     - 0.188 ns
+     - 2.08 to 57.8 ns
+     - 8
+     - -0.969
+     - -0.957
+     - -0.012
+     - 0.42
+   * - ao21_x1, 35 fF
+     - typ
+     - sine
+     - 0.188 ns
+     - 2.08 to 57.8 ns
+     - 8
+     - -0.945
+     - -0.970
+     - +0.025
+     - 0.47
+   * - ao21_x1, 35 fF
+     - slow
+     - trapezoid
+     - 0.352 ns
+     - 5.38 to 22.4 ns
+     - 4
+     - -0.883
+     - -0.912
+     - +0.029
+     - 0.43
+   * - ao21_x1, 35 fF
+     - slow
+     - sine
+     - 0.352 ns
+     - 5.38 to 22.4 ns
+     - 4
+     - -0.874
+     - -0.935
+     - +0.061
+     - 0.46
 
 Measured less expected is the figure that the specification rows hold within
-0.05. adamp_x1, adamp_x4 and adamp_x4 with a coupled load meet it at both
-corners and with both waves. At slow their sine sweeps are 0.046 shallower
-than the equations' slope, the closest to the limit. adamp_x1 and adamp_x4 give the same R*C,
-because the x4 cell has four times the T-gate width for four times the load.
+0.05. adamp_x1 and adamp_x4 meet it at both corners and with both waves, and
+their sine sweeps at slow come closest to the limit. adamp_x1 and adamp_x4 give
+nearly the same R*C, because the x4 cell has four times the T-gate width for
+four times the load. With 30% of the load coupled, the sine sweep of adamp_x4
+at slow misses the limit, a listed miss in ``signoff/pending``.
 
 ao21_x1 has a window of a decade only at typ. At slow its leakage, 4.8 nW with
-VA held low, ends the window at 22 ns for the sine and at 14 ns for the
-trapezoid, and its sine slope misses the limit by 0.014. These are listed misses
-in ``signoff/pending``. For ao21_x1 the one R and one C of our equations give
-2.4 to 2.8 times the energy measured. Of the 74 fF that VA charges, 48 fF is
-the cell's own, and much of it sits on nodes that charge through a single
-T-gate rather than the two in series from VA to Y. The window therefore starts
-later than the cell needs. The expected slope moves little with R*C (section
-Fitted windows), so the slope rows still compare like with like, but the
-equations' energy level does not hold for this cell.
+VA held low, ends both windows after four points, and its sine slope misses
+the limit. These are listed misses in ``signoff/pending``. For ao21_x1 the one R
+and one C of our equations give 2.1 to 2.4 times the energy measured. Of the
+82 fF that VA charges at typ, 47 fF is the cell's own, and much of it sits on
+nodes that charge through a single T-gate rather than the two in series from VA
+to Y. The window therefore starts later than the cell needs. The expected slope
+moves little with R*C (section Fitted windows), so the slope rows still compare
+like with like, but the equations' energy level does not hold for this cell.
 
-For the adamp cells the energy of the sine sweeps is 1.11 times the equations',
-and up to 1.22 times with the coupled load. The sine's current peaks in the
-middle of the swing, where the T-gate's resistance is highest, and our R is
-the mean over the swing. The coupled share of the load charges through the
-clamp of the undriven rail as well, which the model leaves out.
+For the adamp cells the sine sweeps take about a tenth more energy than the
+equations give, and more with the coupled load. The sine's current peaks in the
+middle of the swing, where the T-gate's resistance is highest, and our R is the
+mean over the swing. The coupled share of the load charges through
+the clamp of the undriven rail as well, which the model leaves out.
 
 Conventional row
 ----------------
@@ -635,9 +639,8 @@ assured even where nothing else bounds it.
 Results
 ~~~~~~~
 
-Every figure of this section comes from ``make study JOBS=2`` on commit
-18ef427, which wrote ``build/study/conventional.csv`` and
-``build/study/conventional.fit.csv``.
+``make study`` wrote the figures of this section into
+``build/study/conventional.csv`` and ``build/study/conventional.fit.csv``.
 
 .. list-table:: split_x1's own VDD energy beside each drive, from the noise bench
    :header-rows: 1
@@ -650,31 +653,31 @@ Every figure of this section comes from ``make study JOBS=2`` on commit
      - Fixed part a
      - Per drive b
    * - typ, energy per bit at 0.5
-     - 9.37 fJ
-     - 11.83 fJ
-     - 16.95 fJ
-     - 27.15 fJ
-     - 6.79 fJ
-     - 2.54 fJ
+     - 9.42 fJ
+     - 12.96 fJ
+     - 20.25 fJ
+     - 34.81 fJ
+     - 5.74 fJ
+     - 3.63 fJ
    * - typ, idle power
-     - 0.106 nW
-     - 0.120 nW
-     - 0.147 nW
-     - 0.200 nW
+     - 0.051 nW
+     - 0.072 nW
+     - 0.112 nW
+     - 0.193 nW
      -
      -
    * - slow, energy per bit at 0.5
-     - 7.64 fJ
-     - 9.57 fJ
-     - 13.58 fJ
-     - 21.57 fJ
-     - 5.62 fJ
-     - 1.99 fJ
+     - 7.57 fJ
+     - 10.32 fJ
+     - 16.01 fJ
+     - 27.34 fJ
+     - 4.70 fJ
+     - 2.83 fJ
    * - slow, idle power
-     - 0.768 nW
-     - 0.771 nW
-     - 0.776 nW
-     - 0.787 nW
+     - 0.223 nW
+     - 0.227 nW
+     - 0.235 nW
+     - 0.250 nW
      -
      -
 
@@ -691,45 +694,46 @@ Every figure of this section comes from ``make study JOBS=2`` on commit
      - Paper
    * - typ
      - trapezoid
-     - 22.4 to 240.5 ns
-     - 6
-     - -0.359
-     - -0.369
-     - -0.336
+     - 13.9 to 93.0 ns, a miss
+     - 5
+     - -0.405
+     - -0.422
+     - -0.381
      - -0.5
    * - typ
      - sine
-     - 36.0 to 386.7 ns
+     - 13.9 to 149.5 ns
      - 6
-     - -0.340
-     - -0.341
-     - -0.327
+     - -0.411
+     - -0.421
+     - -0.385
      - -0.5
    * - slow
      - trapezoid
-     - 57.8 to 240.5 ns
-     - 4
-     - -0.326
-     - -0.328
-     - -0.329
+     - 22.4 to 240.5 ns
+     - 6
+     - -0.372
+     - -0.381
+     - -0.371
      - -0.5
    * - slow
      - sine
-     - 57.8 to 240.5 ns
-     - 4
-     - -0.350
-     - -0.346
-     - -0.346
+     - 36.0 to 240.5 ns, a miss
+     - 5
+     - -0.374
+     - -0.375
+     - -0.377
      - -0.5
 
-At typ both windows span 10.75 times in T and the measured slope lies within
-0.010 of the expected one. At slow the measured slopes differ from the expected
-ones by 0.003, but leakage ends both windows at 386.7 ns. There adamp_x2's
-leakage of 1.7 nW with VA low and 2.1 nW with VA high and split_x1's idle power
-take 2.1 fJ of a cycle with the trapezoid wave, against 12.8 fJ of adiabatic and
-switching energy. The slow windows span 4.16 times in T and are listed misses.
-The paper's :math:`-1/2` is not reached because split_x1's fixed part is a fifth
-to nearly a half of the row's energy over the typ windows.
+In all four fits the measured slope lies within 0.017 of the expected one. The
+windows of the sine wave at typ and of the trapezoid at slow span 10.75 times in
+T. Those of the trapezoid at typ and of the sine at slow span 6.69 times, less
+than a decade, and are listed misses in ``signoff/pending``. Leakage ends none
+of the four windows. Each starts where adamp_x8 stops being the lowest member
+and ends where adamp_x1 becomes it, so the family brackets the optimum over
+five or six points of the grid, as section Expected slope foresees. The
+paper's :math:`-1/2` is not reached because split_x1's fixed part is an eighth
+to a third of the row's energy over the windows.
 
 .. list-table:: Lowest member at 0.5 pF and the row's energy with the trapezoid wave
    :header-rows: 1
@@ -738,45 +742,47 @@ to nearly a half of the row's energy over the typ windows.
      - typ
      - slow
    * - 13.9 ns
-     - adamp_x8, 43.67 fJ
-     - adamp_x8, 45.79 fJ
+     - adamp_x4, 40.64 fJ
+     - adamp_x8, 43.35 fJ
    * - 22.4 ns
-     - adamp_x4, 36.34 fJ
-     - adamp_x8, 36.85 fJ
+     - adamp_x4, 32.97 fJ
+     - adamp_x4, 34.46 fJ
    * - 36.0 ns
-     - adamp_x4, 29.03 fJ
-     - adamp_x8, 31.29 fJ
+     - adamp_x2, 28.11 fJ
+     - adamp_x4, 27.66 fJ
    * - 57.8 ns
-     - adamp_x4, 24.48 fJ
-     - adamp_x4, 24.99 fJ
+     - adamp_x2, 22.40 fJ
+     - adamp_x4, 23.50 fJ
    * - 93.0 ns
-     - adamp_x2, 20.92 fJ
-     - adamp_x4, 20.97 fJ
+     - adamp_x2, 18.85 fJ
+     - adamp_x2, 19.16 fJ
    * - 149.5 ns
-     - adamp_x2, 17.52 fJ
-     - adamp_x2, 18.43 fJ
+     - adamp_x1, 16.58 fJ
+     - adamp_x2, 16.12 fJ
    * - 240.5 ns
-     - adamp_x2, 15.42 fJ
-     - adamp_x2, 15.58 fJ
+     - adamp_x1, 13.91 fJ
+     - adamp_x2, 14.41 fJ
    * - 386.7 ns
-     - adamp_x1, 13.76 fJ
-     - adamp_x2, 14.13 fJ
+     - adamp_x1, 12.25 fJ
+     - adamp_x1, 12.32 fJ
    * - 621.9 ns
-     - adamp_x1, 12.20 fJ
-     - adamp_x1, 13.14 fJ
+     - adamp_x1, 11.26 fJ
+     - adamp_x1, 11.24 fJ
 
-With the sine wave most crossings lie one ramp of the grid later. adamp_x4 is
-lowest from 36.0 ns to 93.0 ns at typ and from 57.8 ns to 149.5 ns at slow, and
-adamp_x2 from 149.5 ns to 386.7 ns at typ and from 240.5 ns to 621.9 ns at slow.
-At the shortest ramps, 0.5 ns at typ and up to 1.3 ns at slow, adamp_x1 is
-lowest with either wave. There the rails cannot follow VA, and the smallest
-cell with the cheapest input costs least.
+With the sine wave each crossing lies at the same ramp or one ramp of the grid
+later. adamp_x4 is lowest from 13.9 ns to 36.0 ns at typ and from 36.0 ns to
+57.8 ns at slow, and adamp_x2 from 57.8 ns to 149.5 ns at typ and from 93.0 ns
+to 240.5 ns at slow. Below the windows adamp_x8 is lowest from 1.3 ns, up to 8.6 ns at typ and
+up to 13.9 ns with the trapezoid and 22.4 ns with the sine at slow. At the
+shortest ramp, 0.5 ns, adamp_x1 is lowest with either wave at both corners.
+There the rails cannot follow VA, and the smallest cell with the cheapest input
+costs least.
 
-At 2 pF adamp_x8 is the lowest member from 8.6 ns to 149.5 ns, and adamp_x4 at
-621.9 ns apart from the sine wave at slow, where adamp_x8 stays lowest. The
-optimum size therefore lies at adamp_x8 or above over most of the rated range,
-as the otadi architecture states in its section Energy study. Below 10 R*C, at
-0.5 ns and 2.1 ns, adamp_x1 is lowest.
+At 2 pF adamp_x8 is the lowest member from 8.6 ns to 149.5 ns with the sine
+wave and at slow, and to 36.0 ns with the trapezoid at typ. The optimum size
+therefore lies at adamp_x8 or above over most of the rated range, as the otadi
+architecture states in its section Energy study. Below 10 R*C, at 0.5 ns and
+2.1 ns, adamp_x1 is lowest.
 
 .. list-table:: Envelope at 2 pF, reported and not fitted
    :header-rows: 1
@@ -787,25 +793,25 @@ as the otadi architecture states in its section Energy study. Below 10 R*C, at
      - slow, trapezoid
      - slow, sine
    * - 8.6 ns
-     - adamp_x8, 407.0 fJ
-     - adamp_x8, 527.6 fJ
-     - adamp_x8, 523.6 fJ
-     - adamp_x8, 650.0 fJ
+     - adamp_x8, 289.6 fJ
+     - adamp_x8, 377.7 fJ
+     - adamp_x8, 367.1 fJ
+     - adamp_x8, 469.9 fJ
    * - 36.0 ns
-     - adamp_x8, 123.4 fJ
-     - adamp_x8, 160.5 fJ
-     - adamp_x8, 161.0 fJ
-     - adamp_x8, 213.0 fJ
+     - adamp_x8, 98.0 fJ
+     - adamp_x8, 122.1 fJ
+     - adamp_x8, 117.3 fJ
+     - adamp_x8, 152.2 fJ
    * - 149.5 ns
-     - adamp_x8, 50.5 fJ
-     - adamp_x8, 59.8 fJ
-     - adamp_x8, 57.3 fJ
-     - adamp_x8, 71.9 fJ
+     - adamp_x4, 49.5 fJ
+     - adamp_x8, 56.2 fJ
+     - adamp_x8, 51.0 fJ
+     - adamp_x8, 60.3 fJ
    * - 621.9 ns
-     - adamp_x4, 28.1 fJ
-     - adamp_x4, 32.8 fJ
-     - adamp_x4, 33.3 fJ
-     - adamp_x8, 40.6 fJ
+     - adamp_x2, 26.9 fJ
+     - adamp_x4, 30.6 fJ
+     - adamp_x4, 30.1 fJ
+     - adamp_x4, 35.1 fJ
 
 Two-stage row
 -------------
@@ -909,12 +915,9 @@ currents.
 Results
 ~~~~~~~
 
-The tables of this part come from ``make study JOBS=2`` on commit 18ef427, which
-ran ``python -m otadi.study.noise --out build/study --jobs 2`` on the netlists
-of ``signoff extract`` and wrote ``build/study/noise.txt`` and
-``build/study/noise.csv``. The figures of adamp_x1 and adamp_x4 equal those of
-the CI run named in section Ideal row, which measured split_x1 and the driver on
-one VDD source, apart from one band of adamp_x4 at slow in the fourth digit.
+The tables of this part come from the run of ``python -m otadi.study.noise
+--out build/study --jobs 3`` within ``make study``, which wrote
+``build/study/noise.txt`` and ``build/study/noise.csv``.
 
 .. list-table:: Peak VDD current and dI/dt on the 10 ps grid
    :header-rows: 1
@@ -929,75 +932,76 @@ one VDD source, apart from one band of adamp_x4 at slow in the fourth digit.
      - dI/dt ratio
    * - adamp_x1
      - typ
-     - 80.24 uA
+     - 44.35 uA
      - 466.9 uA
-     - 0.1719
-     - 3.443e6 A/s
+     - 0.0950
+     - 2.42e6 A/s
      - 1.644e7 A/s
-     - 0.2094
+     - 0.1472
    * - adamp_x1
      - slow
-     - 46.44 uA
+     - 25.37 uA
      - 267.3 uA
-     - 0.1738
-     - 1.245e6 A/s
+     - 0.0949
+     - 9.446e5 A/s
      - 6.133e6 A/s
-     - 0.2030
+     - 0.1540
    * - adamp_x2
      - typ
-     - 80.31 uA
+     - 44.06 uA
      - 928.5 uA
-     - 0.0865
-     - 3.405e6 A/s
+     - 0.0475
+     - 2.375e6 A/s
      - 2.413e7 A/s
-     - 0.1411
+     - 0.0984
    * - adamp_x2
      - slow
-     - 46.37 uA
+     - 25.24 uA
      - 531.5 uA
-     - 0.0872
-     - 1.229e6 A/s
+     - 0.0475
+     - 9.305e5 A/s
      - 9.032e6 A/s
-     - 0.1361
+     - 0.1030
    * - adamp_x4
      - typ
-     - 80.19 uA
+     - 43.91 uA
      - 1862.4 uA
-     - 0.0431
-     - 3.391e6 A/s
+     - 0.0236
+     - 2.353e6 A/s
      - 5.748e7 A/s
-     - 0.0590
+     - 0.0409
    * - adamp_x4
      - slow
-     - 46.23 uA
+     - 25.19 uA
      - 1066.3 uA
-     - 0.0434
-     - 1.221e6 A/s
+     - 0.0236
+     - 9.253e5 A/s
      - 2.205e7 A/s
-     - 0.0554
+     - 0.0420
    * - adamp_x8
      - typ
-     - 80.08 uA
+     - 43.82 uA
      - 3709.8 uA
-     - 0.0216
-     - 3.38e6 A/s
+     - 0.0118
+     - 2.334e6 A/s
      - 9.221e7 A/s
-     - 0.0367
+     - 0.0253
    * - adamp_x8
      - slow
-     - 46.11 uA
+     - 25.22 uA
      - 2124.8 uA
-     - 0.0217
-     - 1.211e6 A/s
+     - 0.0119
+     - 9.193e5 A/s
      - 3.698e7 A/s
-     - 0.0327
+     - 0.0249
 
-The specification limit for each ratio is 0.1. adamp_x4 and adamp_x8 meet it
-at both corners for both ratios, and adamp_x2 meets it for the peak. adamp_x2
-misses it for dI/dt, with 0.141 at typ and 0.136 at slow, and adamp_x1 misses
-it for both ratios at both corners. The otadi side draws the same peak within
-0.7% with every driver, so split_x1 sets it, while the buffer's peak doubles
-with each step of drive.
+The specification limit for each ratio is 0.1. Every driver meets it for the
+peak at both corners, adamp_x1 the closest. adamp_x4 and adamp_x8 meet it for
+dI/dt at both corners, and adamp_x2 at typ. adamp_x2 misses it for dI/dt at
+slow, and adamp_x1 at both corners. The two are listed in ``signoff/pending``
+as ``otadi:spec:noise_adamp_x1_didt`` and ``otadi:spec:noise_adamp_x2_didt``.
+The otadi side draws the same peak within 1.3% with every driver, so split_x1
+sets it, while the buffer's peak doubles with each step of drive.
 
 .. list-table:: Energy per bit in fJ
    :header-rows: 1
@@ -1010,85 +1014,77 @@ with each step of drive.
      - otadi VDD at 1
      - VA at 1
      - Buffer at 1
-     - split_x1 alone at 0.5
    * - adamp_x1
      - typ
-     - 9.37
-     - 16.60
+     - 9.42
+     - 10.67
      - 184.93
-     - 18.72
-     - 16.60
+     - 18.84
+     - 10.67
      - 369.82
-     - 9.37
    * - adamp_x1
      - slow
-     - 7.76
-     - 24.64
+     - 7.71
+     - 15.56
      - 149.81
-     - 15.25
-     - 24.64
+     - 15.24
+     - 15.56
      - 299.44
-     - 7.64
    * - adamp_x2
      - typ
-     - 11.83
-     - 33.36
+     - 12.96
+     - 21.50
      - 368.82
-     - 23.64
-     - 33.36
+     - 25.90
+     - 21.50
      - 737.58
-     - 11.83
    * - adamp_x2
      - slow
-     - 9.80
-     - 49.36
+     - 10.61
+     - 31.20
      - 298.74
-     - 19.22
-     - 49.36
+     - 20.89
+     - 31.20
      - 597.14
-     - 9.57
    * - adamp_x4
      - typ
-     - 16.95
-     - 67.37
+     - 20.25
+     - 43.68
      - 737.17
-     - 33.87
-     - 67.37
+     - 40.48
+     - 43.68
      - 1474.21
-     - 16.95
    * - adamp_x4
      - slow
-     - 14.04
-     - 99.21
+     - 16.59
+     - 62.95
      - 597.11
-     - 27.46
-     - 99.21
+     - 32.55
+     - 62.95
      - 1193.55
-     - 13.58
    * - adamp_x8
      - typ
-     - 27.15
-     - 137.54
+     - 34.81
+     - 90.31
      - 1473.28
-     - 54.27
-     - 137.54
+     - 69.59
+     - 90.31
      - 2946.30
-     - 27.15
    * - adamp_x8
      - slow
-     - 22.51
-     - 200.66
+     - 28.51
+     - 128.37
      - 1193.34
-     - 43.92
-     - 200.66
+     - 55.79
+     - 128.37
      - 2385.32
-     - 21.57
 
 split_x1 switches only when the bit changes, so the otadi side's VDD energy
 doubles from activity 0.5 to 1. The driver charges one rail in every cycle,
 so its VA energy does not depend on the activity. The otadi side's VDD energy
-less split_x1's is the driver's own VDD current over the cycle, up to 0.94 fJ
-a bit for adamp_x8 at slow.
+less split_x1's, whose own figures are in section Conventional row, is the
+driver's own VDD current over the cycle, up to 1.17 fJ a bit for adamp_x8 at
+slow.
 
 .. list-table:: Largest harmonic of the VDD current in each band, in uA
    :header-rows: 1
@@ -1102,9 +1098,9 @@ a bit for adamp_x8 at slow.
    * - adamp_x1
      - typ
      - otadi
-     - 0.08079
-     - 0.07498
-     - 0.05711
+     - 0.08504
+     - 0.07472
+     - 0.02816
    * - adamp_x1
      - typ
      - buffer
@@ -1114,9 +1110,9 @@ a bit for adamp_x8 at slow.
    * - adamp_x1
      - slow
      - otadi
-     - 0.07173
-     - 0.06646
-     - 0.03714
+     - 0.07531
+     - 0.06486
+     - 0.01151
    * - adamp_x1
      - slow
      - buffer
@@ -1126,9 +1122,9 @@ a bit for adamp_x8 at slow.
    * - adamp_x2
      - typ
      - otadi
-     - 0.1067
-     - 0.0946
-     - 0.06009
+     - 0.1234
+     - 0.1015
+     - 0.02216
    * - adamp_x2
      - typ
      - buffer
@@ -1138,9 +1134,9 @@ a bit for adamp_x8 at slow.
    * - adamp_x2
      - slow
      - otadi
-     - 0.09474
-     - 0.08327
-     - 0.03342
+     - 0.1088
+     - 0.0855
+     - 0.01208
    * - adamp_x2
      - slow
      - buffer
@@ -1150,9 +1146,9 @@ a bit for adamp_x8 at slow.
    * - adamp_x4
      - typ
      - otadi
-     - 0.1612
-     - 0.1348
-     - 0.05547
+     - 0.202
+     - 0.1522
+     - 0.02213
    * - adamp_x4
      - typ
      - buffer
@@ -1162,9 +1158,9 @@ a bit for adamp_x8 at slow.
    * - adamp_x4
      - slow
      - otadi
-     - 0.1431
-     - 0.1171
-     - 0.02655
+     - 0.1768
+     - 0.1187
+     - 0.01134
    * - adamp_x4
      - slow
      - buffer
@@ -1174,9 +1170,9 @@ a bit for adamp_x8 at slow.
    * - adamp_x8
      - typ
      - otadi
-     - 0.2703
-     - 0.2116
-     - 0.04509
+     - 0.3556
+     - 0.2282
+     - 0.02067
    * - adamp_x8
      - typ
      - buffer
@@ -1186,9 +1182,9 @@ a bit for adamp_x8 at slow.
    * - adamp_x8
      - slow
      - otadi
-     - 0.2396
-     - 0.1784
-     - 0.0263
+     - 0.306
+     - 0.1439
+     - 0.01165
    * - adamp_x8
      - slow
      - buffer
@@ -1196,18 +1192,21 @@ a bit for adamp_x8 at slow.
      - 9.002
      - 0.7976
 
-The known ramp read within 0.001% in every run. The 32 runs took 4,468 to
-5,258 accepted time points each and 5.2 to 17.6 s wall each, those of
-adamp_x8 the longest. Two at a time on a machine with other work running, they
-took 303.1 CPU-s in ngspice and 177.1 s wall.
+The known ramp read at most 1.1e-10 % off in every run. The 32 runs took 4,419
+to 5,213 accepted time points each and 4.8 to 17.3 s wall each, those of
+adamp_x8 the longest. Three at a time on a machine with other work running,
+they took 311.9 CPU-s in ngspice and 120.5 s wall.
 
 Direct check
 ~~~~~~~~~~~~
 
 ``python -m otadi.study.noise --direct --out build/direct --extracted
 build/extracted --jobs 2`` was run once on the bench code of commit 732ffc0,
-pinned to two cores with ``taskset -c 4,5``. It runs bits 0 to 7 of the
-pattern for adamp_x4 at typ in one transient after a lead-in cycle of bit 63, with a largest step of 10 ps
+pinned to two cores with ``taskset -c 4,5``. That run was made on the first
+drawing of the cells, with the 0.40 um fingers of split_x1 and the 0.50 um and
+1.00 um fingers of adamp_x4, and has not been repeated on the cells of commit
+d556775. It runs bits 0 to 7 of the pattern for adamp_x4 at typ in one
+transient after a lead-in cycle of bit 63, with a largest step of 10 ps
 throughout. These eight bits hold all four pairs. The runner compares the
 direct run with the same eight bits built from the four pair runs and exits
 non-zero if a difference exceeds 2%. The direct run took 189,741 accepted time
@@ -1248,7 +1247,10 @@ Hand comparisons
 ----------------
 
 Each kind of figure of the study that signoff does not simulate again is
-compared once with a hand calculation or a second simulation.
+compared once with a hand calculation or a second simulation. The figures of
+the energy integral and the energy per bit were printed by ``pytest -s`` of
+their tests at commit 856040c, whose code and Liberty are those of commit
+d556775, on the netlists and tables of ``make study`` at commit d556775.
 
 .. list-table::
    :header-rows: 1
@@ -1259,7 +1261,7 @@ compared once with a hand calculation or a second simulation.
      - Test
    * - Energy integral
      - split_x1 switching 0.2 pF on each rail through one cycle of A takes
-       0.5877 pJ from VDD against 2 C V^2 = 0.576 pJ, held between 1.0 and
+       0.5829 pJ from VDD against 2 C V^2 = 0.576 pJ, held between 1.0 and
        1.1 times
      - ``tests/test_sweep.py``
    * - Slope fit
@@ -1280,14 +1282,15 @@ compared once with a hand calculation or a second simulation.
        within 2%
      - every run of ``python -m otadi.study.noise``
    * - Energy per bit
-     - adamp_x4 at typ and activity 1 gives 101.2 fJ a bit in the noise
-       bench, against 102.4 fJ from the sweep's VA energy at a 100 ns
-       trapezoid ramp (67.35 fJ) plus split_x1's VDD energy for one toggle
+     - adamp_x4 at typ and activity 1 gives 84.16 fJ a bit in the noise
+       bench, against 83.97 fJ from the sweep's VA energy at a 100 ns
+       trapezoid ramp (43.57 fJ) plus split_x1's VDD energy for one toggle
        into the Liberty's input capacitance of adamp_x4 and the wire
-       (35.07 fJ), held within 10%
+       (40.40 fJ), held within 10%
      - ``tests/test_study_hand.py``
    * - Pattern from bit pairs
-     - The direct 8-bit run of section Direct check
+     - The direct 8-bit run of section Direct check, on the first drawing of
+       the cells
      - ``python -m otadi.study.noise --direct``, not in CI
 
 Specification rows
@@ -1332,25 +1335,22 @@ reported beside each row and not held. The noise limit
 is the one that the split_quiet bench holds for a single edge, a tenth of the
 comparison buffer's peak.
 
+In ``signoff run signoff/otadi.toml`` at commit d556775 the rerun points of the
+drive family agreed with the tables to the four decimals that the recheck rows
+print, and those of ao21_x1 within 0.0024%. The study's rows that failed are
+the listed misses of sections Ideal row and Supply noise, the sine slope of
+adamp_x4 with the coupled load at slow, the windows and the sine slope of
+ao21_x1 at slow, and the dI/dt rows of adamp_x1 and adamp_x2.
+
 Time
 ----
 
-The ``make study`` stage of the CI run named in section Ideal row took 86 s on
-six cores, and together with ``make strip`` 120 s, within the architecture's 4
-minutes on 8 cores for the strip and study benches. In a clean clone of commit
-7622260 pinned to 2 cores the study of the central cells took 214 s and the two
-stages 247 s, against 10 minutes (``doc/characterisation.rst``, section In CI).
-Its sweeps made 344 transient runs in 64 ngspice processes with 322,783
-accepted time points, and 208 operating points. The noise bench made 16 runs.
-
-With the drive family, ``make study JOBS=2`` on commit 18ef427 took 521 s wall
-and 990 CPU-s on a machine with other work running. Its sweeps made 692
-transient runs in 142 ngspice processes with 693,724 accepted time points, and
-520 operating points, and the noise bench made 32 runs. On the same machine
-with other work running, the commands of ``make study`` for the central cells
-at commit 50735ee, each with ``--jobs 2``, took 251 s wall and 446 CPU-s. The
-family thus takes 2.2 times the CPU time of the central cells' study, which
-scales the 214 s of the pinned run to about 475 s, and about 510 s with ``make
-strip``, within the 10 minutes on 2 cores. The sine sweeps of adamp_x4 and
-adamp_x8 at 0.5 pF and typ ran again with every step halved (section
-Sweep bench).
+``make strip`` followed by ``make study JOBS=3`` at commit d556775 took 6 min
+52 s wall together, on a machine of 6 cores shared with other work. Within it
+``python -m otadi.study.energy`` took 242 s with 3 workers. Its sweeps made 704
+transient runs in 149 ngspice processes with 750,585 accepted time points, and
+520 operating points. The noise bench's runs are given in section Supply noise.
+The sine sweeps of adamp_x4 at 2 pF and of adamp_x2, adamp_x4 and adamp_x8 at
+0.5 pF, all at typ, ran again with every step halved (section Sweep bench). No
+run of the two stages pinned to 2 cores was made on these cells, so this run
+does not show the architecture's budget for them.
