@@ -252,10 +252,15 @@ The figures below come from a run of ``make block JOBS=2`` at commit 2758300,
 after ``make char JOBS=2`` and ``make strip`` at the same commit, and from
 ``signoff run signoff/otadi.toml --only routed -j 2`` on its output. OpenROAD
 was run with ``OR_SEED = 1``, and a second run of the same commit gave the same
-figures. The column before this change comes from the same ``otadi block``
+figures. The column before that change comes from the same ``otadi block``
 command on a worktree of commit 50735ee, whose netlist has six adamp_x4 and two
 adamp_x1 on the lines, with the build and the strip figures of commit 2758300,
-which are the same for the cells it uses. signoff was not run on it.
+which are the same for the cells it uses. signoff was not run on it. The column
+of commit d556775, with the family redrawn on the finger study's T-gates, holds
+the figures that the log of ``make block JOBS=2`` at that commit prints, after
+``make strip`` at the same commit, and the routed check of ``signoff run
+signoff/otadi.toml`` at the same commit. The figures that log does not print
+are marked so.
 
 .. list-table::
    :header-rows: 1
@@ -263,77 +268,94 @@ which are the same for the cells it uses. signoff was not run on it.
    * - Figure
      - Commit 50735ee
      - Commit 2758300
+     - Commit d556775
      - Limit
    * - Core area
      - the same
      - 3429.2 um2 in 14 rows
+     - the same
      -
    * - Utilisation of the VA band, vataps included
      - 73.3%
      - 80.7%
+     - the same
      - at least 60%
    * - Utilisation of the VP band
      - the same
      - 80.0%
+     - the same
      -
    * - Utilisation of the other rows
      - the same
      - 45.1%
+     - 41.8%
      -
    * - Placed cells, three clock buffers included, and fill cells
      - 61 and 399
      - 61 and 391
+     - not printed
      -
    * - Wirelength
      - 1823 um
      - 2078 um
+     - 2102 um
      -
    * - Violations left by the detailed router
      - the same
      - 0
+     - the same
      - 0
    * - KLayout DRC of the block's GDS (signoff, routed)
      - not run
      - 0
+     - the same
      - 0
    * - LVS of the block (signoff, routed)
      - not run
      - 680 devices match
+     - the same
      - all
    * - Largest strip piece, in row 0
      - 0.395 mA, x = 24.24 um to 33.60 um
      - 0.444 mA, x = 33.60 um to 37.92 um
+     - 0.4489 mA, x = 33.60 um to 37.92 um
      - 1 mA
    * - Worst Via3 on six cuts, with the current on the vatap's left and right
      - 0.133 mA per cut, tap_va1, 0.395 mA and 0.395 mA
      - 0.133 mA per cut, tap_va0, 0.346 mA and 0.444 mA
+     - 0.1346 mA per cut, tap_va0, 0.3499 mA and 0.4489 mA
      - 0.4 mA
    * - Worst strap segment, VA from its pin to the first vatap
      - 1.284 mA
      - 1.480 mA
+     - 1.4975 mA
      - 4.68 mA on 2.34 um
    * - Output ports at a stated load within their driver's rating
      - not checked
      - 16
+     - the same
      - all sixteen
    * - Wall time of the block stage
      - 3 min 26 s
      - 4 min 37 s and 5 min 56 s
+     - not printed, 136 s in the six steps of the flow
      - 6 min on 2 cores
    * - Wall time of routing
      - 152 s
      - 221 s and 279 s
+     - 88 s
      -
 
-The largest piece feeds an adamp_x8 and an adamp_x1 at 0.3943 mA and
-0.0495 mA from ``make strip``, and the VA strap's first segment carries two
-of each drive, with 0.1975 mA for adamp_x4 and 0.0989 mA for adamp_x2, so both
-figures agree with a sum by hand. The picture ``build/block/bus8.png`` is
-drawn from the GDS by KLayout and is not committed.
+At commit d556775 the largest piece feeds an adamp_x8 and an adamp_x1 at
+0.3988 mA and 0.0501 mA from ``make strip``, the vatap's left piece an
+adamp_x4, an adamp_x2 and an adamp_x1 at 0.1998 mA, 0.1000 mA and 0.0501 mA,
+and the VA strap's first segment two of each drive. All three figures agree
+with a sum by hand. The picture ``build/block/bus8.png`` is drawn from the GDS
+by KLayout and is not committed.
 
-The three runs shared the machine with other runs, with a load average of 8.5
+The four runs shared the machine with other runs, with a load average of 8.5
 on 6 cores during the second run of commit 2758300, so their wall times differ
-by more than the change. The limit on wall time is the architecture's budget
+by more than the changes. The limit on wall time is the architecture's budget
 for the stage.
 
 The gate-level simulation (``tests/test_bus8_sim.py``) runs bus8.v with the
