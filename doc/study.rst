@@ -350,10 +350,10 @@ of the data.
 Ideal row
 ---------
 
-Every figure of this section and of sections Conventional row and Supply noise
-comes from ``make study JOBS=3`` at commit d556775, after ``make strip``, on
-the cells as redrawn with the finger heights of Cells and row template, section
-Finger heights. The sweeps run from 0.5 ns to 1 us with 17 points, log spaced.
+Every figure of this section and of sections Conventional row and Supply noise,
+apart from the latter's Direct check, comes from ``make study JOBS=3`` at commit
+d556775, after ``make strip``, on the cells as redrawn with the finger heights
+of Cells and row template, section Finger heights. The sweeps run from 0.5 ns to 1 us with 17 points, log spaced.
 
 .. list-table:: Ideal row, energy over VA, VDD and the inputs against the full ramp T
    :header-rows: 1
