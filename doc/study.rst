@@ -134,10 +134,11 @@ state, summed over VA, VDD and the inputs.
 
 No check holds the shape of the sine wave. The step check compares runs of the
 same wave with each other, the slope cannot tell the two waves apart (section
-Fitted windows), and no test reads the points that the sweep draws. A trial
-with the raised cosine drawn in 256 segments a ramp gave energies about 14 times
-lower than the 64 segments that the code draws, and nothing in the study would
-have stopped it. Only the ratio of the measured energy to the equations' in the
+Fitted windows), and no test reads the points that the sweep draws. The
+raised cosine is drawn in 64 segments a ramp. A trial with 256 segments, made
+while the family's sweeps were written and not kept in the repository, gave
+energies far below the 64-segment runs, and nothing in the study would have
+stopped it. Only the ratio of the measured energy to the equations' in the
 sweep's fit table shows the level of the wave, and no limit holds it.
 
 Equations
