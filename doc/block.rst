@@ -84,12 +84,11 @@ comments of ``bus8.v`` and with ``set_load`` on the output ports in
 
 The cells' benches put 30% of such a load between the two rails of a pair.
 SDC has no way to state that coupling, so the ports carry the whole load to
-ground. The select gates of bits 0 and 1 drive adamp_x8's inputs, 32 fF per
-rail at typ in its Liberty, which was characterised before the family's T-gates
-were redrawn. The bounce and strip benches of ao21_x1 are set for one adamp_x4
-input, 35 fF per rail with wire and coupling. ao21_x1's committed Liberty,
-characterised at the earlier rating of 26 fF, allows 52 fF. No bench runs
-ao21_x1 at the adamp_x8 load.
+ground. The select gates of bits 0 and 1 drive adamp_x8's inputs, 42.8 fF on A
+and 42.4 fF on A_N at typ in the Liberty of commit d556775. The bounce and
+strip benches of ao21_x1 are set for one adamp_x4 input, 35 fF per rail with
+wire and coupling, and its Liberty allows 70 fF. No bench runs ao21_x1 at the
+adamp_x8 load, and ``signoff/pending`` holds that as block:ao21_x1_load.
 
 The power-clock generator of the block is described in
 ``flow/bus8/sources.toml``: linear ramps of 12 ns transition (20 ns full), a
