@@ -161,31 +161,158 @@ cross any x fit the six tracks. The cell is 51 sites, 24.48 um wide.
 split_x1 layout
 ---------------
 
-split_x1 is nine sites, 4.32 um wide. Its three inverters are c4m-flexcell's
-own inverter cells at their minimum width, each drawn on a StdCellCanvas set
-to the row height, the site and the NWell edge of the template, with the
-channel length of its stage. From left to right they are the Y_N inverter,
-mirrored so that its input faces the input of the inverter that makes the
-inner node AN, then that inverter, then the Y inverter, whose input faces AN.
-flexcell draws the transistors, the gate poly with the input contact, the
-source contacts and the Metal1 pin columns. The shared code draws the
-template's rails, ties, NWell and pSD, a Metal1 strap from each source contact
-to its rail, the drain contacts inside the 0.40 um fingers, and the Metal1
-bridges for A and AN. No metal above Metal1 is drawn, so the band's VA strip
-passes over the cell. Each inverter takes three sites, as sg13g2_inv_1 does.
-The two inverters that make Y take six sites where sg13g2_buf_1 takes four,
-because each flexcell inverter is a cell of its own with its own supply column
-and edge margins.
+split_x1 is seven sites, 3.36 um wide. ``otadi/layout/static.py`` draws its
+three inverters in two diffusion strings. The inverters that make Y_N and the
+inner node AN both take A, so they share one supply column. The first string
+holds, from left to right, the Y_N drain, the gate of the Y_N inverter, the
+shared supply column, the gate of the AN inverter and the AN drain. The second
+string holds the supply column of the Y inverter, its gate and the Y drain.
+The plan lists the inverters from left to right, each with its output on the
+left or on the right, and two neighbours share a supply column where their
+sources face.
 
-The sizes come from ``make quiet``, which drives the schematic from a kit
-sg13g2_buf_1 and loads it with adamp_x4's inputs and 20 um of Metal2 per rail.
-It takes the candidate with the lowest peak VDD current and dI/dt against
-sg13g2_buf_8 at 2 pF that settles within 8 ns at slow. Every stage is 0.40 um
-wide, 0.30 um long in the Y_N inverter and 0.20 um in the other two. Settling
-never binds, at 1.2 ns at slow. In the same run, fingers of 0.15 um took 0.39
-times the peak current and 0.49 times the dI/dt at slow, but c4m-flexcell draws
-no finger narrower than 0.40 um and the project's generator none narrower than
-0.30 um, so the cell keeps 0.40 um and the quieter sizing is listed as open.
+PDKMaster's MOSFET layout draws each gate and channel. The generator draws the
+source and drain pads with their contacts, a Metal1 strap from each supply
+contact to its rail, and a Metal1 column that joins the nFET and pFET drains of
+each inverter. The two gates on A are joined by a poly bar under one contact
+over their shared supply column, where A's pin is a Metal1 column between the
+supply straps. AN's drain column reaches the contact of the Y inverter's gate
+over that inverter's supply column on Metal1. The pins of Y and Y_N are the
+drain columns. No metal above Metal1 is drawn, so the band's VA strip passes
+over the cell. The shared row code draws the rails, ties, NWell, pSD and
+boundary as for every cell.
+
+Each finger is drawn as wide as its device, down to the kit's minimum of
+0.15 um, which the generator reads from the kit's PCell parameters
+(nmos_minW and pmos_minW under PDK_ROOT). A contact needs 0.30 um of Activ
+around it, so the Activ of a narrower finger is widened at each source and
+drain pad. The contact then keeps 0.14 um from the gate, so that the widened
+Activ clears the gate by 0.07 um (rule Gat.d), as the kit's transistor PCell
+draws it. The nFET channels start 0.31 um above the substrate tie's pSD and the
+pFET channels end 0.31 um inside the pFET pSD (rules pSD.j and pSD.i). The rows
+hold nFET fingers up to 0.74 um and pFET fingers up to 1.20 um.
+
+.. list-table:: Plans that the generator refuses
+   :header-rows: 1
+
+   * - Plan
+     - Refused with
+   * - A finger narrower than the kit's minimum width or shorter than its
+       minimum length of 0.13 um
+     - the device, its size and the kit's minimum
+   * - A finger wider than its row holds
+     - the device, its width and the row's
+   * - Fingers that need more sites than the plan gives
+     - the sites needed and given
+   * - Gates of one net over two supply columns, two nets over one, or a drain
+       column that cannot reach its gate contact past another column
+     - the net
+
+A refused plan stops ``otadi build`` with one line, and no file is written.
+
+c4m-flexcell's inverter draws no finger narrower than 0.40 um in the row, and
+it makes each inverter a cell with a supply column of its own, so no step of
+split_x1 is left to c4m-flexcell. ``build/fallback.csv`` lists each step that
+it would have drawn with the reason.
+
+The sizes come from ``make quiet`` (``python -m otadi.study.quiet``), which
+drives the schematic of each candidate from a kit sg13g2_buf_1 and loads it with
+the inputs of adamp_x8 through 20 um of Metal2 per rail. adamp_x8 is the
+largest input load that split_x1 is rated for. Its circuit description is read
+at run time, and it carries its rated 4 pF on each output with VA low. The
+peak VDD current and the peak dI/dt on a 10 ps grid are taken against
+sg13g2_buf_8 at 2 pF from the same edge, and the larger of the two ratios is
+the candidate's score. The nFET and pFET of a stage share one width and one
+length.
+
+.. list-table:: Candidates of the sweep at slow
+   :header-rows: 1
+
+   * - Width of every stage
+     - Lengths of each stage
+     - Candidates
+   * - 0.15 um, the kit's minimum, read from the kit
+     - 0.13, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.6, 0.8 and 1.0 um
+     - 1331
+   * - 0.2, 0.3 and 0.4 um
+     - 0.13, 0.2, 0.3, 0.5, 0.7, 1.0 and 1.4 um
+     - 1029
+
+A candidate must settle within 8 ns at slow, the VA-low window, both with the
+rated load and with every gate of adamp_x8 1.3 times as wide, which is the
+margin for taller T-gate fingers in the drive family. The wider load runs only
+on the candidates that settle with the rated load, best score first, down to
+5% over the best one that settles with it too. Scores within 5% of the best
+count as equal, and of those the fewest sites, then the smallest gate area,
+are chosen. Stacked devices were not swept, because the generator draws one
+finger a device.
+
+The run at commit 9d6144a, ``python -m otadi.study.quiet --out
+/tmp/h-split-quiet/final --jobs 1``, took 3325 s. 1205 of the 2360 candidates
+miss 8 ns with the rated load, and the wider load ran on 18 of the others, of
+which 4 miss it there. The best score with the rated load, 0.0144 at lengths
+of 0.35, 0.20 and 0.40 um, settles in 8.14 ns with the wider load. The best
+score that settles with both is 0.0145, at lengths of 0.30, 0.20 and 0.25 um,
+so settling costs 0.7% of the score. The 14 candidates within 5% of it are all
+0.15 um wide and seven sites. The best score that settles with the rated load
+is 0.0180 at a width of 0.2 um, 0.0264 at 0.3 um and 0.0341 at 0.4 um.
+
+split_x1 is therefore 0.15 um wide in every stage, 0.25 um long in the Y_N
+inverter and in the inverter that makes AN, and 0.20 um long in the Y
+inverter. Its score is 0.0152, 4.7% over 0.0145, with the smallest gate area
+of the fourteen.
+
+.. list-table:: The design and the previous 0.40 um sizing with adamp_x8, from the same run
+   :header-rows: 1
+
+   * - Sizing
+     - Corner
+     - Settling, rated load
+     - Settling, 1.3 times the gates
+     - Peak VDD current
+     - Peak dI/dt
+     - Peak ratio
+     - dI/dt ratio
+   * - 0.15 um, 0.25, 0.25 and 0.20 um long
+     - typ
+     - 2.43 ns
+     - 3.07 ns
+     - 31.0 uA
+     - 7.74e5 A/s
+     - 0.0167
+     - 0.0161
+   * - 0.15 um, 0.25, 0.25 and 0.20 um long
+     - slow
+     - 4.04 ns
+     - 5.10 ns
+     - 16.2 uA
+     - 2.84e5 A/s
+     - 0.0152
+     - 0.0141
+   * - 0.40 um, 0.30, 0.20 and 0.20 um long
+     - typ
+     - 1.40 ns
+     - not run
+     - 64.3 uA
+     - 1.66e6 A/s
+     - 0.0346
+     - 0.0339
+   * - 0.40 um, 0.30, 0.20 and 0.20 um long
+     - slow
+     - 2.07 ns
+     - not run
+     - 36.9 uA
+     - 6.36e5 A/s
+     - 0.0346
+     - 0.0327
+
+At slow the design draws 0.44 times the peak current and 0.45 times the dI/dt
+of the previous sizing. The charge into an input rail of adamp_x8 over its
+swing gives 31.0 fF at slow and 32.4 fF at typ, and 40.3 fF and 42.0 fF with
+the wider gates. The edge at A from sg13g2_buf_1 rises in 71 ps and falls in
+57 ps at slow (20 to 80%). The figures of the noise comparison with kit
+flip-flop edges are in the study document, section Supply noise against the
+comparison buffer.
 
 vatap layout
 ------------
@@ -256,10 +383,10 @@ equivalent and is 10.9 um2.
      - 25.4 um2
      - 3.6
    * - split_x1
-     - 16.3 um2
+     - 12.7 um2
      - sg13g2_buf_1 and sg13g2_inv_1
      - 12.7 um2
-     - 1.3
+     - 1.0
 
 Most of the difference is the dual-rail output and the T-gate of each rail.
 The nFET fingers are 0.5 um in a diffusion row that could hold 0.65 um (rule

@@ -435,8 +435,9 @@ def margin_runs(results: dict[Run, dict[str, float]], out: Path, jobs: int) -> t
         more, missed = run_all([Run(candidate, corner, LOAD_MARGIN) for candidate in batch], out, jobs)
         found.update(more)
         failures += missed
-    designed = [Run(design(description()), CORNERS[name], LOAD_MARGIN) for name in REPORT_CORNERS]
-    more, missed = run_all([run for run in designed if run not in found], out, jobs)
+    designed = [run for run in (Run(design(description()), CORNERS[name], LOAD_MARGIN) for name in REPORT_CORNERS)
+                if run not in found]
+    more, missed = run_all(designed, out, jobs)
     found.update(more)
     return found, failures + missed, len(tried) + len(designed)
 

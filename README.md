@@ -57,7 +57,7 @@ The central cells are drawn. The power-clocked cells take the energy for their o
 | adamp_x1 | T-gates 2 x 0.5 um / 2 x 1.0 um, clamps 1 x 0.30 um | 0.5 pF | 5.76 x 3.78 um | 21.8 um2 | sg13g2_buf_2 | 9.1 um2 | 2.4 |
 | adamp_x4 | T-gates 8 x 0.5 um / 8 x 1.0 um, clamps 2 x 0.50 um | 2 pF | 12.96 x 3.78 um | 49.0 um2 | sg13g2_buf_8 | 23.6 um2 | 2.1 |
 | ao21_x1 | six T-gates, six clamps, series devices doubled | one adamp_x4 input | 24.48 x 3.78 um | 92.5 um2 | two sg13g2_a21o_1 | 25.4 um2 | 3.6 |
-| split_x1 | three inverters | one adamp_x4 input | 4.32 x 3.78 um | 16.3 um2 | sg13g2_buf_1 and sg13g2_inv_1 | 12.7 um2 | 1.29 |
+| split_x1 | three inverters, 0.15 um fingers | one adamp_x8 input or a smaller one | 3.36 x 3.78 um | 12.7 um2 | sg13g2_buf_1 and sg13g2_inv_1 | 12.7 um2 | 1.00 |
 | vatap | six Via3, Metal4 pad 2.34 um | none | 2.88 x 3.78 um | 10.9 um2 | none | | |
 
 The areas are the lvs figure CELL.area_um2 of `signoff run signoff/otadi.toml`. The kit's sizes are read from its LEF. The layouts and the row template are described in `doc/cells.rst`, the sizing runs in `doc/sizing.rst`, the strip current in `doc/strip.rst`, and the rules that a block must keep for the power-clocks in `doc/power_clock.rst`.
@@ -66,17 +66,19 @@ The areas are the lvs figure CELL.area_um2 of `signoff run signoff/otadi.toml`. 
 
 Each cell's layout follows from its circuit description in `otadi/cells/` and a small plan beside it. The power-clocked cells are drawn by one generator on PDKMaster's circuit layouter with the c4m-pdk-ihpsg13g2 technology. Rails, ties, well, implants and the centre track are drawn by shared code for every cell. Where a PDKMaster step fails, klayout.db does that step only, and `build/fallback.csv` names it.
 
-c4m-flexcell draws the transistors, gate poly, input contacts, source contacts and pin columns of split_x1's three inverters. It draws no cell's rails, ties, well, implants or boundary, no drain contact on a finger narrower than 0.73 um, and nothing of adamp, ao21_x1 or vatap, which come from PDKMaster's layouter through the project's own generator.
+split_x1's inverters have fingers of 0.15 um, the kit's minimum, which c4m-flexcell's inverter does not draw. The project's static generator draws them with PDKMaster's MOSFET layout in diffusion strings that share a supply column, so c4m-flexcell draws no part of any cell.
 
 | Cell | Step | Reason |
 |---|---|---|
 | every cell | prBoundary | pdkmaster-io-klayout's export2db writes no boundary shape, so klayout.db adds prBoundary on 189/4 |
+| split_x1 | devices | c4m-flexcell's inverter draws no finger narrower than 0.40 um in the row and gives each inverter a supply column of its own |
+| split_x1 | contacts | PDKMaster's transistor string keeps contacts 0.11 um from the gate, where a narrow finger's widened Activ comes 0.04 um from it (rule Gat.d asks 0.07 um), so the generator keeps them 0.14 um away as the kit's PCell does |
+| split_x1 | gates | flexcell puts an input contact on each gate; the generator joins the two gates on A under one contact over their shared supply column |
+| split_x1 | joining | flexcell joins no inverters in a row; the generator bridges AN's drain to the Y inverter's gate contact on Metal1 |
 | split_x1 | rails | flexcell's StdCellCanvas draws its Metal1 rails inside the boundary, where the kit's straddle the edge |
-| split_x1 | ties | flexcell draws its tie rows under its own rails, which are left out |
+| split_x1 | ties | flexcell draws its tie rows under its own rails |
 | split_x1 | well | flexcell's NWell overhangs by 0.31 um and ends at y = 4.09 um, the template's by 0.24 um at 4.17 um |
 | split_x1 | implants | flexcell's pSD differs from the template's, which is the kit's |
-| split_x1 | drain contacts | on fingers narrower than 0.73 um flexcell's drain contact jog comes 0.04 um from the gate (rule Gat.d asks 0.07 um) |
-| split_x1 | joining | the flexcell factory makes each inverter a cell of its own, so the shared code places them and bridges their pins on Metal1 |
 
 ## Checks
 
