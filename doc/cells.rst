@@ -464,7 +464,7 @@ Area against the kit
 --------------------
 
 The areas below are the lvs figure CELL.area_um2 of ``signoff run
-signoff/otadi.toml``, and the kit's are read from its LEF. vatap has no kit
+signoff/otadi.toml`` at commit d556775, and the kit's are read from its LEF. vatap has no kit
 equivalent and is 10.9 um2.
 
 .. list-table::

@@ -62,7 +62,7 @@ The central cells and the amplifier family adamp_x1, adamp_x2, adamp_x4 and adam
 | split_x1 | three inverters with 0.15 um fingers | one adamp_x8 input | 3.36 x 3.78 um | 12.7 um2 | sg13g2_buf_1 and sg13g2_inv_1 | 12.7 um2 | 1.0 |
 | vatap | six Via3, Metal4 pad 2.34 um | none | 2.88 x 3.78 um | 10.9 um2 | none | | |
 
-The areas are the lvs figure CELL.area_um2 of `signoff run signoff/otadi.toml`. The kit's sizes are read from its LEF. The layouts and the row template are described in `doc/cells.rst`, the sizing runs in `doc/sizing.rst`, the strip current in `doc/strip.rst`, and the rules that a block must keep for the power-clocks in `doc/power_clock.rst`.
+The areas are the lvs figure CELL.area_um2 of `signoff run signoff/otadi.toml` at commit d556775. The kit's sizes are read from its LEF. The layouts and the row template are described in `doc/cells.rst`, the sizing runs in `doc/sizing.rst`, the strip current in `doc/strip.rst`, and the rules that a block must keep for the power-clocks in `doc/power_clock.rst`.
 
 ## Layout generation and fallbacks
 
