@@ -310,9 +310,16 @@ At slow the design draws 0.44 times the peak current and 0.45 times the dI/dt
 of the previous sizing. The charge into an input rail of adamp_x8 over its
 swing gives 31.0 fF at slow and 32.4 fF at typ, and 40.3 fF and 42.0 fF with
 the wider gates. The edge at A from sg13g2_buf_1 rises in 71 ps and falls in
-57 ps at slow (20 to 80%). The figures of the noise comparison with kit
-flip-flop edges are in the study document, section Supply noise against the
-comparison buffer.
+57 ps at slow (20 to 80%).
+
+On the extracted netlists, signoff's split_quiet bench, which drives adamp_x8
+from sg13g2_buf_1 as above, gives a settling time of 2.31 ns at typ and 3.89 ns
+at slow (``signoff sim signoff/otadi.toml split_quiet --corner typ`` and
+``--corner slow`` at commit 5c23b24). The previous cell, on its own extracted
+netlist at commit 50735ee and in this bench, took 1.32 ns and 1.98 ns. The
+figures of the noise comparison with kit flip-flop edges are in the document
+Energy study and supply noise, section Supply noise against the comparison
+buffer.
 
 vatap layout
 ------------

@@ -318,12 +318,11 @@ of the data.
 Ideal row
 ---------
 
-Every figure of this section and of section Supply noise comes from the
-``make study`` stage of one CI run on a clean clone of commit 4830203, with an
-empty HOME on six cores. Its tables ``build/study/slopes.csv`` and
-``build/study/noise.csv`` equal those of an earlier run of ``make study`` on
-the same netlists. The sweeps run from 0.5 ns to 1 us with 17 points, log
-spaced.
+Every figure of this section comes from the ``make study`` stage of one CI
+run on a clean clone of commit 4830203, with an empty HOME on six cores. Its
+table ``build/study/slopes.csv`` equals that of an earlier run of ``make
+study`` on the same netlists. Section Supply noise names its own run. The
+sweeps run from 0.5 ns to 1 us with 17 points, log spaced.
 
 .. list-table:: Ideal row, energy over VA, VDD and the inputs against the full ramp T
    :header-rows: 1
@@ -531,7 +530,9 @@ VA energy plus the splitter's VDD energy, and is fitted on that envelope at
 adamp2_x8, so both stay in ``signoff/pending``. ``python -m
 otadi.study.conventional`` writes what the central cells give into
 ``build/study/conventional.csv``, which is adamp_x4's cycle energy at 2 pF plus
-split_x1's VDD energy per bit at activity 0.5 from section Supply noise.
+split_x1's VDD energy per bit at activity 0.5 from section Supply noise. The
+table below is from the CI run of commit 4830203, with the previous split_x1
+of 0.40 um fingers.
 
 .. list-table:: adamp_x4 with split_x1, fixed sizes, over the ideal row's window
    :header-rows: 1
@@ -644,12 +645,11 @@ currents.
 Results
 ~~~~~~~
 
-The tables of this part come from the CI run of ``make study`` named in
-section Ideal row, which ran ``python -m otadi.study.noise --out build/study``
-on the netlists of ``signoff extract``. A run of ``python -m otadi.study.noise
---out build/study --extracted build/extracted --jobs 3`` on the bench code of
-commit 732ffc0 gave the same figures. The runner writes them into ``build/study/noise.txt`` and
-``build/study/noise.csv``.
+The tables of this part come from ``python -m otadi.study.noise --out
+/tmp/h-split-noise-new --extracted build/extracted --jobs 1`` at commit
+5c23b24, on the netlists that ``signoff extract`` wrote at that commit, with
+split_x1's 0.15 um fingers (cells document, section split_x1 layout). The
+runner writes them into ``noise.txt`` and ``noise.csv`` in its output folder.
 
 .. list-table:: Peak VDD current and dI/dt on the 10 ps grid
    :header-rows: 1
@@ -664,41 +664,92 @@ commit 732ffc0 gave the same figures. The runner writes them into ``build/study/
      - dI/dt ratio
    * - adamp_x1
      - typ
-     - 80.24 uA
+     - 44.62 uA
      - 466.9 uA
-     - 0.1719
-     - 3.443e6 A/s
+     - 0.0956
+     - 2.471e6 A/s
      - 1.644e7 A/s
-     - 0.2094
+     - 0.1503
+   * - adamp_x1
+     - slow
+     - 25.48 uA
+     - 267.3 uA
+     - 0.0953
+     - 9.627e5 A/s
+     - 6.133e6 A/s
+     - 0.1570
+   * - adamp_x4
+     - typ
+     - 44.26 uA
+     - 1862.4 uA
+     - 0.0238
+     - 2.426e6 A/s
+     - 5.748e7 A/s
+     - 0.0422
+   * - adamp_x4
+     - slow
+     - 25.31 uA
+     - 1066.3 uA
+     - 0.0237
+     - 9.522e5 A/s
+     - 2.205e7 A/s
+     - 0.0432
+
+The specification limit for each ratio is 0.1. adamp_x4 meets it at both
+corners. adamp_x1 meets the peak ratio at both corners, by 4.4% at typ and
+4.7% at slow, and misses the dI/dt ratio at both. The otadi side draws the same
+peak within 1% with either driver, so split_x1 sets it, while sg13g2_buf_2
+draws about a quarter of the peak of sg13g2_buf_8. In the pair runs 01 and 10
+of adamp_x1, the otadi side's largest current falls within 15 ps of the 50%
+point of the flip-flop's edge at A, which rises and falls in 19 to 21 ps at
+typ and 30 to 32 ps at slow (20 to 80%).
+
+The same command at commit 50735ee, with the previous split_x1 of 0.40 um
+fingers and its extracted netlist, gave the figures below for that cell. The
+buffer side is the same in both runs.
+
+.. list-table:: The otadi side with the previous and the present split_x1
+   :header-rows: 1
+
+   * - Driver
+     - Corner
+     - Peak, 0.40 um
+     - Peak, 0.15 um
+     - dI/dt, 0.40 um
+     - dI/dt, 0.15 um
+     - Ratios now, peak and dI/dt
+   * - adamp_x1
+     - typ
+     - 80.24 uA
+     - 44.62 uA
+     - 3.443e6 A/s
+     - 2.471e6 A/s
+     - 0.556 and 0.718
    * - adamp_x1
      - slow
      - 46.44 uA
-     - 267.3 uA
-     - 0.1738
+     - 25.48 uA
      - 1.245e6 A/s
-     - 6.133e6 A/s
-     - 0.2030
+     - 9.627e5 A/s
+     - 0.549 and 0.773
    * - adamp_x4
      - typ
      - 80.19 uA
-     - 1862.4 uA
-     - 0.0431
+     - 44.26 uA
      - 3.391e6 A/s
-     - 5.748e7 A/s
-     - 0.0590
+     - 2.426e6 A/s
+     - 0.552 and 0.715
    * - adamp_x4
      - slow
      - 46.23 uA
-     - 1066.3 uA
-     - 0.0434
+     - 25.31 uA
      - 1.221e6 A/s
-     - 2.205e7 A/s
-     - 0.0554
+     - 9.522e5 A/s
+     - 0.547 and 0.780
 
-The specification limit for each ratio is 0.1. adamp_x4 meets it at both
-corners, and adamp_x1 misses it for both ratios at both corners. The otadi
-side draws the same peak within 0.1% with either driver, so split_x1 sets it,
-while sg13g2_buf_2 draws about a quarter of the peak of sg13g2_buf_8.
+The previous cell's peak and dI/dt ratios against the buffer were 0.1719 and
+0.2094 with adamp_x1 at typ, 0.1738 and 0.2030 at slow, 0.0431 and 0.0590 with
+adamp_x4 at typ and 0.0434 and 0.0554 at slow.
 
 .. list-table:: Energy per bit in fJ
    :header-rows: 1
@@ -713,35 +764,35 @@ while sg13g2_buf_2 draws about a quarter of the peak of sg13g2_buf_8.
      - Buffer at 1
    * - adamp_x1
      - typ
-     - 9.37
+     - 8.25
      - 16.60
      - 184.93
-     - 18.72
+     - 16.49
      - 16.60
      - 369.82
    * - adamp_x1
      - slow
-     - 7.76
+     - 6.77
      - 24.64
      - 149.81
-     - 15.25
+     - 13.38
      - 24.64
      - 299.44
    * - adamp_x4
      - typ
-     - 16.95
-     - 67.37
+     - 15.78
+     - 67.39
      - 737.17
-     - 33.87
-     - 67.37
+     - 31.55
+     - 67.39
      - 1474.21
    * - adamp_x4
      - slow
-     - 14.04
-     - 99.21
+     - 13.03
+     - 99.26
      - 597.11
-     - 27.46
-     - 99.21
+     - 25.54
+     - 99.26
      - 1193.55
 
 split_x1 switches only when the bit changes, so the otadi side's VDD energy
@@ -760,9 +811,9 @@ so its VA energy does not depend on the activity.
    * - adamp_x1
      - typ
      - otadi
-     - 0.08079
-     - 0.07498
-     - 0.05711
+     - 0.07196
+     - 0.06566
+     - 0.03078
    * - adamp_x1
      - typ
      - buffer
@@ -772,9 +823,9 @@ so its VA energy does not depend on the activity.
    * - adamp_x1
      - slow
      - otadi
-     - 0.07173
-     - 0.06646
-     - 0.03714
+     - 0.06391
+     - 0.05757
+     - 0.01159
    * - adamp_x1
      - slow
      - buffer
@@ -784,9 +835,9 @@ so its VA energy does not depend on the activity.
    * - adamp_x4
      - typ
      - otadi
-     - 0.1612
-     - 0.1348
-     - 0.05547
+     - 0.1518
+     - 0.1223
+     - 0.0223
    * - adamp_x4
      - typ
      - buffer
@@ -796,9 +847,9 @@ so its VA energy does not depend on the activity.
    * - adamp_x4
      - slow
      - otadi
-     - 0.1431
-     - 0.1171
-     - 0.02654
+     - 0.1339
+     - 0.1006
+     - 0.0115
    * - adamp_x4
      - slow
      - buffer
@@ -806,12 +857,10 @@ so its VA energy does not depend on the activity.
      - 4.504
      - 0.404
 
-The known ramp read within 0.001% in every run. The 16 runs took 4,468 to
-5,146 accepted time points each, 76,131 in all, and 6.0 to 12.9 s wall each.
-Three at a time on a machine with other work running, they took 147.1 CPU-s in
-ngspice and 62.5 s wall. The same command pinned to two cores (``taskset -c
-0,1``, without ``--jobs``, which then defaults to two) gave the same figures
-with 122.1 CPU-s in ngspice and 70.2 s wall.
+The known ramp read within 0.001% in every run. The 16 runs took 4,464 to
+5,131 accepted time points each and 5.3 to 12.3 s wall each. One at a time on
+a machine with other work running, they took 123.9 CPU-s in ngspice and
+135.3 s wall.
 
 Direct check
 ~~~~~~~~~~~~
@@ -896,7 +945,8 @@ compared once with a hand calculation or a second simulation.
        bench, against 102.4 fJ from the sweep's VA energy at a 100 ns
        trapezoid ramp (67.35 fJ) plus split_x1's VDD energy for one toggle
        into the Liberty's input capacitance of adamp_x4 and the wire
-       (35.07 fJ), held within 10%
+       (35.07 fJ), held within 10%, both with the previous split_x1 of
+       0.40 um fingers
      - ``tests/test_study_hand.py``
    * - Pattern from bit pairs
      - The direct 8-bit run of section Direct check
