@@ -188,9 +188,10 @@ Each finger is drawn as wide as its device, down to the kit's minimum of
 around it, so the Activ of a narrower finger is widened at each source and
 drain pad. The contact then keeps 0.14 um from the gate, so that the widened
 Activ clears the gate by 0.07 um (rule Gat.d), as the kit's transistor PCell
-draws it. The nFET channels start 0.31 um above the substrate tie's pSD and the
-pFET channels end 0.31 um inside the pFET pSD (rules pSD.j and pSD.i). The rows
-hold nFET fingers up to 0.74 um and pFET fingers up to 1.20 um.
+draws it. The nFET channels start at least 0.31 um above the substrate tie's
+pSD and the pFET channels end at least 0.31 um inside the pFET pSD (rules pSD.j
+and pSD.i). The rows hold nFET fingers up to 0.74 um and pFET fingers up to
+1.20 um.
 
 .. list-table:: Plans that the generator refuses
    :header-rows: 1
