@@ -40,7 +40,11 @@ class TapPlan:
 
 @dataclass(frozen=True)
 class StaticPlan:
-    """A static cell drawn on c4m-flexcell; the fields are the layout's own."""
+    """A static cell of inverters in diffusion strings.
+
+    options lists (nFET, pFET, flipped) from left to right; a flipped inverter
+    has its output on the left. Two neighbours share a supply column where
+    their sources face."""
 
     sites: int
     options: tuple = ()
