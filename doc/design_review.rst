@@ -133,7 +133,7 @@ Findings of the first review
      - Partly. ``make strip`` prints the peak and RMS VA current of the
        extracted adamp_x1, adamp_x2, adamp_x4, adamp_x8 and ao21_x1 at fast
        1.65 V, compares the RMS of each adamp with C V / T within 5%, and
-       derives the vatap pitch of 94.6 um, which adamp_x8 sets, and six Via3
+       derives the vatap pitch of 93.4 um, which adamp_x8 sets, and six Via3
        per vatap. ``otadi block`` sums the placed
        drivers on each piece of strip, each Via3 array and each strap segment
        of the routed bus8. The other corners and the cells not drawn are not
@@ -616,9 +616,9 @@ straps was run.
      - The vatap pitch is a length, set so that no placement of the band's
        cells at their highest RMS current per um puts more than 1 mA on a
        piece.
-     - ``otadi.study.strip.worst_placement`` and the pitch it gives, 94.6 um for
-       evenly spaced vataps with adamp_x8 at 17.11 uA per um, where 2 mA over
-       that current per um, 116.9 um, puts 1.196 mA on a piece. Ten adamp_x4 packed against one vatap of a
+     - ``otadi.study.strip.worst_placement`` and the pitch it gives, 93.4 um for
+       evenly spaced vataps with adamp_x8 at 17.31 uA per um, where 2 mA over
+       that current per um, 115.5 um, puts 1.198 mA on a piece. Ten adamp_x4 packed against one vatap of a
        300 um stretch fail in ``tests/test_strip.py``.
      - Partly. The final-database check runs each placed row with its real
        vatap positions, but with no strap feed resistance, which is exact for
