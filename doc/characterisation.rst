@@ -533,68 +533,73 @@ they still follow from the layouts, and signoff's liberty and arcs checks judge
 the same files. ``make lib`` copies a new characterisation into ``lib/``.
 
 The table gives the wall time of each stage of ``.ci/run`` in two clean clones
-with an empty HOME, one of commit 4830203 on all 6 cores of the machine and one
-of commit 7622260 pinned to 2 cores with ``taskset -c 0,1`` while a script kept
-every other process off those cores. The two commits differ only in documents
-and in the wording of ``signoff/pending``.
-Both ended with SIGNOFF OPEN and exit status 0. The architecture's budget, set
-for every cell of the library on 8 and 2 cores, is beside them. Before the
-batched characteriser, at commit 0da268b, the 8-core run took 1807 s, 896 s of
-it in char and 457 s in the tests.
+with an empty HOME, one of commit 6c72ec9 on all 6 cores of the machine and one
+of commit 2c83760 pinned to 2 cores with ``taskset -c 0,1`` while a script kept
+every other process off those cores. Both hold the library's seven cells, and
+the later commit changes documents, pending rows and the tests of
+the point checks. Both ended with SIGNOFF OPEN and exit status 0. The
+architecture's budget, set for every cell of the library on 8 and 2 cores, is
+beside them. With the five central cells a clean clone of commit 4830203 took
+736 s on 6 cores, and one of commit 7622260 took 1390 s on 2 cores, 593 s of it
+in char.
 
 .. list-table:: Stages of ``.ci/run``
    :header-rows: 1
 
    * - Stage
-     - 6 cores, 4830203
-     - 2 cores, 7622260
+     - 6 cores, 6c72ec9
+     - 2 cores, 2c83760
      - Budget on 8 cores
      - Budget on 2 cores
    * - install
-     - 29 s
+     - 28 s
      - 33 s
      - 2 min with build
      - 3 min with build
    * - build
-     - 2 s
-     - 2 s
+     - 4 s
+     - 4 s
      -
      -
    * - strip
-     - 34 s
-     - 33 s
+     - 35 s
+     - 71 s
      - 4 min with the study
      - 10 min with the study
    * - study
-     - 86 s
-     - 214 s
+     - 207 s
+     - 517 s
      -
      -
    * - block
-     - 130 s
-     - 164 s
+     - 85 s
+     - 159 s
      - 4 min
      - 6 min
    * - char
-     - 210 s
-     - 593 s
+     - 402 s
+     - 1182 s
      - 8 min
      - 24 min
    * - tests
-     - 122 s
+     - 97 s
      - 167 s
      - 3 min
      - 6 min
    * - signoff
-     - 123 s
-     - 184 s
+     - 138 s
+     - 236 s
      - 4 min
      - 8 min
    * - total
-     - 736 s
-     - 1390 s
+     - 996 s
+     - 2369 s
      - 30 min with margin
      - 60 min with margin
+
+On 2 cores the strip and study stages took 588 s of their 10 minutes and
+characterisation 1182 s of its 24. On 6 cores strip and study took 242 s,
+2 s over the 4 minutes that the budget gives them on 8 cores.
 
 What signoff does not compare
 -----------------------------

@@ -148,18 +148,18 @@ Findings of the first review
        and the solver tolerances.
      - ``.ci/run`` prints each stage's wall time, and one run pinned to 2 cores
        is recorded.
-     - Yes for the five central cells. ``.ci/run`` prints each stage's wall
-       time. A clean clone of commit 4830203 took 736 s on 6 cores, 210 s of
-       it to extract and characterise, 86 s for the study and 122 s for the
-       tests, and a clean clone of commit 7622260 took 1390 s pinned to 2
-       cores, 593 s, 214 s and 167 s of it. Each stage is within
-       the architecture's budget for every cell
-       (``doc/characterisation.rst``, section In CI). The budget with all
-       eleven cells rests on the count of the searches, since the cells still
-       to come are not drawn. Before the batched characteriser, at commit
-       0da268b, the 8-core run took 1807 s, 896 s of it to characterise, and
-       pinned to 2 cores an earlier clean clone spent 2915 s there and 3353 s
-       in all.
+     - Yes for the seven cells drawn. ``.ci/run`` prints each stage's wall
+       time. A clean clone of commit 6c72ec9 took 996 s on 6 cores, 402 s of
+       it to extract and characterise, 207 s for the study and 97 s for the
+       tests, and a clean clone of commit 2c83760 took 2369 s pinned to 2
+       cores, 1182 s, 517 s and 167 s of it. On 2 cores each stage is within
+       the architecture's budget (``doc/characterisation.rst``, section In
+       CI). On 6 cores strip and study took 242 s against the 4 minutes that
+       the budget gives them on 8 cores. The budget with all eleven cells
+       rests on the count of the searches, since four cells are still to come.
+       Before the batched characteriser, at commit 0da268b, the 8-core run
+       took 1807 s, 896 s of it to characterise, and pinned to 2 cores an
+       earlier clean clone spent 2915 s there and 3353 s in all.
    * - R8
      - A slope fitted over 0.5 to 200 ns straddles R*C and measures where the
        window sits rather than the mechanism.
