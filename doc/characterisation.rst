@@ -10,7 +10,7 @@ Characterisation and ``doc/power_clock.rst``, section Setup and hold.
 
    otadi char --corner typ --corner slow --out lib/
 
-The command extracts the five central cells with ``signoff extract``, runs
+The command extracts the library's seven cells with ``signoff extract``, runs
 ngspice in batch mode on a fixed number of workers (``--jobs``, by default the
 cores the process may use), one thread and one run folder per worker, and
 prints one progress line per cell and corner once it is done, with the runs so

@@ -13,8 +13,8 @@ whether that test exists.
 
 These exist so far. The sizing benches for T-gate resistance and clamp bounce
 run at schematic level (``python -m otadi.study.sizing``, reported in
-``doc/sizing.rst``). The five central cells, adamp_x1, adamp_x4, split_x1,
-vatap and ao21_x1, go through ``signoff run signoff/otadi.toml`` with its drc,
+``doc/sizing.rst``). The seven cells drawn, adamp_x1, adamp_x2, adamp_x4,
+adamp_x8, split_x1, vatap and ao21_x1, go through ``signoff run signoff/otadi.toml`` with its drc,
 abutment, lvs, pex, lef, original, logic and spec checks. Planted faults make
 lvs, logic and the vatap rows fail. The specification rows hold the clamp
 bounce of each driver and the cascade of ao21_x1 into adamp_x4 on extracted
@@ -809,7 +809,11 @@ tests.
        and cut of those nets.
      - A final-database check of the output nets with a case just past the
        limit.
-     - No. Listed in ``signoff/pending``.
+     - Partly. The ports of bus8 carry set_load, and the final-database
+       check holds each stated load against its driver's rated load
+       (``doc/block.rst``). No non-default rule and no check of the output
+       nets' wires and cuts exist, and bus8's adamp_x8 rails carry 0.399 mA
+       RMS at fast 1.65 V on 0.16 um Metal1. Listed in ``signoff/pending``.
    * - G3
      - The block's boundary for VA, VP, VDD and VSS was not stated, so a
        parent router could feed VA through a minimum wire.
