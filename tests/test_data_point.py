@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from otadi import liberty, ngspice
+from otadi import liberty
+from otadi.char.point import Point
 from otadi.liberty import LibertyError
 from otadi.ngspice import NgspiceError
 
@@ -21,23 +22,13 @@ LOAD = 0.5
 
 # The ramp starts and the run stops where they do in signoff's deck for the point.
 START = 42.745
-RAMP_END = START + TRANSITION / (0.8 - 0.2)
 STOP = 221.7
 LIMIT = 0.05
 
 
-def simulate(netlist: Path, folder: Path) -> float:
-    """A_N 50% to Y_N 50% in ns, negative where Y_N crosses first."""
-    try:
-        text = netlist.read_text()
-    except OSError:
-        raise NgspiceError(f"no extracted netlist {netlist}") from None
-    values = {"NETLIST": netlist.name, "RAMP_START": START, "RAMP_END": RAMP_END, "LOAD": LOAD, "STOP": STOP}
-    return ngspice.run(folder, BENCH, values, ("delay",), {netlist.name: text})["delay"]
-
-
-def table_delay(path: Path) -> float:
-    return liberty.grid_entry(liberty.read(path), CELL, "Y_N", "A_N", "cell_rise", TRANSITION, LOAD)
+POINT = Point(CELL, "Y_N", "A_N", "cell_rise", TRANSITION, LOAD, BENCH, START, STOP)
+simulate = POINT.simulate
+table_delay = POINT.table_delay
 
 
 def within(measured: float, table: float) -> bool:

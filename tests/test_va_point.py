@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from otadi import liberty, ngspice
+from otadi import liberty
+from otadi.char.point import Point
 from otadi.liberty import LibertyError
 from otadi.ngspice import NgspiceError
 
@@ -19,23 +20,13 @@ TEMPERATURE = 125.0
 TRANSITION = 100.0
 LOAD = 0.125
 START = 2.0
-RAMP_END = START + TRANSITION / (0.8 - 0.2)
-STOP = RAMP_END + 10.0
+STOP = START + TRANSITION / (0.8 - 0.2) + 10.0
 LIMIT = 0.05
 
 
-def simulate(netlist: Path, folder: Path) -> float:
-    """VA 50% to Y 50% in ns."""
-    try:
-        text = netlist.read_text()
-    except OSError:
-        raise NgspiceError(f"no extracted netlist {netlist}") from None
-    values = {"NETLIST": netlist.name, "RAMP_START": START, "RAMP_END": RAMP_END, "LOAD": LOAD, "STOP": STOP}
-    return ngspice.run(folder, BENCH, values, ("delay",), {netlist.name: text})["delay"]
-
-
-def table_delay(path: Path) -> float:
-    return liberty.grid_entry(liberty.read(path), CELL, "Y", "VA", "cell_rise", TRANSITION, LOAD)
+POINT = Point(CELL, "Y", "VA", "cell_rise", TRANSITION, LOAD, BENCH, START, STOP)
+simulate = POINT.simulate
+table_delay = POINT.table_delay
 
 
 def within(measured: float, table: float) -> bool:
