@@ -9,7 +9,6 @@ from otadi.cells.ao21 import PLAN as AO21_PLAN
 from otadi.layout import LayoutError, build
 from otadi.layout import tgate
 from otadi.layout.plan import TGatePlan, Unit
-from otadi.layout.row import KIT_PARAMETERS, kit_minimum_width
 from otadi.template import template
 
 METAL1, METAL1_LABEL, METAL2, METAL3 = (8, 0), (8, 25), (10, 0), (30, 0)
@@ -157,37 +156,25 @@ def test_finger_at_the_kit_minimum_has_no_room_for_a_contact():
     refused(with_width(cell, "MN_YN", 0.29), "MN_YN has 0.29 um fingers, narrower than the 0.3 um that a contact")
 
 
-def test_kit_minimum_read_from_the_kit():
-    assert kit_minimum_width("sg13_lv_nmos") == 0.15
-    assert kit_minimum_width("sg13_lv_pmos") == 0.15
-
-
-def test_kit_minimum_without_the_kit(tmp_path, monkeypatch):
+def test_kit_minimum_without_the_kit(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(LayoutError, match="PDK_ROOT is not set"):
-        kit_minimum_width("sg13_lv_nmos")
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    with pytest.raises(LayoutError, match="no nmos_minW"):
-        kit_minimum_width("sg13_lv_nmos")
-    with pytest.raises(LayoutError, match="nokit/libs.tech.*no nmos_minW"):
-        kit_minimum_width("sg13_lv_nmos", kit="nokit")
-    with pytest.raises(LayoutError, match="no minimum width is known for device model nokit_nmos"):
-        kit_minimum_width("nokit_nmos")
+    with pytest.raises(LayoutError, match="adamp_x1: PDK_ROOT is not set"):
+        build(describe("adamp_x1"), template())
 
 
 @pytest.mark.parametrize("text, match", [
-    ('{"techParams": {"nmos_minW": "wide"}}', "is not a width"),
-    ('{"techParams": {"nmos_minW": "-0.15u"}}', "is not a width"),
-    ('{"techParams": {}}', "no nmos_minW"),
-    ('{"techParams": ', "no nmos_minW"),
+    ('{"techParams": {"nmos_minW": "wide"}}', "not a length in um"),
+    ('{"techParams": {"nmos_minW": "-0.15u"}}', "nmos_minW is '-0.15u'"),
+    ('{"techParams": {}}', "no techParams nmos_minW"),
+    ('{"techParams": ', "not a JSON file"),
 ])
 def test_kit_minimum_garbled(tmp_path, monkeypatch, text, match):
-    path = tmp_path / "ihp-sg13g2" / KIT_PARAMETERS
+    path = tmp_path / template().tech_parameters
     path.parent.mkdir(parents=True)
     path.write_text(text)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(LayoutError, match=match):
-        kit_minimum_width("sg13_lv_nmos")
+        build(describe("adamp_x1"), template())
 
 
 # Tallest fingers

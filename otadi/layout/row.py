@@ -16,37 +16,6 @@ class Fallback:
     reason: str
 
 
-KIT_PARAMETERS = "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
-KIT_WIDTH_KEYS = {"sg13_lv_nmos": "nmos_minW", "sg13_lv_pmos": "pmos_minW"}
-
-
-def kit_minimum_width(model: str, kit: str = "ihp-sg13g2") -> float:
-    """The kit's smallest drawn width of a device, in um, from its pycell parameters under PDK_ROOT."""
-    import json
-    import os
-    from pathlib import Path
-
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise LayoutError("PDK_ROOT is not set, so the kit's minimum device width cannot be read")
-    if model not in KIT_WIDTH_KEYS:
-        raise LayoutError(f"no minimum width is known for device model {model}")
-    path = Path(root) / kit / KIT_PARAMETERS
-    try:
-        value = json.loads(path.read_text())["techParams"][KIT_WIDTH_KEYS[model]]
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise LayoutError(f"{path}: no {KIT_WIDTH_KEYS[model]} ({type(error).__name__})") from None
-    text = str(value).strip()
-    scale = {"u": 1.0, "n": 1e-3}.get(text[-1:], None)
-    try:
-        width = float(text[:-1]) * scale if scale else float(text) * 1e6
-    except ValueError:
-        raise LayoutError(f"{path}: {KIT_WIDTH_KEYS[model]} = {value!r} is not a width") from None
-    if not width > 0:
-        raise LayoutError(f"{path}: {KIT_WIDTH_KEYS[model]} = {value!r} is not a width")
-    return round(width, 4)
-
-
 def technology():
     from c4m.pdk import ihpsg13g2
 

@@ -3,9 +3,9 @@ import itertools
 from dataclasses import dataclass, field
 
 from ..circuit import Cell, Device
-from ..template import RowTemplate
+from ..template import KitError, RowTemplate
 from .plan import TGatePlan, Unit
-from .row import Canvas, LayoutError, kit_minimum_width
+from .row import Canvas, LayoutError
 
 PITCH = 0.51
 MARGIN = 0.35
@@ -72,8 +72,8 @@ def levels(n_widest: float, p_widest: float) -> Levels:
     return Levels(round(n_bottom + n_widest / 2, 3), round(P_ACTIVE_BOTTOM + p_widest / 2, 3), n_bar, p_bar)
 
 
-def _check_width(cell: Cell, device: Device, widest: float) -> None:
-    kit = kit_minimum_width(device.model)
+def _check_width(cell: Cell, device: Device, widest: float, minimum: dict) -> None:
+    kit = minimum[device.kind]
     if device.width < kit - 1e-9:
         raise LayoutError(f"{cell.name}: {device.name} has {device.width:g} um fingers, below the kit's minimum of "
                           f"{kit:g} um for {device.model}")
@@ -119,7 +119,7 @@ class Half:
     gates: list[tuple[float, Group]] = field(default_factory=list)
 
 
-def _groups(cell: Cell, names: tuple, bar_n: str, bar_p: str, placed: set) -> list[Group]:
+def _groups(cell: Cell, names: tuple, bar_n: str, bar_p: str, placed: set, minimum: dict) -> list[Group]:
     groups = []
     for entry in names:
         entry = (entry,) if isinstance(entry, str) else tuple(entry)
@@ -137,9 +137,9 @@ def _groups(cell: Cell, names: tuple, bar_n: str, bar_p: str, placed: set) -> li
         nfet, pfet = devices[0], devices[1] if len(devices) == 2 else None
         if nfet.kind != "nmos" or (pfet and pfet.kind != "pmos"):
             raise LayoutError(f"{cell.name}: plan group {entry} must be an nFET, then a pFET")
-        _check_width(cell, nfet, N_WIDEST)
+        _check_width(cell, nfet, N_WIDEST, minimum)
         if pfet:
-            _check_width(cell, pfet, P_WIDEST)
+            _check_width(cell, pfet, P_WIDEST, minimum)
         run_up = False
         if pfet:
             if {pfet.source, pfet.drain} != {nfet.source, nfet.drain} or pfet.fingers != nfet.fingers:
@@ -244,6 +244,10 @@ def build(cell: Cell, row: RowTemplate):
     plan = cell.plan
     if not isinstance(plan, TGatePlan) or not plan.units:
         raise LayoutError(f"{cell.name}: no T-gate plan")
+    try:
+        minimum = {kind: row.minimum(kind) for kind in ("nmos", "pmos")}
+    except KitError as error:
+        raise LayoutError(f"{cell.name}: {error}") from None
 
     # Halves and their device groups
     placed: set[str] = set()
@@ -252,8 +256,8 @@ def build(cell: Cell, row: RowTemplate):
         for pin in (unit.true, unit.complement):
             if pin not in cell.inputs:
                 raise LayoutError(f"{cell.name}: plan unit names pin {pin}, which is not an input of the cell")
-        left = Half(unit.true, unit.complement, _groups(cell, unit.left, unit.true, unit.complement, placed))
-        right = Half(unit.complement, unit.true, _groups(cell, unit.right, unit.complement, unit.true, placed))
+        left = Half(unit.true, unit.complement, _groups(cell, unit.left, unit.true, unit.complement, placed, minimum))
+        right = Half(unit.complement, unit.true, _groups(cell, unit.right, unit.complement, unit.true, placed, minimum))
         _check_run_ups(cell, left, outer_first=True)
         _check_run_ups(cell, right, outer_first=False)
         _orient(cell, left.groups)
