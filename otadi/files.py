@@ -1,4 +1,5 @@
-"""Output files written together, so that a failure leaves none of them behind."""
+"""Output files written together, so that a failure leaves none of them behind, and CSV tables read back."""
+import csv
 import os
 from pathlib import Path
 
@@ -22,3 +23,22 @@ def together(out: Path, files: list) -> list[Path]:
                 temporary.unlink()
         raise
     return [final for _, final in written]
+
+
+class TableError(ValueError):
+    pass
+
+
+def table(path: Path, needed: tuple, writer: str) -> list[dict]:
+    """The rows of a CSV file with at least the needed columns."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        raise TableError(f"no {path}; {writer} writes it") from None
+    found = list(csv.DictReader(text.splitlines()))
+    if not found:
+        raise TableError(f"{path} holds no rows")
+    missing = [column for column in needed if column not in found[0]]
+    if missing:
+        raise TableError(f"{path} has no column {missing[0]}")
+    return found

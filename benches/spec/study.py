@@ -3,7 +3,6 @@
 One point of each of the cell's sweeps is run again on signoff's netlist, so that
 the tables are shown to be of this circuit."""
 
-import csv
 import math
 import os
 import sys
@@ -12,6 +11,7 @@ from pathlib import Path
 # signoff starts commands from the project's root with the script's own folder on the path.
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
+from otadi import files  # noqa: E402
 from otadi.cells import cell as described  # noqa: E402
 from otadi.char import CORNERS, CharError  # noqa: E402
 from otadi.char.runner import Group, Workers, single  # noqa: E402
@@ -51,16 +51,9 @@ def environment(name: str) -> str:
 
 def rows(path: Path, needed: tuple) -> list[dict]:
     try:
-        text = path.read_text()
-    except OSError:
-        raise BenchError(f"no {path}; make study writes it") from None
-    table = list(csv.DictReader(text.splitlines()))
-    if not table:
-        raise BenchError(f"{path} holds no rows")
-    missing = [column for column in needed if column not in table[0]]
-    if missing:
-        raise BenchError(f"{path} has no column {missing[0]}")
-    return table
+        return files.table(path, needed, "make study")
+    except files.TableError as error:
+        raise BenchError(str(error)) from None
 
 
 def figure(text: str, what: str) -> float:

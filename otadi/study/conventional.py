@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from ..char import CORNERS
+from .. import files
 from ..files import together
 from . import fit
 from .energy import FAMILY, FAMILY_LOADS, SLOPES
@@ -53,16 +54,9 @@ class ConventionalError(Exception):
 
 def read_rows(path: Path, needed: tuple, writer: str) -> list[dict]:
     try:
-        text = path.read_text()
-    except OSError:
-        raise ConventionalError(f"no {path}; {writer} writes it") from None
-    table = list(csv.DictReader(text.splitlines()))
-    if not table:
-        raise ConventionalError(f"{path} holds no rows")
-    missing = [column for column in needed if column not in table[0]]
-    if missing:
-        raise ConventionalError(f"{path} has no column {missing[0]}")
-    return table
+        return files.table(path, needed, writer)
+    except files.TableError as error:
+        raise ConventionalError(str(error)) from None
 
 
 def number(text, what: str, positive: bool = False) -> float:
