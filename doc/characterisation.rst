@@ -467,12 +467,19 @@ found adamp_x1's VA-to-Y rise at slow, 100 ns and 125 fF, at 1590 ps in the
 table against 1503 ps in its own run, 5.7% where 5% is allowed. signoff's deck
 runs that point with a largest step of 19.4 ns on the 166.7 ns ramp. The same
 deck with only that step set to 0.1 ns gives 1590.7 ps, the table's value then,
-so the miss lies in signoff's step. The batched characteriser puts that entry
-at 1587 ps, and signoff's run stays at 1503 ps, 5.5% away. The row in ``signoff/pending`` says so, and
-``tests/test_va_point.py`` stands in. It runs the extracted adamp_x1 at that
-point in ``benches/char/va_point.sp`` with a largest step of 0.1 ns and holds
-the committed table entry within 5% of the result. Its tests take under 2 s
-on one core.
+so the miss lies in signoff's step. ``tests/test_points.py`` runs that point on
+the extracted adamp_x1 in ``benches/char/va_point.sp`` with a largest step of
+0.1 ns and holds the committed table entry within 5% of the result. With the
+family's new T-gates at commit d556775 the entry is 956.67 ps and the test's
+run 959.6 ps, and signoff's arcs check passes the point too, so its pending
+row is gone.
+
+The same test holds adamp_x2's A_N-to-Y_N rise at typ, a 50 ns slew and
+500 fF, in ``benches/char/data_point.sp`` at a 20 ps step. signoff's deck runs
+it with an 11.03 ns step and gets -50.29 ps, where the table gives -36.45 ps
+and the fine run -35.05 ps, 4.0% away. That point stands in
+``signoff/pending`` as a ``tool:`` row. The test takes a few seconds on one
+core.
 
 Setup and hold of adamp_x4
 --------------------------

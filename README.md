@@ -95,8 +95,8 @@ split_x1's inverters have fingers of 0.15 um, the kit's minimum, which c4m-flexc
 | VA-arc energy, which signoff does not compare (`[models] differs`) | `tests/test_hand.py` against 2 (R C / T) C V^2 |
 | The one-slope model of setup and hold against full searches | `otadi char` report, `tests/test_char_report.py` |
 | The characteriser's time step, by the VA arcs' rise plus fall energy and every other value, against four and sixteen times finer steps (finding H1) | `tests/test_char_accuracy.py`, `python -m otadi.char.accuracy` |
-| adamp_x1's VA-to-Y rise at slow, 100 ns and 125 fF, which signoff's arcs check runs at a 19.4 ns step | `tests/test_va_point.py` at a 0.1 ns step |
-| adamp_x2's A_N-to-Y_N rise at typ, 50 ns and 500 fF, which signoff's arcs check runs at an 11.03 ns step | `tests/test_data_point.py` at a 20 ps step |
+| adamp_x1's VA-to-Y rise at slow, 100 ns and 125 fF, which signoff's arcs check runs at a 19.4 ns step | `tests/test_points.py` at a 0.1 ns step |
+| adamp_x2's A_N-to-Y_N rise at typ, 50 ns and 500 fF, which signoff's arcs check runs at an 11.03 ns step | `tests/test_points.py` at a 20 ps step |
 | Comparison buffer, the smallest kit buffer whose max_capacitance covers a load | `tests/test_comparison.py` |
 | Undriven-rail bounce of adamp_x1, adamp_x4 and ao21_x1 with 30% coupling, at typ and slow | `signoff run` (spec rows bounce_*) |
 | ao21_x1 on VP driving adamp_x4 on VA, rail levels and energy against ideal inputs, at typ and slow | `signoff run` (spec rows cascade_*) |
